@@ -37,8 +37,11 @@ reset                              vdd level, active high
 CMOS outputs                       rail to rail at vdd
 =================================  ===========================================================
 
-npn13G2 keeps Vce between 0.6 V and 1.6 V in every state at every corner (npn13G2V where a
-stage needs more). sg13_lv MOS never sees more than 1.32 V across any two terminals, so it sits
+Every npn13G2 keeps Vce at or below 1.6 V in every state at every corner (npn13G2V where a
+stage needs more). The CTLE's devices also keep Vce at or above 0.6 V at every corner and swing.
+In CML latch and divider stacks the data and hold pairs take their bases at vcc level, so their
+Vce is Vbe less the swing. There the floor is Vbc at or below 0.3 V while the pair conducts,
+which holds soft saturation to a few ps of extra delay. sg13_lv MOS never sees more than 1.32 V across any two terminals, so it sits
 on vdd nodes only. Switches and current sinks whose terminals reach vcc nodes are sg13_hv MOS.
 
 Bias

@@ -1,0 +1,76 @@
+* divider_rank2: CML divide by 2, 4 GHz in, 2 GHz quadrature out
+
+.subckt divider_rank2 in_p in_n i_p i_n q_p q_n reset vcc vdd vss bias_tail
+
+* clock emitter followers
+xfollow_p vcc in_p clock_p vss npn13G2 Nx=1
+xfollow_n vcc in_n clock_n vss npn13G2 Nx=1
+* 0.2 mA per follower for the four clock bases at 4 GHz
+xsink_follow_p clock_p bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xsink_follow_n clock_n bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* 25 um to both latches
+cwire_clock_p clock_p vss 5f
+cwire_clock_n clock_n vss 5f
+
+* i latch, transparent while in is high, takes not q
+xlatch_i i_p i_n q_n q_p clock_p clock_n tail_i vcc vss divider_rank2_latch
+* 0.7 mA for 300 mV on 430 ohm, where Nx=1 reaches 272 GHz (ft_npn13G2_nx1_25c.csv)
+xsink_i tail_i bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* q latch, transparent while in is low, takes i
+xlatch_q q_p q_n i_p i_n clock_n clock_p tail_q vcc vss divider_rank2_latch
+xsink_q tail_q bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=7 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* latch outputs, 30 um each across the block
+* Each phase is sized for divider_rank3, four demux_rank2 cells and the error decimator, one
+* follower pair each, and 150 um of wire outside the block.
+cwire_i_p i_p vss 6f
+cwire_i_n i_n vss 6f
+cwire_q_p q_p vss 6f
+cwire_q_n q_n vss 6f
+
+* reset
+* While reset is high an npn13G2V takes the q latch tail into q_n, so q rests at 1 with
+* normal CML levels and i settles at 0. The next divider must be clocked from q, so that its
+* input rests high and its own i latch follows not q. After release q falls on the first
+* falling input edge and i rises on the next rising one. The V device is used because its
+* collector sees 2 Vbe to the tail when off.
+xshift reset reset_high vcc vdd vss divider_rank2_level_shift
+xsteer q_n reset_high tail_q vss npn13G2v Nx=1
+* dummy on q_p keeps the two q outputs equally loaded
+xsteer_dummy q_p vss tail_q vss npn13G2v Nx=1
+
+.ends divider_rank2
+
+* series-gated HBT latch
+.subckt divider_rank2_latch out_p out_n d_p d_n clock_p clock_n tail vcc vss
+* 430 ohm load
+xload_p vcc out_p vss rppd w=1u l=1.40u
+xload_n vcc out_n vss rppd w=1u l=1.40u
+
+* sampling pair
+xsample_p out_n d_p sample vss npn13G2 Nx=1
+xsample_n out_p d_n sample vss npn13G2 Nx=1
+
+* holding pair
+xhold_p out_n out_p hold vss npn13G2 Nx=1
+xhold_n out_p out_n hold vss npn13G2 Nx=1
+
+* clock pair
+xclock_p sample clock_p tail vss npn13G2 Nx=1
+xclock_n hold clock_n tail vss npn13G2 Nx=1
+.ends divider_rank2_latch
+
+* reset from vdd to vcc levels
+.subckt divider_rank2_level_shift in out vcc vdd vss
+* strong first inverter, since the release delay sets which clock edge starts the chain
+xinvert_p in_bar in vdd vdd sg13_lv_pmos w=8u l=0.13u as=1.44p ad=1.44p ps=16.36u pd=16.36u
+xinvert_n in_bar in vss vss sg13_lv_nmos w=4u l=0.13u as=0.72p ad=0.72p ps=8.36u pd=8.36u
+
+* Wide pull-downs against narrow pull-ups, since the inputs see only vdd at slow. The
+* steering base hangs on out directly, which falls fast at release.
+xpull_n out_bar in vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpull_p out in_bar vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xlatch_n out_bar out vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlatch_p out out_bar vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+.ends divider_rank2_level_shift

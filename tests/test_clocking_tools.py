@@ -1,0 +1,202 @@
+"""Known-answer tests for tools/clocking/clock_chain.py."""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools", "clocking"))
+import clock_chain as chain  # noqa: E402
+
+STEP = 0.25e-12
+PERIOD = 125e-12
+
+
+def grid(stop):
+    return [k * STEP for k in range(int(round(stop / STEP)) + 1)]
+
+
+def square(time, edges, start_high, amplitude=0.3, ramp=10e-12):
+    """Differential square wave with linear edges centred on edges; ramp may be a list."""
+    ramps = ramp if isinstance(ramp, list) else [ramp] * len(edges)
+    values = []
+    for t in time:
+        level = amplitude if start_high else -amplitude
+        for k, edge in enumerate(edges):
+            sign = -1 if (k % 2 == 0) == start_high else 1
+            ramp = ramps[k]
+            if t >= edge + ramp / 2:
+                level = sign * amplitude
+            elif t > edge - ramp / 2:
+                level = sign * amplitude * (t - edge) / (ramp / 2)
+                break
+            else:
+                break
+        values.append(level)
+    return values
+
+
+def divider_edges(rising, falling, trigger, delay_i, delay_q, stop):
+    """Ideal divider: i toggles on rising edges from trigger on, q on the falling edges from
+    the one before trigger on."""
+    before = max(t for t in falling if t < trigger)
+    i_edges = [t + delay_i for t in rising if t >= trigger and t + delay_i < stop]
+    q_edges = [t + delay_q for t in falling if t >= before and t + delay_q < stop]
+    return i_edges, q_edges
+
+
+def chain_waveforms(release=1.103e-9, first_edge=2, stop=4e-9, late_rank=None):
+    """Ideal chain after reset, each rank clocked from the q above and resting at i = 0,
+    q = 1; rank 1's i first rises on the first_edge-th rising clock edge after release."""
+    time = grid(stop)
+    clock_rising = [10e-12 + k * PERIOD for k in range(int(stop / PERIOD))]
+    clock_falling = [t + PERIOD / 2 for t in clock_rising]
+    clock_edges = sorted(clock_rising + clock_falling)
+    values = {"clk": square(time, clock_edges, start_high=False)}
+    trigger = [t for t in clock_rising if t > release][first_edge - 1]
+    rising, falling = clock_rising, clock_falling
+    for rank, (delay_i, delay_q) in enumerate(((16e-12, 17e-12), (28e-12, 29e-12),
+                                               (41e-12, 42e-12)), 1):
+        extra = 60e-12 if rank == late_rank else 0.0
+        i_edges, q_edges = divider_edges(rising, falling, trigger, delay_i + extra,
+                                         delay_q, stop)
+        values[f"i{rank}"] = square(time, i_edges, start_high=False)
+        values[f"q{rank}"] = square(time, q_edges, start_high=True)
+        rising, falling = q_edges[1::2], q_edges[0::2]
+        trigger = rising[0] if rising else None
+    values["reset"] = [1.2 if t < release else 0.0 for t in time]
+    for name in ("clk", "i1", "q1", "i2", "q2", "i3", "q3"):
+        values[name + "_p"] = [2.35 + 0.5 * v for v in values[name]]
+    values["vcc"] = [2.5] * len(time)
+    values["vdd"] = [1.2] * len(time)
+    for current in ("current_vcc_buffer", "current_vcc_rank1", "current_vcc_rank2",
+                    "current_vcc_rank3", "current_vdd_rank1", "current_vdd_rank2",
+                    "current_vdd_rank3"):
+        values[current] = [0.0] * len(time)
+    values["current_vcc_buffer"] = [-5.6e-3] * len(time)
+    values["current_vcc_rank1"] = [-3.0e-3] * len(time)
+    values["current_vdd_rank1"] = [-1.0e-3] * len(time)
+    return time, values
+
+
+def edge_table(time, values):
+    return {(name, direction): chain.crossings(time, values[name], 0.0, direction)
+            for name in ("clk", "i1", "q1", "i2", "q2", "i3", "q3")
+            for direction in (+1, -1, 0)}
+
+
+def test_crossings_of_a_sine():
+    time = grid(400e-12)
+    sine = [math.sin(2 * math.pi * t / PERIOD) for t in time]
+    rising = chain.crossings(time, sine, 0.0, +1)
+    falling = chain.crossings(time, sine, 0.0, -1)
+    assert rising == pytest.approx([125e-12, 250e-12, 375e-12], abs=0.05e-12)
+    assert falling == pytest.approx([62.5e-12, 187.5e-12, 312.5e-12], abs=0.05e-12)
+
+
+def test_edge_time_takes_the_slower_edge_in_either_order():
+    time = grid(400e-12)
+    # 20 to 80 % of a linear 40 ps ramp is 24 ps, of a 10 ps ramp 6 ps
+    slow_rise = square(time, [100e-12, 250e-12], False, ramp=[40e-12, 10e-12])
+    slow_fall = square(time, [100e-12, 250e-12], False, ramp=[10e-12, 40e-12])
+    fast = square(time, [100e-12, 250e-12], False, ramp=10e-12)
+    assert chain.edge_time(time, slow_rise, 0, 400e-12) == pytest.approx(24e-12, abs=0.3e-12)
+    assert chain.edge_time(time, slow_fall, 0, 400e-12) == pytest.approx(24e-12, abs=0.3e-12)
+    assert chain.edge_time(time, fast, 0, 400e-12) == pytest.approx(6e-12, abs=0.3e-12)
+
+
+def test_swing_is_peak_to_peak():
+    time = grid(100e-12)
+    wave = [2.5 - 0.15 * (1 + math.cos(2 * math.pi * t / 50e-12)) for t in time]
+    assert chain.swing(time, wave, 0, 100e-12) == pytest.approx(0.3, abs=1e-4)
+
+
+def test_chain_delays_and_reset_of_a_good_chain():
+    time, values = chain_waveforms()
+    figures = chain.measure(time, values, 2e-9, 3.9e-9, first_edge=2)
+    assert figures["delay_i1_ps"] == pytest.approx(16, abs=0.3)
+    # q1 moves half a clock period after i1's clock edge
+    assert figures["delay_q1_ps"] == pytest.approx(62.5 + 17, abs=0.3)
+    # rank 2 runs from q1, which moves on falling clock edges
+    assert figures["delay_i2_ps"] == pytest.approx(62.5 + 17 + 28, abs=0.3)
+    assert figures["delay_q2_ps"] == pytest.approx(62.5 + 17 + 29, abs=0.3)
+    assert figures["delay_i3_ps"] == pytest.approx(62.5 + 17 + 29 + 41, abs=0.3)
+    assert figures["delay_q3_ps"] == pytest.approx(62.5 + 17 + 29 + 42, abs=0.3)
+    assert figures["stage_delay_i2_ps"] == pytest.approx(28, abs=0.3)
+    assert figures["reset_state_ok"] == 1
+    assert figures["power_mw_clock_buffer"] == pytest.approx(14.0, rel=1e-6)
+    assert figures["power_mw_divider_rank1"] == pytest.approx(7.5 + 1.2, rel=1e-6)
+    assert figures["power_mw_divider_rank2"] == 0
+
+
+def test_reset_fails_on_the_wrong_clock_edge():
+    time, values = chain_waveforms(first_edge=3)
+    edges = edge_table(time, values)
+    steady = {"i1": 16e-12, "i2": 28e-12, "i3": 41e-12}
+    assert chain.reset_check(time, values, edges, 3, steady) == 1
+    assert chain.reset_check(time, values, edges, 2, steady) == 0
+
+
+def test_reset_fails_on_a_late_first_edge():
+    time, values = chain_waveforms(late_rank=2)
+    edges = edge_table(time, values)
+    steady = {"i1": 16e-12, "i2": 28e-12, "i3": 41e-12}
+    assert chain.reset_check(time, values, edges, 2, steady) == 0
+
+
+def test_reset_fails_when_a_rank_starts_inverted():
+    time, values = chain_waveforms()
+    values["i3"] = [-v for v in values["i3"]]
+    edges = edge_table(time, values)
+    steady = {"i1": 16e-12, "i2": 28e-12, "i3": 41e-12}
+    assert chain.reset_check(time, values, edges, 2, steady) == 0
+
+
+def test_reset_that_never_falls_is_an_error():
+    time, values = chain_waveforms()
+    values["reset"] = [1.2] * len(time)
+    with pytest.raises(chain.MeasureError):
+        chain.reset_check(time, values, edge_table(time, values), 2, {})
+
+
+def test_wrdata_with_a_missing_column_fails(tmp_path):
+    path = tmp_path / "clocks.txt"
+    path.write_text(" ".join(["0"] * (2 * len(chain.COLUMNS) - 2)) + "\n")
+    with pytest.raises(chain.MeasureError):
+        chain.load_wrdata(str(path))
+
+
+def test_garbled_wrdata_fails(tmp_path):
+    path = tmp_path / "clocks.txt"
+    row = ["0"] * (2 * len(chain.COLUMNS))
+    row[3] = "nan?"
+    path.write_text(" ".join(row) + "\n" + " ".join(row) + "\n")
+    with pytest.raises(chain.MeasureError):
+        chain.load_wrdata(str(path))
+
+
+def test_wrdata_with_nan_fails(tmp_path):
+    path = tmp_path / "clocks.txt"
+    row = ["0"] * (2 * len(chain.COLUMNS))
+    row[5] = "nan"
+    path.write_text(" ".join(row) + "\n" + " ".join(row) + "\n")
+    with pytest.raises(chain.MeasureError):
+        chain.load_wrdata(str(path))
+
+
+def test_missing_file_prints_a_failing_figure(tmp_path, capsys):
+    assert chain.main([str(tmp_path / "absent.txt")]) == 1
+    assert "reset_state_ok = 0" in capsys.readouterr().out
+
+
+def test_wrdata_round_trip(tmp_path):
+    time, values = chain_waveforms(stop=2e-9)
+    path = tmp_path / "clocks.txt"
+    with open(path, "w") as handle:
+        for k, t in enumerate(time):
+            handle.write(" ".join(f"{t:.6e} {values[name][k]:.6e}" for name in chain.COLUMNS))
+            handle.write("\n")
+    loaded_time, loaded = chain.load_wrdata(str(path))
+    assert loaded_time[-1] == pytest.approx(2e-9)
+    assert loaded["current_vcc_buffer"][0] == pytest.approx(-5.6e-3)
