@@ -1,0 +1,188 @@
+Slicer bank
+===========
+
+The slicer bank takes the CTLE's output and the 8 GHz clock, and makes three 8 Gb/s CML
+streams: the even data, the odd data and the error bit. Every stage is an npn13G2 HBT latch on
+vcc with tails from the ``bias_tail`` line, and the block sits in ``spice/slicer_bank.spice``.
+
+===========================  =========  ======================================================
+Port                         Direction  Level
+===========================  =========  ======================================================
+in_p, in_n                   in         CTLE output, common mode vcc - 0.5 V, up to 400 mV
+                                        differential peaks
+clk_p, clk_n                 in         8 GHz CML from clock_buffer, high at vcc, 300 mV swing
+even_p, even_n               out        CML, high at vcc, 300 mV swing
+odd_p, odd_n                 out        CML, high at vcc, 300 mV swing
+error_p, error_n             out        CML, high at vcc, 300 mV swing
+threshold0 .. threshold5     in         error threshold code at vdd levels, threshold5 is the
+                                        MSB
+vcc, vdd, vss                supply     2.5 V, 1.2 V, ground
+bias_tail                    in         gate line of the 100 uA tail unit
+===========================  =========  ======================================================
+
+Samplers
+--------
+
+The even sampler is a master-slave flip-flop that takes its bit on the rising edge of
+``clk_p - clk_n``. Its master is transparent while the clock is low and holds from the rising
+edge, and the slave passes the held bit on while the clock is high. The odd sampler's master
+holds from the falling edge, and a third latch retimes its bit to the rising edge. After the
+rising edge at which even bit b(2k) appears, the odd output therefore carries b(2k-1), as
+``doc/levels.rst`` requires. Both masters take their input from one data preamplifier with a
+gain of about 3.8. The error sampler has the even sampler's timing behind its own
+preamplifier.
+
+Every latch has the usual three pairs: a track pair on the data, a cross-coupled hold pair, and a
+clock pair below them that steers the tail from one to the other. Latches that drive an output
+run at 800 uA (eight ``bias_tail`` units) into 375 ohm for the 300 mV swing. The masters run at
+800 uA into 250 ohm, and the odd slave and the error master at 600 uA into 333 ohm, all with a
+200 mV swing. The smaller swing speeds up the masters' track phase and keeps the hold pairs
+0.1 V further from saturation.
+
+Every latch carries a pair of neutralizing junctions (an npn13G2 with its emitter on its base)
+from each input to its own side of the output. They cancel the Cbc of the track pair, which
+otherwise kicks the stage in front back towards its last decision just as it starts to
+regenerate. Without them the data samplers showed 3.6 mV of hysteresis
+(``doc/design_notes/slicer-hysteresis.rst``).
+
+Clock levels
+------------
+
+The clock pairs sit under track pairs whose emitters follow the input, about one Vbe below
+vcc - 0.5 V. A clock shifted by one Vbe alone would leave them at 0.35 V Vce with their
+base-collector junctions 0.5 V forward, so each side of the clock goes through an emitter
+follower and a 1 kohm rppd, which adds 0.3 V at 300 uA. A cap_cmim of about 290 fF across the
+resistor carries the edges. The shifted clock swings about 230 mV on each side, which still
+switches the 800 uA tails fully.
+
+Offset
+------
+
+The data preamplifier sets the input-referred offset. The kit draws the npn13G2 emitter area
+once per instance with a 10 % sigma, whatever Nx or m is set to, so a single pair has about
+3.7 mV of Vbe mismatch (1 sigma) and would use up the specification's 12.5 mV at three sigma. We
+place six separate devices on each side of the preamplifier, which brings this to about 1.5 mV.
+The masters decide while their outputs are still only a few times their input, so their own
+hold pairs refer almost undivided to the master's input, and the preamplifier's gain is what
+divides them (``doc/design_notes/slicer-offset-outliers.rst``). Load resistor mismatch adds
+little, because a resistor error of dR/R refers to the input as dR/R times 2 kT/q.
+
+Error sampler and threshold DAC
+-------------------------------
+
+The error bit is 1 when ``in_p - in_n`` is above the threshold. The error sampler's
+preamplifier is an npn13G2 pair with split 200 uA tails and a 2.5 kohm rppd between its
+emitters, so it stays linear across the whole 0 to 400 mV range. Its loads hang from a
+common-mode resistor that puts the outputs (``a_p``, ``a_n``) near vcc - 0.35 V, high enough
+that the input pair keeps its Vce on the largest input peaks. The gain is about 0.4.
+
+The DAC steers current between the two loads. Each code unit is a hv NMOS of about 2.2 uA whose
+gate line comes from a bank of 46 units taking 100 uA from a PMOS mirror of one ``bias_tail``
+unit. A fixed group of 63 units always pulls on ``a_p``, and bit k adds 2^k units to ``a_p`` or
+to ``a_n``. At code 0 both sides carry 63 units and the threshold is zero. Each code step moves
+2.2 uA from one side to the other, which the degenerated pair balances with an input of about
+6.3 mV. Two npn13G2V cascodes keep the units' drain capacitance off the preamplifier outputs.
+Every unit stands on an lv NMOS switch of width proportional to its current, the reference bank
+included, so all units see the same small drop. The switches sit at the bottom of the stack,
+below 0.5 V, so the codes drive them at vdd levels without a level shifter, and an lv inverter
+makes each bit's complement.
+
+Note that the threshold scales with the rppd sheet resistance, about 10 % at the slow and fast
+corners. The threshold loop in rx_logic takes that out.
+
+Power
+-----
+
+=================================  ===========
+Part                               vcc current
+=================================  ===========
+five latches at 800 uA             4.0 mA
+two latches at 600 uA              1.2 mA
+data preamplifier                  0.8 mA
+clock followers                    0.6 mA
+error preamplifier                 0.4 mA
+DAC and its reference              0.48 mA
+=================================  ===========
+
+The codes draw only leakage from vdd. The slicer bench measures 18.2 mW at typical against a
+budget of 20 mW.
+
+Benches
+-------
+
+``benches/offset.sp`` runs the clock at 8 GHz and ramps the input from -10 mV to +10 mV and back,
+0.2 mV a clock period, through 50 ohm per side. The decisions are counted on each half of the
+ramp, which gives a trip point going up and one coming down with 0.2 mV resolution.
+``offset_mv`` is their mean for the even sampler and ``hysteresis_mv`` their difference.
+``offset_odd_mv`` and ``hysteresis_odd_mv`` are the same for the odd sampler. The
+specification's row runs this bench on 16 mismatch samples at typical.
+
+``benches/slicer.sp`` drives the block from a 50 ohm source with 15 ps edges, PRBS7 at 16 Gb/s
+and 150 mV differential peaks, with the clock through 50 ohm per side and its rising edges on
+the centres of the even bits. Each output is loaded with an npn13G2 pair and 40 um of wire. The
+bench prints:
+
+==========================  =========================================================
+Figure                      Meaning
+==========================  =========================================================
+errors, bits_compared       even and odd decisions against the sent PRBS7, 127 bits
+output_least_mv             least differential output at the read instants
+clock_to_output_ps          rising clock edge to the even output's crossing, mean
+clock_to_output_odd_ps      the same for the odd output
+power_mw                    the block's vcc and vdd power during the PRBS run
+sensitivity_mv              least amplitude from 150, 20, 10, 5 and 2 mV that, with
+                            every larger one, gives no error
+threshold_code32_mv         error sampler trip point at code 32, ramp up and down
+threshold_code63_mv         the same at code 63
+dac_nonmonotonic_steps      DAC steps of a_p - a_n that do not move the right way
+dac_least_step_ratio        least DAC step over the mean step
+vce_least_v, vce_largest_v  extreme Vce of the active npn13G2 over 20 bits of PRBS7
+==========================  =========================================================
+
+Both decks hand their waveforms to ``tools/slicer/slicer_check.py``, whose tests are in
+``tests/test_slicer_tools.py``. The Vce check reads the schematic's node names, so it will need
+the extracted netlist's names once the block is drawn.
+
+Results
+-------
+
+All figures are from the schematic, run with ``signoff sim signoff/quillane.toml BENCH``.
+
+The offset bench on 16 mismatch samples at typical gives:
+
+=============  =========  ===========  ==================  ===================
+Sampler        Mean       Sigma        Mean +- 3 sigma     Hysteresis, range
+=============  =========  ===========  ==================  ===================
+even           0.66 mV    2.89 mV      -8.00 to 9.31 mV    0.44 to 1.32 mV
+odd            0.24 mV    2.56 mV      -7.45 to 7.93 mV    0.39 to 1.19 mV
+=============  =========  ===========  ==================  ===================
+
+The even figure is the specification's row (at most 12.5 mV). It misses our own target of 8 mV
+at three sigma by 1.3 mV. An earlier run of the same design, whose draws differed because the
+bias generator then held one more device, gave sigmas of 2.16 mV (even) and 2.92 mV (odd), so
+16 samples pin sigma down only to about 20 %. Without mismatch the offsets stay within 0.4 mV
+at all three corners, and the hysteresis is at most 1.4 mV, most of it thermal.
+
+The slicer bench gives at each corner:
+
+==========================  =========  =========  =========
+Figure                      typical    slow       fast
+==========================  =========  =========  =========
+errors (of 122 compared)    0          0          0
+output_least_mv             255        254        249
+clock_to_output_ps          18.9       23.1       14.9
+power_mw                    18.2       16.6       19.8
+sensitivity_mv              2          2          2
+threshold_code32_mv         199.9      219.3      183.4
+threshold_code63_mv         399.3      438.1      365.1
+dac_nonmonotonic_steps      0          0          0
+dac_least_step_ratio        0.995      0.991      0.998
+vce_least_v                 0.42       0.36       0.48
+vce_largest_v               1.36       1.35       1.38
+==========================  =========  =========  =========
+
+The slow column was run before the last change to ``bias_generator``, the others after it. The
+sensitivity is the least amplitude tried, and a noiseless transient proves no error rate.
+The least Vce is below the 0.6 V floor of ``doc/levels.rst``, on the pairs of the latches that
+swing 300 mV (``doc/design_notes/slicer-latch-vce.rst``). The DAC figures are taken without
+mismatch.

@@ -1,0 +1,239 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools" / "slicer"))
+
+import slicer_check  # noqa: E402
+from slicer_check import MeasureError  # noqa: E402
+
+PERIOD = 125e-12
+UNIT = PERIOD / 2
+START = 1e-9
+DELAY = 20e-12
+SWING = 0.3
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def clock_wave(time, first_rise=START + UNIT / 2):
+    return np.sin(2 * math.pi * (time - first_rise) / PERIOD)
+
+
+def step_output(time, moments, bits):
+    """+SWING or -SWING after each moment, by the bit taken there."""
+    output = np.full_like(time, -SWING)
+    for moment, bit in zip(moments, bits):
+        output[time >= moment] = SWING if bit else -SWING
+    return output
+
+
+# ramp sampler
+
+def ramp_case(offset, hysteresis, phase="rising"):
+    time = np.arange(0, 26.2e-9, 1e-12)
+    ramp = np.interp(time, [0, 1e-9, 13.5e-9, 26e-9], [-0.01, -0.01, 0.01, -0.01])
+    rising = START + UNIT / 2 + PERIOD * np.arange(-8, 200)
+    rising = rising[(rising > 0) & (rising < time[-1])]
+    moments, bits, state = [], [], 0
+    for edge in rising:
+        deciding = edge - PERIOD / 2 if phase == "falling" else edge
+        level = np.interp(deciding, time, ramp)
+        trip = offset + hysteresis / 2 if state == 0 else offset - hysteresis / 2
+        state = int(level > trip)
+        moments.append(edge + DELAY)
+        bits.append(state)
+    return {"time": time, "clock": clock_wave(time), "sampler": step_output(time, moments, bits),
+            "input": ramp}
+
+
+@pytest.mark.parametrize("offset, hysteresis", [(3e-3, 1e-3), (-4e-3, 0.0), (0.5e-3, 2e-3)])
+def test_trip_known_offset(offset, hysteresis):
+    up, down = slicer_check.trip(ramp_case(offset, hysteresis), "sampler", "rising", 1.1e-9)
+    assert (up + down) / 2 == pytest.approx(offset, abs=0.15e-3)
+    assert up - down == pytest.approx(hysteresis, abs=0.25e-3)
+
+
+def test_trip_falling_phase():
+    data = ramp_case(-2e-3, 0.0, phase="falling")
+    up, down = slicer_check.trip(data, "sampler", "falling", 1.1e-9)
+    assert (up + down) / 2 == pytest.approx(-2e-3, abs=0.15e-3)
+
+
+def test_trip_needs_a_change():
+    data = ramp_case(0.0, 0.0)
+    data["sampler"] = np.full_like(data["time"], -SWING)
+    with pytest.raises(MeasureError):
+        slicer_check.trip(data, "sampler", "rising", 1.1e-9)
+
+
+def test_trip_out_of_ramp():
+    with pytest.raises(MeasureError):
+        slicer_check.trip(ramp_case(20e-3, 0.0), "sampler", "rising", 1.1e-9)
+
+
+def test_trip_inverted_output():
+    data = ramp_case(1e-3, 0.0)
+    data["sampler"] = -data["sampler"]
+    with pytest.raises(MeasureError):
+        slicer_check.trip(data, "sampler", "rising", 1.1e-9)
+
+
+# PRBS comparison
+
+def prbs_case(odd_shift=-1, invert_even=False, delay=DELAY):
+    bits = slicer_check.prbs7(127)
+    time = np.arange(0, START + 130 * UNIT, 1e-12)
+    rising = START + UNIT / 2 + PERIOD * np.arange(-8, 70)
+    rising = rising[(rising > 0) & (rising < time[-1])]
+    even, odd, moments = [], [], []
+    for edge in rising:
+        index = math.floor((edge - START) / UNIT)
+        pick = lambda k: bits[k] if 0 <= k < 127 else 0  # noqa: E731
+        even.append(pick(index) ^ invert_even)
+        odd.append(pick(index + odd_shift))
+        moments.append(edge + delay)
+    return {"time": time, "clock": clock_wave(time), "even": step_output(time, moments, even),
+            "odd": step_output(time, moments, odd)}
+
+
+def test_prbs7_period():
+    bits = slicer_check.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert all(bits[k:k + 127] != bits[:127] for k in range(1, 127))
+
+
+def test_compare_clean():
+    errors, compared, least, delays = slicer_check.compare(prbs_case(), START, UNIT, 127, 4)
+    assert errors == 0
+    assert compared >= 115
+    assert least == pytest.approx(SWING)
+    assert delays["even"] == pytest.approx(DELAY, abs=1e-12)
+    assert delays["odd"] == pytest.approx(DELAY, abs=1e-12)
+
+
+def test_compare_odd_bit_order():
+    errors, compared, _, _ = slicer_check.compare(prbs_case(odd_shift=+1), START, UNIT, 127, 4)
+    assert errors > compared / 8
+
+
+def test_compare_inverted():
+    errors, compared, _, _ = slicer_check.compare(prbs_case(invert_even=True), START, UNIT, 127, 4)
+    assert errors >= compared / 2 - 2
+
+
+def test_delay_scales():
+    _, _, _, delays = slicer_check.compare(prbs_case(delay=40e-12), START, UNIT, 127, 4)
+    assert delays["even"] == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_compare_silent_output():
+    data = prbs_case()
+    data["odd"] = np.full_like(data["time"], SWING)
+    with pytest.raises(MeasureError):
+        slicer_check.compare(data, START, UNIT, 127, 4)
+
+
+# sensitivity over files
+
+def test_sensitivity_order(tmp_path):
+    good = write(tmp_path / "good", prbs_case())
+    bad = write(tmp_path / "bad", prbs_case(invert_even=True))
+    runs = {0.15: good, 0.02: good, 0.01: bad, 0.005: good}
+    assert slicer_check.sensitivity(runs, START, UNIT, 127, 4) == 0.02
+    backwards = dict(reversed(list(runs.items())))
+    assert slicer_check.sensitivity(backwards, START, UNIT, 127, 4) == 0.02
+    assert slicer_check.sensitivity({0.15: good, 0.002: good}, START, UNIT, 127, 4) == 0.002
+    with pytest.raises(MeasureError):
+        slicer_check.sensitivity({0.15: bad, 0.02: good}, START, UNIT, 127, 4)
+
+
+# power
+
+def test_power_known():
+    time = np.linspace(0, 10e-9, 101)
+    data = {"time": time, "current_vcc": np.full_like(time, 2e-3), "supply_vcc": np.full_like(time, 2.5),
+            "current_vdd": np.full_like(time, 1e-4), "supply_vdd": np.full_like(time, 1.2)}
+    supplies = {"current_vcc": "supply_vcc", "current_vdd": "supply_vdd"}
+    assert slicer_check.power(data, supplies, 1e-9) == pytest.approx(5.12e-3)
+    data["current_vcc"] = -data["current_vcc"]
+    with pytest.raises(MeasureError):
+        slicer_check.power(data, supplies, 1e-9)
+    with pytest.raises(MeasureError):
+        slicer_check.power(data, {"current_vcc": "vcc"}, 1e-9)
+
+
+# threshold DAC
+
+def dac_files(tmp_path, levels):
+    for code, level in enumerate(levels):
+        write(tmp_path / f"dac_{code}", {"v(vcc)": np.array([2.5]), "preamp": np.array([level])})
+    return str(tmp_path / "dac_")
+
+
+def test_dac_monotonic(tmp_path):
+    levels = -0.003 * np.arange(64)
+    steps = slicer_check.dac_steps(dac_files(tmp_path, levels), 64)
+    assert np.all(steps > 0)
+    assert steps.mean() == pytest.approx(0.003)
+
+
+def test_dac_swapped_codes(tmp_path):
+    levels = -0.003 * np.arange(64)
+    levels[[31, 32]] = levels[[32, 31]]
+    steps = slicer_check.dac_steps(dac_files(tmp_path, levels), 64)
+    assert np.count_nonzero(steps <= 0) == 1
+
+
+def test_dac_missing_code(tmp_path):
+    prefix = dac_files(tmp_path, -0.003 * np.arange(63))
+    with pytest.raises(MeasureError):
+        slicer_check.dac_steps(prefix, 64)
+
+
+# files and the command line
+
+def test_load_garbled(tmp_path):
+    path = tmp_path / "garbled"
+    path.write_text("time clock\n0 1\n1e-12 x\n")
+    with pytest.raises(MeasureError):
+        slicer_check.load(path)
+    path.write_text("time clock\n0 1\n1e-12\n")
+    with pytest.raises(MeasureError):
+        slicer_check.load(path)
+    path.write_text("clock time\n0 1\n1e-12 2\n")
+    with pytest.raises(MeasureError):
+        slicer_check.load(path)
+    with pytest.raises(MeasureError):
+        slicer_check.load(tmp_path / "absent")
+
+
+def test_command_line_failure(tmp_path, capsys):
+    assert slicer_check.main(["trip", str(tmp_path / "absent"), "--output", "even",
+                              "--name", "offset_mv"]) == 1
+    assert capsys.readouterr().out.startswith("Error:")
+    with pytest.raises(SystemExit):
+        slicer_check.main(["prbs", "file", "--start", "1e-9"])
+    assert capsys.readouterr().out.startswith("Error:")
+
+
+def test_command_line_trip(tmp_path, capsys):
+    path = write(tmp_path / "ramp", ramp_case(2e-3, 1e-3))
+    assert slicer_check.main(["trip", str(path), "--output", "sampler", "--after", "1.1e-9",
+                              "--name", "offset_mv", "--hysteresis", "hysteresis_mv"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["offset_mv"]) == pytest.approx(2.0, abs=0.15)
+    assert float(lines["hysteresis_mv"]) == pytest.approx(1.0, abs=0.25)
