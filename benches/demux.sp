@@ -1,4 +1,5 @@
 demux: demux tree from bench slicer outputs and an 8 GHz bench clock
+* written by tools/demux/write_bench.py
 
 .include ../spice/demux_tree.spice
 

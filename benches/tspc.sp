@@ -1,10 +1,11 @@
 * quillane tspc bench: PRBS7 through cml_to_cmos into tspc_demux_1to4, with clock_driver and tspc_divider
+* written by tools/cmos/tspc_bench.py
 
 .include ../spice/tspc_demux_1to4.spice
 
 * The data-to-clock phase that the demux tree delivers, from a data change at the CML data
 * input to the next rising zero crossing of the CML 1 GHz clock.
-.param clock_delay_ps = 500
+.param clock_delay_ps = 355
 
 * supplies and reference
 vcc vcc 0 {vcc}

@@ -73,8 +73,9 @@ legs are rhigh, so the ratio does not move with the corner, and the highest gate
 gate. Every other lv node sits between vss and vdd.
 
 The delay is well above the 60 ps that was aimed at, for the reasons given in
-``design_notes/cmos-converter-delay.rst``. The data and clock converters are the same cell, so
-their delays cancel in the demux timing.
+``design_notes/cmos-converter-delay.rst``. The clock takes a converter and a clock_driver, so
+the TSPC clock arrives 200 to 300 ps later than data that crossed at the same time. The tspc
+bench measures the resulting capture margin.
 
 clock_driver
 ------------
@@ -133,9 +134,26 @@ clk1 edges, 10 to 90 %, rise / fall         61 / 58 ps     82 / 80 ps     45 / 4
 clk250 edges, 10 to 90 %, rise / fall       59 / 56 ps     81 / 78 ps     44 / 43 ps
 ==========================================  =============  =============  =============
 
-With the bench's clock_delay_ps of 500, clk1 rises about 720 ps (typical), 780 ps (slow) and
-680 ps (fast) after the data changes at the flop's d input. A value near 280 ps would put the
-edge in the middle of the bit at typical.
+The demux tree sends c1 about 355 ps after its streams change (clock_delay_ps, demux bench,
+328 to 377 ps over the corners). The clock path then takes 200 to 300 ps longer than a data
+converter, so clk1 rises about 0.4 of a bit before the next data edge at the flops' d inputs. A
+value near 270 ps would put the edge in the middle of the bit at typical, but the divider only
+offers phases a quarter period apart, and the nearest other one is about 90 ps. See
+``design_notes/timing-tspc-phase.rst``.
+
+=========  ==============  ================  ================  ==============
+Corner     capture_margin  capture_setup_ps  capture_hold_ps   run
+=========  ==============  ================  ================  ==============
+typical    0.409           562               409               tspc_typical
+slow       0.339           581               339               tspc_slow
+fast       0.449           509               449               tspc_fast
+=========  ==============  ================  ================  ==============
+
+These are ``signoff sim`` runs of benches/tspc.sp at clock_delay_ps = 355 (schematic). The slow
+corner is the tightest, because its clock path is the slowest and the capture sits late in the
+bit. The demux bench's own values at slow (328 ps) and fast (377 ps, 393 ps for e) move the
+edge by less than 40 ps. Hand runs of the same deck (schematic) at slow with 328 ps and at fast
+with 393 ps gave capture_margin 0.366 and 0.411, both with no errors.
 
 We also ran the bench by hand at other values of clock_delay_ps (schematic). The table gives the
 errors, with a dash where no run was made.
@@ -176,17 +194,30 @@ sg13g2_buf_16 input, 17 fF). That gives 386 fF added on clk1 and 391 fF on clk25
 
 The data-to-clock phase is one parameter, ``clock_delay_ps``, the time from a data change at
 the CML data input to the next rising zero crossing of the CML 1 GHz clock at its converter's
-input. It is set to 500 for now, the clock phase inverted against the rank-3 data clock. It
-will be set to the value that the demux tree delivers.
+input. The demux bench measures the same delay at the tree's outputs, from a stream change to
+the next rising crossing of c1. The tspc bench uses 355 ps, the typical value. The slow and
+fast corners of the demux bench differ from it by less than 30 ps, which moves the capture
+margin by less than 0.03.
 
 The checks read q0 to q3 at each of 19 clk250 edges after 20 ns, compare 72 bits with the PRBS7
 bits sent, and search only for the start of the word in the sequence. A swapped or reversed
 output therefore fails at every alignment. A failed measure voids the run, both in signoff and
 in ``tools/cmos/figures.py``.
 
+For the capture margin the checks write clk1, data_out and stream_out to ``capture_waves.txt``
+and call ``tools/cmos/capture_margin.py`` over the compared window. It takes every rising clk1
+crossing and the nearest data crossing on each side, both at vdd/2. A data edge more than one
+bit away does not count, so a run of equal bits does not read as extra margin. The d inputs of
+shift1 to shift3 are left out, because they move one clock-to-q after clk1 by design. If the
+script cannot run it prints an ngspice-style error, which voids the run.
+
 =====================  ====================================================================
 Figure                 Meaning
 =====================  ====================================================================
+capture_margin         least distance from a rising clk1 edge to a data edge at the d input
+                       of shift0 or of the lone flop, in 1 ns bits, over the compared window
+capture_setup_ps       least time from a data edge to the next rising clk1 edge
+capture_hold_ps        least time from a rising clk1 edge to the next data edge
 errors                 bits that differ from PRBS7 at the best word start
 bits_compared          72
 first_bit              index of the bit sent that q0 holds in the first compared word
@@ -204,15 +235,22 @@ power_converter_uw     vdd power of the data converter; power_driver1_uw, power_
 
 Results from ``signoff sim`` at the three corners, schematic:
 
-=========  ======  =============  ===============  =============  ==========  ===========
-Corner     errors  bits_compared  power_demux_uw   power_flop_uw  driver1 uW  driver250 uW
-=========  ======  =============  ===============  =============  ==========  ===========
-typical    0       72             79.6             20.4           1120        275
-slow       0       72             70.1             18.2           991         244
-fast       0       72             90.3             22.9           1263        310
-=========  ======  =============  ===============  =============  ==========  ===========
+=========  ======  =============  =========  ==============  ===============  =============  ==========  ===========
+Corner     errors  bits_compared  first_bit  capture_margin  power_demux_uw   power_flop_uw  driver1 uW  driver250 uW
+=========  ======  =============  =========  ==============  ===============  =============  ==========  ===========
+typical    0       72             14         0.409           79.6             20.4           1120        275
+slow       0       72             14         0.339           70.1             18.1           991         244
+fast       0       72             18         0.449           89.9             23.2           1263        310
+=========  ======  =============  =========  ==============  ===============  =============  ==========  ===========
+
+These runs (tspc_typical, tspc_slow and tspc_fast) use clock_delay_ps = 355. At fast the first
+compared clk250 edge falls one clk250 cycle later than at the other corners, so first_bit is
+four higher.
 
 The checks have known-answer tests in ``tests/test_cmos_tools.py``, run with
 ``python3 -m pytest tests/test_cmos_tools.py``. They drive the same control lines with ideal
 waveforms whose delays, duty cycles, edge times and supply loads are known, and check that a
-wrong bit, swapped outputs, a swapped clock edge and a missing or flat clk250 are caught.
+wrong bit, swapped outputs, a swapped clock edge and a missing or flat clk250 are caught. The
+capture margin has its own tests on ideal waveforms, which check a known margin, a clk1
+inverted so that its falling edge would be taken, the worse of the two d inputs in either
+order, and a missing or garbled input.

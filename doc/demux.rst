@@ -75,12 +75,16 @@ fast corners. The demux bench measures this at the cells' own pins as the least 
 any clock edge to a data edge within one bit of it, over every input of the rank.
 
 c1, the 1 GHz phase for the CMOS side, is q3 inverted (rank 3's divider output with p and n
-swapped). The streams change shortly after q3 rises. The clock converter and the 1 GHz
-clock_driver take about 150 ps to the TSPC clock pins, and the data converters take about 60 ps,
-so c1 rising half a bit after q3 puts the TSPC edge near the middle of each 1 ns bit. The bench
-checks this as ``margin_tspc``. Only the difference of the two delays matters, the 90 ps of the
-clock driver, because the data and clock converters are the same cell. So the converters'
-measured delay, longer than 60 ps (``doc/cmos.rst``), cancels.
+swapped). The rank 3 cells change their outputs about 150 ps after q3 rises, so c1 rises about
+355 ps after the streams change. The clock converter and clock_driver take 200 to 300 ps longer
+than a data converter (``doc/cmos.rst``), so clk1 rises about 0.4 of a bit before the next data
+edge at the TSPC flops. The bench reports this phase as ``clock_delay_ps``, and the tspc bench
+runs at that value and measures the capture margin at the flops.
+
+Taking c1 from i3 instead moves it a quarter period earlier, which leaves the TSPC edge only
+about 0.3 of a bit after the last data edge (``design_notes/timing-tspc-phase.rst``). No divider
+phase puts the edge exactly at mid-bit. The later of the two is the safer side, because the flops
+fail once clk1 rises within about 100 ps after their d input changes.
 
 Testbench
 ---------
@@ -104,16 +108,21 @@ are in ``tests/test_demux_tools.py``. It prints:
 ==================  ===========================================================================
 Figure              Meaning
 ==================  ===========================================================================
-errors,             bit errors and bits over the sixteen streams, read 90 ps after c1 rises and
+errors,             bit errors and bits over the sixteen streams, read 224 ps after c1 rises and
 bits_compared       compared with the stream map at the best word alignment
 errors_e,           the same for e against the error sample of the bit on s14
 bits_compared_e
 margin_rank1..3     least clock-to-data distance at each rank's inputs, as a share of its bit
-margin_tspc         least distance from the TSPC read instant to a stream or e edge, in 1 ns
+clock_delay_ps      from a change of a stream or e to the next rising crossing of c1, median,
+                    with the least and most as clock_delay_min_ps and clock_delay_max_ps
 latency_ps          slicer sampling edge of the bit on s14 to the change of s14
 first_word          the word alignment found
 power_mw            the tree's own vcc and vdd power (cells, dividers, decimator)
 ==================  ===========================================================================
+
+The read instant, 224 ps after c1 rises, is the clock converter and driver (364 ps) less a data
+converter (140 ps) at typical, from the tspc bench. It stands in for the TSPC capture, whose
+own margin is measured in the tspc bench.
 
 The word alignment is searched, but the order of the streams is not. PRBS7 repeats after 127
 bits, one less than eight words, so streams renumbered by one would match again eight words
@@ -123,23 +132,30 @@ alignments out, so a misnumbered tree shows errors either way.
 Results
 -------
 
-``benches/demux.sp`` at each corner, schematic, 144 data bits and 9 error bits compared:
+``benches/demux.sp`` at each corner, schematic, with c1 taken from q3 as above (runs
+demux_q3_typical, demux_q3_slow and demux_q3_fast). Where the first read instant falls relative
+to the start of the compared part decides whether 9 or 10 words are compared.
 
-================  ========  ========  ========
-Figure            typical   slow      fast
-================  ========  ========  ========
-errors            0         0         0
-bits_compared     144       144       144
-errors_e          0         0         0
-bits_compared_e   9         9         9
-margin_rank1      0.463     0.491     0.426
-margin_rank2      0.495     0.492     0.498
-margin_rank3      0.477     0.479     0.476
-margin_tspc       0.443     0.416     0.466
-latency_ps        696       745       655
-first_word        3         3         3
-power_mw          54.7      51.8      57.7
-================  ========  ========  ========
+===================  ========  ========  ========
+Figure               typical   slow      fast
+===================  ========  ========  ========
+errors               0         0         0
+bits_compared        160       160       144
+errors_e             0         0         0
+bits_compared_e      10        10        9
+margin_rank1         0.462     0.491     0.426
+margin_rank2         0.495     0.492     0.498
+margin_rank3         0.477     0.479     0.476
+clock_delay_ps       354.5     328.1     377.2
+clock_delay_min_ps   353.0     325.7     376.3
+clock_delay_max_ps   373.7     351.2     392.8
+latency_ps           696       745       654
+first_word           2         2         3
+power_mw             55.4      51.7      59.4
+===================  ========  ========  ========
+
+The sixteen streams change within 2 ps of each other. e changes about 19 ps earlier than they
+do, and it gives clock_delay_max_ps.
 
 Known limits
 ------------

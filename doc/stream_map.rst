@@ -60,16 +60,17 @@ Latency
 -------
 
 The latency from the slicer's sampling edge of b(16n + 14) to the change of s14 at the tree's
-output is given below (``benches/demux.sp``, schematic, 144 bits compared). The earliest bit of
+output is given below (``benches/demux.sp``, schematic, runs demux_q3_typical, demux_q3_slow
+and demux_q3_fast). The earliest bit of
 the same group, b(16n - 1) on s15, was sampled 15 serial bits (937.5 ps) earlier, so its latency
 is longer by that amount. The bench assumes 20 ps from the slicer's sampling edge to its output.
 
 =========  ============================  ==============================
 Corner     s14, latest bit of the group  s15, earliest bit of the group
 =========  ============================  ==============================
-typical    696 ps                        1634 ps
+typical    696 ps                        1633 ps
 slow       745 ps                        1682 ps
-fast       655 ps                        1592 ps
+fast       654 ps                        1591 ps
 =========  ============================  ==============================
 
 Which absolute bit lands on s0 depends on which 8 GHz edge starts divider_rank1 after reset,

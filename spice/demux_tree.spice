@@ -10,8 +10,9 @@
 * whose edges fall half an input bit after the rank above releases its data.
 xdivider1 clk_p clk_n i1_p i1_n q1_p q1_n reset vcc vdd vss bias_tail divider_rank1
 xdivider2 q1_p q1_n i2_p i2_n q2_p q2_n reset vcc vdd vss bias_tail divider_rank2
-* Rank 3's q leaves as c1 with p and n swapped, so c1 rises half a bit after the streams
-* change and the TSPC clock, about 150 ps later still, lands near mid-bit.
+* Rank 3's q leaves as c1 with p and n swapped. c1 rises about 355 ps after the streams change,
+* which puts clk1 about 0.4 of a bit ahead of the next data edge at the TSPC flops. Taken from
+* i3 it would land only 0.3 of a bit after the last one.
 xdivider3 q2_p q2_n i3_p i3_n c1_n c1_p reset vcc vdd vss bias_tail divider_rank3
 
 * rank 1, 4 GHz

@@ -1,11 +1,14 @@
+import os
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools" / "cmos"))
 
+import capture_margin  # noqa: E402
 import figures  # noqa: E402
 import tspc_bench  # noqa: E402
 
@@ -60,8 +63,10 @@ def test_clock_load_estimate():
 
 def test_deck_has_one_clock_delay_parameter():
     deck = tspc_bench.deck()
-    assert deck.count(".param clock_delay_ps = 500") == 1
+    assert deck.count(f".param clock_delay_ps = {tspc_bench.CLOCK_DELAY_PS}") == 1
+    assert deck.count(".param clock_delay_ps") == 1
     assert deck.splitlines()[0].startswith("* ")
+    assert deck.splitlines()[1] == "* written by tools/cmos/tspc_bench.py"
     assert ".lib" not in deck
 
 
@@ -124,6 +129,8 @@ class Scene:
         self.clk250_edges = (0.0625, 0.025)
         self.with_clk250 = True
         self.flat_clk250 = False
+        self.stream_shift = 0.0
+        self.with_stream = True
 
     def clk250_rises(self):
         return [self.clk1_rises[4 * k + 1] + self.divider_delay for k in range(24)]
@@ -155,6 +162,9 @@ class Scene:
             f"vsupply_driver250 vdd_driver250 0 {VDD}",
             "rdriver250 vdd_driver250 0 8e3",
         ]
+        if self.with_stream:
+            stream_out = [(t + self.stream_shift, level) for t, level in data_out]
+            lines.append(f"vstream_out stream_out 0 {pwl(stream_out, bits[0] * VDD)}")
         if self.with_clk250:
             clk250 = "0" if self.flat_clk250 else square(self.clk250_rises(), 2.0, 0, VDD, *self.clk250_edges)
             lines.append(f"vclk250 clk250 0 {clk250}")
@@ -181,7 +191,7 @@ class Scene:
     def run(self, folder, **options):
         path = folder / "synthetic.sp"
         path.write_text(self.deck(**options))
-        return figures.run(path, folder)
+        return figures.run(path, folder, dict(os.environ, ROOT=str(ROOT)))
 
 
 
@@ -241,6 +251,27 @@ def test_power_known_answer(clean):
     assert clean["power_driver250_uw"] == pytest.approx(180, rel=1e-3)
 
 
+def test_capture_margin_through_the_checks(clean):
+    # clk1 rises 160 ps after a rising and 110 ps after a falling data_out edge
+    assert clean["capture_margin"] == pytest.approx(0.11, abs=0.003)
+    assert clean["capture_setup_ps"] == pytest.approx(110, abs=2)
+    assert clean["capture_hold_ps"] == pytest.approx(840, abs=2)
+
+
+def test_capture_margin_takes_the_later_stream(tmp_path):
+    scene = Scene()
+    scene.stream_shift = 0.050
+    result = scene.run(tmp_path)
+    assert result["capture_margin"] == pytest.approx(0.06, abs=0.003)
+
+
+def test_missing_stream_input_fails(tmp_path):
+    scene = Scene()
+    scene.with_stream = False
+    with pytest.raises(figures.DeckFailed):
+        scene.run(tmp_path)
+
+
 def test_worst_values_in_the_other_order(tmp_path):
     scene = Scene()
     scene.converter_rise, scene.converter_fall = 0.090, 0.040
@@ -284,3 +315,115 @@ def test_flat_clock_fails(tmp_path):
     scene.flat_clk250 = True
     with pytest.raises(figures.DeckFailed):
         scene.run(tmp_path)
+
+
+# capture margin of the shift stage
+
+def square_wave(time, rises, high, level=VDD):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + high)] = level
+    return wave
+
+
+def data_wave(time, changes):
+    wave = np.zeros_like(time)
+    for index, change in enumerate(changes):
+        wave[time >= change] = VDD * ((index + 1) % 2)
+    return wave
+
+
+def capture_scene(clock_at=0.3e-9, data_shift=0.0, stream_shift=0.0):
+    """clk1 rises at clock_at + n ns, and both d inputs change at whole nanoseconds, plus their
+    shifts, except every third bit, which repeats."""
+    time = np.arange(0, 40e-9, 1e-12)
+    rises = clock_at + np.arange(40) * 1e-9
+    changes = [n * 1e-9 for n in range(1, 40) if n % 3]
+    return {"time": time,
+            "clk1": square_wave(time, rises, 0.5e-9),
+            "data_out": data_wave(time, [t + data_shift for t in changes]),
+            "stream_out": data_wave(time, [t + stream_shift for t in changes])}
+
+
+def test_capture_margin_known_answer():
+    margin, setup, hold = capture_margin.capture_margin(capture_scene(0.3e-9), 5e-9, 35e-9, VDD / 2)
+    assert margin == pytest.approx(0.3, abs=0.002)
+    assert setup == pytest.approx(300e-12, abs=2e-12)
+    assert hold == pytest.approx(700e-12, abs=2e-12)
+
+
+def test_capture_margin_late_clock():
+    margin, setup, hold = capture_margin.capture_margin(capture_scene(0.85e-9), 5e-9, 35e-9, VDD / 2)
+    assert margin == pytest.approx(0.15, abs=0.002)
+    assert hold == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_capture_margin_counts_rising_clock_edges_only():
+    # the falling edge of a 50 % clock sits at 0.8 ns, 0.2 ns before the next data edge
+    scene = capture_scene(0.3e-9)
+    scene["clk1"] = VDD - scene["clk1"]
+    margin, _, _ = capture_margin.capture_margin(scene, 5e-9, 35e-9, VDD / 2)
+    assert margin == pytest.approx(0.2, abs=0.002)
+    clean, _, _ = capture_margin.capture_margin(capture_scene(0.3e-9), 5e-9, 35e-9, VDD / 2)
+    assert clean != pytest.approx(margin, abs=0.05)
+
+
+@pytest.mark.parametrize("data_shift, stream_shift", [(0.0, 0.1e-9), (0.1e-9, 0.0)])
+def test_capture_margin_takes_the_worse_input(data_shift, stream_shift):
+    margin, setup, _ = capture_margin.capture_margin(
+        capture_scene(0.3e-9, data_shift, stream_shift), 5e-9, 35e-9, VDD / 2)
+    assert margin == pytest.approx(0.2, abs=0.002)
+    assert setup == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_capture_margin_missing_input_fails():
+    scene = capture_scene()
+    del scene["stream_out"]
+    with pytest.raises(capture_margin.CheckError):
+        capture_margin.capture_margin(scene, 5e-9, 35e-9, VDD / 2)
+
+
+def test_capture_margin_flat_clock_fails():
+    scene = capture_scene()
+    scene["clk1"] = np.zeros_like(scene["time"])
+    with pytest.raises(capture_margin.CheckError):
+        capture_margin.capture_margin(scene, 5e-9, 35e-9, VDD / 2)
+
+
+def write_capture_file(path, scene, names=("time", "clk1", "data_out", "stream_out")):
+    header = ["time"] + [f"v({name})" for name in names[1:]]
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        np.savetxt(handle, np.column_stack([scene[name] for name in names]), fmt="%.6e")
+
+
+def test_capture_margin_script_prints_figures(tmp_path, capsys):
+    path = tmp_path / "capture_waves.txt"
+    write_capture_file(path, capture_scene(0.45e-9))
+    code = capture_margin.main([str(path), "--start", "5e-9", "--stop", "35e-9", "--level", "0.6"])
+    assert code == 0
+    found = figures.parse(capsys.readouterr().out)
+    assert found["capture_margin"] == pytest.approx(0.45, abs=0.002)
+    assert found["capture_setup_ps"] == pytest.approx(450, abs=2)
+    assert found["capture_hold_ps"] == pytest.approx(550, abs=2)
+
+
+@pytest.mark.parametrize("names", [("time", "clk1", "data_out"), ("time", "data_out", "stream_out")])
+def test_capture_margin_script_fails_without_a_vector(tmp_path, capsys, names):
+    path = tmp_path / "capture_waves.txt"
+    write_capture_file(path, capture_scene(), names)
+    code = capture_margin.main([str(path), "--start", "5e-9", "--stop", "35e-9", "--level", "0.6"])
+    assert code != 0
+    with pytest.raises(figures.DeckFailed):
+        figures.parse(capsys.readouterr().out)
+
+
+def test_capture_margin_script_fails_on_a_garbled_file(tmp_path, capsys):
+    path = tmp_path / "capture_waves.txt"
+    write_capture_file(path, capture_scene())
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 2)
+    path.write_text("\n".join(lines) + "\n")
+    assert capture_margin.main([str(path), "--start", "5e-9", "--stop", "35e-9", "--level", "0.6"]) != 0
+    with pytest.raises(figures.DeckFailed):
+        figures.parse(capsys.readouterr().out)

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "tools" / "demux"))
 
 import demux_check  # noqa: E402
-from demux_check import CheckError, compare, crossings, least_margin  # noqa: E402
+from demux_check import CheckError, compare, crossings, delays_to_clock, least_margin  # noqa: E402
 from sources import error_bits, error_sample, interval_of, prbs7, prbs9, serial_bit  # noqa: E402
 
 STEP = 1e-12
@@ -19,6 +19,7 @@ LATENCY = 1.5e-9
 FIRST_WORD = 2
 WORDS = 10
 MARGINS = {1: (0.35, 0.4), 2: (0.4, 0.3, 0.45, 0.45), 3: (0.45,) * 8}
+STREAM_LEAD = 300e-12
 
 
 def stepped(time, edges, levels, ramp=10e-12):
@@ -51,13 +52,12 @@ def synthetic_waves():
     waves = {"time": time}
 
     # c1 rising so that the flops take word w at word_edge(w)
-    rises = [word_edge(w) - demux_check.CLOCK_PATH + demux_check.STREAM_PATH
-             for w in range(-1, WORDS)]
+    rises = [word_edge(w) - demux_check.READ_DELAY for w in range(-1, WORDS)]
     clock_edges = sorted(rises + [edge + 500e-12 for edge in rises])
     waves["c1"] = stepped(time, clock_edges, [-0.3, 0.3] * (len(clock_edges) // 2) + [-0.3])
 
     # streams change 300 ps before the flops take them, one latency after the slicer
-    changes = [word_edge(w) - 300e-12 for w in range(WORDS)]
+    changes = [word_edge(w) - STREAM_LEAD for w in range(WORDS)]
     pattern = error_bits(8 * (WORDS + FIRST_WORD + 4))
     for j in range(16):
         levels = [-0.3] + [0.6 * serial_bit(word_bit(w, j)) - 0.3 for w in range(WORDS)]
@@ -156,6 +156,19 @@ def test_margin_ignores_edges_beyond_one_bit():
     assert least_margin(np.array([0.6 * bit]), [data], bit) == pytest.approx(0.6)
 
 
+def test_delay_to_clock_known_answer():
+    clock = np.arange(5) * 1e-9 + 0.25e-9
+    data = np.array([0.0, 1.1e-9, 2.2e-9])
+    assert delays_to_clock(data, clock, 1e-9) == pytest.approx([250e-12, 150e-12, 50e-12])
+    # the last data edge has no clock edge after it and is left out
+    assert delays_to_clock(np.array([4.3e-9]), clock, 1e-9) == []
+
+
+def test_delay_to_clock_needs_a_clock_within_a_period():
+    with pytest.raises(CheckError):
+        delays_to_clock(np.array([0.0]), np.array([1.5e-9]), 1e-9)
+
+
 def test_margin_without_data_edges_fails():
     with pytest.raises(CheckError):
         least_margin(np.array([1e-9]), [np.array([])], 125e-12)
@@ -228,9 +241,44 @@ def test_checker_known_answer(tmp_path, capsys, waves):
     assert figures["margin_rank1"] == pytest.approx(0.35, abs=0.01)
     assert figures["margin_rank2"] == pytest.approx(0.30, abs=0.01)
     assert figures["margin_rank3"] == pytest.approx(0.45, abs=0.01)
-    assert figures["margin_tspc"] == pytest.approx(0.3, abs=0.01)
+    delay = (STREAM_LEAD - demux_check.READ_DELAY) * 1e12
+    assert figures["clock_delay_ps"] == pytest.approx(delay, abs=1)
+    assert figures["clock_delay_min_ps"] == pytest.approx(delay, abs=1)
+    assert figures["clock_delay_max_ps"] == pytest.approx(delay, abs=1)
     assert figures["latency_ps"] == pytest.approx(LATENCY * 1e12, abs=2)
     assert figures["first_word"] == FIRST_WORD
+
+
+def test_checker_clock_delay_of_inverted_c1(tmp_path, capsys, waves):
+    path = tmp_path / "waves.txt"
+    write_waves(path, dict(waves, c1=-waves["c1"]))
+    code, figures = run_main(path, capsys)
+    assert code == 0
+    delay = (STREAM_LEAD - demux_check.READ_DELAY + 500e-12) * 1e12
+    assert figures["clock_delay_ps"] == pytest.approx(delay, abs=1)
+
+
+@pytest.mark.parametrize("late, early", [("s2", "s9"), ("s9", "s2")])
+def test_checker_clock_delay_spread(tmp_path, capsys, waves, late, early):
+    time = waves["time"]
+    moved = dict(waves)
+    moved[late] = np.interp(time - 40e-12, time, waves[late])
+    moved[early] = np.interp(time + 30e-12, time, waves[early])
+    path = tmp_path / "waves.txt"
+    write_waves(path, moved)
+    code, figures = run_main(path, capsys)
+    assert code == 0
+    delay = (STREAM_LEAD - demux_check.READ_DELAY) * 1e12
+    assert figures["clock_delay_min_ps"] == pytest.approx(delay - 40, abs=1)
+    assert figures["clock_delay_max_ps"] == pytest.approx(delay + 30, abs=1)
+    assert figures["clock_delay_ps"] == pytest.approx(delay, abs=1)
+
+
+def test_checker_missing_clock(tmp_path, capsys, waves):
+    path = tmp_path / "waves.txt"
+    write_waves(path, waves, drop=("c1",))
+    code, figures = run_main(path, capsys)
+    assert code != 0 and not figures
 
 
 def test_checker_swapped_stream(tmp_path, capsys, waves):

@@ -4,7 +4,8 @@ import re
 import subprocess
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILURE = re.compile(r"^(Error|ERROR)\b|\bfailed!|no such vector|out of interval", re.MULTILINE)
+FAILURE = re.compile(r"^(Error|ERROR)\b|\bfailed!|no such vector|out of interval|^Traceback|can't open file",
+                     re.MULTILINE)
 
 
 class DeckFailed(RuntimeError):

@@ -15,6 +15,10 @@ COMPARE_FROM_NS = 20.0
 WORDS = 18
 SIMULATION_NS = 98.0
 
+# Data change at a stream to the next rising crossing of c1, from the demux bench at typical
+# (clock_delay_ps there). The slow and fast corners are within 30 ps of it.
+CLOCK_DELAY_PS = 355
+
 # clock pin load, from a hand run on one tspc_flop at typical
 CLOCK_PIN_FF = 4.9
 SLICE_CLOCK_PINS = 68
@@ -74,12 +78,13 @@ def deck():
     clk1_pins, clk1_wire, clk1_rest = rest_of_load(5)
     clk250_pins, clk250_wire, clk250_rest = rest_of_load(4)
     return f"""* quillane tspc bench: PRBS7 through cml_to_cmos into tspc_demux_1to4, with clock_driver and tspc_divider
+* written by tools/cmos/tspc_bench.py
 
 .include ../spice/tspc_demux_1to4.spice
 
 * The data-to-clock phase that the demux tree delivers, from a data change at the CML data
 * input to the next rising zero crossing of the CML 1 GHz clock.
-.param clock_delay_ps = 500
+.param clock_delay_ps = {CLOCK_DELAY_PS}
 
 * supplies and reference
 vcc vcc 0 {{vcc}}

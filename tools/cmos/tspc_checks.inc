@@ -153,6 +153,12 @@ let power_converter_uw = -converter_current * demux_supply * 1e6
 let power_driver1_uw = -driver1_current * demux_supply * 1e6
 let power_driver250_uw = -driver250_current * demux_supply * 1e6
 
+* capture margin at the shift stage's converter-fed d inputs
+set wr_vecnames
+set wr_singlescale
+wrdata capture_waves.txt v(clk1) v(data_out) v(stream_out)
+shell python3 $ROOT/tools/cmos/capture_margin.py capture_waves.txt --start $&window_start --stop $&window_end --level $&half
+
 * figures
 print errors bits_compared first_bit
 print converter_delay_min_ps converter_delay_max_ps converter_clock_duty_pct

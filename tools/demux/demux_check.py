@@ -13,9 +13,9 @@ STREAMS = 16
 ERROR_STREAM_BIT = 14
 WORD_SHIFT = {15: -1}
 
-# c1 to the TSPC clock pins, and stream to converter output, at typical (doc/demux.rst)
-CLOCK_PATH = 150e-12
-STREAM_PATH = 60e-12
+# The streams are read this long after c1 rises. It is the clock converter and driver (364 ps)
+# less a data converter (140 ps) at typical, from the tspc bench (doc/cmos.rst).
+READ_DELAY = 224e-12
 
 RANKS = {
     1: ("clock4", 125e-12, ["in1_even", "in1_odd"]),
@@ -98,14 +98,9 @@ def rank_margin(waves, rank, start):
 
 
 def sample_instants(waves, start):
-    """Times at which the TSPC flops take the streams, referred to the CML streams.
-
-    c1 rises, the clock converter and driver take CLOCK_PATH to the flops, and the streams'
-    own converters take STREAM_PATH, so the CML level that a flop sees is the one at
-    c1 rising + CLOCK_PATH - STREAM_PATH.
-    """
+    """Times at which the TSPC flops take the streams, referred to the CML streams."""
     time = need(waves, "time")
-    edges = crossings(time, need(waves, "c1"), direction=1) + CLOCK_PATH - STREAM_PATH
+    edges = crossings(time, need(waves, "c1"), direction=1) + READ_DELAY
     edges = edges[(edges >= start) & (edges <= time[-1])]
     if len(edges) < 8:
         raise CheckError(f"only {len(edges)} TSPC clock edges after {start:g} s, 8 needed")
@@ -121,12 +116,33 @@ def sample_streams(waves, edges):
     return samples, error_samples
 
 
-def tspc_margin(waves, edges):
-    """Least distance from a TSPC sampling instant to a stream edge, as a share of 1 ns."""
+def delays_to_clock(data_edges, clock_rises, period):
+    """Delay from each data edge to the next rising clock crossing, which must come within one
+    clock period."""
+    clock_rises = np.sort(np.asarray(clock_rises))
+    delays = []
+    for edge in np.asarray(data_edges):
+        position = np.searchsorted(clock_rises, edge, side="right")
+        if position == len(clock_rises):
+            continue
+        delay = clock_rises[position] - edge
+        if delay > period:
+            raise CheckError(f"no rising c1 crossing within {period:g} s of a data edge at {edge:g} s")
+        delays.append(delay)
+    return delays
+
+
+def clock_delay(waves, start, period=1e-9):
+    """Data change at a stream or e to the next rising crossing of c1: median, least and most."""
     time = need(waves, "time")
-    data = [crossings(time, need(waves, f"s{j}")) for j in range(STREAMS)]
-    data.append(crossings(time, need(waves, "e_stream")))
-    return least_margin(edges, data, 1e-9)
+    rises = crossings(time, need(waves, "c1"), direction=1)
+    delays = []
+    for name in [f"s{j}" for j in range(STREAMS)] + ["e_stream"]:
+        edges = crossings(time, need(waves, name))
+        delays += delays_to_clock(edges[edges >= start], rises, period)
+    if not delays:
+        raise CheckError(f"no stream edge followed by a rising c1 crossing after {start:g} s")
+    return float(np.median(delays)), float(np.min(delays)), float(np.max(delays))
 
 
 def compare(samples, bit_of, error_samples, error_of, words_back=64):
@@ -191,7 +207,7 @@ def main(argv=None):
         errors, bits, errors_e, bits_e, n0 = compare(
             samples, serial_bit, error_samples, lambda bit: error_sample(interval_of(bit)))
         margins = {rank: rank_margin(waves, rank, arguments.compare_from - 1e-9) for rank in RANKS}
-        margin_flops = tspc_margin(waves, edges)
+        to_clock = clock_delay(waves, arguments.compare_from)
         delay = latency(waves, n0, edges, arguments.data_start, arguments.slicer_delay)
     except (CheckError, OSError, ValueError, IndexError) as problem:
         print(f"demux_check failed: {problem}", file=sys.stderr)
@@ -202,7 +218,8 @@ def main(argv=None):
     print(f"bits_compared_e = {bits_e}")
     for rank, value in margins.items():
         print(f"margin_rank{rank} = {value:.4f}")
-    print(f"margin_tspc = {margin_flops:.4f}")
+    for suffix, value in zip(("", "_min", "_max"), to_clock):
+        print(f"clock_delay{suffix}_ps = {value * 1e12:.1f}")
     print(f"latency_ps = {delay * 1e12:.1f}")
     print(f"first_word = {n0}")
     return 0

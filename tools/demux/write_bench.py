@@ -44,7 +44,8 @@ def source_pair(name, bits):
 
 def deck():
     count = int(STOP / CLOCK_PERIOD) + 1
-    out = ["demux: demux tree from bench slicer outputs and an 8 GHz bench clock", "",
+    out = ["demux: demux tree from bench slicer outputs and an 8 GHz bench clock",
+           "* written by tools/demux/write_bench.py", "",
            ".include ../spice/demux_tree.spice", ""]
     out += ["* supplies, the tree on its own pair for its power",
             "vvcc_bench vcc 0 {vcc}", "vvdd_bench vdd 0 {vdd}",
