@@ -1,0 +1,237 @@
+Lane bench
+==========
+
+The lane bench carries PRBS7 from a bench transmitter through the board channel into the
+whole analog slice, ``spice/rx_analog.spice``, and compares the bits that come out of the
+sixteen CMOS streams with those that were sent. The same run gives the eye at the slicer
+input, the energy per bit and the pad's differential baseline. The bench is the command
+``python3 benches/lane/lane.py``, which signoff runs as bench ``lane``.
+
+rx_analog
+---------
+
+rx_analog holds the slice from the pads to the CMOS streams: input_termination, the CTLE
+hierarchy, clock_buffer, slicer_bank, the demux_tree hierarchy, one cml_to_cmos for each of the
+16 data streams and the error stream, one cml_to_cmos and a clock_driver for the 1 GHz clock
+(taken from c1), and bias_generator. It defines and includes no leaf cell.
+
+==========================================  ============================================
+Ports                                       Meaning
+==========================================  ============================================
+pad_p pad_n                                 receiver pads, AC-coupled on the board
+clk8_p clk8_n                               8 GHz bench clock into clock_buffer
+iref                                        100 uA reference into bias_generator
+reset                                       vdd level, active high, to the dividers
+boost0..boost3, threshold0..threshold5      codes at vdd levels
+d0..d15                                     CMOS streams, dJ carries serial bits 16n + J
+derr                                        CMOS error stream
+clk1g                                       1 GHz CMOS clock from the clock_driver
+vcc vdd vss                                 2.5 V, 1.2 V and ground
+==========================================  ============================================
+
+The CTLE output nets are named ``slin_p`` and ``slin_n``, so the slicer-input eye is probed as
+``v(xdut.slin_p) - v(xdut.slin_n)``. Nets between blocks that run longer than 20 um carry an
+estimated wire load of 0.2 fF/um with the length in a comment. The route from the CTLE to the
+slicer bank is counted inside slicer_bank, and the clk1g net is loaded in the bench, where the
+TSPC stages are.
+
+The bench
+---------
+
+The transmitter sends v[k] = A (b[k] - alpha b[k-1]) with b = +-1 and alpha = 0.1988, which
+is the fixed 3.5 dB de-emphasis. A is set so that a transition bit reaches 800 mVppd into a
+matched load, so the differential EMF behind 50 ohm per side is 1.6 Vppd. The PRBS7 is
+x^7 + x^6 + 1 with all seven seed bits at 1, and each edge is a 25 ps linear ramp (15 ps from
+20 % to 80 %) centred on the bit boundary. The transmitter holds zero differential through the
+operating point and the pre-roll. Each side then runs through its own ``channel_trace`` and a
+100 nF board coupling capacitor to its pad. No deck uses uic.
+
+The 8 GHz clock comes from two pulse sources through 50 ohm per side, at a common mode of
+vcc - 0.5 V (the clock buffer's own centre tap) and 600 mVppd at the pins, with 25 ps ramps.
+Its phase is given as the time of its rising differential crossings after the start of a
+transmitted bit.
+
+Stream 0 drives a tspc_demux_1to4 and the tspc_divider, whose output goes through a
+clock_driver onto the 250 MHz net. The error stream drives its own tspc_demux_1to4, and every
+other stream is loaded by one tspc_flop. Both CMOS clock nets carry the whole slice's clock
+load. A tspc_flop clock pin takes 8.0 fC per 1.2 V edge at typical (6.7 fF, hand deck
+``build/lane/pin``), so the 68 pins, 300 um of wire (60 fF) and an rx_logic clock input
+(10 fF) come to about 0.53 pF on each net, rather more than the 0.45 pF that the clock
+drivers were sized for. The pins of the instances in the bench count as they are, and the
+rest is one capacitor:
+
+==========  =============================================  ============  ============
+Net         Pins in the bench                              Slice pins    Capacitor
+==========  =============================================  ============  ============
+clk1g       2 x 4 shift flops, 15 flops, tspc_divider      69            372 fF
+clk250      2 x 4 load flops                               68            472 fF
+==========  =============================================  ============  ============
+
+Settings
+--------
+
+===============================  =========================================================
+Setting                          Value
+===============================  =========================================================
+Run length                       350 UI (21.875 ns)
+Pre-roll                         1.5 ns (24 UI) of zero differential, then PRBS7
+Reset                            high through the operating point and the first 1.0 ns
+Clock phase                      5 ps
+Boost code                       13 at typical, 12 at slow, 14 at fast
+Threshold code                   41 at every corner (about 256 mV at typical)
+Time step                        at most 4 ps, resampled to 1 ps for the measurements
+===============================  =========================================================
+
+The boost codes are the front end's bench setting (``doc/frontend.rst``). The threshold is
+the mean +1 level at the slicer input at typical (259 mV in ``build/lane/fct_run2``), used at
+every corner for now. Both will come from training on the model in release 0.2.
+
+The clock phase was set so that the slicer bank's clock crossings fall near the centre of
+the slicer-input eye at typical. The bench prints, on its error output, the clock-buffer
+crossings less the eye centre (-5.1 ps in ``build/lane/fct_run3``). We left them a few
+picoseconds early, because the latches sample after the clock level shift inside the slicer
+bank.
+
+How bits are compared
+---------------------
+
+Stream bits are read from the CMOS streams at the middle of their 1 ns bits. The bit phase is
+the circular mean, modulo 1 ns, of every stream transition after reset, and the first word
+read is the first one at least 4 ns after the PRBS reached the slicer input. All streams
+change on the same rank 3 edge, so the sixteen bits read at one instant are, in serial order,
+s15 (the last bit of the previous group), s0, s1, ..., s14 (``doc/stream_map.rst``). The
+bench rebuilds the serial sequence in that order and searches only the offset into the PRBS7,
+never the stream order, so a stream in the wrong place shows up as errors.
+
+The TSPC outputs q0 to q3 of stream 0 are read at the middle of each 250 MHz word, q0 first.
+Their newest bit is the one that the last 1 GHz edge before the load edge shifted in, so the
+bench knows which stream 0 bits they should hold to within one bit, and searches that one bit
+either side with the serial offset already fixed. Their errors count in ``errors`` and
+``bits_compared`` and are printed on their own as ``errors_tspc``.
+
+Eye, energy and baseline
+------------------------
+
+The eye is measured on the slicer input over the PRBS part of the run by the C++ routine in
+``model/`` (the model uses the same routine on its own waveforms). Bit k is sampled at
+t0 + k UI + d, where t0 is the start of bit k at the transmitter. At each delay d the opening
+is the least sample of the 1 bits less the largest sample of the 0 bits. The height is the
+largest opening over d, scanned from 0.5 to 4 ns in 1 ps steps. The width is the span of d
+around the best delay over which the opening stays positive, with both edges placed by linear
+interpolation between scan points, in UI. A scan that ends inside the opening is an error.
+
+The energy per bit is the lane's supply power (vcc and vdd, with iref drawn from vcc) over the
+compared stream words, plus fifteen times the difference between one tspc_demux_1to4 and one
+tspc_flop, all over 16 Gb/s. The difference comes from a short deck that lane.py runs at the
+same corner, with both on their own vdd and fed by the same 1 Gb/s data and bench clocks, so
+their clock-net power stays out of it (it is already in the lane's clock load).
+
+The pad baseline is the mean of v(pad_p) - v(pad_n) over one whole PRBS7 period of the
+compared bits, taken at the slicer's latency. A longer span would add the pattern's own
+imbalance, up to about 10 mV.
+
+Printed figures
+---------------
+
+=====================  ===================================================================
+Figure                 Meaning
+=====================  ===================================================================
+errors                 bit errors at the sixteen streams and at stream 0's TSPC outputs
+bits_compared          bits compared there, at least 127
+errors_tspc            errors at stream 0's TSPC outputs alone
+eye_height_mv          slicer-input eye height, mV differential
+eye_width_ui           slicer-input eye width, UI
+energy_pj_per_bit      energy per bit as defined above
+pad_mean_mv            pad baseline as defined above
+ui_simulated           length of the run in UI
+clock_phase_ps         bench clock phase
+cpu_seconds            CPU time of the bench's ngspice runs
+=====================  ===================================================================
+
+The bench exits non-zero on any ngspice error, on a missing or short raw file, on a failed
+measurement and on an unreadable line from the measurement tool.
+
+Results
+-------
+
+The whole lane with every block on transistors does not reach an operating point yet (see
+``design_notes/lane-operating-point.rst``), so there is no transistor lane figure. The last
+run has the analog slice on transistors (schematic) and the CMOS back end (cml_to_cmos,
+clock_driver, tspc_flop and tspc_divider) as stand-ins. Its energy figure leaves out the CMOS
+back end and is not the specification's figure.
+
+Two hand runs at typical cover every block on transistors between them, each with the other
+part as stand-ins (schematic, ``python3 benches/lane/lane.py`` with ``--standins``):
+
+* ``build/lane/fct_run3``: the analog slice on transistors (input_termination, CTLE,
+  clock_buffer, slicer_bank, the dividers, the demux ranks, error_decimator and
+  bias_generator), with cml_to_cmos, clock_driver, tspc_flop and tspc_divider as stand-ins.
+* ``build/lane/fcc_run``: the front end, clock_buffer, slicer_bank, bias_generator and the
+  CMOS back end on transistors, with the dividers, demux ranks and error_decimator as
+  stand-ins. It ran with the earlier clock phase (20 ps) and threshold (code 32).
+
+=====================  ===============  ==============  =====================================
+Figure                 fct_run3         fcc_run         Note
+=====================  ===============  ==============  =====================================
+errors                 0                0
+bits_compared          248              232             streams plus 8 TSPC bits
+errors_tspc            0                0
+eye_height_mv          437              441             the slicer input is on transistors
+eye_width_ui           0.84             0.84            in both runs
+energy_pj_per_bit      6.79             3.89            neither is the whole lane
+pad_mean_mv            1.8              1.9
+clock_phase_ps         5                20
+vcc power              108.7 mW         53.4 mW
+vdd power              0                8.0 mW          stand-ins draw no current
+tspc_demux_1to4        n/a              65.9 uW         the TSPC run, on transistors
+tspc_flop              n/a              10.9 uW
+cpu_seconds            436              272
+=====================  ===============  ==============  =====================================
+
+Putting the two together gives an estimate, not a measured figure, of the whole lane's
+energy: 108.7 mW at vcc with the tree, 0.7 mW more at vcc for the converters' input dividers,
+8.0 mW at vdd and 15 x 55 uW for the absent TSPC stages make about 118 mW, or 7.4 pJ/bit
+against the specification's 18 pJ/bit. The 1 GHz and 250 MHz clock nets rise in 69 ps (10 %
+to 90 %) with the whole slice's load in ``fcc_run``.
+
+In ``fct_run3`` the clock-buffer crossings fall 5.1 ps ahead of the eye centre, and the
+sixteen streams are read 2.07 ns after their bits cross the slicer input. The transistor
+lane costs about 20 CPU s a nanosecond with the 4 ps step limit (436 s for the 350 UI run).
+On stand-ins alone (``build/lane/standins_all``, earlier settings) the lane gives 0 errors in
+232 bits and a 281 mV, 0.81 UI eye in 149 CPU s.
+
+.. image:: plots/eye_typical.png
+
+The plot is the slicer-input eye of ``fct_run3``, every compared UI folded around the best
+sampling phase, with the open span shaded.
+
+Stand-ins and hand runs
+-----------------------
+
+``benches/lane/standins/`` holds one behavioural stand-in for every leaf block, with the same
+subcircuit name and ports. They are used only in hand runs, for example::
+
+    python3 benches/lane/lane.py --standins ctle_stage,slicer_bank --dir build/lane/try1
+    python3 benches/lane/lane.py --standins all --dir build/lane/standins
+
+Under signoff the option is refused. A hand run writes its own header for the corner
+(``--corner``), copies the PDK's ``.spiceinit`` beside the deck with one thread, and leaves the
+decks, logs, raw files and measurement inputs in its folder. ``--measure-only`` measures the
+raw files already in the folder again.
+
+The eye plot is made from a run folder::
+
+    python3 benches/lane/plot_eye.py build/lane/fct_run3 doc/plots/eye_typical.png
+
+Tests
+-----
+
+The measurement tool is built with
+``cmake -S model -B build/model && cmake --build build/model && ctest --test-dir build/model``.
+Its tests check a synthetic eye with an exactly known height (300 mV) and width (0.875 UI,
+edges at 0.625 and 1.5 UI), the same eye run backwards, a flat-topped eye, a wrong-sign bit,
+a weak bit early and late in the window, a doubled and an inverted waveform, PRBS7, streams
+in the right order, in a wrong order and with two streams swapped, a late stream, the TSPC
+sequence, and missing and garbled files. ``python3 -m pytest tests/test_lane.py`` checks
+lane.py's own functions (stimulus, clock phase, codes, clock load, raw file reading, bit
+reading, the TSPC word reader) and runs the tool on files that the bench writes.

@@ -1,0 +1,240 @@
+import importlib.util
+import math
+import struct
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane" / "lane.py")
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+
+# Stimulus
+
+def test_prbs7_known_start_and_period():
+    bits = lane.prbs7(254)
+    assert "".join(map(str, bits[:32])) == "11111110000001000001100001010001"
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    with pytest.raises(lane.BenchError):
+        lane.prbs7(10, seed=0)
+
+
+def test_de_emphasis_levels():
+    alpha = lane.de_emphasis_alpha(3.5)
+    assert alpha == pytest.approx(0.19879, abs=1e-5)
+    levels = lane.transmit_levels([1, 1, 0, 0, 1])
+    transition = lane.SWING
+    steady = lane.SWING * (1 - alpha) / (1 + alpha)
+    assert levels == pytest.approx([steady, steady, -transition, -steady, transition])
+    assert 20 * math.log10(transition / steady) == pytest.approx(3.5)
+
+
+def test_pwl_holds_zero_then_centres_ramps():
+    points = lane.pwl_points([0.5, 0.5, -0.5], start=1e-9, ui=62.5e-12, ramp=25e-12)
+    assert points[0] == (0.0, 0.0)
+    assert points[1] == pytest.approx((1e-9 - 12.5e-12, 0.0))
+    assert points[2] == pytest.approx((1e-9 + 12.5e-12, 0.5))
+    assert points[3] == pytest.approx((1e-9 + 2 * 62.5e-12 - 12.5e-12, 0.5))
+    assert points[4] == pytest.approx((1e-9 + 2 * 62.5e-12 + 12.5e-12, -0.5))
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_clock_delay_places_rising_crossing():
+    for phase in (0.0, 20e-12, 110e-12):
+        delay = lane.clock_delay(phase, start=1.5e-9)
+        crossing = delay + lane.CLOCK_RAMP / 2
+        assert 0 <= delay < lane.CLOCK_PERIOD
+        assert (crossing - 1.5e-9 - phase) / lane.CLOCK_PERIOD == pytest.approx(
+            round((crossing - 1.5e-9 - phase) / lane.CLOCK_PERIOD), abs=1e-9)
+    assert lane.clock_delay(20e-12) != lane.clock_delay(20e-12 + lane.UI)
+
+
+def test_code_bits_least_significant_first():
+    assert lane.code_bits(8, 4) == [0, 0, 0, 1]
+    assert lane.code_bits(1, 4) == [1, 0, 0, 0]
+    assert lane.code_bits(37, 6) == [1, 0, 1, 0, 0, 1]
+    with pytest.raises(lane.BenchError):
+        lane.code_bits(16, 4)
+    with pytest.raises(lane.BenchError):
+        lane.code_bits(-1, 6)
+
+
+def test_clock_load_counts_only_absent_pins():
+    assert lane.clock_load(68, 8) == pytest.approx(60 * 6.7e-15 + 60e-15 + 10e-15)
+    assert lane.clock_load(69, 24) < lane.clock_load(68, 8)
+    with pytest.raises(lane.BenchError):
+        lane.clock_load(8, 9)
+
+
+# Waveform reading
+
+def test_crossings_and_direction():
+    time = np.linspace(0, 2e-9, 2001)
+    values = np.sin(2 * math.pi * 1e9 * time + 0.3)
+    rising = lane.crossings(time, values, 0.0, rising=True)
+    falling = lane.crossings(time, values, 0.0, rising=False)
+    expected_rising = (2 * math.pi - 0.3) / (2 * math.pi * 1e9)
+    expected_falling = (math.pi - 0.3) / (2 * math.pi * 1e9)
+    assert rising[0] == pytest.approx(expected_rising, abs=1e-13)
+    assert falling[0] == pytest.approx(expected_falling, abs=1e-13)
+    assert len(lane.crossings(time, values, 0.0)) == len(rising) + len(falling)
+
+
+def test_transition_phase_wraps():
+    period = 1e-9
+    events = [0.3e-9 + n * period + (-1) ** n * 20e-12 for n in range(10)]
+    assert lane.transition_phase(events, period) == pytest.approx(0.3e-9, abs=1e-15)
+    wrapped = [0.98e-9, 1.02e-9, 2.98e-9, 3.02e-9]
+    phase = lane.transition_phase(wrapped, period)
+    assert min(phase, period - phase) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(lane.BenchError):
+        lane.transition_phase([], period)
+
+
+def test_read_bits_threshold():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.2, 1.2, 0.0])
+    assert lane.read_bits(time, values, [0.2, 1.5, 2.9], 0.6) == [0, 1, 0]
+
+
+def test_tspc_words_reads_mid_word_and_sets_lag():
+    step = 1e-12
+    time = np.arange(0, 30e-9, step)
+    reads = np.arange(5.5e-9, 29e-9, 1e-9)
+    clock1g = np.arange(0.3e-9, 30e-9, 1e-9)
+    clock250 = np.array([2.8e-9, 6.8e-9, 10.8e-9, 14.8e-9, 18.8e-9])
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0]
+    outputs = []
+    for i in range(4):
+        wave = np.zeros_like(time)
+        for word, edge in enumerate(clock250[2:4]):
+            wave[(time > edge + 0.1e-9) & (time < edge + 4e-9)] = 1.2 * pattern[4 * word + i]
+        outputs.append(wave)
+    bits, nominal = lane.tspc_words(time, outputs, clock250, clock1g, reads, 0.6, stop=19e-9)
+    assert bits == pattern
+    # last shift before 10.8 ns is at 10.3 ns, stream sample round(4.8) = 5, so the word starts at 2
+    assert nominal == 2
+
+
+def test_compared_span_finds_the_transmitted_index():
+    offset, latency = 40, 2.0e-9
+    first, (begin, end) = lane.compared_span(offset, 128, first_read=12e-9, slicer_latency=latency, start=1.5e-9)
+    assert first % 127 == offset
+    assert begin == pytest.approx(1.5e-9 + first * lane.UI + latency)
+    assert end - begin == pytest.approx(128 * lane.UI)
+    assert 0 < 12e-9 - begin < 127 * lane.UI
+    with pytest.raises(lane.BenchError):
+        lane.compared_span(126, 128, first_read=3e-9, slicer_latency=latency, start=1.5e-9)
+
+
+# ngspice files
+
+def write_raw(path, names, rows, points=None, flags="real"):
+    header = [
+        "Title: test", "Date: now", "Plotname: Transient Analysis", f"Flags: {flags}",
+        f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(rows)}", "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def test_read_raw_known_values(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(d0)", "i(vvdd)"], [(0.0, 0.1, -1e-3), (1e-12, 0.2, -2e-3)])
+    waves = lane.read_raw(path)
+    assert waves["v(d0)"] == pytest.approx([0.1, 0.2])
+    assert waves["i(vvdd)"] == pytest.approx([-1e-3, -2e-3])
+    with pytest.raises(lane.BenchError):
+        lane.vector(waves, "v(d1)")
+
+
+def test_read_raw_refuses_damage(tmp_path):
+    short = tmp_path / "short.raw"
+    write_raw(short, ["time", "v(a)"], [(0.0, 0.1)], points=3)
+    with pytest.raises(lane.BenchError):
+        lane.read_raw(short)
+    nan = tmp_path / "nan.raw"
+    write_raw(nan, ["time", "v(a)"], [(0.0, float("nan"))])
+    with pytest.raises(lane.BenchError):
+        lane.read_raw(nan)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(lane.BenchError):
+        lane.read_raw(text)
+    with pytest.raises(OSError):
+        lane.read_raw(tmp_path / "missing.raw")
+
+
+def test_resample_refuses_short_run():
+    time = np.linspace(0, 10e-9, 1000)
+    waves = {"time": time, "v(a)": time * 1e9}
+    grid = lane.resample(waves, 10e-9, step=1e-12)
+    assert grid["v(a)"][5000] == pytest.approx(5.0)
+    with pytest.raises(lane.BenchError):
+        lane.resample(waves, 20e-9)
+
+
+def test_error_lines():
+    assert lane.ERROR_PATTERNS.search("Error: unknown subckt: x1 a b foo")
+    assert lane.ERROR_PATTERNS.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert lane.ERROR_PATTERNS.search("warning, can't find model\nError on line 12")
+    assert not lane.ERROR_PATTERNS.search("errors = 0\nTotal analysis time (seconds) = 3")
+
+
+def test_stand_ins_only_by_name():
+    assert lane.parse_arguments(["--standins", "all"]).standins == lane.LEAF_CELLS
+    assert lane.parse_arguments(["--standins", "ctle_stage,slicer_bank"]).standins == ["ctle_stage", "slicer_bank"]
+    with pytest.raises(lane.BenchError):
+        lane.parse_arguments(["--standins", "ctle"])
+    for cell in lane.LEAF_CELLS:
+        text = (lane.STANDIN_FOLDER / f"{cell}.spice").read_text()
+        assert f".subckt {cell} " in text
+
+
+def test_deck_has_no_uic_and_includes_in_order(tmp_path):
+    deck, bits, saved = lane.lane_deck(tmp_path / "h.spice", tmp_path / "c.spice", "typical")
+    lines = deck.splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert "h.spice" in includes[0] and "c.spice" in includes[1]
+    assert includes[-1].endswith('channel.spice"')
+    assert not any("uic" in line.lower().split() for line in lines if not line.startswith(".include"))
+    assert len(bits) == lane.SIMULATED_UI
+    assert "v(xdut.slin_p)" in saved
+    assert "PULSE({vcc-0.5-0.3} {vcc-0.5+0.3}" in deck
+
+
+# The measurement tool on a file this bench writes
+
+def test_measure_tool_reads_bench_files(tmp_path):
+    assert lane.MEASURE_TOOL.is_file(), "build model/ first (cmake -S model -B build/model)"
+    bits = lane.prbs7(200)
+    time = np.arange(0, lane.PRE_ROLL + 200 * lane.UI, 1e-12)
+    index = np.clip(((time - lane.PRE_ROLL - 0.5e-9) // lane.UI).astype(int), 0, 199)
+    wave = np.where(np.array(bits)[index] == 1, 0.1, -0.1)
+    wave[time < lane.PRE_ROLL + 0.5e-9] = 0.0
+    window = (lane.PRE_ROLL + 2e-9, time[-1] - lane.UI)
+    eye = lane.run_measure(tmp_path, "eye", lane.eye_file(time, wave, bits, window, (0.2e-9, 0.9e-9)), "eye.txt")
+    assert eye["eye_height"] == pytest.approx(0.2, abs=1e-9)
+    assert eye["best_delay"] == pytest.approx(0.5e-9, abs=lane.UI)
+
+    serial = lane.prbs7(127 + 128)[30:30 + 128]
+    streams = [[] for _ in range(16)]
+    for n in range(8):
+        for position, stream in enumerate(lane.WORD_ORDER):
+            streams[stream].append(serial[16 * n + position])
+    compared = lane.run_measure(tmp_path, "compare", lane.stream_file(streams), "streams.txt")
+    assert compared["errors"] == 0 and compared["bits_compared"] == 128 and compared["offset"] == 30
+    assert lane.WORD_ORDER[0] == 15 and lane.WORD_ORDER[1:] == list(range(15))
+    streams[3], streams[4] = streams[4], streams[3]
+    assert lane.run_measure(tmp_path, "compare", lane.stream_file(streams), "swapped.txt")["errors"] > 0
+
+    (tmp_path / "bad.txt").write_text("order 0 1\n")
+    done = subprocess.run([str(lane.MEASURE_TOOL), "compare", str(tmp_path / "bad.txt")], capture_output=True)
+    assert done.returncode != 0
