@@ -58,7 +58,7 @@ plots: $(STAMP)
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) tools/channel/plot_loss.py
 	$(PYTHON) tools/frontend/plot_peaking.py
-	$(PYTHON) benches/lane/plot_eye.py
+	$(PYTHON) benches/lane/plot_eye.py build/lane/typical doc/plots/eye_typical.png
 
 clean:
 	rm -rf $(BUILD)

@@ -42,13 +42,14 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
      - The bench transmitter holds zero differential through the operating point and the
        pre-roll, then sends balanced PRBS7. No deck uses uic.
      - The lane prints ``pad_mean_mv`` over the compared bits, held to +-5 mV by the
-       project's row ``pad_mean``.
+       project's row ``pad_mean``. The row is open while the whole lane finds no operating
+       point. Partial lanes gave 1.8 and 1.9 mV.
    * - R4
      - With the pad common mode at vcc - 0.8 V the first CTLE pair sat at 1.8 V Vce on peaks
        (1.87 V at fast), and the second stage's switches had about 0.05 V of overdrive at slow.
      - Blocks peaking at slow and the device rating
-     - vtcm is vcc - 0.5 V, both stages take their input at that level, and the codes are
-       shifted to vcc for the switches.
+     - vtcm is 0.8 vcc, within 26 mV of vcc - 0.5 V at every corner, both stages take
+       their input at that level, and the codes are shifted to vcc for the switches.
      - The ctle bench prints the largest and least Vce and the least switch overdrive at every
        corner, held by the project's rows ``ctle_vce_max``, ``ctle_vce_min`` and
        ``ctle_overdrive``.
@@ -58,14 +59,15 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
      - Blocks the word
      - A clock_driver for each CMOS clock. Both nets carry the whole slice's clock load in the
        lane and in the tspc bench.
-     - The tspc bench at every corner, and the lane.
+     - The tspc bench at every corner (met), and the lane (open).
    * - R6
      - The block budgets summed to about 125 mW, not 150 mW, and the rule for the TSPC stages
        that the lane leaves out missed their clock power.
      - Cosmetic
      - The sum is about 130 mW with the clock drivers, the lane carries the whole clock load,
        and the energy adds fifteen times the demux-less-flop power from the same corner.
-     - The lane's ``energy_pj_per_bit`` at typical.
+     - The lane's ``energy_pj_per_bit`` at typical (open with the lane). Two partial lanes
+       give an estimate of about 7.4 pJ/bit.
    * - S1
      - The odd sample leaves the slicer bank one half period late through its extra latch, so
        the aligned pair is (odd, even) with the odd bit earlier. Read even-first, the word is
@@ -75,8 +77,9 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
      - One stream table (``doc/stream_map.rst``), in which the path with the extra latch
        carries the earlier bit. The lane rebuilds the serial sequence across all 16 streams in
        that table's order and searches only the serial offset.
-     - The lane's ``errors`` at every corner. rx_logic and the model take the same table
-       when they are built.
+     - The demux bench's ``errors`` against the table at every corner (project row
+       ``demux_errors``, met), and the lane's ``errors``, which use the same table (open with
+       the lane). rx_logic and the model take the same table when they are built.
    * - S2
      - One 250 MHz net clocks the TSPC load flops and rx_logic. TSPC outputs move about 0.1 ns
        after the edge, while rx_logic's flops see the edge about 0.3 ns late through their
@@ -92,11 +95,13 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
        the data by only 50 to 150 ps of a 1000 ps bit, while the benches compared bits ahead
        of the TSPC flops.
      - Blocks the word
-     - The demux tree gives the TSPC clock the rank-3 phase that puts its edge near mid-bit
-       (``doc/stream_map.rst``), the tspc bench takes its data-to-clock phase from the demux
-       tree, and the lane counts stream 0's TSPC outputs.
-     - The lane's ``errors_tspc`` at every corner (project row ``tspc_lane``), and the tspc
-       bench at every corner.
+     - The TSPC clock is rank 3's q output inverted, which puts its edge 0.34 to 0.45 of a bit
+       from the data edges at the TSPC flops (``doc/demux.rst``). The tspc bench takes its
+       data-to-clock delay (355 ps) from the demux tree, and the lane counts stream 0's TSPC
+       outputs.
+     - The tspc bench's ``capture_margin`` at every corner with the demux tree's clock delay
+       (project row ``tspc_capture``, met at 0.34 to 0.45), and the lane's ``errors_tspc``
+       at every corner (project row ``tspc_lane``, open with the lane).
    * - S4
      - A link that goes quiet after DETECT reads all zeros. No sample has d[k] = +1, so both
        loops stand still inside their dither windows, and all zeros satisfy the PRBS7

@@ -59,11 +59,57 @@ These aids were each tried on the whole lane and none of them gave an operating 
 #. A transient operating point over 30 ns from a full ``.ic``. It finished, but the HBT
    thermal nodes had not warmed and bias_tail sat at 0.55 V, so it was not a DC solution.
 
+Second round
+------------
+
+A second round ran the whole lane deck at typical as an operating point only (``.tran 1p 3p``,
+schematic), changing one thing at a time. Every one of these failed in the same way, with
+dynamic and true gmin stepping, source stepping and the transient start all failing:
+
+#. The bias_generator without its rsil strap (a pmos mirror feeds each line), in every run
+   below.
+#. vdd ramped from 0 V after the operating point, so that every CMOS stage is unpowered while
+   the operating point is found (with and without HBT self-heating, ``selft=0``).
+#. ``.ic`` (not uic) on the outputs of all 87 CML latches, resolved to vcc and vcc - 0.3 V,
+   with and without ``.ic`` on iref, bias_tail and bias_cmos.
+#. ``.option rshunt=1e8``, ``rshunt=1e9``, ``gmin=1e-10``, and ``vntol=1e-4 abstol=1e-10``.
+#. The converters' rhigh dividers as plain resistors (an experiment, not a design).
+#. The transmitter and channel taken out, the TSPC stages taken out, reset held low, the bench
+   clock held at its common mode, and the clock started high.
+#. ngspice's transient operating point alone (``optran 0 0 0 5p 40n 20n``, with its supply
+   ramp), with the transmitter's common mode at vcc - 0.5 V so that the coupling holds no
+   charge. It stops at the first time point, naming the first CTLE pair.
+#. The slicer bank's neutralizing junctions taken out.
+
+A smaller deck shows the same thing and solves in a minute or two: the slicer bank driven
+from a balanced source at vcc - 0.5 V, the demux tree, the seventeen converters and the
+1 GHz clock's converter and clock_driver (hand decks kept outside the tree,
+typical, schematic). Without the converters it solves. With the data converters alone it
+solves. With the clock's converter and clock_driver it fails, and it solves again once the
+clock path's CMOS nodes get a ``.nodeset`` or ``.ic``. Adding the TSPC stages breaks it
+again, because with the clock held still each tspc_flop's third node and the tspc_divider's
+latch nodes float on leakage alone. Pinning those with ``.ic`` makes the deck solve again.
+The same deck with the front end (termination and CTLE) ahead of the slicer solves without
+the TSPC stages, but not with them, and the whole lane with all these pins still fails. So
+several marginal spots add up, and each fix so far only moves the edge.
+
+Two runs of the whole lane did converge. With the slicer bank as a stand-in and every other block on
+transistors, source stepping finds the operating point. With the demux tree driven by ideal
+sources and all seventeen converters on its streams, the operating point converges at once,
+with the data held balanced or resolved alike. The trouble therefore needs the real slicer
+bank, the real tree and the converters together. It is not the latches' balanced state, since
+pinning every latch output did not help, and it is not the bias line.
+
 Where it stands
 ---------------
 
 The lane runs with the analog slice on transistors (termination, CTLE, clock buffer, slicer
 bank, dividers, demux ranks, error decimator and bias generator) and the CMOS back end
-(cml_to_cmos, clock_driver, tspc_flop, tspc_divider) as stand-ins. That is not the
-specification's transistor lane, so the lane figures in ``doc/lane.rst`` carry that caveat.
-The next step is the converter's operating point at a balanced input inside a large deck.
+(cml_to_cmos, clock_driver, tspc_flop, tspc_divider) as stand-ins, and with the slicer bank
+as a stand-in and every other block on transistors it reaches its operating point too. The
+specification's transistor lane, with every block at once, does not run yet, so the lane rows
+stay on ``signoff/pending``. The next steps are to give every CMOS node a defined DC state while the
+clocks stand still (a static keeper or a reset path on the TSPC dynamic nodes, and a defined
+level on the clock path), to give the threshold DAC's switched sources a path that never
+floats, and then to repeat the smaller deck above with the front end and the TSPC stages
+together.
