@@ -90,8 +90,10 @@ clock path's CMOS nodes get a ``.nodeset`` or ``.ic``. Adding the TSPC stages br
 again, because with the clock held still each tspc_flop's third node and the tspc_divider's
 latch nodes float on leakage alone. Pinning those with ``.ic`` makes the deck solve again.
 The same deck with the front end (termination and CTLE) ahead of the slicer solves without
-the TSPC stages, but not with them, and the whole lane with all these pins still fails. So
-several marginal spots add up, and each fix so far only moves the edge.
+the TSPC stages, but not with them, and the whole lane with all these pins still fails. On that
+deck with the front end, the TSPC stages and every pin, source stepping alone, and
+``rshunt=1e9`` with the pins, failed as well. So several marginal spots add up, and each fix
+so far only moves the edge.
 
 Two runs of the whole lane did converge. With the slicer bank as a stand-in and every other block on
 transistors, source stepping finds the operating point. With the demux tree driven by ideal
