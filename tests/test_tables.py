@@ -145,6 +145,8 @@ def test_wrdata_missing_raises(tmp_path):
     [" frequency h21 h21", " 1.0e7 5.0e2 -3.0e1", " 2.0e7 4.9e2"],
     [" frequency h21 h21", " 1.0e7 5.0e2 -3.0e1", " 2.0e7 nan -6.0e1"],
     [" frequency h21 h21", " 1.0e7 5.0e2 -3.0e1", " 2.0e7 4.9e2 ***"],
+    [" frequency h21 h21", " 1.0e7 5.0e2 -3.0e1", " 2.0e7 inf -6.0e1"],
+    [" frequency h21 h21", " 1.0e7 5.0e2 -3.0e1 7.0", " 2.0e7 4.9e2 -6.0e1"],
     [" frequency h21", " 1.0e7 5.0e2"],
 ])
 def test_wrdata_garbled_raises(tmp_path, lines):
