@@ -59,7 +59,10 @@ bias_cmos  ``sg13_lv_nmos w=4u l=0.5u ng=1``, source at vss, 100 uA at Vds >= 0.
 =========  ===========================================================================
 
 A block never loads a bias line with anything but gates of its unit device, so the lines carry
-no DC current out of bias_generator.
+no DC current out of bias_generator. bias_tail is held by four diode units at 400 uA and
+bias_cmos by two at 200 uA, so each line has a quarter or a half of one unit's impedance
+against the kickback of its tails. A start-up aid on each line charges the gates at power-up
+and is off at DC (``design_notes/lane-bias-startup.rst``).
 
 Bit order
 ---------

@@ -21,5 +21,5 @@ tail off, with no ngspice error. We removed the strap. A pmos mirror now copies 
 into a diode of its own on each line, so bias_tail is a diode's drain and no kit resistor sits
 between the two ports. The ctle bench then solved every code at slow and fast (``signoff sim
 ... ctle`` at both corners, schematic), and a tail unit copies 96.4, 94.2 and 98.6 uA at 0.5 V
-at typical, slow and fast (hand deck ``build/lead/bias_*.sp``, schematic). The generator draws
+at typical, slow and fast (a hand deck of the bias generator, schematic). The generator draws
 1.0 mW from vcc.
