@@ -66,10 +66,15 @@ def test_code_bits_least_significant_first():
 
 
 def test_clock_load_counts_only_absent_pins():
-    assert lane.clock_load(68, 8) == pytest.approx(60 * 6.7e-15 + 60e-15 + 10e-15)
-    assert lane.clock_load(69, 24) < lane.clock_load(68, 8)
+    assert lane.clock_load(68, 8) == "{60*clock_pin_cap+clock_wire_cap+logic_clock_cap}"
+    assert lane.clock_load(69, 24).startswith("{45*")
     with pytest.raises(lane.BenchError):
         lane.clock_load(8, 9)
+
+
+def test_ramp_holds_then_rises():
+    assert lane.ramp("vcc") == "PWL(0 0 1.000000e-09 {vcc})"
+    assert lane.ramp("0.8*vcc", start=2e-9, rise=0.5e-9) == "PWL(0 0 2.000000e-09 0 2.500000e-09 {0.8*vcc})"
 
 
 # Waveform reading
@@ -179,6 +184,11 @@ def test_resample_refuses_short_run():
     assert grid["v(a)"][5000] == pytest.approx(5.0)
     with pytest.raises(lane.BenchError):
         lane.resample(waves, 20e-9)
+    shifted = lane.resample(waves, 6e-9, step=1e-12, origin=4e-9)
+    assert shifted["time"][0] == 0.0
+    assert shifted["v(a)"][1000] == pytest.approx(5.0)
+    with pytest.raises(lane.BenchError):
+        lane.resample(waves, 7e-9, origin=4e-9)
 
 
 def test_error_lines():
@@ -198,16 +208,68 @@ def test_stand_ins_only_by_name():
         assert f".subckt {cell} " in text
 
 
-def test_deck_has_no_uic_and_includes_in_order(tmp_path):
+def test_deck_powers_up_and_includes_in_order(tmp_path):
     deck, bits, saved = lane.lane_deck(tmp_path / "h.spice", tmp_path / "c.spice", "typical")
     lines = deck.splitlines()
     includes = [line for line in lines if line.startswith(".include")]
     assert "h.spice" in includes[0] and "c.spice" in includes[1]
-    assert includes[-1].endswith('channel.spice"')
-    assert not any("uic" in line.lower().split() for line in lines if not line.startswith(".include"))
+    assert includes[-1].endswith('clock_load.spice"')
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[-1] == "uic"
+    assert float(tran[0].split()[2]) == pytest.approx(lane.START + lane.STOP_TIME)
     assert len(bits) == lane.SIMULATED_UI
-    assert "v(xdut.slin_p)" in saved
-    assert "PULSE({vcc-0.5-0.3} {vcc-0.5+0.3}" in deck
+    assert "v(xdut.slin_p)" in saved and "v(xdut.bias_tail)" in saved and "v(xdut.bias_cmos)" in saved
+    assert not any(line.startswith(".nodeset") or line.startswith(".ic") for line in lines)
+
+    # supplies from 0 V, coupling charged to the pads' common mode with vcc
+    assert "vvcc vcc 0 PWL(0 0 1.000000e-09 {vcc})" in lines
+    assert "vcharge_p pad_p charge_p PWL(0 0 1.000000e-09 {0.8*vcc})" in lines
+    assert "ccouple_n board_n charge_n 100n" in lines
+
+    # clock still and reset held until the start, PRBS after the pre-roll
+    clock = next(line for line in lines if line.startswith("vclk_p"))
+    delay = float(clock.split("PULSE(")[1].split()[2])
+    assert lane.START <= delay < lane.START + lane.CLOCK_PERIOD
+    reset = next(line for line in lines if line.startswith("vreset"))
+    assert f"{lane.START + lane.RESET_RELEASE:.6e} {{vdd}}" in reset
+    transmit = next(line for line in lines if line.startswith("vtx_p")).split("PWL(")[1].split()
+    first_move = next(float(transmit[k]) for k in range(0, len(transmit), 2) if float(transmit[k + 1]) != 0)
+    assert first_move == pytest.approx(lane.START + lane.PRE_ROLL + lane.TX_RAMP / 2)
+
+
+# Bias settling
+
+def test_settle_time_of_a_known_exponential():
+    tau = 2e-9
+    time = np.arange(0, 60e-9, 5e-12)
+    line = 1.05 * (1 - np.exp(-time / tau))
+    settled, final = lane.settle_time(time, line, (50e-9, 60e-9 - 5e-12), smoothing=10e-12)
+    assert final == pytest.approx(1.05, rel=1e-4)
+    assert settled == pytest.approx(tau * math.log(100), abs=30e-12)
+    settled_slow, _ = lane.settle_time(time * 2, line, (100e-9, 120e-9 - 10e-12), smoothing=10e-12)
+    assert settled_slow == pytest.approx(2 * settled, rel=0.02)
+
+
+def test_settle_time_trailing_mean_and_late_step():
+    time = np.arange(0, 30e-9, 10e-12)
+    line = np.where(time < 5e-9, 0.5, 1.0)
+    line = line + 0.05 * np.sign(np.sin(2 * math.pi * 8e9 * time))
+    settled, _ = lane.settle_time(time, line, (20e-9, 29e-9))
+    assert 5e-9 <= settled <= 6e-9
+    dropped = np.where(time > 25e-9, 0.9, line)
+    assert lane.settle_time(time, dropped, (20e-9, 29e-9))[0] > 25e-9
+
+
+def test_settle_time_refuses_bad_input():
+    time = np.arange(0, 10e-9, 10e-12)
+    with pytest.raises(lane.BenchError):
+        lane.settle_time(time, np.full(len(time), np.nan), (5e-9, 9e-9))
+    with pytest.raises(lane.BenchError):
+        lane.settle_time(time, np.ones(len(time) - 1), (5e-9, 9e-9))
+    with pytest.raises(lane.BenchError):
+        lane.settle_time(time, np.ones(len(time)), (5e-9, 20e-9))
+    with pytest.raises(lane.BenchError):
+        lane.settle_time([], [], (0, 1e-9))
 
 
 # The measurement tool on a file this bench writes

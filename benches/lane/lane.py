@@ -25,19 +25,30 @@ LEAF_CELLS = [
 ]
 HIERARCHY = ["spice/ctle.spice", "spice/demux_tree.spice", "spice/tspc_demux_1to4.spice", "spice/rx_analog.spice"]
 CHANNEL = "benches/parts/channel.spice"
+CLOCK_LOAD = "benches/parts/clock_load.spice"
 
 # Timing
+# The slice has no DC operating point in ngspice, so the run starts with a power-up: supplies,
+# iref and the bench clock's common mode ramp from 0 V while reset is held and the clock stands
+# still. Times below the power-up are counted from START, when the clock starts.
 UI = 62.5e-12
 BIT_RATE = 16e9
 CLOCK_PERIOD = 2 * UI
 STREAM_BIT = 16 * UI
 WORD_250 = 4 * STREAM_BIT
+POWER_RAMP = 1e-9
+START = 20e-9              # a whole number of clock periods
 SIMULATED_UI = 350
 STOP_TIME = SIMULATED_UI * UI
 PRE_ROLL = 1.5e-9
 RESET_RELEASE = 1.0e-9
 OUTPUT_STEP = 1e-12
 MAX_STEP = 4e-12
+POWER_UP_STEP = 20e-12
+
+# Bias lines settle within this share of their value over the compared words
+SETTLE_TOLERANCE = 0.01
+SETTLE_SMOOTHING = 1e-9
 
 # Transmitter
 SWING = 0.8                # V differential peak to peak at a matched load
@@ -67,13 +78,9 @@ SETTINGS = {
 WORD_ORDER = [15] + list(range(15))
 
 # Whole-slice load on each CMOS clock net: 68 tspc_flop clock pins (plus tspc_divider on the
-# 1 GHz net), 300 um of wire at 0.2 fF/um and the rx_logic clock input. A clock pin takes
-# 8.0 fC per 1.2 V edge at typical (tspc_flop and tspc_divider alike), so 6.7 fF, which puts
-# each net near 0.53 pF. The pins of the instances in this bench are real, and the rest is
-# added as one capacitor.
-CLOCK_PIN = 6.7e-15
-CLOCK_WIRE = 300 * 0.2e-15
-LOGIC_CLOCK_INPUT = 10e-15
+# 1 GHz net), the wire and the rx_logic clock input, with the figures of the bench part
+# clock_load.spice. The pins of the instances in this bench are real, and the rest is added
+# as one capacitor.
 SLICE_PINS_1G = 68 + 1
 SLICE_PINS_250 = 68
 PRESENT_PINS_1G = 4 + 4 + 15 + 1   # two tspc_demux_1to4 shift registers, 15 flops, tspc_divider
@@ -152,9 +159,16 @@ def code_bits(code, width):
 
 
 def clock_load(slice_pins, present_pins):
+    """Capacitance expression for the clock pins, wire and logic input not in the bench."""
     if present_pins > slice_pins:
         raise BenchError("more clock pins in the bench than in the slice")
-    return (slice_pins - present_pins) * CLOCK_PIN + CLOCK_WIRE + LOGIC_CLOCK_INPUT
+    return f"{{{slice_pins - present_pins}*clock_pin_cap+clock_wire_cap+logic_clock_cap}}"
+
+
+def ramp(value, start=0.0, rise=POWER_RAMP):
+    """PWL text that holds 0 V until start, then ramps to value (a parameter expression)."""
+    hold = f" {start:.6e} 0" if start > 0 else ""
+    return f"PWL(0 0{hold} {start + rise:.6e} {{{value}}})"
 
 
 # Decks
@@ -199,45 +213,53 @@ def hand_cells(standins):
 
 def includes(header, netlist):
     lines = [f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / path}"' for path in HIERARCHY + [CHANNEL]]
+    lines += [f'.include "{ROOT / path}"' for path in HIERARCHY + [CHANNEL, CLOCK_LOAD]]
     return lines
 
 
-def lane_deck(header, netlist, corner):
+def lane_deck(header, netlist, corner, stop=None):
     settings = SETTINGS[corner]
     bits = prbs7(SIMULATED_UI)
     levels = transmit_levels(bits)
-    points = pwl_points(levels, PRE_ROLL)
-    delay = clock_delay()
+    points = pwl_points(levels, START + PRE_ROLL)
+    delay = START + clock_delay()
+    stop = START + STOP_TIME if stop is None else stop
     lines = ["* quillane lane: PRBS7 through the channel into rx_analog", ""]
     lines += includes(header, netlist)
 
-    lines += ["", "* supplies and reference",
-              "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
-              "iiref vcc iref 100u"]
+    lines += ["", "* supplies and reference, ramped from 0 V",
+              f"vvcc vcc 0 {ramp('vcc')}", f"vvdd vdd 0 {ramp('vdd')}",
+              f"iiref vcc iref PWL(0 0 {POWER_RAMP:.6e} 100u)"]
 
-    lines += ["", "* transmitter, 50 ohm per side, zero differential through the pre-roll",
+    lines += ["", "* transmitter, 50 ohm per side, zero differential until the PRBS7 starts",
               f"vtx_p tx_emf_p 0 PWL({pwl_text(points, 0.5)})",
               f"vtx_n tx_emf_n 0 PWL({pwl_text(points, -0.5)})",
               "rtx_p tx_emf_p tx_p 50", "rtx_n tx_emf_n tx_n 50"]
 
+    # The coupling holds its charge for about 10 us, so it is given its settled charge from the
+    # start: a source in series with each capacitor carries the pads' common mode (0.8 vcc from
+    # the termination's tap) and ramps with vcc, as the charged capacitor would.
     lines += ["", "* channel and board coupling",
               "xtrace_p tx_p board_p channel_trace", "xtrace_n tx_n board_n channel_trace",
-              "ccouple_p board_p pad_p 100n", "ccouple_n board_n pad_n 100n"]
+              "ccouple_p board_p charge_p 100n", "ccouple_n board_n charge_n 100n",
+              f"vcharge_p pad_p charge_p {ramp('0.8*vcc')}", f"vcharge_n pad_n charge_n {ramp('0.8*vcc')}"]
 
-    high, low = f"{{vcc-0.5+{CLOCK_EMF_SWING / 4:g}}}", f"{{vcc-0.5-{CLOCK_EMF_SWING / 4:g}}}"
+    swing = CLOCK_EMF_SWING / 2
     half = CLOCK_PERIOD / 2 - CLOCK_RAMP
-    lines += ["", "* bench clock, 8 GHz, common mode vcc - 0.5 V",
-              f"vclk_p clk_emf_p 0 PULSE({low} {high} {delay:.6e} {CLOCK_RAMP:.3e} {CLOCK_RAMP:.3e} {half:.6e} {CLOCK_PERIOD:.6e})",
-              f"vclk_n clk_emf_n 0 PULSE({high} {low} {delay:.6e} {CLOCK_RAMP:.3e} {CLOCK_RAMP:.3e} {half:.6e} {CLOCK_PERIOD:.6e})",
+    pulse = f"{delay:.6e} {CLOCK_RAMP:.3e} {CLOCK_RAMP:.3e} {half:.6e} {CLOCK_PERIOD:.6e}"
+    lines += ["", "* bench clock, 8 GHz at a common mode of vcc - 0.5 V, still until the start",
+              f"vclk_cm clk_cm 0 {ramp('vcc-0.5')}",
+              f"vclk_p clk_emf_p clk_cm PULSE({-swing / 2:g} {swing / 2:g} {pulse})",
+              f"vclk_n clk_emf_n clk_cm PULSE({swing / 2:g} {-swing / 2:g} {pulse})",
               "rclk_p clk_emf_p clk8_p 50", "rclk_n clk_emf_n clk8_n 50"]
 
+    release = START + RESET_RELEASE
     lines += ["", "* reset and codes at vdd levels",
-              f"vreset reset 0 PWL(0 {{vdd}} {RESET_RELEASE:.3e} {{vdd}} {RESET_RELEASE + 50e-12:.3e} 0)"]
+              f"vreset reset 0 PWL(0 0 {POWER_RAMP:.6e} {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)"]
     for index, bit in enumerate(code_bits(settings["boost"], 4)):
-        lines.append(f"vboost{index} boost{index} 0 {{vdd*{bit}}}")
+        lines.append(f"vboost{index} boost{index} 0 {ramp(f'vdd*{bit}')}")
     for index, bit in enumerate(code_bits(settings["threshold"], 6)):
-        lines.append(f"vthreshold{index} threshold{index} 0 {{vdd*{bit}}}")
+        lines.append(f"vthreshold{index} threshold{index} 0 {ramp(f'vdd*{bit}')}")
 
     streams = " ".join(f"d{j}" for j in range(16))
     lines += ["", "* receiver",
@@ -255,16 +277,13 @@ def lane_deck(header, netlist, corner):
     lines += ["* rx_logic inputs", *(f"cq{i} q{i} 0 5f" for i in range(4)), *(f"ceq{i} eq{i} 0 5f" for i in range(4))]
 
     lines += ["* rest of the slice on the CMOS clock nets",
-              f"cclock1g clk1g 0 {clock_load(SLICE_PINS_1G, PRESENT_PINS_1G):.4e}",
-              f"cclock250 clk250 0 {clock_load(SLICE_PINS_250, PRESENT_PINS_250):.4e}"]
+              f"cclock1g clk1g 0 {clock_load(SLICE_PINS_1G, PRESENT_PINS_1G)}",
+              f"cclock250 clk250 0 {clock_load(SLICE_PINS_250, PRESENT_PINS_250)}"]
 
     saved = ["v(pad_p)", "v(pad_n)", "v(xdut.slin_p)", "v(xdut.slin_n)", "v(xdut.clk_p)", "v(xdut.clk_n)",
              *(f"v(d{j})" for j in range(16)), "v(derr)", "v(clk1g)", "v(clk250)",
-             *(f"v(q{i})" for i in range(4)), "i(vvcc)", "i(vvdd)"]
-    # Start the bias lines near their values. Without it Newton's first steps drive iref far
-    # above a volt and the front end with the slicer bank loses its operating point.
-    lines += ["", ".nodeset v(iref)=1.05 v(xdut.bias_tail)=1.05 v(xdut.bias_cmos)=0.55",
-              f".tran {OUTPUT_STEP:.3e} {STOP_TIME:.6e} 0 {MAX_STEP:.3e}",
+             *(f"v(q{i})" for i in range(4)), "v(xdut.bias_tail)", "v(xdut.bias_cmos)", "i(vvcc)", "i(vvdd)"]
+    lines += ["", f".tran {OUTPUT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic",
               ".save " + " ".join(saved),
               ".end"]
     return "\n".join(lines) + "\n", bits, saved
@@ -439,13 +458,38 @@ def eye_file(time, differential, bits, window, scan):
     return "\n".join(lines) + "\n"
 
 
-def resample(waves, stop, step=OUTPUT_STEP):
-    """Every vector on a uniform grid from 0 to stop, by linear interpolation."""
+def resample(waves, stop, step=OUTPUT_STEP, origin=0.0):
+    """Every vector on a uniform grid from origin to origin + stop, by linear interpolation, with
+    time counted from origin."""
     time = vector(waves, "time")
-    if len(time) < 100 or np.any(np.diff(time) < 0) or time[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"the transient ends at {time[-1]:.4g} s of {stop:.4g} s or runs backwards")
+    end = origin + stop
+    if len(time) < 100 or np.any(np.diff(time) < 0) or time[-1] < end * (1 - 1e-6):
+        raise BenchError(f"the transient ends at {time[-1]:.4g} s of {end:.4g} s or runs backwards")
     grid = np.arange(0.0, stop + step / 2, step)
-    return {name: grid if name == "time" else np.interp(grid, time, values) for name, values in waves.items()}
+    return {name: grid if name == "time" else np.interp(origin + grid, time, values)
+            for name, values in waves.items()}
+
+
+def settle_time(time, values, span, tolerance=SETTLE_TOLERANCE, smoothing=SETTLE_SMOOTHING, step=10e-12):
+    """Last time at which the mean over the preceding `smoothing` seconds lies further than
+    `tolerance` of the final value from it. The final value is the mean over `span`. The mean
+    removes clock ripple, and trails the line, so the figure errs late."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(time) < 2 or len(time) != len(values) or not np.all(np.isfinite(values)) or np.any(np.diff(time) < 0):
+        raise BenchError("the bias line's waveform is empty, ragged or not finite")
+    if not time[0] <= span[0] < span[1] <= time[-1]:
+        raise BenchError("the settling span lies outside the run")
+    grid = np.arange(time[0], span[1] + step / 2, step)
+    line = np.interp(grid, time, values)
+    width = max(1, int(round(smoothing / step)))
+    total = np.concatenate([[0.0], np.cumsum(line)])
+    counts = np.minimum(np.arange(1, len(line) + 1), width)
+    mean = (total[1:] - total[np.arange(1, len(line) + 1) - counts]) / counts
+    final = line[(grid >= span[0]) & (grid <= span[1])].mean()
+    if final == 0:
+        raise BenchError("the bias line ends at 0 V")
+    outside = np.nonzero(np.abs(mean - final) > tolerance * abs(final))[0]
+    return (grid[min(outside[-1] + 1, len(grid) - 1)] if len(outside) else grid[0]), final
 
 
 def stream_file(streams, extra=None):
@@ -457,8 +501,8 @@ def stream_file(streams, extra=None):
     return "\n".join(lines) + "\n"
 
 
-def measure_lane(folder, waves, bits, vdd, vcc):
-    waves = resample(waves, STOP_TIME)
+def measure_lane(folder, raw_waves, bits, vdd, vcc):
+    waves = resample(raw_waves, STOP_TIME, origin=START)
     time = vector(waves, "time")
 
     # Eye at the slicer input over the PRBS part of the run
@@ -513,7 +557,14 @@ def measure_lane(folder, waves, bits, vdd, vcc):
         "pad_mean": pad[pad_span].mean(), "stream_phase": phase, "words": len(reads),
         "tree_latency": reads[0] - (PRE_ROLL + first * UI + slicer_latency),
         "clock_offset": sampling_offset(time, waves, slicer_latency),
+        "settle": bias_settling(raw_waves, (START + reads[0] - STREAM_BIT / 2, START + reads[-1] + STREAM_BIT / 2)),
     }
+
+
+def bias_settling(raw_waves, span):
+    """Settling time and final value of each bias line from the start of the power-up."""
+    time = vector(raw_waves, "time")
+    return {line: settle_time(time, vector(raw_waves, f"v(xdut.{line})"), span) for line in ("bias_tail", "bias_cmos")}
 
 
 def sampling_offset(time, waves, slicer_latency):
@@ -609,7 +660,13 @@ def main(argv):
     bits_compared = int(compared["bits_compared"]) + int(compared["extra0_bits"])
     energy = (result["power"] + ABSENT_DEMUXES * (demux - flop)) / BIT_RATE
 
+    settle = result["settle"]
     print(f"# corner {corner}, stand-ins: {', '.join(arguments.standins) or 'none'}", file=sys.stderr)
+    print(f"# settings: power-up {START * 1e9:.1f} ns before the clock starts, {SIMULATED_UI} UI after it, "
+          f"clock phase {CLOCK_PHASE * 1e12:.1f} ps, boost {SETTINGS[corner]['boost']}, "
+          f"threshold {SETTINGS[corner]['threshold']}", file=sys.stderr)
+    print("# bias lines: " + ", ".join(f"{line} {value * 1e3:.1f} mV settled at {time * 1e9:.2f} ns"
+                                       for line, (time, value) in settle.items()), file=sys.stderr)
     print(f"# slicer latency {result['slicer_latency'] * 1e12:.1f} ps, clock crossing minus eye centre "
           f"{result['clock_offset'] * 1e12:+.1f} ps, stream phase {result['stream_phase'] * 1e12:.0f} ps, "
           f"{result['words']} words, TSPC lag {int(compared['extra0_lag'])}, "
@@ -624,8 +681,7 @@ def main(argv):
         "eye_width_ui": result["eye"]["eye_width_ui"],
         "energy_pj_per_bit": energy * 1e12,
         "pad_mean_mv": result["pad_mean"] * 1e3,
-        "ui_simulated": SIMULATED_UI,
-        "clock_phase_ps": CLOCK_PHASE * 1e12,
+        "bias_settle_ns": max(time for time, _ in settle.values()) * 1e9,
         "cpu_seconds": cpu.ru_utime + cpu.ru_stime,
     }
     for name, value in figures.items():
