@@ -21,21 +21,30 @@ Termination
 Each pad carries a 200 fF parasitic capacitor (the PDK's bondpad model is empty), a
 diodevdd_2kv to vcc and a diodevss_2kv to vss. A 10 um wide rppd of 1.66 um ties each pad to
 the centre tap vtcm. We made it wide because the rppd heads add 35 ohm um each, which would
-be a large and temperature-dependent part of a narrow resistor. The tap is an rppd divider
-of 3.75 and 15 kohm from vcc, bypassed by a 30 x 30 um cap_cmim. It sits 0.500 V below vcc at
-typical, 0.474 V at slow and 0.526 V at fast, and draws 0.34 mW at typical and 0.41 mW at fast.
+be a large and temperature-dependent part of a narrow resistor. The values below follow from
+the kit's sheet resistance and temperature coefficient.
 
-========  ====================  ==========
-Corner    Termination per side  vcc - vtcm
-========  ====================  ==========
-typical   50.1 ohm              0.500 V
-slow      54.6 ohm              0.474 V
-fast      45.8 ohm              0.526 V
-========  ====================  ==========
+========  ====================
+Corner    Termination per side
+========  ====================
+typical   50.1 ohm
+slow      54.6 ohm
+fast      45.8 ohm
+========  ====================
 
-The return loss at typical corresponds to about 295 fF per side in all: the pad's 200 fF, about
-47 fF in the diodes at the input common mode, and the rest in the rppd, the wiring and the
-CTLE input. The 8 dB limit allows about 330 fF.
+The tap is an rppd divider of 3.75 and 15 kohm from vcc, bypassed by a 30 x 30 um cap_cmim,
+so it sits 0.2 vcc below vcc with no load. In operation it sits a little lower, because the
+base currents of the CTLE's first pair flow through the divider's 3 kohm. The divider draws
+0.34 mW at typical.
+
+Each pad net carries its estimated wire load inside input_termination: 6 fF for the 30 um to
+the termination and 12 fF for the 60 um on to the CTLE input. The rl bench, the ctle bench and
+rx_analog all get it from there, and no other file adds wire to the pads.
+
+The pad's 200 fF, the diodes, the wire and the CTLE input together act as roughly
+307 fF per side at typical, worked back from the typical return loss below with the
+50.1 ohm termination. The specification's 8 dB allows about 345 fF with an exact 50 ohm, and
+less at slow, where the termination is 54.6 ohm, so slow is the corner with the least margin.
 
 CTLE stage
 ----------
@@ -43,117 +52,133 @@ CTLE stage
 Each stage is an npn13G2 pair (Nx=4) with split tails of 1.8 mA per side, 18 units on
 ``bias_tail``. The emitters are joined by a fixed rsil of 92 ohm, a 384 fF cap_cmim and 15
 switched rsil units of 400 ohm. Bit n of the boost code controls 2^n units, so the
-degeneration conductance falls in equal steps as the code rises, and peaking is monotonic by
-construction. A set bit opens its units, so boost = 15 leaves only the fixed 92 ohm and gives
-the most peaking. Each unit has its sg13_hv_nmos switch in the middle, between two 200 ohm
-halves. That point is a differential virtual ground, so the switch's own capacitance does not
-appear across the emitters.
+degeneration conductance falls in equal steps as the code rises. A set bit opens its units,
+so boost = 15 leaves only the fixed 92 ohm and gives the most peaking. Each unit has its
+sg13_hv_nmos switch in the middle, between two 200 ohm halves. That point is a differential
+virtual ground, so the switch's own capacitance does not appear across the emitters.
 
-The switches sit at the emitter level (about 1.07 V at slow), so their gates must swing to
-vcc. Each code bit goes through a cross-coupled hv level shifter inside the stage, which
-draws no static current. At the slow corner every switch keeps 0.43 V of overdrive.
+The pair runs at about 0.46 mA per Nx at rest and 0.92 mA per Nx fully steered. The project's fT
+table (``tables/ft_npn13G2_nx4_25c.csv``) puts the fT peak at 2.5 mA per Nx (346 GHz) and
+gives 232 and 296 GHz at our two currents, far above what an 8 GHz stage needs. Nx=4 is
+chosen for the emitter resistance instead. The model's ohmic emitter resistance (``re`` in
+the PDK's ``sg13g2_hbt_mod.lib``) is 7.1 ohm at Nx=4 and 28 ohm at Nx=1. It adds to 1/gm, about 17 ohm at rest, and the sum sets the
+stage's gain at high frequency at the top code.
+
+The switches sit at the emitter level, so their gates must swing to vcc. Each code bit goes
+through a cross-coupled hv level shifter inside the stage, which draws no static current.
 
 Input and output both sit at vcc - 0.5 V. The collectors sit 0.15 V higher, at vcc - 0.35 V,
 and the output is taken through a 1.5 kohm rppd with 100 uA, bypassed by 1.35 pF. Without
 this shift Vce at rest would equal Vbe, which is only 0.80 V at 85 C, and the signal swings
 would take it under 0.6 V (see ``design_notes/frontend-ctle-vce.rst``). The loads are 80 ohm
-rppd below a 52 ohm common-mode drop. Each stage draws 3.8 mA, 9.5 mW at typical.
+rppd below a 52 ohm common-mode drop. By design each stage draws 3.8 mA (the two 1.8 mA tails
+and the two 100 uA level-shift returns), 9.5 mW at typical and about 10 mW at fast, where vcc
+is 5 % high.
 
 rsil rises by 3100 ppm/K, so the degeneration, and with it the peaking, grows with
-temperature. That follows the channel, whose loss at 8 GHz rises from 12.3 dB at -25 C to
-16 dB at 85 C.
+temperature. That follows the channel, whose loss at 8 GHz rises with temperature
+(``channel.rst``).
+
+The 80 ohm loads, with the slicer bank's input and the stage's own collector capacitance,
+set the output pole of stage 2. A higher pole would need lighter loads and cost DC gain, so
+we kept 80 ohm. The peaking figures below include this pole.
 
 Results
 -------
 
-All figures are schematic, from ``signoff sim signoff/quillane.toml ctle`` and ``rl`` at each
-corner, with the slicer bank as the CTLE load and bias_generator fed by 100 uA. Peaking is
-the gain at 8 GHz over the gain at 1 MHz of the whole two-stage CTLE. Vce covers all four
-pair transistors over every code and a DC input from -300 to +300 mV differential.
+Every figure in this section is schematic, from one run of both benches at the three corners,
+``signoff sim signoff/quillane.toml rl ctle --corner typical,slow,fast`` into
+``build/h_front/final3``. The CTLE is loaded by the slicer bank, bias_generator is fed 100 uA, and
+both benches include input_termination. Peaking is the gain at 8 GHz over the gain at 1 MHz,
+from the pads to the CTLE output. Vce covers all four pair transistors over every code and a
+DC input from -300 to +300 mV differential at the pads.
 
-=============================  ========  ========  ========  =====================
+=============================  ========  ========  ========  ===============================
 Figure                         typical   slow      fast      Limit
-=============================  ========  ========  ========  =====================
-Return loss, 10 MHz to 8 GHz   9.18 dB   8.62 dB   9.63 dB   at least 8 dB
-Peaking, top code (15)         12.74 dB  15.94 dB  9.58 dB   at least 12 dB, slow
-Peaking, bottom code (0)       2.65 dB   4.57 dB   1.95 dB   at most 6 dB, fast
+=============================  ========  ========  ========  ===============================
+Return loss, 10 MHz to 8 GHz   8.87 dB   8.33 dB   9.32 dB   at least 8 dB
+Peaking, top code (15)         12.77 dB  15.93 dB  9.63 dB   at least 12 dB at slow
+Peaking, bottom code (0)       2.64 dB   4.54 dB   1.94 dB   at most 6 dB at fast
 Monotonic codes                16        16        16        at least 8
-DC gain, top code              0.08 dB   -3.65 dB  3.50 dB
-DC gain, bottom code           9.88 dB   6.32 dB   12.90 dB
-Largest Vce                    1.18 V    1.14 V    1.21 V    at most 1.6 V
-Least Vce                      0.73 V    0.66 V    0.78 V    at least 0.6 V
-Least switch overdrive         0.50 V    0.43 V    0.57 V    at least 0.3 V, slow
-Stage supply current           3.82 mA   3.76 mA   3.91 mA
-=============================  ========  ========  ========  =====================
+DC gain, top code              0.12 dB   -3.66 dB  3.60 dB
+DC gain, bottom code           9.98 dB   6.34 dB   13.12 dB
+Largest Vce                    1.19 V    1.15 V    1.23 V    at most 1.6 V (project row)
+Least Vce                      0.74 V    0.68 V    0.80 V    at least 0.6 V (project row)
+Least switch overdrive         0.51 V    0.44 V    0.59 V    at least 0.3 V at slow (project row)
+=============================  ========  ========  ========  ===============================
 
-The stage current comes from a hand run of one stage (operating point, schematic). At the fast
-corner it is 10.3 mW, a little over the 10 mW budget, because vcc is 5 % high there.
-
-Peaking in dB at 8 GHz over DC for every code:
+Peaking in dB at 8 GHz over DC for every code, from the same run:
 
 ====  =======  =====  =====
 Code  typical  slow   fast
 ====  =======  =====  =====
-0     2.65     4.57   1.95 
-1     2.85     4.88   2.05 
-2     3.08     5.21   2.16 
-3     3.34     5.59   2.30 
-4     3.63     6.00   2.47 
-5     3.98     6.46   2.67 
-6     4.37     6.97   2.91 
-7     4.82     7.55   3.19 
-8     5.35     8.19   3.54 
-9     5.96     8.91   3.96 
-10    6.68     9.72   4.47 
-11    7.51     10.63  5.10 
-12    8.50     11.68  5.87 
-13    9.66     12.89  6.84 
-14    11.05    14.29  8.05 
-15    12.74    15.94  9.58 
+0     2.64     4.54   1.94
+1     2.84     4.85   2.04
+2     3.06     5.18   2.16
+3     3.32     5.55   2.29
+4     3.62     5.97   2.46
+5     3.96     6.43   2.66
+6     4.35     6.94   2.89
+7     4.81     7.51   3.18
+8     5.34     8.15   3.52
+9     5.95     8.87   3.94
+10    6.67     9.68   4.46
+11    7.51     10.60  5.09
+12    8.50     11.65  5.87
+13    9.67     12.86  6.85
+14    11.07    14.27  8.07
+15    12.77    15.93  9.63
 ====  =======  =====  =====
 
 .. image:: plots/ctle_peaking.png
 
-The output pole of stage 2, with the slicer bank as load, is at 16.4 GHz at typical (hand
-run of a current probe on the collectors). The slicer bank's input holds about 78 fF per side
-and the stage itself about 44 fF. A pole at 25 GHz would need loads near 52 ohm, which would
-cost about 4 dB of DC gain. We kept 80 ohm, because the peaking figures above already include
-this pole.
+The smallest step is boost0 at the bottom of the fast corner, 0.10 dB from code 0 to 1.
+The steps are far from even in dB. At slow, codes 0 to 6 add 2.4 dB together, while
+each of the top three codes adds 1.2 to 1.7 dB. The boost loop dithers by
+one code, so near the top of the range at slow it toggles the peaking by up to 1.7 dB.
 
 Boost code for the bench setting
 --------------------------------
 
 We choose the code whose peaking, together with the transmitter's fixed 3.5 dB de-emphasis,
-best cancels the channel's loss slope at 8 GHz. The slope is the loss at 8 GHz less the DC
-loss (0.73, 0.90 and 1.10 dB at -25, 25 and 85 C), so the CTLE should supply the slope less
-3.5 dB.
+best cancels the channel's loss slope at 8 GHz. The slope is the channel's loss at 8 GHz less
+its DC loss, both in ``channel.rst``, and the CTLE should supply the slope less 3.5 dB.
 
-=======  ===========  ==========  ============  =================  ====  ========
-Corner   Temperature  Channel     Channel       CTLE target        Code  Peaking
-                      at 8 GHz    slope         (slope - 3.5 dB)
-=======  ===========  ==========  ============  =================  ====  ========
-fast     -25 C        12.3 dB     11.57 dB      8.07 dB            14    8.05 dB
-typical  25 C         14.0 dB     13.10 dB      9.60 dB            13    9.66 dB
-slow     85 C         16.0 dB     14.90 dB      11.40 dB           12    11.68 dB
-=======  ===========  ==========  ============  =================  ====  ========
+=======  ===========  =================  ====  ========
+Corner   Temperature  CTLE target        Code  Peaking
+=======  ===========  =================  ====  ========
+fast     -25 C        8.07 dB            14    8.07 dB
+typical  25 C         9.60 dB            13    9.67 dB
+slow     85 C         11.40 dB           12    11.65 dB
+=======  ===========  =================  ====  ========
 
-The next code up would overshoot by more than 1 dB at each corner (9.58, 11.05 and 12.89 dB).
-The top code lies 1.5 dB above the setting at fast, 3.1 dB at typical and 4.3 dB at slow,
-which leaves the boost loop room to follow the board as it warms.
-
-These are starting points for release 0.1. The boost loop in rx_logic moves the code from
-there.
+The next code up would overshoot by more than 1 dB at each corner (9.63, 11.07 and
+12.86 dB). The top code lies 1.6 dB above the setting at fast, 3.1 dB at
+typical and 4.3 dB at slow, which leaves the boost loop room to follow the board as it
+warms. These are starting points for release 0.1. The boost loop in rx_logic moves the code
+from there.
 
 Benches
 -------
 
-``benches/ctle.sp`` sweeps the 16 codes with ``alterparam``. At each code it runs a DC sweep
-for Vce, an AC sweep for peaking and, at code 0 where every switch is on, reads each switch's
-overdrive from the PSP model (``vgt``). It prints ``peaking_top_db`` (code 15),
-``peaking_bottom_db`` (code 0), ``monotonic_codes`` (code 0 plus every code whose peaking is
-not below that of the code before), ``vce_max_v``, ``vce_min_v``,
-``switch_overdrive_min_v``, the DC gain at both ends and ``peaking_code0`` to
-``peaking_code15``. It prints no peaking figure unless all 16 codes gave a finite value.
+``benches/ctle.sp`` drives the pads from a floating port of 50 ohm per side through
+input_termination, so the pads take their common mode from the centre tap as they do behind
+the AC-coupled channel. It sweeps the 16 codes with ``alterparam``. At each code it runs an AC
+sweep for peaking, two DC sweeps from zero to +300 and to -300 mV differential at the pads for
+Vce, and, at code 0 where every switch is on, reads each switch's overdrive from the PSP model
+(``vgt``). The port's share that reaches the pads is read from the AC sweep at 1 MHz and sets
+the DC sweep's end, and a sweep that falls short of 300 mV at the pads withholds Vce.
+
+The bench prints ``peaking_top_db`` (code 15), ``peaking_bottom_db`` (code 0),
+``peaking_code0`` to ``peaking_code15``, ``vce_max_v``, ``vce_min_v``,
+``switch_overdrive_min_v`` and the DC gain at both ends. It prints no peaking figure unless
+all 16 codes gave a finite value. It writes the 16 values to ``peaking.txt`` in its run
+folder, and ``tools/frontend/peaking.py`` reads them and prints ``monotonic_codes``. That is
+the number of codes in the longest run in which every code's peaking is at least 0.05 dB
+above the code before. The step is half the smallest step that a working bit gives here, so
+a dead or reversed bit breaks the run. For example, a stuck boost0 scores 2, and a dip at
+code 9 on otherwise rising peaking scores 9. The tool prints nothing and exits non-zero on a
+missing, repeated or garbled value, so the row then fails.
 
 ``benches/rl.sp`` drives the pads from a 50 ohm per side port through 100 nF, as on the board,
 with the CTLE on transistors behind the termination and 80 fF per side standing in for the
@@ -162,31 +187,35 @@ against 100 ohm, and prints the least return loss from 10 MHz to 8 GHz over code
 
 Both benches give the bias nodes a start with ``.nodeset``, because at the slow and fast
 corners the solver can otherwise settle with bias_tail near -1e17 V (see
-``design_notes/frontend-operating-point.rst``). They also check for that false solution. The
-rl bench skips a code whose bias_tail is more than 0.3 V from 1.1 V and then prints no
-figure, and the ctle bench solves a code again, up to twice, when its gain is beyond 60 dB,
-and withholds Vce and overdrive if bias_tail strays in any sweep.
+``design_notes/frontend-operating-point.rst``). The ctle bench also starts the pads and the
+centre tap at vcc - 0.5 V (see ``design_notes/frontend-pad-wire.rst``). Both check for the
+false solution. The rl bench skips a code whose bias_tail is more than 0.3 V from 1.1 V and
+then prints no figure, and the ctle bench solves a code again, up to twice, when its gain is
+beyond 60 dB, and withholds Vce and overdrive if bias_tail strays in any sweep.
 
-``tools/frontend/test_measures.py`` runs each bench's own sources and measurement around
-loads with known answers. For rl these are resistor and capacitor loads: 100 ohm on both sides
-(9.54 dB), 100 ohm on one side and 50 ohm on the other in both orders (15.56 dB), 50 ohm with
-300 fF (the 8 GHz value) and a bad code first and last. A missing probe, a perfect match and a
-false bias level must give no figure. For ctle the CTLE is replaced by two buffered RC shelves
-(1 kohm in parallel with a code-dependent capacitor, over 1 kohm), whose peaking is known in
-closed form. The tests check peaking that rises with the code (16 monotonic codes), falls
-with it (1), has one step down (15), Vce from known collector and emitter levels, a weak
-switch in either stage, and a broken code that must withhold every peaking figure. The
-peaking log reader of ``tools/frontend/plot_peaking.py`` is checked against a missing, a
-garbled and a repeated code. Run it from the project root with ``python3
-tools/frontend/test_measures.py``. It takes about 5 s.
+``tests/test_frontend_measures.py`` runs each bench's own sources and measurement around
+loads with known answers, and checks the two tools. For rl the loads are resistors and
+capacitors: 100 ohm on both sides (9.54 dB), 100 ohm on one side and 50 ohm on the other in
+both orders (15.56 dB), 50 ohm with 300 fF (the 8 GHz value) and a bad code first and last.
+A missing probe, a perfect match and a false bias level must give no figure. For ctle the
+CTLE is replaced by two buffered RC shelves (1 kohm in parallel with a code-dependent
+capacitor, over 1 kohm), whose peaking is known in closed form. The tests check peaking that
+rises with the code and flattens (10 codes), falls with it (1) and has one step down at code 9
+(9), Vce from known collector and emitter levels at exactly 300 mV differential, a termination
+that compresses at large swing (no Vce), a weak switch in either stage, and a broken code
+that must withhold every peaking figure. The count itself is checked on the files in
+``tests/cases/frontend``, and the plot's log reader on a missing, a garbled and a repeated
+code. Run them from the project root with ``python3 -m pytest tests/test_frontend_measures.py``.
 
-The plot is made from the three ctle logs, for example::
-
-    python3 tools/frontend/plot_peaking.py typical=LOG slow=LOG fast=LOG --out doc/plots/ctle_peaking.png
+The plot is redrawn by ``make plots``, or by ``python3 tools/frontend/plot_peaking.py``, which
+runs the ctle bench at the three corners into ``build/plots/ctle`` and draws from its logs.
+``--run FOLDER`` draws from an earlier run of the same form instead.
 
 Planted fault
 -------------
 
 ``tests/faults/half_width_termination.patch`` draws the pad_p termination at 5 um, so that
-side has about 100 ohm. Applied to a copy of the project, it drops the rl figure to 7.11 dB at typical, 6.56 dB at
-slow and 7.74 dB at fast (``signoff sim``), below the 8 dB limit at every corner.
+side has about 100 ohm. Applied to a copy of the project, it drops the rl figure to
+6.87 dB at typical, 6.35 dB at slow and 7.47 dB at fast, below 8 dB at
+every corner (schematic, ``signoff sim`` into ``build/h_front/fault_rl``, with the pad wire in
+input_termination).

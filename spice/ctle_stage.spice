@@ -11,8 +11,11 @@ xload_p load_top collector_p vss rppd w=4u l=0.963u
 xload_n load_top collector_n vss rppd w=4u l=0.963u
 
 * input pair
-* Nx=4 for re of 7 ohm, which caps the high-frequency gain. At 0.45 mA per Nx at rest and
-* 0.9 mA fully steered the devices run below the fT peak of about 1.9 mA per Nx.
+* Nx=4 holds the model's ohmic emitter resistance to 7.1 ohm (28 ohm at Nx=1). It adds to 1/gm,
+* about 17 ohm at rest and 8 ohm fully steered, and the sum caps the top code's high-frequency
+* gain. 1.8 mA is 0.46 mA per Nx at rest and 0.92 mA fully steered, below the fT peak of 2.5 mA
+* per Nx. That gives 232 and 296 GHz against the peak's 346 GHz (tables/ft_npn13G2_nx4_25c.csv),
+* ample for this stage.
 xpair_p collector_n in_p emit_p vss npn13G2 Nx=4
 xpair_n collector_p in_n emit_n vss npn13G2 Nx=4
 

@@ -30,6 +30,9 @@ xtap_bypass vtcm vss cap_cmim w=30u l=30u
 * pad to termination, about 30 um
 cwire_pad_p pad_p vss 6f
 cwire_pad_n pad_n vss 6f
+* pad on to the CTLE input, about 60 um
+cwire_ctle_p pad_p vss 12f
+cwire_ctle_n pad_n vss 12f
 * centre tap strap between the two resistors, about 40 um
 cwire_vtcm vtcm vss 8f
 

@@ -46,9 +46,7 @@ xconvert_clock c1_p c1_n clk1g_cmos vcc vdd vss bias_cmos cml_to_cmos
 xclock_driver clk1g_cmos clk1g vdd vss clock_driver
 
 * wire loads
-* pads to the CTLE input, 60 um
-cwire_pad_p pad_p vss 12f
-cwire_pad_n pad_n vss 12f
+* pad nets out to the CTLE input: counted in input_termination
 * clock buffer to the slicer bank and divider_rank1, 120 um
 cwire_clk_p clk_p vss 24f
 cwire_clk_n clk_n vss 24f
