@@ -2,10 +2,12 @@
 * written by tools/cmos/tspc_bench.py
 
 .include ../spice/tspc_demux_1to4.spice
+.include parts/clock_load.spice
 
 * The data-to-clock phase that the demux tree delivers, from a data change at the CML data
 * input to the next rising zero crossing of the CML 1 GHz clock.
 .param clock_delay_ps = 355
+.csparam clock_pin_cap_value = {clock_pin_cap}
 
 * supplies and reference
 vcc vcc 0 {vcc}
@@ -19,7 +21,10 @@ iref vcc iref 100u
 xbias iref bias_tail bias_cmos vcc vdd 0 bias_generator
 
 * reset, held through the operating point
-vreset reset 0 pwl(0 {vdd} 8.3n {vdd} 8.35n 0)
+* It falls 30 ps before the first rising crossing of the CML clock, which stands still
+* until then, as the slice's 1 GHz clock does while reset holds divider_rank3.
+vreset reset 0 pwl(0 {vdd} {8.0n + clock_delay_ps * 1p - 55p} {vdd}
++ {8.0n + clock_delay_ps * 1p - 5p} 0)
 
 * CML data source, PRBS7 at 1 Gb/s, 50 ohm per side
 vdata_p data_source_p 0 pwl(
@@ -73,9 +78,9 @@ rdata_p data_source_p data_in_p 50
 rdata_n data_source_n data_in_n 50
 
 * CML 1 GHz clock source, 50 ohm per side
-vclock_p clock_source_p 0 pulse({vcc-0.3} {vcc} {2.0n + clock_delay_ps * 1p - 25p}
+vclock_p clock_source_p 0 pulse({vcc-0.3} {vcc} {8.0n + clock_delay_ps * 1p - 25p}
 + 50p 50p {0.5n - 50p} 1.0n)
-vclock_n clock_source_n 0 pulse({vcc} {vcc-0.3} {2.0n + clock_delay_ps * 1p - 25p}
+vclock_n clock_source_n 0 pulse({vcc} {vcc-0.3} {8.0n + clock_delay_ps * 1p - 25p}
 + 50p 50p {0.5n - 50p} 1.0n)
 rclock_p clock_source_p clock_in_p 50
 rclock_n clock_source_n clock_in_n 50
@@ -97,14 +102,14 @@ cclock_cmos clock_cmos 0 10f
 xdriver1 clock_cmos clk1 vdd_driver1 0 clock_driver
 
 * 250 MHz clock
-xdivider clk1 divided vdd 0 reset tspc_divider
+xdivider clk1_divider divided vdd 0 reset tspc_divider
 * divided wire, 50 um
 cdivided divided 0 10f
 xdriver250 divided clk250 vdd_driver250 0 clock_driver
 
 * demux and the lone flop
-xdemux data_out clk1 clk250 q0 q1 q2 q3 vdd_demux 0 tspc_demux_1to4
-xflop stream_out clk1 flop_q vdd_flop 0 tspc_flop
+xdemux data_out clk1_shift clk250_load q0 q1 q2 q3 vdd_demux 0 tspc_demux_1to4
+xflop stream_out clk1_flop flop_q vdd_flop 0 tspc_flop
 * flop_q wire to the logic, 100 um, and one stdcell input
 cflop_q flop_q 0 23f
 
@@ -114,14 +119,21 @@ cq1 q1 0 23f
 cq2 q2 0 23f
 cq3 q3 0 23f
 
+* clock pin ammeters, 0 V
+vpin_divider clk1 clk1_divider 0
+vpin_shift clk1 clk1_shift 0
+vpin_flop clk1 clk1_flop 0
+vpin_load clk250 clk250_load 0
+
 * rest of the slice's clock load
-* Each net carries 68 TSPC clock pins at 4.9 fF (charge per rising clock edge of one
-* tspc_flop at typical), 300 um of wire at 0.2 fF per um (60 fF) and the logic's
-* clock input, one sg13g2_buf_16 A pin (17 fF). clk1 has four demux pins and the lone flop
-* here, so 63 pins are added, and the divider's clock input comes on top. clk250 has four demux
-* pins here, so 64 are added.
-cclk1_rest clk1 0 386f
-cclk250_rest clk250 0 391f
+* clk1 has the four shift pins and the lone flop here, so 63 pins are added, and the divider's
+* own pin comes on top. clk250 has the four load pins here, so 64 are added.
+cclk1_pins clk1 0 {63 * clock_pin_cap}
+cclk1_wire clk1 0 {clock_wire_cap}
+cclk1_logic clk1 0 {logic_clock_cap}
+cclk250_pins clk250 0 {64 * clock_pin_cap}
+cclk250_wire clk250 0 {clock_wire_cap}
+cclk250_logic clk250 0 {logic_clock_cap}
 
 .control
 tran 2p 98n
@@ -129,6 +141,19 @@ tran 2p 98n
 let start_time = 20n
 let words = 18
 compose expected values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0
+set hold_nodes = ( xflop.first xflop.second xflop.third flop_q xdemux.xshift0.first )
+set hold_nodes = ( $hold_nodes xdemux.xshift0.second xdemux.xshift0.third xdemux.xshift1.first )
+set hold_nodes = ( $hold_nodes xdemux.xshift1.second xdemux.xshift1.third xdemux.xshift2.first )
+set hold_nodes = ( $hold_nodes xdemux.xshift2.second xdemux.xshift2.third xdemux.xshift3.first )
+set hold_nodes = ( $hold_nodes xdemux.xshift3.second xdemux.xshift3.third xdemux.xload0.first )
+set hold_nodes = ( $hold_nodes xdemux.xload0.second xdemux.xload0.third xdemux.xload1.first )
+set hold_nodes = ( $hold_nodes xdemux.xload1.second xdemux.xload1.third xdemux.xload2.first )
+set hold_nodes = ( $hold_nodes xdemux.xload2.second xdemux.xload2.third xdemux.xload3.first )
+set hold_nodes = ( $hold_nodes xdemux.xload3.second xdemux.xload3.third xdemux.shift0 xdemux.shift1 )
+set hold_nodes = ( $hold_nodes xdemux.shift2 xdemux.shift3 q0 q1 q2 q3 xdivider.reset_b )
+set hold_nodes = ( $hold_nodes xdivider.first_x xdivider.first_y xdivider.first_z xdivider.first_q )
+set hold_nodes = ( $hold_nodes xdivider.second_x xdivider.second_y xdivider.second_z )
+set hold_nodes = ( $hold_nodes xdivider.second_q xdivider.feedback divided clk1 clk250 )
 .include ../tools/cmos/tspc_checks.inc
 .endc
 

@@ -9,7 +9,9 @@ divides clk1 by four, and a second clock_driver puts the result onto clk250. bia
 serves the whole slice, the CML blocks through bias_tail and the converters through bias_cmos.
 
 All figures below come from schematic runs. The tspc bench figures are from benches/tspc.sp at
-each corner. The others come from small decks run by hand in build/, as stated beside each table.
+each corner, run as ``signoff sim signoff/quillane.toml tspc --corner typical,slow,fast --out
+build/h_cmos/final`` unless another run is named. The others come from small decks run by hand
+in build/, as stated beside each table.
 
 Blocks
 ------
@@ -19,14 +21,14 @@ Block           Ports                                      Budget       Measured
 ==============  =========================================  ===========  ======================
 bias_generator  iref bias_tail bias_cmos vcc vdd vss       2.5 mW       0.76 mW with iref
 cml_to_cmos     in_p in_n out vcc vdd vss bias_cmos        0.5 mW       0.34 mW on vdd
-clock_driver    in out vdd vss                             1 mW         1.12 mW at 1 GHz,
-                                                                        0.28 mW at 250 MHz
-tspc_flop       d clk q vdd vss                            dynamic      20 uW
+clock_driver    in out vdd vss                             1 mW         1.51 mW at 1 GHz,
+                                                                        0.37 mW at 250 MHz
+tspc_flop       d clk q vdd vss                            dynamic      21 uW
 tspc_divider    clk out vdd vss reset                      dynamic
 ==============  =========================================  ===========  ======================
 
 tspc_demux_1to4 (d clk1 clk250 q0 q1 q2 q3 vdd vss) is a hierarchy file holding eight
-tspc_flop and no device of its own. It draws 80 uW at 1 Gb/s PRBS7. The converter also draws
+tspc_flop and no device of its own. It draws 85 uW at 1 Gb/s PRBS7. The converter also draws
 about 8 uA per side from the CML output that drives it, through its input dividers.
 
 bias_generator
@@ -80,32 +82,49 @@ bench measures the resulting capture margin.
 clock_driver
 ------------
 
-Four inverters with a fan-out of about three drive the clock net. The last stage is
-30 um/66 um, and the PMOS are 2.2 times the NMOS everywhere, so rise and fall times stay within
-5 ps of each other. Into 0.42 pF the edges (10 to 90 %) take 58 to 61 ps at typical, 80 to 82 ps
-at slow and 44 to 45 ps at fast (hand deck, driver alone). The driver is non-inverting.
+Four inverters with a fan-out of about three drive the clock net, which carries about 0.55 pF
+(see Testbench). The last stage is 44 um/96 um, and the PMOS are 2.2 times the NMOS everywhere,
+so rise and fall times stay within 5 ps of each other. With the full load the clk1 edges (10 to
+90 %) take 53 to 56 ps at typical, 72 to 76 ps at slow and 40 to 41 ps at fast. The driver is
+non-inverting.
 
-At 1 GHz the driver draws 1.12 mW at typical, about 12 % above its 1 mW budget. About 0.6 mW
-of that is the clock net itself, and most of the rest charges the driver's own last two stages.
-A smaller last stage saves little power (1.03 mW at 26 um/56 um) and pushes the slow edges to
-about 90 ps.
+At 1 GHz the driver draws 1.51 mW at typical, above its 1 mW budget. About 0.8 mW of that is
+the clock net itself, and most of the rest charges the driver's own last two stages. The driver
+was first sized for 0.45 pF and resized once the slice's load was measured, see
+``design_notes/cmos-clock-load.rst``. The resize kept the clock path's delay within 3 ps of the
+old driver's at every corner.
 
 TSPC stages
 -----------
 
-tspc_flop is the usual nine-transistor positive-edge TSPC flop with an output inverter. Its
-clock devices are kept small, so one clock pin loads the net by 4.9 fF at typical (4.7 fF at
-slow), measured as the charge drawn on a rising clock edge.
+tspc_flop is the usual nine-transistor positive-edge TSPC flop with an output inverter, plus a
+keeper. While clk is low the output stage's node third sees only off devices, and the slice
+holds clk1 low through the whole reset. A weak keeper (0.15 um by 0.5 um, gated by q) therefore
+closes third and the output inverter into a latch. Its NMOS returns through the stage's own
+pull-down, which second turns off, so the keeper never fights a rising third. It adds 6 to 14 ps
+of clock-to-q delay and leaves the capture aperture within one 10 ps step of the flop without
+it (``design_notes/cmos-tspc-floating-node.rst``).
+
+A clock pin of tspc_flop takes at most 6.34 fF of charge per edge over vdd (fast), and 4.7 to
+5.2 fF on average over the edges, depending on the corner. A tspc_divider clock pin takes up to
+15.9 fF. The tspc bench measures both at every corner.
 
 tspc_divider is a two-stage Johnson counter built from the same stages, counting on the rising
-clk edge. The first stage's input is nor(feedback, reset), so reset is synchronous: with reset
-asserted for at least two clk cycles both stages end up high and out is high. After release out
-stays high for two more cycles and then toggles every two cycles.
+clk edge. Its reset acts on the state nodes, so it works with clk stopped, as the slice needs.
+While reset is asserted, a PMOS on each stage's dynamic node holds both stage outputs low, so out
+and clk250 stand low. The first stage's input is nand(feedback, reset_b), which agrees with that
+state, so a clock edge during reset changes nothing. After release the counter steps through
+00, 10, 11 and 01, and out rises one divider delay after the second rising clk edge
+(``design_notes/cmos-divider-reset.rst``). Both dynamic nodes carry the flop's keeper.
 
-The divider counts on the rising edge because its delay plus the driver's (260 to 490 ps) puts
+With clk1 and clk250 both low through reset, every TSPC node that drives a gate sits at a rail,
+because a flop whose clock is low has only third as a dynamic node. The tspc bench reads them
+all just before the release.
+
+The divider counts on the rising edge because its delay plus the driver's (270 to 510 ps) puts
 the clk250 edge near the middle of the 1 GHz bit that the shift flops hold. A flop's output moves
-at most about 260 ps after its clock edge, so the load flops see settled data. The narrowest case
-is fast, where clk250 comes 260 ps after clk1 and the shift outputs have moved by about 130 ps.
+at most about 275 ps after its clock edge, so the load flops see settled data. The narrowest case
+is fast, where clk250 comes 270 ps after clk1 and the shift outputs have moved by about 140 ps.
 
 tspc_demux_1to4 shifts d through shift0 to shift3 on clk1, and the load flops copy them on clk250.
 q0 takes shift3 and carries the earliest bit of the four, so q0, q1, q2 and q3 are in time order.
@@ -123,15 +142,15 @@ CMOS nets are timed at vdd/2 and CML pairs at zero differential.
 ==========================================  =============  =============  =============
 Figure                                      Typical        Slow           Fast
 ==========================================  =============  =============  =============
-Data converter, CML data to out             127 to 154 ps  154 to 213 ps  94 to 146 ps
-Clock converter and driver, rising edges    364 ps         461 ps         298 ps
-Clock converter and driver, falling edges   350 ps         510 ps         257 ps
-Divider and driver, clk1 to clk250 rising   354 ps         493 ps         260 ps
-q0 to q3 after clk250 rising                123 to 184 ps  173 to 261 ps  88 to 134 ps
-Duty cycle, clock converter output          49.7 %         54.9 %         47.2 %
-Duty cycle, clk1                            48.6 %         54.9 %         46.0 %
-clk1 edges, 10 to 90 %, rise / fall         61 / 58 ps     82 / 80 ps     45 / 44 ps
-clk250 edges, 10 to 90 %, rise / fall       59 / 56 ps     81 / 78 ps     44 / 43 ps
+Data converter, CML data to out             127 to 154 ps  153 to 213 ps  94 to 145 ps
+Clock converter and driver, rising edges    377 ps         475 ps         309 ps
+Clock converter and driver, falling edges   352 ps         511 ps         259 ps
+Divider and driver, clk1 to clk250 rising   368 ps         511 ps         271 ps
+q0 to q3 after clk250 rising                130 to 194 ps  181 to 274 ps  94 to 142 ps
+Duty cycle, clock converter output          48.8 %         53.9 %         46.6 %
+Duty cycle, clk1                            47.6 %         53.7 %         45.1 %
+clk1 edges, 10 to 90 %, rise / fall         56 / 53 ps     76 / 72 ps     41 / 40 ps
+clk250 edges, 10 to 90 %, rise / fall       55 / 52 ps     75 / 71 ps     41 / 39 ps
 ==========================================  =============  =============  =============
 
 The demux tree sends c1 about 355 ps after its streams change (clock_delay_ps, demux bench,
@@ -144,19 +163,22 @@ offers phases a quarter period apart, and the nearest other one is about 90 ps. 
 =========  ==============  ================  ================  ==============
 Corner     capture_margin  capture_setup_ps  capture_hold_ps   run
 =========  ==============  ================  ================  ==============
-typical    0.409           562               409               tspc_typical
-slow       0.339           581               339               tspc_slow
-fast       0.449           509               449               tspc_fast
+typical    0.401           571               401               build/h_cmos/final
+slow       0.330           590               330               build/h_cmos/final
+fast       0.435           517               435               build/h_cmos/final
 =========  ==============  ================  ================  ==============
 
 These are ``signoff sim`` runs of benches/tspc.sp at clock_delay_ps = 355 (schematic). The slow
 corner is the tightest, because its clock path is the slowest and the capture sits late in the
-bit. The demux bench's own values at slow (328 ps) and fast (377 ps, 393 ps for e) move the
-edge by less than 40 ps. Hand runs of the same deck (schematic) at slow with 328 ps and at fast
-with 393 ps gave capture_margin 0.366 and 0.411, both with no errors.
+bit. Before the clock nets carried the slice's whole measured load (0.42 pF, runs tspc_typical,
+tspc_slow and tspc_fast), the margins were 0.409, 0.339 and 0.449. The demux bench's own values
+at slow (328 ps) and fast (377 ps, 393 ps for e) move the edge by less than 40 ps. Hand runs of
+the earlier deck (0.42 pF, schematic) at slow with 328 ps and at fast with 393 ps gave
+capture_margin 0.366 and 0.411, both with no errors. They were not repeated with the full load.
 
-We also ran the bench by hand at other values of clock_delay_ps (schematic). The table gives the
-errors, with a dash where no run was made.
+We also ran the earlier bench by hand at other values of clock_delay_ps (0.42 pF, before the
+keeper and the divider's new reset, schematic), and these runs were not repeated either. The
+table gives the errors, with a dash where no run was made.
 
 =======  ===  ===  ===  ===  ===  ===  ===
 Corner   100  200  300  500  700  800  900
@@ -169,7 +191,8 @@ fast     0    \-   \-   0    0    0    0
 The errors appear where clk1 rises within about 100 ps after the data at d changes. Any value
 from 100 to 500 passes at all three corners. At 900 the flops take the next bit, so the word
 starts one bit later (first_bit goes from 14 to 15). first_bit also moves by four when the phase
-moves the first compared clk250 edge across 20 ns, as at 100 and 200 at typical.
+moves the first compared clk250 edge across 20 ns, as at 100 and 200 at typical. In those runs
+the divider's phase after release was not fixed yet.
 
 Testbench
 ---------
@@ -185,19 +208,38 @@ A bench source with 50 ohm per side and 50 ps edges sends PRBS7 at 1 Gb/s into o
 which feeds tspc_demux_1to4 over 50 um of wire. A second converter on the same source feeds a
 lone tspc_flop on clk1, as every stream without a demux does in the lane. The 1 GHz CML clock
 comes from a second bench source through a converter and clock_driver to clk1 and the
-tspc_divider, whose output reaches clk250 through the second clock_driver. Reset is held high
-through the operating point and released at 8.3 ns.
+tspc_divider, whose output reaches clk250 through the second clock_driver.
 
-Both clock nets carry the whole slice's clock load: the pins present, plus a capacitor for the
-other TSPC clock pins (68 in all, at 4.9 fF), 300 um of wire and rx_logic's clock input (one
-sg13g2_buf_16 input, 17 fF). That gives 386 fF added on clk1 and 391 fF on clk250.
+Reset is held high through the operating point. The CML clock source stands still (p low) until
+its first rising crossing at 8.355 ns, as the slice's 1 GHz clock does while reset holds
+divider_rank3, and reset falls through vdd/2 30 ps before that. In the slice the first clk1
+edge follows the release by a few hundred picoseconds more (the CML dividers start first), so
+the bench is the harder case for the divider's recovery.
 
-The data-to-clock phase is one parameter, ``clock_delay_ps``, the time from a data change at
-the CML data input to the next rising zero crossing of the CML 1 GHz clock at its converter's
-input. The demux bench measures the same delay at the tree's outputs, from a stream change to
-the next rising crossing of c1. The tspc bench uses 355 ps, the typical value. The slow and
-fast corners of the demux bench differ from it by less than 30 ps, which moves the capture
-margin by less than 0.03.
+Both clock nets carry the whole slice's clock load. Its figures sit in one bench part,
+``benches/parts/clock_load.spice``, for every bench that carries that load.
+
+=================  =======  ==========================================================
+Parameter          Value    Source
+=================  =======  ==========================================================
+clock_pin_cap      6.7 fF   one tspc_flop clock pin, above the largest charge per edge
+                            over vdd that the tspc bench measures at any corner
+clock_wire_cap     60 fF    about 300 um of clock wire at 0.2 fF per um
+logic_clock_cap    18.4 fF  rx_logic's clock input, an sg13g2_buf_16 A pin, the largest
+                            Liberty capacitance of the three stdcell corners
+=================  =======  ==========================================================
+
+Each net carries 68 tspc_flop clock pins, and clk1 also carries the divider. The pins present
+as instances are real (four shift pins and the lone flop on clk1, four load pins on clk250, and
+the divider), and the bench adds the other 63 and 64 pins from clock_pin_cap, with the wire and
+the logic's input. That puts about 0.55 pF on clk1 and 0.53 pF on clk250.
+
+A 0 V source in front of each real clock pin (``vpin_flop``, ``vpin_shift``, ``vpin_load`` and
+``vpin_divider``) carries its current. ``tools/cmos/clock_checks.py`` splits each current at
+the midpoints between clock crossings, so every edge owns one piece, and divides the charge of
+each piece by vdd and by the number of pins behind the source. ``clock_pin_ff`` is the largest
+over both edges, both nets and the compared window, and ``clock_pin_spare_ff`` is clock_pin_cap
+less that figure. A charge against the edge's direction voids the run.
 
 The checks read q0 to q3 at each of 19 clk250 edges after 20 ns, compare 72 bits with the PRBS7
 bits sent, and search only for the start of the word in the sequence. A swapped or reversed
@@ -210,6 +252,17 @@ crossing and the nearest data crossing on each side, both at vdd/2. A data edge 
 bit away does not count, so a run of equal bits does not read as extra margin. The d inputs of
 shift1 to shift3 are left out, because they move one clock-to-q after clk1 by design. If the
 script cannot run it prints an ngspice-style error, which voids the run.
+
+For the release phase the checks write reset, clk1, clk250 and the pin currents to
+``clock_waves.txt`` for ``tools/cmos/clock_checks.py``. It counts the rising clk1 crossings
+between the fall of reset and the first rising clk250 crossing after it. The divider is designed
+for 2. A divider that starts from any other state reads 1, 3 or 4, so a reset that does not act
+shows in three cases of four. A clk1 crossing while reset is still asserted voids the run, because the reset would then be
+tested with a running clock.
+
+The checks also read every TSPC node that drives a gate (first, second, third and q of each
+flop, and every stage node of the divider) 0.2 ns before the release, and print the largest
+distance from the nearer rail. A node that floats reads tens or hundreds of millivolts there.
 
 =====================  ====================================================================
 Figure                 Meaning
@@ -231,6 +284,14 @@ cml_clock_edge_ns      first CML clock, clk1 and clk250 edges of the compared wi
 power_demux_uw         supply power of the tspc_demux_1to4 at 1 Gb/s PRBS7
 power_flop_uw          supply power of the lone tspc_flop
 power_converter_uw     vdd power of the data converter; power_driver1_uw, power_driver250_uw
+release_clk1_edges     rising clk1 edges from the fall of reset up to the first rising clk250
+                       edge
+clock_pin_ff           largest charge per edge over vdd of one tspc_flop clock pin, in fF;
+                       clock_pin_mean_ff is the mean over all edges
+divider_clock_pin_ff   largest charge per edge over vdd of the tspc_divider clock pin, in fF
+clock_pin_spare_ff     clock_pin_cap less clock_pin_ff
+hold_level_worst_mv    largest distance from the nearer rail of a gate-driving TSPC node,
+                       0.2 ns before the release
 =====================  ====================================================================
 
 Results from ``signoff sim`` at the three corners, schematic:
@@ -238,19 +299,29 @@ Results from ``signoff sim`` at the three corners, schematic:
 =========  ======  =============  =========  ==============  ===============  =============  ==========  ===========
 Corner     errors  bits_compared  first_bit  capture_margin  power_demux_uw   power_flop_uw  driver1 uW  driver250 uW
 =========  ======  =============  =========  ==============  ===============  =============  ==========  ===========
-typical    0       72             14         0.409           79.6             20.4           1120        275
-slow       0       72             14         0.339           70.1             18.1           991         244
-fast       0       72             18         0.449           89.9             23.2           1263        310
+typical    0       72             16         0.401           85.2             21.2           1508        373
+slow       0       72             16         0.330           74.7             18.7           1332        330
+fast       0       72             16         0.435           97.7             24.6           1702        421
 =========  ======  =============  =========  ==============  ===============  =============  ==========  ===========
 
-These runs (tspc_typical, tspc_slow and tspc_fast) use clock_delay_ps = 355. At fast the first
-compared clk250 edge falls one clk250 cycle later than at the other corners, so first_bit is
-four higher.
+=========  ==================  =============  =================  ====================  ==================  ===================
+Corner     release_clk1_edges  clock_pin_ff   clock_pin_mean_ff  divider_clock_pin_ff  clock_pin_spare_ff  hold_level_worst_mv
+=========  ==================  =============  =================  ====================  ==================  ===================
+typical    2                   5.99           4.90               15.07                 0.71                0.028
+slow       2                   5.66           4.67               14.32                 1.04                0.041
+fast       2                   6.34           5.16               15.87                 0.36                0.016
+=========  ==================  =============  =================  ====================  ==================  ===================
+
+These runs (``build/h_cmos/final``) use clock_delay_ps = 355. The divider now starts in the same
+phase at every corner, so the first compared word starts at the same bit everywhere.
 
 The checks have known-answer tests in ``tests/test_cmos_tools.py``, run with
 ``python3 -m pytest tests/test_cmos_tools.py``. They drive the same control lines with ideal
-waveforms whose delays, duty cycles, edge times and supply loads are known, and check that a
-wrong bit, swapped outputs, a swapped clock edge and a missing or flat clk250 are caught. The
-capture margin has its own tests on ideal waveforms, which check a known margin, a clk1
-inverted so that its falling edge would be taken, the worse of the two d inputs in either
-order, and a missing or garbled input.
+waveforms whose delays, duty cycles, edge times, supply loads, pin capacitors and node levels
+are known, and check that a wrong bit, swapped outputs, a swapped clock edge, a missing or flat
+clk250, a clock that runs through reset, a 250 MHz phase one edge late, and a missing hold node
+or pin source are caught. The capture margin has its own tests on ideal waveforms, which check a
+known margin, a clk1 inverted so that its falling edge would be taken, the worse of the two d
+inputs in either order, and a missing or garbled input. clock_checks.py has tests of the same
+kind: a known count and every wrong phase, known pin capacitances with the larger pin and the
+larger edge in either order, a reversed source, and a missing, garbled or absent file.

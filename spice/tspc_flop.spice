@@ -2,7 +2,8 @@
 
 .subckt tspc_flop d clk q vdd vss
 
-* The clock devices are kept small, so that a clock pin loads its net by about 4.9 fF.
+* The clock devices are kept small, so that a clock pin stays under clock_pin_cap in
+* benches/parts/clock_load.spice (the tspc bench measures it at every corner).
 
 * input stage, transparent while clk is low
 xinput_pull_up input_mid d vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
@@ -27,6 +28,15 @@ xlatch_clock third clk latch_mid vss sg13_lv_nmos w=0.7u l=0.13u ng=1
 + as=0.238p ad=0.238p ps=2.08u pd=2.08u $ clock pin
 xlatch_pull_down latch_mid second vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair with the clock device
+
+* keeper on third
+* While clk is low, third sees only off devices, and the slice holds clk low through reset. The
+* keeper turns third and the output inverter into a weak latch. Its NMOS returns through
+* latch_pull_down, so it lets go as soon as second falls and never fights a rising third.
+xkeep_p third q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 7 uA (gmid_sg13_lv_pmos_l0.5u, 1.2 V), a twentieth of the clocked pull-down
+xkeep_n third q latch_mid vss sg13_lv_nmos w=0.15u l=0.5u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 34 uA (gmid_sg13_lv_nmos_l0.5u, 1.2 V), far above leakage
 
 * output inverter
 xout_p q third vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1

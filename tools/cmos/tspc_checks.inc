@@ -1,5 +1,6 @@
 * Control lines for the tspc bench, included inside its .control block after the transient.
-* The deck sets start_time, words and expected (the PRBS7 bits sent, earliest first).
+* The deck sets start_time, words, expected (the PRBS7 bits sent, earliest first) and
+* hold_nodes, and holds clock_pin_cap_value as a .csparam.
 
 * levels
 let half = mean(v(vdd)) / 2
@@ -159,6 +160,23 @@ set wr_singlescale
 wrdata capture_waves.txt v(clk1) v(data_out) v(stream_out)
 shell python3 $ROOT/tools/cmos/capture_margin.py capture_waves.txt --start $&window_start --stop $&window_end --level $&half
 
+* levels held while reset stands and the clocks are still
+* A node counts by its distance from the nearer rail just before the release.
+meas tran release_time when v(reset)=$&half fall=1
+let hold_time = release_time - 0.2n
+let hold_level_worst_mv = 0
+foreach node $hold_nodes
+  meas tran hold_level find v($node) at=$&hold_time
+  let hold_distance = min(hold_level, 2 * half - hold_level)
+  let hold_level_worst_mv = max(hold_level_worst_mv, hold_distance * 1000)
+end
+
+* release phase and clock pin charge
+let supply = 2 * half
+let pin_cap = clock_pin_cap_value
+wrdata clock_waves.txt v(reset) v(clk1) v(clk250) i(vpin_flop) i(vpin_shift) i(vpin_load) i(vpin_divider)
+shell python3 $ROOT/tools/cmos/clock_checks.py clock_waves.txt --start $&window_start --stop $&window_end --level $&half --supply $&supply --pin-cap $&pin_cap
+
 * figures
 print errors bits_compared first_bit
 print converter_delay_min_ps converter_delay_max_ps converter_clock_duty_pct
@@ -167,6 +185,7 @@ print clk1_rise_time_ps clk1_fall_time_ps clk250_rise_time_ps clk250_fall_time_p
 print divider_delay_ps
 print cml_clock_edge_ns clk1_edge_ns clk250_edge_ns
 print power_demux_uw power_flop_uw power_converter_uw power_driver1_uw power_driver250_uw
+print hold_level_worst_mv
 if q_transitions > 0
   print q_delay_min_ps q_delay_max_ps q_transitions
 else
