@@ -19,7 +19,7 @@ Blocks
 ==============  =========================================  ===========  ======================
 Block           Ports                                      Budget       Measured at typical
 ==============  =========================================  ===========  ======================
-bias_generator  iref bias_tail bias_cmos vcc vdd vss       2.5 mW       0.76 mW with iref
+bias_generator  iref bias_tail bias_cmos vcc vdd vss       2.5 mW       2.32 mW, iref apart
 cml_to_cmos     in_p in_n out vcc vdd vss bias_cmos        0.5 mW       0.34 mW on vdd
 clock_driver    in out vdd vss                             1 mW         1.51 mW at 1 GHz,
                                                                         0.37 mW at 250 MHz
@@ -35,14 +35,23 @@ bias_generator
 --------------
 
 The 100 uA reference goes into a diode-connected bias_tail unit (``sg13_hv_nmos w=10u l=1u
-ng=2``), whose gate is the bias_tail line. A second tail unit copies the reference into an hv
-PMOS mirror on vcc, which feeds a diode-connected bias_cmos unit (``sg13_lv_nmos w=4u l=0.5u``).
-Each line carries 1.35 pF of cap_cmim to vss, because hundreds of tail gates hang on bias_tail
-and every converter tail switches at 1 GHz. The bias_cmos diode never sees more than its own
-gate voltage (0.51 to 0.61 V), so it is safe although its current comes from vcc.
+ng=2``). A second tail unit copies the reference into an hv PMOS mirror on vcc, which feeds
+four diode-connected bias_tail units with 400 uA and two diode-connected bias_cmos units
+(``sg13_lv_nmos w=4u l=0.5u``) with 200 uA. Every unit on a line therefore copies 100 uA, and
+the line sees a quarter (bias_tail) or a half (bias_cmos) of one unit's impedance. Each line
+carries 1.35 pF of cap_cmim to vss, because hundreds of tail gates hang on bias_tail and every
+converter tail switches at 1 GHz. The bias_cmos diodes never see more than their own gate
+voltage (0.51 to 0.61 V), so they are safe although their current comes from vcc.
+
+Each line has a start-up aid that is off at DC, so that the slice biases up in about 12 ns
+after power-up instead of about 0.1 us (``design_notes/lane-bias-startup.rst``). At DC the
+generator draws 0.93 mA from vcc at typical, iref apart, and bias_tail sits 2.9, -0.3 and
+5.5 mV from the reference diode at typical, slow and fast (operating point of the generator
+alone, schematic).
 
 The unit currents below are from a hand deck with one unit on each line, its drain held by a
-voltage source.
+voltage source. They were taken with the first generator, whose line levels lie within 6 mV
+of the present ones.
 
 ========  ===========  =====================  =====================  ===========  ======================
 Corner    bias_tail    tail unit, Vds 0.4 V   tail unit, Vds 1.0 V   bias_cmos    cmos unit, 0.25 / 0.6 V

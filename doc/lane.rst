@@ -43,8 +43,8 @@ is the fixed 3.5 dB de-emphasis. A is set so that a transition bit reaches 800 m
 matched load, so the differential EMF behind 50 ohm per side is 1.6 Vppd. The PRBS7 is
 x^7 + x^6 + 1 with all seven seed bits at 1, and each edge is a 25 ps linear ramp (15 ps from
 20 % to 80 %) centred on the bit boundary. The transmitter holds zero differential through the
-operating point and the pre-roll. Each side then runs through its own ``channel_trace`` and a
-100 nF board coupling capacitor to its pad. No deck uses uic.
+power-up and the pre-roll. Each side then runs through its own ``channel_trace`` and a
+100 nF board coupling capacitor to its pad.
 
 The 8 GHz clock comes from two pulse sources through 50 ohm per side, at a common mode of
 vcc - 0.5 V (the clock buffer's own centre tap) and 600 mVppd at the pins, with 25 ps ramps.
@@ -54,18 +54,33 @@ transmitted bit.
 Stream 0 drives a tspc_demux_1to4 and the tspc_divider, whose output goes through a
 clock_driver onto the 250 MHz net. The error stream drives its own tspc_demux_1to4, and every
 other stream is loaded by one tspc_flop. Both CMOS clock nets carry the whole slice's clock
-load. A tspc_flop clock pin takes 8.0 fC per 1.2 V edge at typical (6.7 fF, hand deck
-``build/lane/pin``), so the 68 pins, 300 um of wire (60 fF) and an rx_logic clock input
-(10 fF) come to about 0.53 pF on each net, rather more than the 0.45 pF that the clock
-drivers were sized for. The pins of the instances in the bench count as they are, and the
-rest is one capacitor:
+load: 68 tspc_flop clock pins (and the tspc_divider on the 1 GHz net), the clock wire and the
+rx_logic clock input, with the figures of the bench part ``benches/parts/clock_load.spice``,
+which the tspc bench uses too. The pins of the instances in the bench count as they are, and
+the rest of the slice's pins, the wire and the logic input are one capacitor on each net.
 
-==========  =============================================  ============  ============
-Net         Pins in the bench                              Slice pins    Capacitor
-==========  =============================================  ============  ============
-clk1g       2 x 4 shift flops, 15 flops, tspc_divider      69            372 fF
-clk250      2 x 4 load flops                               68            472 fF
-==========  =============================================  ============  ============
+Power-up
+--------
+
+The whole lane has no DC operating point in ngspice (``design_notes/lane-operating-point.rst``),
+so the deck starts from a power-up, as the silicon does. The transient runs with ``uic`` from
+every node at 0 V. vcc, vdd, iref, the bench clock's common mode and the code inputs ramp from
+0 V over the first nanosecond. Reset is held and the clock stands still until the start, 20 ns
+after power-up, by which time the bias lines have settled. Everything in the settings below
+counts from the start.
+
+The coupling capacitors hold their charge for about 10 us, so they must carry their settled
+charge from the first time point, or the pads would sit hundreds of millivolts off their common
+mode for the whole run. Starting the pads at their common mode while vcc is still 0 V forward
+biases the ESD diodes and the first CTLE pair, so instead a source in series with each
+capacitor, on the board side, ramps with vcc to the pads' common mode (0.8 vcc, the
+termination's tap) and stays there. It acts exactly as the charged capacitor does and sits
+outside the IP. The pad baseline below checks that nothing is frozen on the coupling.
+
+The bench prints ``bias_settle_ns``, the time from power-up until both bias lines stay within
+1% of their level over the compared words. Each line is first averaged over the preceding 1 ns
+to remove the clock's ripple, so the figure errs late. The project's row ``bias_settle`` holds
+it below the 20 ns at which the clock starts.
 
 Settings
 --------
@@ -73,9 +88,10 @@ Settings
 ===============================  =========================================================
 Setting                          Value
 ===============================  =========================================================
-Run length                       350 UI (21.875 ns)
+Power-up                         supplies ramped over 1 ns, clock still for 20 ns
+Run length                       350 UI (21.875 ns) after the start
 Pre-roll                         1.5 ns (24 UI) of zero differential, then PRBS7
-Reset                            high through the operating point and the first 1.0 ns
+Reset                            high from power-up to 1.0 ns after the start
 Clock phase                      5 ps
 Boost code                       13 at typical, 12 at slow, 14 at fast
 Threshold code                   41 at every corner (about 256 mV at typical)
@@ -83,14 +99,14 @@ Time step                        at most 4 ps, resampled to 1 ps for the measure
 ===============================  =========================================================
 
 The boost codes are the front end's bench setting (``doc/frontend.rst``). The threshold is
-the mean +1 level at the slicer input at typical (259 mV in ``build/lane/fct_run2``), used at
-every corner for now. Both will come from training on the model in release 0.2.
+the mean +1 level at the slicer input at typical (259 mV in an earlier lane run), used at
+every corner for now. Both will come from training on the model in release 0.2. The bench
+prints its settings on its error output, not as figures.
 
 The clock phase was set so that the slicer bank's clock crossings fall near the centre of
 the slicer-input eye at typical. The bench prints, on its error output, the clock-buffer
-crossings less the eye centre (-5.1 ps in ``build/lane/fct_run3``). We left them a few
-picoseconds early, because the latches sample after the clock level shift inside the slicer
-bank.
+crossings less the eye centre (-5.1 ps at typical). We left them a few picoseconds early,
+because the latches sample after the clock level shift inside the slicer bank.
 
 How bits are compared
 ---------------------
@@ -143,13 +159,13 @@ eye_height_mv          slicer-input eye height, mV differential
 eye_width_ui           slicer-input eye width, UI
 energy_pj_per_bit      energy per bit as defined above
 pad_mean_mv            pad baseline as defined above
-ui_simulated           length of the run in UI
-clock_phase_ps         bench clock phase
-cpu_seconds            CPU time of the bench's ngspice runs
+bias_settle_ns         time from power-up until both bias lines stay within 1% of their level
+cpu_seconds            CPU time of the bench's ngspice runs, the power-up included
 =====================  ===================================================================
 
 The bench exits non-zero on any ngspice error, on a missing or short raw file, on a failed
-measurement and on an unreadable line from the measurement tool.
+measurement, on a bias line that is not finite and on an unreadable line from the measurement
+tool.
 
 Results
 -------

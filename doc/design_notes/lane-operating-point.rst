@@ -102,8 +102,8 @@ with the data held balanced or resolved alike. The trouble therefore needs the r
 bank, the real tree and the converters together. It is not the latches' balanced state, since
 pinning every latch output did not help, and it is not the bias line.
 
-Where it stands
----------------
+Where it stood
+--------------
 
 The lane runs with the analog slice on transistors (termination, CTLE, clock buffer, slicer
 bank, dividers, demux ranks, error decimator and bias generator) and the CMOS back end
@@ -115,3 +115,31 @@ clocks stand still (a static keeper or a reset path on the TSPC dynamic nodes, a
 level on the clock path), to give the threshold DAC's switched sources a path that never
 floats, and then to repeat the smaller deck above with the front end and the TSPC stages
 together.
+
+How the lane starts now
+-----------------------
+
+A later look found that the first Newton iterations give an npn13G2 self-heating node a NaN,
+and that with KLU every node, vcc included, is NaN after the first iteration, so the names in
+the singular-matrix messages were where the NaN landed, not floating nodes. The kit's MOS and
+resistor models run through OSDI, and a large Newton step is not limited inside them, which
+fits the NaN and the bias_tail near -1e17 V seen before. The operating point failed with
+self-heating off too, and even seeded with every node voltage of a settled power-up, so we
+stopped chasing it.
+
+Three faults of the slice itself sat under the failure, and each is fixed in the circuit:
+
+- tspc_flop's dynamic node floated while the clock stood still. It now has a weak keeper
+  (``cmos-tspc-floating-node.rst``).
+- tspc_divider's reset needed clock edges that the slice never gives it during reset. It now
+  acts with the clock stopped (``cmos-divider-reset.rst``).
+- One 100 uA diode charged some 15 pF of tail gates, so the slice needed about 0.1 us to bias
+  up. bias_generator now has stronger line diodes and a start-up aid on each line
+  (``lane-bias-startup.rst``).
+
+The lane deck no longer asks for an operating point. It starts from a power-up with ``uic``,
+every supply ramped from 0 V, reset held, the clock still and the coupling given its settled
+charge by a source in series with each capacitor on the board side (``doc/lane.rst``). With
+every block on transistors it carried PRBS7 with no error at typical
+(``build/lane_dev/typical``, schematic, 236 bits compared). The block benches keep their
+operating points, since each of them solves.
