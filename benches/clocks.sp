@@ -26,7 +26,9 @@ ccouple_p coupled_p in_p 10n
 ccouple_n coupled_n in_n 10n
 
 * reset, vdd level, crossing vdd/2 near 1.094 ns, 40 ps before a rising clock edge
-vreset reset_source 0 pwl(0 {vdd} 1.057n {vdd} 1.097n 0)
+* It is asserted again after the measured window and released 84 clock periods after the
+* first release, because entering reset from the running state lifts the steering base the most.
+vreset reset_source 0 pwl(0 {vdd} 1.057n {vdd} 1.097n 0 9.5n 0 9.54n {vdd} 11.557n {vdd} 11.597n 0)
 rreset reset_source reset 200
 
 * clock buffer
@@ -116,9 +118,15 @@ cclock_n out_n 0 10f
 .ends clocks_follower_pair
 
 .control
-tran 0.5p 9n 0
+tran 0.5p 12.5n 0
 wrdata clocks.txt v(clk_p)-v(clk_n) v(i1_p)-v(i1_n) v(q1_p)-v(q1_n) v(i2_p)-v(i2_n) v(q2_p)-v(q2_n) v(i3_p)-v(i3_n) v(q3_p)-v(q3_n) v(reset) v(clk_p) v(i1_p) v(q1_p) v(i2_p) v(q2_p) v(i3_p) v(q3_p) v(vcc) v(vdd_rank1) i(vvcc_buffer) i(vvcc_rank1) i(vvcc_rank2) i(vvcc_rank3) i(vvdd_rank1) i(vvdd_rank2) i(vvdd_rank3)
 shell python3 $ROOT/tools/clocking/clock_chain.py clocks.txt --start 5e-9 --stop 9e-9 --first-edge 2
+
+* divider HBT junctions through reset and release
+set wr_vecnames
+set wr_singlescale
+wrdata clocks_veb.txt v(clk_p) v(clk_n) v(vdd_rank1) v(vdd_rank2) v(vdd_rank3) v(i1_p) v(i1_n) v(q1_p) v(q1_n) v(i2_p) v(i2_n) v(q2_p) v(q2_n) v(i3_p) v(i3_n) v(q3_p) v(q3_n) v(xrank1.clock_p) v(xrank1.clock_n) v(xrank1.tail_i) v(xrank1.tail_q) v(xrank1.reset_high) v(xrank1.steer_emitter) v(xrank1.xlatch_i.sample) v(xrank1.xlatch_i.hold) v(xrank1.xlatch_q.sample) v(xrank1.xlatch_q.hold) v(xrank2.clock_p) v(xrank2.clock_n) v(xrank2.tail_i) v(xrank2.tail_q) v(xrank2.reset_high) v(xrank2.steer_emitter) v(xrank2.xlatch_i.sample) v(xrank2.xlatch_i.hold) v(xrank2.xlatch_q.sample) v(xrank2.xlatch_q.hold) v(xrank3.clock_p) v(xrank3.clock_n) v(xrank3.tail_i) v(xrank3.tail_q) v(xrank3.reset_high) v(xrank3.steer_emitter) v(xrank3.xlatch_i.sample) v(xrank3.xlatch_i.hold) v(xrank3.xlatch_q.sample) v(xrank3.xlatch_q.hold)
+shell python3 $ROOT/tools/clocking/emitter_base.py clocks_veb.txt $ROOT/spice/divider_rank1.spice $ROOT/spice/divider_rank2.spice $ROOT/spice/divider_rank3.spice
 .endc
 
 .end

@@ -70,6 +70,20 @@ with normal CML levels, and the i latch, which follows not q whenever its input 
 0. So during reset every rank shows i = 0 and q = 1, and every rank below the first sees its input
 held high, which is the state its own latches agree with.
 
+The steering base never goes below vdd. The level shifter's latch swings from vss to vcc, and
+an output stage after it moves the base between vcc and vdd. A 41 fF ``cap_cmim`` from the latch
+node carries the fast fall at release, and a transmission gate then holds the base at vdd while
+the divider runs. The steering emitter reaches the tail through a resistor equal to the latch
+load, so under reset the tail sits 0.3 V lower than one Vbe under the base. The always-off dummy
+on ``q_p`` has its base at vdd too, so both q outputs carry the same device at the same bias.
+
+All of this keeps the base-emitter junctions well inside their rating. The SG13G2 Process
+Specification (section 3) gives BVEBO as 1.0 V at least for ``npn13G2`` and ``npn13G2v``, and
+the kit's model has no base-emitter breakdown, so only a measured figure can show it. No HBT in
+the dividers may see more than 0.5 V of reverse base-emitter bias in any state. With its base at
+vss the old dummy saw up to 1.9 V, the running steering device 0.9 V, and the steering device
+1.3 V when reset came while running (``doc/design_notes/clocking-steering-reverse-veb.rst``).
+
 After release, rank 1 moves first. q1 falls on the first falling 8 GHz edge after the release,
 and i1 rises on the rising edge after that. If the release comes while the clock is low, q1 falls
 at once, and i1 still rises on the next rising edge. Rank 2 sees no input edge until q1 falls, so
@@ -77,14 +91,15 @@ q2 falls on the first falling edge of q1 and i2 rises on the first rising edge o
 follows q2 in the same way. The order of the streams therefore depends only on which 8 GHz edge
 starts rank 1.
 
-The steering device lets go 50, 67 and 95 ps after reset crosses vdd/2 at the fast, typical and
-slow corners (hand runs of the level shifter with a 40 ps reset edge, schematic). A release that
-comes less than about 30 ps before a rising 8 GHz edge moves the start of rank 1 to the rising
-edge after it. We swept the release over one 8 GHz period in eight steps 16 ps apart at each
-corner (hand runs of the clocks deck, 2.4 ns each, schematic), and the chain started cleanly at
-every step, with each first edge on time and on a rising 8 GHz edge. The bench releases reset
-40 ps before a rising edge, away from that boundary at all three corners, so rank 1's i first
-rises on the second rising 8 GHz edge after reset at every corner.
+A release only has to come before the falling 8 GHz edge that should start q1, less the time
+the steering device takes to let go. With the release 40 ps and 20 ps before a rising edge, q1
+first fell no more than 3.1 ps from where it fell with the earlier level shifter at every corner,
+and i1 first rose within 0.3 ps (hand runs of the clocks deck on both netlists, 1.4 ns each,
+schematic, ``build/h_clocks/hand/e_*``). We swept the release over one 8 GHz period in eight
+steps 16 ps apart at each corner (hand runs of the clocks deck, 2.4 ns each, schematic,
+``build/h_clocks/hand/sw_*``), and the chain started cleanly at every step, with each first edge
+on time and on a rising 8 GHz edge. The bench releases reset 40 ps before a rising edge, and
+rank 1's i first rises on the second rising 8 GHz edge after reset at every corner.
 
 Note that the 1 GHz clock, and with it the CMOS clocks, stops while reset is high. Reset must
 therefore come from a source that does not need those clocks.
@@ -99,10 +114,16 @@ point. Every output carries the follower pairs it drives in the slice (written w
 devices at 0.2 mA, with 10 fF for the clock pair behind each follower) and its wire. Both i and q
 carry the demux and decimator loads, and i carries one more pair to match the next divider on q.
 The tails are fed from ``bias_generator`` with 100 uA from vcc. Reset is asserted through the
-operating point and crosses vdd/2 at 1.094 ns. The run is 9 ns, and figures are taken from 5 to 9 ns.
+operating point and crosses vdd/2 at 1.094 ns. The run is 12.5 ns, and figures are taken from 5 to
+9 ns. Reset is then asserted again at 9.5 ns and released at 11.594 ns, so that
+``veb_reverse_max_v`` also sees the dividers enter reset from the running state.
 
 The deck writes ``clocks.txt`` and calls ``tools/clocking/clock_chain.py``, which prints the
-figures below. Its tests are in ``tests/test_clocking_tools.py``.
+figures below. It also writes every divider node that an HBT base or emitter sits on into
+``clocks_veb.txt``, and ``tools/clocking/emitter_base.py`` reads the three divider netlists to
+find every HBT and prints the largest reverse base-emitter voltage over the whole run, with the
+worst devices listed above it. A vector it needs and does not find fails the figure. The tests
+of both tools are in ``tests/test_clocking_tools.py``.
 
 =====================  ==================================================================
 Figure                 Meaning
@@ -114,6 +135,8 @@ stage_delay_X_ps       from the edge of the divider's own input that moved X
 reset_state_ok         1 when every rank rests at i = 0, q = 1 under reset, falls in q first,
                        and then rises in i on time at its expected input edge
 power_mw_BLOCK         mean vcc and vdd power of the block
+veb_reverse_max_v      largest emitter-above-base voltage of the 48 divider HBTs, from the
+                       operating point under reset to the end of the run
 =====================  ==================================================================
 
 Run it with ``signoff sim signoff/quillane.toml clocks --corner typical`` (or slow, fast).
@@ -121,41 +144,51 @@ Run it with ``signoff sim signoff/quillane.toml clocks --corner typical`` (or sl
 Results
 -------
 
-Schematic, clocks bench, one run at each corner.
+Schematic, clocks bench, run ``build/h_clocks/final2`` at each corner.
 
 ======================  =======  =====  =====
 Figure                  typical  slow   fast
 ======================  =======  =====  =====
-swing_clk_mv            353      369    337
-edge_clk_ps             11.2     13.1   9.5
-swing_i1_mv             317      342    291
-swing_q1_mv             316      341    290
+swing_clk_mv            363.5    372.3  354.4
+edge_clk_ps             11.2     13.1   9.7
+swing_i1_mv             325.0    344.8  303.1
+swing_q1_mv             324.4    343.9  302.4
 edge_i1_ps              16.6     19.3   14.2
-edge_q1_ps              18.0     21.0   15.5
-swing_i2_mv             314      337    289
-swing_q2_mv             316      338    291
-edge_i2_ps              34.0     39.7   29.7
-edge_q2_ps              36.5     43.9   31.8
-swing_i3_mv             304      328    278
-swing_q3_mv             306      331    281
+edge_q1_ps              18.1     21.1   15.5
+swing_i2_mv             321.7    339.3  301.5
+swing_q2_mv             324.4    340.9  303.9
+edge_i2_ps              33.9     39.7   29.6
+edge_q2_ps              36.5     44.0   31.8
+swing_i3_mv             310.9    329.8  290.0
+swing_q3_mv             314.3    333.6  293.0
 edge_i3_ps              62.0     70.9   54.0
-edge_q3_ps              65.1     74.7   56.7
-delay_i1_ps             15.9     19.3   13.1
-delay_q1_ps             79.2     82.7   76.2
-delay_i2_ps             106.9    115.9  99.3
-delay_q2_ps             108.1    117.4  100.2
-delay_i3_ps             149.7    167.2  134.7
-delay_q3_ps             150.7    168.6  135.5
+edge_q3_ps              65.2     74.8   56.7
+delay_i1_ps             15.9     19.3   13.0
+delay_q1_ps             79.1     82.8   76.1
+delay_i2_ps             106.7    115.9  99.0
+delay_q2_ps             108.0    117.5  100.0
+delay_i3_ps             149.4    167.2  134.2
+delay_q3_ps             150.6    168.8  135.1
 reset_state_ok          1        1      1
-power_mw_clock_buffer   14.0     13.2   14.8
-power_mw_divider_rank1  7.3      6.9    7.7
-power_mw_divider_rank2  4.4      4.2    4.7
-power_mw_divider_rank3  3.5      3.3    3.6
+power_mw_clock_buffer   14.3     13.3   15.4
+power_mw_divider_rank1  7.5      7.0    8.1
+power_mw_divider_rank2  4.5      4.2    4.9
+power_mw_divider_rank3  3.5      3.3    3.8
+veb_reverse_max_v       0.389    0.316  0.444
 ======================  =======  =====  =====
 
-The q outputs match the i outputs within 3 mV of swing, and their edges are up to 5 ps slower
-because they also carry the two steering devices. The swings follow the rppd corner, because
-the tails come from the fixed 100 uA reference.
+The q outputs match the i outputs within 4 mV of swing, and their edges are up to 4.3 ps slower
+because they also carry the steering device and its dummy. The swings follow the rppd corner,
+because the tails come from the fixed 100 uA reference.
+
+The largest reverse base-emitter voltage comes on the dummy about 1 ns after reset is asserted
+from the running state. The rising latch node then lifts the steering base above vcc through the
+cap, and the tail follows. At the first release the figure is lower, 0.28 V at fast (run
+``build/h_clocks/final``, made before the bench asserted reset a second time), and over the
+release sweep above it stayed at or under 0.284 V. While reset is held after running, every rank
+again rests at i = 0 and q = 1, and after the second release i1 first rises on the same edge as
+after the first one (read from the run's ``clocks.txt``). The lifted base lets go later, though.
+At slow, q1 first fell 157 ps after the second release against 130 ps after the first.
 
 Limits
 ------

@@ -36,9 +36,12 @@ cwire_q_n q_n vss 6f
 * falling input edge and i rises on the next rising one. The V device is used because its
 * collector sees 2 Vbe to the tail when off.
 xshift reset reset_high vcc vdd vss divider_rank3_level_shift
-xsteer q_n reset_high tail_q vss npn13G2v Nx=1
-* dummy on q_p keeps the two q outputs equally loaded
-xsteer_dummy q_p vss tail_q vss npn13G2v Nx=1
+xsteer q_n reset_high steer_emitter vss npn13G2v Nx=1
+* The latch load again, so the tail sits 0.3 V lower under reset and no base-emitter
+* junction on it is reversed by much (BVEBO is 1.0 V at least).
+xsteer_emitter steer_emitter tail_q vss rppd w=1u l=2.06u
+* dummy on q_p, base at the steering base's run level, so both q outputs see the same load
+xsteer_dummy q_p vdd tail_q vss npn13G2v Nx=1
 
 .ends divider_rank3
 
@@ -67,10 +70,21 @@ xclock_n hold clock_n tail vss npn13G2 Nx=1
 xinvert_p in_bar in vdd vdd sg13_lv_pmos w=8u l=0.13u as=1.44p ad=1.44p ps=16.36u pd=16.36u
 xinvert_n in_bar in vss vss sg13_lv_nmos w=4u l=0.13u as=0.72p ad=0.72p ps=8.36u pd=8.36u
 
-* Wide pull-downs against narrow pull-ups, since the inputs see only vdd at slow. The
-* steering base hangs on out directly, which falls fast at release.
-xpull_n out_bar in vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xpull_p out in_bar vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xlatch_n out_bar out vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xlatch_p out out_bar vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* Wide pull-downs against narrow pull-ups, since the inputs see only vdd at slow
+xpull_n latch_bar in vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpull_p latch in_bar vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xlatch_n latch_bar latch vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlatch_p latch latch_bar vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* output, vcc under reset and vdd after release
+* The steering base must not follow the latch to vss, because its emitter runs near 0.8 V.
+* The cap carries the fast fall at release from the latch node, and the transmission gate then
+* holds the base at vdd. 41 fF is about twice the base node, so the base dips below vdd for
+* a nanosecond or two before the gate pulls it back. Reset asserted while running lifts the base
+* above vcc the same way for several nanoseconds.
+xcouple latch out cap_cmim w=5.2u l=5.2u
+xlower vdd latch out vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlift vdd latch_bar out vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a few uA of steering base current under reset
+xraise out latch_bar vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends divider_rank3_level_shift

@@ -200,3 +200,127 @@ def test_wrdata_round_trip(tmp_path):
     loaded_time, loaded = chain.load_wrdata(str(path))
     assert loaded_time[-1] == pytest.approx(2e-9)
     assert loaded["current_vcc_buffer"][0] == pytest.approx(-5.6e-3)
+
+
+# emitter_base
+
+import emitter_base as junction  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "clocking")
+SPICE = os.path.join(os.path.dirname(__file__), "..", "spice")
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def divider_netlists():
+    netlists = {}
+    for rank in (1, 2, 3):
+        text = read(os.path.join(SPICE, f"divider_rank{rank}.spice"))
+        for name in junction.read_subcircuits(text):
+            netlists[name] = text
+    return netlists
+
+
+def write_named(path, time, columns):
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(f"v({name})" for name in columns) + "\n")
+        for k, t in enumerate(time):
+            handle.write(f"{t:.6e} " + " ".join(f"{columns[name][k]:.6e}" for name in columns))
+            handle.write("\n")
+
+
+def test_parser_names_nodes_as_ngspice_does():
+    found = junction.divider_hbts(read(os.path.join(CASES, "steered_pair.spice")), "steered_pair")
+    assert sorted(found) == [("xpair.xleft", "in_p", "tail"),
+                             ("xpair.xright", "in_n", "tail"),
+                             ("xsteer", "steer", "tail")]
+
+
+def test_parser_rejects_an_unknown_device():
+    text = ".subckt top a b\nxmystery a b black_box\n.ends top\n"
+    with pytest.raises(junction.MeasureError):
+        junction.divider_hbts(text, "top")
+
+
+def test_every_divider_hbt_is_measured():
+    junctions = junction.bench_junctions(divider_netlists())
+    assert len(junctions) == 3 * 16
+    table = {device: (base, emitter) for device, base, emitter in junctions}
+    assert table["xrank2.xsteer"] == ("xrank2.reset_high", "xrank2.steer_emitter")
+    assert table["xrank2.xsteer_dummy"] == ("vdd_rank2", "xrank2.tail_q")
+    assert table["xrank3.xfollow_p"] == ("q2_p", "xrank3.clock_p")
+    assert table["xrank1.xlatch_q.xclock_p"] == ("xrank1.clock_n", "xrank1.tail_q")
+
+
+def test_reverse_is_emitter_above_base():
+    time = [0.0, 1e-9, 2e-9]
+    values = {"e": [1.6, 1.0, 0.8], "b": [0.0, 0.4, 1.6]}
+    worst = junction.reverse_veb(time, values, [("reversed", "b", "e"), ("forward", "e", "b"),
+                                                ("grounded", None, "e")])
+    assert worst["reversed"] == (pytest.approx(1.6), 0.0)
+    assert worst["forward"] == (pytest.approx(0.8), 2e-9)
+    assert worst["grounded"] == (pytest.approx(1.6), 0.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_device_in_either_order(order):
+    time = [0.0, 1e-9]
+    values = {"base": [1.0, 1.0], "low": [1.3, 1.1], "high": [1.2, 1.7]}
+    junctions = [("small", "base", "low"), ("large", "base", "high")]
+    if order:
+        junctions.reverse()
+    worst = junction.reverse_veb(time, values, junctions)
+    assert max(worst.values())[0] == pytest.approx(0.7)
+    assert max(worst, key=lambda name: worst[name][0]) == "large"
+    assert worst["small"][0] == pytest.approx(0.3)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(junction.MeasureError):
+        junction.reverse_veb([0.0, 1e-9], {"b": [0.0, 0.0]}, [("device", "b", "e")])
+
+
+def test_known_answer_through_the_dividers(tmp_path, capsys):
+    junctions = junction.bench_junctions(divider_netlists())
+    nodes = sorted({node for _, base, emitter in junctions for node in (base, emitter) if node})
+    time = [k * 1e-10 for k in range(20)]
+    columns = {node: [1.0] * len(time) for node in nodes}
+    for rank in (1, 2, 3):
+        columns[f"vdd_rank{rank}"] = [1.2] * len(time)
+    columns["xrank3.steer_emitter"] = [1.0] * 10 + [1.5] * 10
+    path = tmp_path / "clocks_veb.txt"
+    write_named(path, time, columns)
+    netlists = [os.path.join(SPICE, f"divider_rank{rank}.spice") for rank in (1, 2, 3)]
+    assert junction.main([str(path)] + netlists) == 0
+    out = capsys.readouterr().out
+    assert "veb_reverse_max_v = 0.5\n" in out
+    assert "xrank3.xsteer " in out.splitlines()[1]
+
+
+def test_garbled_junction_data_prints_no_figure(tmp_path, capsys):
+    path = tmp_path / "clocks_veb.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 1 oops\n")
+    netlists = [os.path.join(SPICE, f"divider_rank{rank}.spice") for rank in (1, 2, 3)]
+    assert junction.main([str(path)] + netlists) == 1
+    assert "veb_reverse_max_v" not in capsys.readouterr().out
+
+
+def test_short_row_and_bad_header_fail(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("time v(a) v(b)\n0 1 2\n1e-9 1\n")
+    with pytest.raises(junction.MeasureError):
+        junction.load_named(str(short))
+    unnamed = tmp_path / "unnamed.txt"
+    unnamed.write_text("0 1 2\n1e-9 1 2\n")
+    with pytest.raises(junction.MeasureError):
+        junction.load_named(str(unnamed))
+
+
+def test_missing_files_print_no_figure(tmp_path, capsys):
+    netlists = [os.path.join(SPICE, f"divider_rank{rank}.spice") for rank in (1, 2)]
+    assert junction.main([str(tmp_path / "absent.txt")] + netlists) == 1
+    assert junction.main([str(tmp_path / "absent.txt"), str(tmp_path / "absent.spice")]) == 1
+    assert "veb_reverse_max_v" not in capsys.readouterr().out

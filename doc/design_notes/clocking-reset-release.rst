@@ -24,3 +24,9 @@ A divider can only start cleanly when the release falls between a rising input e
 35 ps before the next one, so the bench places reset 30 ps before a rising clock edge. Rank 1
 then starts on the second rising clock edge after reset at all three corners, and
 ``reset_state_ok`` checks that.
+
+Later change
+------------
+
+The steering base no longer goes to vss, since that put up to 1.9 V of reverse bias on the
+emitter-base junctions. ``clocking-steering-reverse-veb.rst`` gives the present design.

@@ -25,3 +25,9 @@ loaded.
 The device was later moved from ``q_p`` to ``q_n``, so that q rests at 1. The demux tree clocks
 each divider from the q of the one above, and a divider whose input rests low during reset leaves
 its i latch holding whatever the operating point gave it.
+
+Later change
+------------
+
+The steering base no longer goes to vss, since that put up to 1.9 V of reverse bias on the
+emitter-base junctions. ``clocking-steering-reverse-veb.rst`` gives the present design.
