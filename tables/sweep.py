@@ -29,6 +29,7 @@ MOS_DEVICES = [
     ("sg13_lv_pmos", "cornerMOSlv.lib", 0.6, 1.2, [0.13, 0.25, 0.5, 1.0]),
     # The kit's thick-oxide devices start at L = 0.45 um, so that replaces 0.25 um here
     ("sg13_hv_nmos", "cornerMOShv.lib", 1.2, 2.5, [0.45, 0.5, 1.0]),
+    ("sg13_hv_pmos", "cornerMOShv.lib", 1.2, 2.5, [0.45, 0.5, 1.0]),
 ]
 MOS_WIDTH = 5e-6
 MOS_VGS_LOW = 0.2
