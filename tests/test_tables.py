@@ -171,7 +171,7 @@ def test_dc_points_read_and_count():
 
 def test_committed_tables_are_generated():
     tables = sorted((ROOT / "tables").glob("*.csv"))
-    assert len(tables) == 16
+    assert len(tables) == 19
     for path in tables:
         lines = path.read_text().splitlines()
         assert lines[0] == sweep.HEADER
