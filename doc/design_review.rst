@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked
 concrete cases through it. A second review of the plan and the specification added four cases
-(S1 to S4). Each finding below held for the plan as written. The table gives the failing case,
+(S1 to S4). Later reviews of release 0.1 (D1 to D13) and of the plan of release 0.2 (M1 to M6)
+follow in tables of their own. Each finding below held for the plan as written. The table gives the failing case,
 how bad it is, what we changed, and the test or run that now covers it. Where the covering part
 is not built yet, the row says so and the part is on ``signoff/pending``.
 
@@ -39,11 +40,12 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
      - 100 nF per side holds its charge for about 10 us, so a transmitter that starts on a data
        level leaves about 240 mV frozen on the coupling for the whole run.
      - Blocks the PRBS rows
-     - The bench transmitter holds zero differential through the operating point and the
-       pre-roll, then sends balanced PRBS7. No deck uses uic.
-     - The lane prints ``pad_mean_mv`` over the compared bits, held to +-5 mV by the
-       project's row ``pad_mean``. The row is open while the whole lane finds no operating
-       point. Partial lanes gave 1.8 and 1.9 mV.
+     - The bench transmitter holds zero differential through the power-up and the pre-roll,
+       then sends balanced PRBS7. The lane starts from a power-up with uic, and each coupling
+       capacitor holds its settled charge from the first time point through a source in series
+       with it on the board side.
+     - The lane prints ``pad_mean_mv`` over the compared bits, held to +-5 mV by the project's
+       row ``pad_mean`` at every corner.
    * - R4
      - With the pad common mode at vcc - 0.8 V the first CTLE pair sat at 1.8 V Vce on peaks
        (1.87 V at fast), and the second stage's switches had about 0.05 V of overdrive at slow.
@@ -59,15 +61,14 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
      - Blocks the word
      - A clock_driver for each CMOS clock. Both nets carry the whole slice's clock load in the
        lane and in the tspc bench.
-     - The tspc bench at every corner (met), and the lane (open).
+     - The tspc bench at every corner and the lane at every corner.
    * - R6
      - The block budgets summed to about 125 mW, not 150 mW, and the rule for the TSPC stages
        that the lane leaves out missed their clock power.
      - Cosmetic
      - The sum is about 130 mW with the clock drivers, the lane carries the whole clock load,
        and the energy adds fifteen times the demux-less-flop power from the same corner.
-     - The lane's ``energy_pj_per_bit`` at typical (open with the lane). Two partial lanes
-       give an estimate of about 7.4 pJ/bit.
+     - The lane's ``energy_pj_per_bit`` at typical, against the specification's 18 pJ/bit.
    * - S1
      - The odd sample leaves the slicer bank one half period late through its extra latch, so
        the aligned pair is (odd, even) with the odd bit earlier. Read even-first, the word is
@@ -78,8 +79,7 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
        carries the earlier bit. The lane rebuilds the serial sequence across all 16 streams in
        that table's order and searches only the serial offset.
      - The demux bench's ``errors`` against the table at every corner (project row
-       ``demux_errors``, met), and the lane's ``errors``, which use the same table (open with
-       the lane). rx_logic and the model take the same table when they are built.
+       ``demux_errors``), and the lane's ``errors``, which use the same table. rx_logic and the model take the same table when they are built.
    * - S2
      - One 250 MHz net clocks the TSPC load flops and rx_logic. TSPC outputs move about 0.1 ns
        after the edge, while rx_logic's flops see the edge about 0.3 ns late through their
@@ -100,8 +100,8 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
        data-to-clock delay (355 ps) from the demux tree, and the lane counts stream 0's TSPC
        outputs.
      - The tspc bench's ``capture_margin`` at every corner with the demux tree's clock delay
-       (project row ``tspc_capture``, met at 0.34 to 0.45), and the lane's ``errors_tspc``
-       at every corner (project row ``tspc_lane``, open with the lane).
+       (project row ``tspc_capture``), and the lane's ``errors_tspc`` at every corner (project
+       row ``tspc_lane``).
    * - S4
      - A link that goes quiet after DETECT reads all zeros. No sample has d[k] = +1, so both
        loops stand still inside their dither windows, and all zeros satisfy the PRBS7
@@ -111,3 +111,190 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
        updates before they can be left, and LOCKED reports loss of transitions.
      - Not built yet. The rules stand in rx_logic's pending row, and the sequence is a case of
        the logic's bench when it is built.
+
+Review of release 0.1
+---------------------
+
+Release 0.1's blocks, benches and tree were then read as at a design review, each reader
+taking one view (the lane's start-up, the circuits and benches, the tree as a new user finds
+it). The findings below are D1 to D13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - tspc_divider's reset was synchronous, but reset also holds divider_rank3, so clk1g stands
+       at 0 V and the reset never acted in the slice. The word boundary was one of four at
+       random, and the TSPC dynamic nodes floated on leakage while the clock stood still.
+     - Word boundary random at every corner
+     - A weak keeper on tspc_flop's dynamic node, and a reset that acts with the clock stopped
+       (``design_notes/cmos-tspc-floating-node.rst``, ``cmos-divider-reset.rst``).
+     - The tspc bench holds its 1 GHz clock still through reset and prints the edges from
+       release to the first 250 MHz edge and the worst node level before release, held by the
+       project's rows ``tspc_release_phase`` (exactly 2) and ``tspc_hold_level``, at every
+       corner.
+   * - D2
+     - The dividers' dummy npn13G2V had its base at vss and its emitter near 1.6 to 1.7 V under
+       reset, past the least BVEBO of 1.0 V, and the model cannot show breakdown.
+     - Reliability risk at every corner
+     - The steering base now swings between vcc and vdd, the dummy's base sits at vdd, and a
+       resistor in series with the steering emitter lowers the tail under reset
+       (``design_notes/clocking-steering-reverse-veb.rst``).
+     - The clocks bench prints the largest reverse Veb of every divider HBT through reset, a
+       reset while running and a second release. The project's row ``divider_veb_reverse``
+       holds it at 0.5 V or less (0.32 to 0.44 V over the corners).
+   * - D3
+     - The rl bench left out the 12 fF per side of pad wire that rx_analog carried. With it the
+       slow corner's return loss fell from 8.62 to 8.33 dB.
+     - Return-loss margin halved at slow
+     - The wire sits inside input_termination, so the rl bench, the ctle bench and the lane all
+       carry it (``design_notes/frontend-pad-wire.rst``).
+     - The rl bench at every corner (8.33 dB at slow against the specification's 8 dB).
+   * - D4
+     - monotonic_codes counted steps that do not fall anywhere in the sweep, so a dead boost0
+       still scored 16 and alternating peaking scored 8.
+     - A broken boost DAC could pass
+     - The figure is the longest run of consecutive codes that each rise by at least 0.05 dB,
+       computed by ``tools/frontend/peaking.py`` (``design_notes/frontend-monotonic-count.rst``).
+     - Unit cases with known counts for a flat pair, alternation, a dip and off-by-one cases,
+       and the ctle bench at every corner (16 codes).
+   * - D5
+     - The tspc bench used 4.9 fF a clock pin and the lane 6.7 fF, so the bench's clock nets
+       were about 20% light.
+     - Risk at slow, where the capture margin is least
+     - One figure for the whole slice in ``benches/parts/clock_load.spice``, used by both
+       benches, and clock_driver resized for the 0.56 pF net
+       (``design_notes/cmos-clock-load.rst``).
+     - The tspc bench measures the pin's charge per edge at every corner, and the project's row
+       ``tspc_clock_pin`` holds the file's figure at or above it. The capture margin at slow
+       is 0.33 with the full load.
+   * - D6
+     - The demux bench drove rank 1 from ideal sources with typed-in delays and loaded the
+       streams with capacitors.
+     - Margin rows could be judged on the wrong timing
+     - Rank 1 is driven by the real slicer_bank through the real clock_buffer, and every
+       output is loaded by its cml_to_cmos (``doc/demux.rst``).
+     - The demux bench at every corner, with the rows ``demux_errors``, ``demux_bits``,
+       ``demux_error_stream`` and ``rank1_margin`` to ``rank3_margin``.
+   * - D7
+     - The offset row judged only the even sampler, and its +-10 mV ramp voided a sample
+       between 10 and 12.5 mV.
+     - Risk
+     - A +-20 mV ramp, and ``offset_mv`` is the worse of the two data samplers in each sample
+       (``design_notes/slicer-offset-ramp.rst``).
+     - The offset bench's 16 mismatch samples at typical under the specification's
+       slicer_offset row, and unit tests of the choice of the worse sampler.
+   * - D8
+     - ctle_stage put the fT peak at 1.9 mA per emitter unit against the tables' 2.5 mA, and
+       bias_generator called its diode 1 kohm where gm/ID gives 2.1 kohm.
+     - Cosmetic
+     - The comments now quote the tables. No size changed for it.
+     - Read against ``tables/``.
+   * - D9
+     - CI installed Python packages into the distribution's Python, which refuses them, never
+       installed ngspice, and stopped before printing the pending list when signoff failed.
+     - CI fails on a fresh machine
+     - A virtual environment under ``build/``, apt packages installed where missing, and the
+       pending list printed after any failure (``design_notes/build-python-environment.rst``).
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - D10
+     - ``make plots`` did not redraw the committed plots, and the eye came from a hand run with
+       CMOS stand-ins that its title did not state.
+     - Plots could not be reproduced
+     - Every plot is redrawn by ``make plots`` from runs in the tree, with a title that says
+       schematic and what was on transistors.
+     - ``make plots``, and the plot scripts' own tests on synthetic runs.
+   * - D11
+     - Two files named a run folder and a note by a person's role, README.md and
+       ``doc/frontend.rst`` disagreed on the same rows, several figures came from hand decks
+       outside the tree, the lane printed two settings as figures, one ctest read only the
+       printout, and one test named a machine path.
+     - Cosmetic to moderate
+     - The names are gone, every figure names its run, the lane prints its settings apart from
+       its figures, the ctest checks the exit code too, and the test fails without PDK_ROOT.
+     - Reading the tree, and the ctest cases that check the check.
+   * - D12
+     - The whole lane had no DC operating point. The first Newton iterations gave an HBT's
+       self-heating node a NaN, the TSPC nodes were set by leakage alone, and one 100 uA diode
+       charged about 15 pF of tail gates, so a power-up needed about 0.1 us.
+     - Blocked every lane row
+     - D1, stronger bias line diodes with a start-up aid on each line, and a lane deck that
+       starts from a power-up with the coupling's settled charge
+       (``design_notes/lane-bias-startup.rst``, ``lane-operating-point.rst``).
+     - The lane at every corner, printing ``bias_settle_ns`` and ``pad_mean_mv``, held by the
+       project's rows ``bias_settle`` and ``pad_mean``, with the specification's lane rows.
+   * - D13
+     - At slow, codes 0 to 6 add about 2.4 dB together while each top code adds 1.2 to 1.7 dB,
+       so the dither in LOCKED toggles peaking by up to about 1.5 dB near the settling point.
+     - Risk for the ramp margin
+     - None now.
+     - The model's ramps in release 0.2 show what the dither costs in margin.
+
+Review of the release 0.2 plan
+------------------------------
+
+The plan for the logic, the model, training and the corners was read against the
+specification and release 0.1 before it was built. Nothing below is built yet, so each row
+names the test that will cover it, and the parts stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A linear model of the CTLE, while stage 2 limits near +-290 mV and the linear cascade at
+       fast would give about +-350 mV at code 15. The model's eye could not fall within 20% of
+       the transistors', and a threshold stuck at code 63 makes the boost update average zero.
+     - model_height at every corner, training at fast
+     - A linear response followed by a static compression per code and temperature, fitted
+       from a DC sweep of the front end on transistors.
+     - The lane and the model print their mean +1 level, and a threshold stuck at either end
+       is a failure cause. Release 0.2.
+   * - M2
+     - The model's sampler offset would have been the corner's systematic offset (about
+       0.65 mV), not the 3 sigma that the budget counts.
+     - Ramp rows judged on a nominal part
+     - The model bench runs 16 fixed-seed mismatch samples at its corner and applies
+       abs(mean) + 3 sigma of the worse data sampler with both signs.
+     - The model prints the offset it uses. Release 0.2.
+   * - M3
+     - Nothing checked the model's sampling instant against the transistors'. Leaving out the
+       pad's pole or the slicer's delays moves it by 5 ps or more, 0.08 UI of margin.
+     - ramp_margin at slow
+     - The front end's response is taken from the pads, and the clock delay and aperture from
+       transients at -25, 25 and 85 C.
+     - A project row holds the lane's and the model's sampling instant less eye centre within
+       2 ps. The lane prints its figure today (-5.1 ps at typical). Release 0.2.
+   * - M4
+     - The lane's boost code would have been whatever the dither held when training stopped,
+       so the eye rows at slow could flip with no circuit change.
+     - Eye rows at slow
+     - The model lists the codes visited in LOCKED and the lane runs the one with the smallest
+       model eye.
+     - The lane prints the list and the choice. Release 0.2.
+   * - M5
+     - The listed logic cases need not catch an inverted boost update, since at fast a start
+       at code 14 or more ends inside the correct loop's own dither.
+     - The logic fault could pass
+     - Every adapting case checks the settled boost within one code of the case's best code
+       from a sweep of the model's eye, and at typical one case starts at code 0 and one at 15.
+     - The logic's bench and the planted fault fault_boost_sign. Release 0.2.
+   * - M6
+     - The CTLE limits at the slicer input, so the sign-sign boost loop reads compressed ISI
+       and can drift to more boost than the eye wants.
+     - Risk for the continuous adaptation
+     - Keep the front end linear up to the +1 level, or show on the compressed model that the
+       loop settles within one code of the eye-optimal code at every corner and temperature.
+     - The logic bench's check of the settled code on the compressed model, and the lane's
+       printed +1 levels. Release 0.2.

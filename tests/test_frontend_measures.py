@@ -132,7 +132,7 @@ def ctle_figures(capacitance="20f", shunt="1k", weak=(9, 9), termination=TERMINA
     body = [line for line in text.splitlines()[1:] if not CTLE_DROP.match(line)]
     stage = STAGE.replace("{capacitance}", "{" + capacitance + "}").replace("{shunt}", "{" + shunt + "}")
     stage = stage.replace("{first}", str(weak[0])).replace("{second}", str(weak[1]))
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+    models = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice")
     header = ["ctle measurement test", f".lib {models}/models/cornerMOShv.lib mos_tt", "vbias_test bias_tail 0 1.1",
               *termination]
     with tempfile.TemporaryDirectory() as folder:
