@@ -170,56 +170,43 @@ tool.
 Results
 -------
 
-The whole lane with every block on transistors does not reach an operating point yet (see
-``design_notes/lane-operating-point.rst``), so there is no transistor lane figure. The last
-run has the analog slice on transistors (schematic) and the CMOS back end (cml_to_cmos,
-clock_driver, tspc_flop and tspc_divider) as stand-ins. Its energy figure leaves out the CMOS
-back end and is not the specification's figure.
+Every leaf block is on transistors in these runs (schematic). Typical is ``make lane``
+(``build/lane/typical``), slow and fast are ``signoff sim signoff/quillane.toml lane --corner
+slow`` and ``--corner fast`` (``build/lane/slow`` and ``build/lane/fast``), each with the
+bench's codes for its corner.
 
-Two hand runs at typical cover every block on transistors between them, each with the other
-part as stand-ins (schematic, ``python3 benches/lane/lane.py`` with ``--standins``):
+=====================  ===========  ===========  ===========
+Figure                 typical      slow         fast
+=====================  ===========  ===========  ===========
+errors                 0            0            0
+bits_compared          236          236          236
+errors_tspc            0            0            0
+eye_height_mv          438.9        368.8        496.0
+eye_width_ui           0.842        0.810        0.841
+energy_pj_per_bit      7.55         6.89         8.22
+pad_mean_mv            1.84         1.91         1.76
+bias_settle_ns         12.57        15.22        11.67
+cpu_seconds            1326         1293         1544
+=====================  ===========  ===========  ===========
 
-* ``build/lane/fct_run3``: the analog slice on transistors (input_termination, CTLE,
-  clock_buffer, slicer_bank, the dividers, the demux ranks, error_decimator and
-  bias_generator), with cml_to_cmos, clock_driver, tspc_flop and tspc_divider as stand-ins.
-* ``build/lane/fcc_run``: the front end, clock_buffer, slicer_bank, bias_generator and the
-  CMOS back end on transistors, with the dividers, demux ranks and error_decimator as
-  stand-ins. It ran with the earlier clock phase (20 ps) and threshold (code 32).
+The bits compared are 224 at the sixteen streams (14 words) and 12 at stream 0's TSPC
+outputs. None of this is an error rate: ngspice's devices add no noise in a transient, and
+236 bits say nothing about rates below about 1e-2. At typical the lane draws 119.7 mW from the
+supplies over the compared words (iref included), the tspc_demux_1to4 71.4 uW and the
+tspc_flop 12.0 uW, which gives the 7.55 pJ/bit by the rule above. The clock-buffer crossings
+fall 5.1 ps ahead of the eye centre, and the streams are read 2.3 ns after their bits cross
+the slicer input. The bias_tail line settles at 9.7 ns and bias_cmos at 12.6 ns, so bias_cmos
+sets the figure at typical.
 
-=====================  ===============  ==============  =====================================
-Figure                 fct_run3         fcc_run         Note
-=====================  ===============  ==============  =====================================
-errors                 0                0
-bits_compared          248              232             streams plus 8 TSPC bits
-errors_tspc            0                0
-eye_height_mv          437              441             the slicer input is on transistors
-eye_width_ui           0.84             0.84            in both runs
-energy_pj_per_bit      6.79             3.89            neither is the whole lane
-pad_mean_mv            1.8              1.9
-clock_phase_ps         5                20
-vcc power              108.7 mW         53.4 mW
-vdd power              0                8.0 mW          stand-ins draw no current
-tspc_demux_1to4        n/a              65.9 uW         the TSPC run, on transistors
-tspc_flop              n/a              10.9 uW
-cpu_seconds            436              272
-=====================  ===============  ==============  =====================================
-
-Putting the two together gives an estimate, not a measured figure, of the whole lane's
-energy: 108.7 mW at vcc with the tree, 0.7 mW more at vcc for the converters' input dividers,
-8.0 mW at vdd and 15 x 55 uW for the absent TSPC stages make about 118 mW, or 7.4 pJ/bit
-against the specification's 18 pJ/bit. The 1 GHz and 250 MHz clock nets rise in 69 ps (10 %
-to 90 %) with the whole slice's load in ``fcc_run``.
-
-In ``fct_run3`` the clock-buffer crossings fall 5.1 ps ahead of the eye centre, and the
-sixteen streams are read 2.07 ns after their bits cross the slicer input. The transistor
-lane costs about 20 CPU s a nanosecond with the 4 ps step limit (436 s for the 350 UI run).
-On stand-ins alone (``build/lane/standins_all``, earlier settings) the lane gives 0 errors in
-232 bits and a 281 mV, 0.81 UI eye in 149 CPU s.
+The CPU time is the whole bench: about 20 ns of power-up with the clock still, 21.9 ns with
+the clock running, and the short TSPC power deck. The three corners ran side by side on one
+thread each.
 
 .. image:: plots/eye_typical.png
 
-The plot is the slicer-input eye of ``fct_run3``, every compared UI folded around the best
-sampling phase, with the open span shaded.
+The plot is the slicer-input eye of ``build/lane/typical``, every compared UI folded around
+the best sampling phase, with the open span shaded. The flat tops at about +-270 mV show the
+CTLE's second stage limiting at the lane's levels.
 
 Stand-ins and hand runs
 -----------------------
@@ -235,9 +222,11 @@ Under signoff the option is refused. A hand run writes its own header for the co
 decks, logs, raw files and measurement inputs in its folder. ``--measure-only`` measures the
 raw files already in the folder again.
 
-The eye plot is made from a run folder::
+The eye plot is made from a run folder, as ``make plots`` does::
 
-    python3 benches/lane/plot_eye.py build/lane/fct_run3 doc/plots/eye_typical.png
+    python3 benches/lane/plot_eye.py build/lane/typical doc/plots/eye_typical.png
+
+It refuses a run whose cells include a stand-in unless it is given a title that says so.
 
 Tests
 -----

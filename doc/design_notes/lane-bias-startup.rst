@@ -47,5 +47,7 @@ aids are off and bias_tail sits 2.9, -0.3 and 5.5 mV from iref at typical, slow 
 Power-up decks of the whole lane with the clock still (``build/powerup/aid7_*``, schematic,
 runs outside the tree, read every nanosecond) put both lines within 1% of their level at
 about 12.5 ns at typical, 12 ns at fast and 17 ns at slow, bias_cmos being the later one at
-typical. The lane bench measures the same figure on every run as ``bias_settle_ns``, and the
-clock starts 20 ns after power-up.
+typical. The lane bench measures the same figure on every run as ``bias_settle_ns``: 12.57,
+15.22 and 11.67 ns at typical, slow and fast (``build/lane/typical``, ``slow`` and ``fast``,
+schematic). The clock starts 20 ns after power-up. That is still longer than the few
+nanoseconds we aim at, so the target stays on the pending list.
