@@ -178,10 +178,14 @@ it). The findings below are D1 to D13.
      - The demux bench drove rank 1 from ideal sources with typed-in delays and loaded the
        streams with capacitors.
      - Margin rows could be judged on the wrong timing
-     - Rank 1 is driven by the real slicer_bank through the real clock_buffer, and every
-       output is loaded by its cml_to_cmos (``doc/demux.rst``).
-     - The demux bench at every corner, with the rows ``demux_errors``, ``demux_bits``,
-       ``demux_error_stream`` and ``rank1_margin`` to ``rank3_margin``.
+     - A bench that drives rank 1 from the real slicer_bank through the real clock_buffer and
+       loads every output with its cml_to_cmos, started by a power-up. It stopped with
+       "timestep too small" in the error decimator's last latch at slow, so it is not in the
+       tree yet. On the way it showed the slicer bank's threshold DAC powering up slowly
+       (``design_notes/slicer-threshold-power-up.rst``).
+     - Open: ``demux_drive`` and ``dac_startup`` on ``signoff/pending``. The lane drives the
+       tree from the real slicer bank and loads it with its converters at every corner, and
+       compares every stream.
    * - D7
      - The offset row judged only the even sampler, and its +-10 mV ramp voided a sample
        between 10 and 12.5 mV.

@@ -110,12 +110,16 @@ budget of 20 mW.
 Benches
 -------
 
-``benches/offset.sp`` runs the clock at 8 GHz and ramps the input from -10 mV to +10 mV and back,
-0.2 mV a clock period, through 50 ohm per side. The decisions are counted on each half of the
-ramp, which gives a trip point going up and one coming down with 0.2 mV resolution.
-``offset_mv`` is their mean for the even sampler and ``hysteresis_mv`` their difference.
-``offset_odd_mv`` and ``hysteresis_odd_mv`` are the same for the odd sampler. The
-specification's row runs this bench on 16 mismatch samples at typical.
+``benches/offset.sp`` runs the clock at 8 GHz and ramps the input from -20 mV to +20 mV and back,
+0.25 mV a clock period, through 50 ohm per side. The decisions are counted on each half of the
+ramp, which gives a trip point going up and one coming down with 0.25 mV resolution. For each
+data sampler the mean of the two is its offset and their difference its hysteresis
+(``offset_even_mv``, ``hysteresis_even_mv``, ``offset_odd_mv`` and ``hysteresis_odd_mv``).
+``offset_mv`` is the offset of whichever sampler has the larger magnitude in that run, with its
+sign, and that is the figure the specification's row judges over 16 mismatch samples at
+typical. For example, a sample with +3.1 mV even and -4.2 mV odd gives ``offset_mv`` = -4.2.
+When both have the same magnitude and opposite signs the positive one is taken. A sampler whose
+decision does not change within the ramp voids the run, so that sample fails the row.
 
 ``benches/slicer.sp`` drives the block from a 50 ohm source with 15 ps edges, PRBS7 at 16 Gb/s
 and 150 mV differential peaks, with the clock through 50 ohm per side and its rising edges on
@@ -148,20 +152,26 @@ Results
 
 All figures are from the schematic, run with ``signoff sim signoff/quillane.toml BENCH``.
 
-The offset bench on 16 mismatch samples at typical gives:
+The offset bench on 16 mismatch samples at typical (``signoff sim signoff/quillane.toml offset
+--corner typical -j 2 --out build/h_slicer/offset``, schematic) gives:
 
-=============  =========  ===========  ==================  ===================
-Sampler        Mean       Sigma        Mean +- 3 sigma     Hysteresis, range
-=============  =========  ===========  ==================  ===================
-even           0.66 mV    2.89 mV      -8.00 to 9.31 mV    0.44 to 1.32 mV
-odd            0.24 mV    2.56 mV      -7.45 to 7.93 mV    0.39 to 1.19 mV
-=============  =========  ===========  ==================  ===================
+=====================  =======  =======  ==================  ===================
+Figure                 Mean     Sigma    Mean +- 3 sigma     Range
+=====================  =======  =======  ==================  ===================
+offset_even_mv         0.59     2.79     -7.77 to 8.94       -3.92 to 5.18
+offset_odd_mv          0.33     2.38     -6.82 to 7.48       -4.25 to 4.62
+offset_mv (worse)      0.51     3.02     -8.54 to 9.57       -4.25 to 5.18
+hysteresis_even_mv     1.59     0.20                         1.33 to 2.13
+hysteresis_odd_mv      1.57     0.18                         1.24 to 1.74
+=====================  =======  =======  ==================  ===================
 
-The even figure is the specification's row (at most 12.5 mV). It misses our own target of 8 mV
-at three sigma by 1.3 mV. An earlier run of the same design, whose draws differed because the
-bias generator then held one more device, gave sigmas of 2.16 mV (even) and 2.92 mV (odd), so
-16 samples pin sigma down only to about 20 %. Without mismatch the offsets stay within 0.4 mV
-at all three corners, and the hysteresis is at most 1.4 mV, most of it thermal.
+The worse sampler was the even one in 10 samples and the odd one in 6. The specification's row
+allows 12.5 mV and is met at 9.57 mV. Our own design target of 8 mV at three sigma is missed by
+1.6 mV on the worse sampler (by 0.9 mV on the even sampler alone), and stays open. Against the
+old ±10 mV ramp, the offsets of the two samples that we ran both ways (the row's first two
+seeds) moved by 0.27 mV at most, while the hysteresis grew by up to 0.95 mV, because each half
+of the ramp lasts longer and the latches' self-heating follows the decisions. 16 samples pin sigma down only to about 20 %. Without
+mismatch the offsets stay within 0.4 mV at all three corners (±10 mV ramp).
 
 The slicer bench gives at each corner:
 

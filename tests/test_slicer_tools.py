@@ -42,10 +42,11 @@ def step_output(time, moments, bits):
 
 # ramp sampler
 
-def ramp_case(offset, hysteresis, phase="rising"):
-    time = np.arange(0, 26.2e-9, 1e-12)
-    ramp = np.interp(time, [0, 1e-9, 13.5e-9, 26e-9], [-0.01, -0.01, 0.01, -0.01])
-    rising = START + UNIT / 2 + PERIOD * np.arange(-8, 200)
+def ramp_case(offset, hysteresis, phase="rising", span=0.02):
+    """The offset bench's ramp, -span to +span and back at 0.25 mV a clock period."""
+    time = np.arange(0, 41.2e-9, 1e-12)
+    ramp = np.interp(time, [0, 1e-9, 21e-9, 41e-9], [-span, -span, span, -span])
+    rising = START + UNIT / 2 + PERIOD * np.arange(-8, 330)
     rising = rising[(rising > 0) & (rising < time[-1])]
     moments, bits, state = [], [], 0
     for edge in rising:
@@ -79,9 +80,16 @@ def test_trip_needs_a_change():
         slicer_check.trip(data, "sampler", "rising", 1.1e-9)
 
 
+def test_trip_beyond_the_old_ramp():
+    up, down = slicer_check.trip(ramp_case(-15e-3, 1e-3), "sampler", "rising", 1.1e-9)
+    assert (up + down) / 2 == pytest.approx(-15e-3, abs=0.3e-3)
+
+
 def test_trip_out_of_ramp():
     with pytest.raises(MeasureError):
-        slicer_check.trip(ramp_case(20e-3, 0.0), "sampler", "rising", 1.1e-9)
+        slicer_check.trip(ramp_case(22e-3, 0.0), "sampler", "rising", 1.1e-9)
+    with pytest.raises(MeasureError):
+        slicer_check.trip(ramp_case(12e-3, 0.0, span=0.01), "sampler", "rising", 1.1e-9)
 
 
 def test_trip_inverted_output():
@@ -89,6 +97,76 @@ def test_trip_inverted_output():
     data["sampler"] = -data["sampler"]
     with pytest.raises(MeasureError):
         slicer_check.trip(data, "sampler", "rising", 1.1e-9)
+
+
+# worse of the data samplers
+
+@pytest.mark.parametrize("even, odd, expected", [
+    (3e-3, -5e-3, ("odd", -5e-3)),
+    (-5e-3, 3e-3, ("even", -5e-3)),
+    (7e-3, -2e-3, ("even", 7e-3)),
+    (-2e-3, 7e-3, ("odd", 7e-3)),
+])
+def test_worse_unequal(even, odd, expected):
+    assert slicer_check.worse({"even": even, "odd": odd}) == expected
+    assert slicer_check.worse({"odd": odd, "even": even}) == expected
+
+
+def test_worse_tie_takes_the_positive_one():
+    assert slicer_check.worse({"even": 4e-3, "odd": -4e-3}) == ("even", 4e-3)
+    assert slicer_check.worse({"even": -4e-3, "odd": 4e-3}) == ("odd", 4e-3)
+    assert slicer_check.worse({"odd": -4e-3, "even": 4e-3}) == ("even", 4e-3)
+
+
+@pytest.mark.parametrize("offsets", [{"even": 3e-3}, {}, {"even": 3e-3, "odd": None},
+                                     {"even": math.nan, "odd": 1e-3}])
+def test_worse_needs_both(offsets):
+    with pytest.raises(MeasureError):
+        slicer_check.worse(offsets)
+
+
+def both_samplers(even, odd):
+    data = ramp_case(even, 1e-3)
+    data["even"] = data.pop("sampler")
+    data["odd"] = ramp_case(odd, 0.5e-3, phase="falling")["sampler"]
+    return data
+
+
+def offset_figures(path, capsys):
+    code = slicer_check.main(["offset", str(path), "--sampler", "even:rising",
+                              "--sampler", "odd:falling", "--after", "1.1e-9"])
+    out = capsys.readouterr().out
+    return code, out, {name: float(value) for name, value in
+                       (line.split(" = ") for line in out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("even, odd", [(2e-3, -14e-3), (-14e-3, 2e-3)])
+def test_command_line_offset(tmp_path, capsys, even, odd):
+    path = write(tmp_path / "ramp", both_samplers(even, odd))
+    code, _, figures = offset_figures(path, capsys)
+    assert code == 0
+    assert figures["offset_even_mv"] == pytest.approx(even * 1e3, abs=0.3)
+    assert figures["offset_odd_mv"] == pytest.approx(odd * 1e3, abs=0.3)
+    assert figures["hysteresis_even_mv"] == pytest.approx(1.0, abs=0.5)
+    assert figures["hysteresis_odd_mv"] == pytest.approx(0.5, abs=0.5)
+    assert figures["offset_mv"] == pytest.approx(-14.0, abs=0.3)
+
+
+def test_command_line_offset_missing_sampler(tmp_path, capsys):
+    data = both_samplers(2e-3, -4e-3)
+    del data["odd"]
+    path = write(tmp_path / "ramp", data)
+    code, out, figures = offset_figures(path, capsys)
+    assert code == 1
+    assert out.startswith("Error:")
+    assert not figures
+
+
+def test_command_line_offset_one_sampler(tmp_path, capsys):
+    path = write(tmp_path / "ramp", both_samplers(2e-3, -4e-3))
+    assert slicer_check.main(["offset", str(path), "--sampler", "even:rising"]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("Error:") and "offset_mv" not in out
 
 
 # PRBS comparison

@@ -116,6 +116,20 @@ def trip(data, output, phase, after):
     return points[+1], points[-1]
 
 
+def worse(offsets):
+    """Signed offset of the sampler with the larger magnitude, from {sampler: offset}.
+
+    A tie in magnitude with opposite signs gives the positive one, so the pick never depends on
+    the order in which the samplers are listed.
+    """
+    if len(offsets) < 2:
+        raise MeasureError(f"the worse offset needs two samplers, got {', '.join(offsets) or 'none'}")
+    for name, value in offsets.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name}: no offset")
+    return max(offsets.items(), key=lambda item: (abs(item[1]), item[1]))
+
+
 def prbs7(count):
     """PRBS7, x^7 + x^6 + 1, from the all-ones state."""
     state, bits = 0x7F, []
@@ -363,6 +377,13 @@ def main(argv=None):
     trip_command.add_argument("--name", required=True, help="figure name, printed in mV")
     trip_command.add_argument("--hysteresis", help="figure name of the up trip less the down trip")
 
+    offset_command = commands.add_parser("offset", help="trip points of the data samplers and "
+                                                        "the worse offset")
+    offset_command.add_argument("file")
+    offset_command.add_argument("--sampler", action="append", required=True,
+                                help="output:phase, once for each sampler")
+    offset_command.add_argument("--after", type=float, default=0.0, help="s, start of the ramp")
+
     prbs_command = commands.add_parser("prbs", help="errors, delay and swing against PRBS7")
     prbs_command.add_argument("file")
     prbs_command.add_argument("--start", type=float, required=True, help="s, start of bit 0")
@@ -434,6 +455,21 @@ def main(argv=None):
             print(f"{args.name} = {(up + down) / 2 * 1e3:.4f}")
             if args.hysteresis:
                 print(f"{args.hysteresis} = {(up - down) * 1e3:.4f}")
+        elif args.command == "offset":
+            offsets, lines = {}, []
+            for sampler in args.sampler:
+                output, _, phase = sampler.partition(":")
+                if phase not in ("rising", "falling") or not output or output in offsets:
+                    raise MeasureError(f"wanted a new output:rising or output:falling, "
+                                       f"got {sampler!r}")
+                up, down = trip(data, output, phase, args.after)
+                offsets[output] = (up + down) / 2
+                lines += [f"offset_{output}_mv = {offsets[output] * 1e3:.4f}",
+                          f"hysteresis_{output}_mv = {(up - down) * 1e3:.4f}"]
+            name, value = worse(offsets)
+            print("\n".join(lines))
+            print(f"offset_mv = {value * 1e3:.4f}")
+            print(f"worse sampler: {name}")
         else:
             errors, compared, least, delays = compare(data, args.start, args.unit, args.bits,
                                                       args.skip)

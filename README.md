@@ -56,7 +56,7 @@ own rows in `signoff/quillane.toml`.
 | CTLE codes rising by at least 0.05 dB in a row | 16 | 16 | 16 | at least 8 | schematic, ctle deck, `build/h_front/final3` |
 | CTLE Vce, least and largest | 0.74, 1.19 V | 0.68, 1.15 V | 0.80, 1.23 V | 0.6 to 1.6 V (project) | schematic, ctle deck, `build/h_front/final3` |
 | CTLE switch overdrive, least | 0.51 V | 0.44 V | 0.59 V | at least 0.3 V at slow (project) | schematic, ctle deck, `build/h_front/final3` |
-OFFSET_ROWS
+| Data sampler offset, worse of the two, mean ± 3 sigma | -8.54 to 9.57 mV | | | within ± 12.5 mV at typical | schematic, offset deck, 16 mismatch samples, `build/h_slicer/offset` |
 | TSPC errors, bits | 0 in 72 | 0 in 72 | 0 in 72 | 0, at least 64 bits | schematic, tspc deck, `build/h_cmos/final` |
 | TSPC capture margin | 0.401 | 0.330 | 0.435 | at least 0.3 of the bit (project) | schematic, tspc deck, `build/h_cmos/final` |
 | 1 GHz edges from reset release to the 250 MHz edge | 2 | 2 | 2 | exactly 2 (project) | schematic, tspc deck, `build/h_cmos/final` |
