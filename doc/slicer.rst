@@ -152,26 +152,25 @@ Results
 
 All figures are from the schematic, run with ``signoff sim signoff/quillane.toml BENCH``.
 
-The offset bench on 16 mismatch samples at typical (``signoff sim signoff/quillane.toml offset
---corner typical -j 2 --out build/h_slicer/offset``, schematic) gives:
+The offset bench on 16 mismatch samples at typical (the offset row of ``signoff run
+signoff/quillane.toml`` in ``make check``, ``build/signoff/quillane/spec/offset``, schematic)
+gives:
 
 =====================  =======  =======  ==================  ===================
 Figure                 Mean     Sigma    Mean +- 3 sigma     Range
 =====================  =======  =======  ==================  ===================
-offset_even_mv         0.59     2.79     -7.77 to 8.94       -3.92 to 5.18
-offset_odd_mv          0.33     2.38     -6.82 to 7.48       -4.25 to 4.62
-offset_mv (worse)      0.51     3.02     -8.54 to 9.57       -4.25 to 5.18
-hysteresis_even_mv     1.59     0.20                         1.33 to 2.13
-hysteresis_odd_mv      1.57     0.18                         1.24 to 1.74
+offset_even_mv         0.45     2.18     -6.09 to 7.00       -3.80 to 5.05
+offset_odd_mv          -0.09    1.95     -5.95 to 5.77       -2.88 to 3.24
+offset_mv (worse)      0.31     2.51     -7.23 to 7.85       -3.80 to 5.05
 =====================  =======  =======  ==================  ===================
 
-The worse sampler was the even one in 10 samples and the odd one in 6. The specification's row
-allows 12.5 mV and is met at 9.57 mV. Our own design target of 8 mV at three sigma is missed by
-1.6 mV on the worse sampler (by 0.9 mV on the even sampler alone), and stays open. Against the
-old ±10 mV ramp, the offsets of the two samples that we ran both ways (the row's first two
-seeds) moved by 0.27 mV at most, while the hysteresis grew by up to 0.95 mV, because each half
-of the ramp lasts longer and the latches' self-heating follows the decisions. 16 samples pin sigma down only to about 20 %. Without
-mismatch the offsets stay within 0.4 mV at all three corners (±10 mV ramp).
+The worse sampler was the even one in 9 samples and the odd one in 7. The specification's row
+allows 12.5 mV and is met at 7.85 mV, and our own design target of 8 mV at three sigma is met
+on the worse sampler by 0.15 mV. An earlier run of the same bench, taken before the bias
+generator gained its start-up aids and so with other draws (``build/h_slicer/offset``), gave
+9.57 mV on the worse sampler. 16 samples pin sigma down only to about 20 %, so the target
+holds with little margin. Without mismatch the offsets stay within 0.4 mV at all three
+corners (±10 mV ramp).
 
 The slicer bench gives at each corner:
 

@@ -31,8 +31,10 @@ once both bias lines have settled (`doc/lane.rst`).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the corners named. The
-lane's figures are from `make lane` (run folder `build/lane/typical`) and from
+Every figure below is from the schematic (no block is drawn yet) at the corners named. "CI's
+`signoff run`" is `make check` on a clean clone of this tree (`build/signoff/quillane`), whose
+lane and block figures agree with the runs named here. The lane's figures are from `make lane`
+(run folder `build/lane/typical`) and from
 `signoff sim signoff/quillane.toml lane --corner slow` and `--corner fast` (folders
 `build/lane/slow` and `build/lane/fast`), with every leaf block on transistors. Block figures
 name their run in the last column, each a `signoff sim` run of that bench at the three
@@ -56,12 +58,13 @@ own rows in `signoff/quillane.toml`.
 | CTLE codes rising by at least 0.05 dB in a row | 16 | 16 | 16 | at least 8 | schematic, ctle deck, `build/h_front/final3` |
 | CTLE Vce, least and largest | 0.74, 1.19 V | 0.68, 1.15 V | 0.80, 1.23 V | 0.6 to 1.6 V (project) | schematic, ctle deck, `build/h_front/final3` |
 | CTLE switch overdrive, least | 0.51 V | 0.44 V | 0.59 V | at least 0.3 V at slow (project) | schematic, ctle deck, `build/h_front/final3` |
-| Data sampler offset, worse of the two, mean ± 3 sigma | -8.54 to 9.57 mV | | | within ± 12.5 mV at typical | schematic, offset deck, 16 mismatch samples, `build/h_slicer/offset` |
+| Data sampler offset, worse of the two, mean ± 3 sigma | -7.23 to 7.85 mV | | | within ± 12.5 mV at typical | schematic, offset deck, 16 mismatch samples, CI's `signoff run` |
 | TSPC errors, bits | 0 in 72 | 0 in 72 | 0 in 72 | 0, at least 64 bits | schematic, tspc deck, `build/h_cmos/final` |
 | TSPC capture margin | 0.401 | 0.330 | 0.435 | at least 0.3 of the bit (project) | schematic, tspc deck, `build/h_cmos/final` |
 | 1 GHz edges from reset release to the 250 MHz edge | 2 | 2 | 2 | exactly 2 (project) | schematic, tspc deck, `build/h_cmos/final` |
 | Divider HBT reverse Veb, largest | 0.389 V | 0.316 V | 0.444 V | at most 0.5 V (project) | schematic, clocks deck, `build/h_clocks/final2` |
-DEMUX_ROWS
+| Demux tree errors, bits | 0 in 160 | 0 in 160 | 0 in 144 | 0, at least 127 bits (project) | schematic, demux deck, CI's `signoff run` |
+| Rank 1, 2, 3 clock margin | | 0.49, 0.49, 0.48 | 0.43, 0.50, 0.48 | at least 0.3 at slow and fast (project) | schematic, demux deck, CI's `signoff run` |
 
 The lane runs at each corner with the bench's codes (boost 13, 12 and 14 at typical, slow and
 fast, threshold 41), which come from the ctle bench until release 0.2 trains them on the model.
