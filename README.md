@@ -73,6 +73,9 @@ schematic slicer bank, not yet with trained codes and an extracted slicer as the
 puts them. No error rate is claimed from these runs: each compares 236 bits in a noiseless
 transient, and ngspice's devices add no noise.
 
+The slicer bench (`benches/slicer.sp`) is a design bench with no row, so `signoff run` does not
+run it; it is run by hand with `signoff sim signoff/quillane.toml slicer`.
+
 Every row that is not met, and every part of the specification not built yet, is listed in
 `signoff/pending` with its reason. CI prints that list at the end of every run.
 
