@@ -179,9 +179,10 @@ it). The findings below are D1 to D13.
        streams with capacitors.
      - Margin rows could be judged on the wrong timing
      - A bench that drives rank 1 from the real slicer_bank through the real clock_buffer and
-       loads every output with its cml_to_cmos, started by a power-up. It stopped with
-       "timestep too small" in the error decimator's last latch at slow, so it is not in the
-       tree yet. On the way it showed the slicer bank's threshold DAC powering up slowly
+       loads every output with its cml_to_cmos, started by a power-up. With the clock started
+       16 ns after power-up it met every demux row at the three corners, but started later it
+       stopped with "timestep too small" in the error decimator's last latch at slow, for a
+       cause not found, so it is not in the tree yet. On the way it showed the slicer bank's threshold DAC powering up slowly
        (``design_notes/slicer-threshold-power-up.rst``).
      - Open: ``demux_drive`` and ``dac_startup`` on ``signoff/pending``. The lane drives the
        tree from the real slicer bank and loads it with its converters at every corner, and

@@ -29,6 +29,6 @@ that of the track transistor on the opposite side. The master loads went down fr
 electrical part is gone (even hysteresis 1.4 mV after the fix, typical, schematic), and the
 thermal part is left.
 
-The offset bench ramps up and back down and reports the mean of the two trip points as
-``offset_mv`` and their difference as ``hysteresis_mv``, so that neither effect can pass for
-the other.
+The offset bench ramps up and back down and reports, for each data sampler, the mean of the
+two trip points as its offset and their difference as its hysteresis (``offset_even_mv`` and
+``hysteresis_even_mv``, and the same for odd), so that neither effect can pass for the other.
