@@ -181,7 +181,8 @@ These are ``signoff sim`` runs of benches/tspc.sp at clock_delay_ps = 355 (schem
 corner is the tightest, because its clock path is the slowest and the capture sits late in the
 bit. Before the clock nets carried the slice's whole measured load (0.42 pF, runs tspc_typical,
 tspc_slow and tspc_fast), the margins were 0.409, 0.339 and 0.449. The demux bench's own values
-at slow (328 ps) and fast (377 ps, 393 ps for e) move the edge by less than 40 ps. Hand runs of
+(``build/demux/slow`` and ``fast``, schematic) at slow (334 ps) and fast (390 ps, 407 ps at
+most for e) move the edge by less than 55 ps. Hand runs of
 the earlier deck (0.42 pF, schematic) at slow with 328 ps and at fast with 393 ps gave
 capture_margin 0.366 and 0.411, both with no errors. They were not repeated with the full load.
 

@@ -75,11 +75,12 @@ fast corners. The demux bench measures this at the cells' own pins as the least 
 any clock edge to a data edge within one bit of it, over every input of the rank.
 
 c1, the 1 GHz phase for the CMOS side, is q3 inverted (rank 3's divider output with p and n
-swapped). The rank 3 cells change their outputs about 150 ps after q3 rises, so c1 rises about
-355 ps after the streams change. The clock converter and clock_driver take 200 to 300 ps longer
-than a data converter (``doc/cmos.rst``), so clk1 rises about 0.4 of a bit before the next data
-edge at the TSPC flops. The bench reports this phase as ``clock_delay_ps``, and the tspc bench
-runs at that value and measures the capture margin at the flops.
+swapped). The rank 3 cells change their outputs about 150 ps after q3 rises, so c1 rises 334 to
+390 ps after the streams change over the corners. The clock converter and clock_driver take
+160 to 220 ps longer than a data converter, so clk1 rises at least 0.38 of a bit away from any
+data edge at the TSPC flops' inputs (demux bench, below). The bench reports the first phase as
+``clock_delay_ps``, and the tspc bench runs at that value and measures the capture margin at
+the flops themselves.
 
 Taking c1 from i3 instead moves it a quarter period earlier, which leaves the TSPC edge only
 about 0.3 of a bit after the last data edge (``design_notes/timing-tspc-phase.rst``). No divider
@@ -89,18 +90,38 @@ fail once clk1 rises within about 100 ps after their d input changes.
 Testbench
 ---------
 
-``benches/demux.sp`` runs the whole tree on transistors from bench sources::
+``benches/demux.sp`` runs the tree on transistors between its real neighbours::
 
     signoff sim signoff/quillane.toml demux --corner typical
 
-The 8 GHz bench clock (50 ohm per side, 15 ps edges) drives clock_buffer, and bias_generator
-sets the bias lines from a 100 uA reference. Even, odd and error come from 50 ohm sources at
-CML levels with 15 ps edges. They change together 27 ps after each rising crossing of the bench
-clock, which is the buffer's 7 ps at typical plus 20 ps for the slicer's clock-to-output time.
-Even and odd carry the even and odd bits of PRBS7, and error carries PRBS9, so it never tracks
-the data. Reset stays high through the operating point and is released at 1.1 ns. Each stream,
-e and c1 carries 100 um of wire and 19 fF per side for the converter's input divider. The run is
-14 ns long, and the checker reads the last 9.5 ns. A run takes 4.5 to 5.5 minutes of one CPU.
+The deck is written by ``tools/demux/write_bench.py``, so a change goes into the script and the
+deck is written again (a unit test checks that the two agree).
+
+The 8 GHz bench clock (50 ohm per side, 15 ps edges) drives clock_buffer, which drives the slicer
+bank and divider_rank1 over 120 um of wire. A 50 ohm-per-side source sends PRBS7 at 16 Gb/s with
+15 ps edges into the slicer bank's input. Each bit goes at 75 mV or 300 mV differential, three
+in four at the larger size by PRBS9, and the threshold is code 36 (224 mV at typical and 206 to
+244 mV over the corners at DC). The error sampler therefore decides 1 only on a tall 1, so e
+follows neither the data nor its period. The short level is low because the threshold DAC is
+still rising at slow when the compared part begins
+(``design_notes/slicer-threshold-power-up.rst``). The bits are centred on the buffered clock's
+edges, taken as the bench clock's crossings plus 7 ps. Rank 1 thus sees the slicer's own edges,
+levels and clock-to-output time at each corner.
+
+Every stream, e and c1 drives its own cml_to_cmos over 30 um, biased from bias_cmos. Each data
+converter drives 40 um of wire and 4 fF for a tspc_flop's d pin (its largest charge over vdd,
+at fast with the clock low). c1's converter feeds clock_driver, and clk1 carries the whole
+slice's clock load from ``benches/parts/clock_load.spice`` (69 pins, the wire and the logic's
+clock input). The flops themselves are left out, because they cost a fifth of the CPU time.
+
+The tree and its converters find no DC operating point (``design_notes/demux-power-up.rst``),
+so the run starts from a power-up. vcc, vdd, iref and the common modes ramp from 0 V over 1 ns,
+reset is held, and clock and data stand still until 16 ns. Reset is released 1.1 ns after the
+clock starts, and the checker compares from 20.5 ns to the end of the run at 30 ns. It also
+requires both bias lines to lie within 1 % of their level before the compared part begins. The
+transient runs with KLU, a 5 ps step limit and a 1 Gohm leak on every node, for the reasons in
+the same note. A corner takes 6.5 to 8 minutes of one CPU (423, 397 and 473 s at typical, slow
+and fast in the runs below).
 
 After the run the deck writes its waveforms and calls ``tools/demux/demux_check.py``, whose tests
 are in ``tests/test_demux_tools.py``. It prints:
@@ -108,62 +129,82 @@ are in ``tests/test_demux_tools.py``. It prints:
 ==================  ===========================================================================
 Figure              Meaning
 ==================  ===========================================================================
-errors,             bit errors and bits over the sixteen streams, read 224 ps after c1 rises and
-bits_compared       compared with the stream map at the best word alignment
+errors,             bit errors and bits over the sixteen converter outputs, read at each rising
+bits_compared       crossing of clk1 (vdd/2) and compared with the stream map at the best word
+                    alignment
 errors_e,           the same for e against the error sample of the bit on s14
 bits_compared_e
 margin_rank1..3     least clock-to-data distance at each rank's inputs, as a share of its bit
 clock_delay_ps      from a change of a stream or e to the next rising crossing of c1, median,
                     with the least and most as clock_delay_min_ps and clock_delay_max_ps
+clock_path_ps       c1 rising to clk1 rising, through the clock converter and clock_driver,
+                    median
+converter_delay_ps  a stream's change to its converter's change, median over all seventeen
+capture_margin      least distance from a rising clk1 crossing to a change at a converter
+                    output, in 1 ns bits
 latency_ps          slicer sampling edge of the bit on s14 to the change of s14
 first_word          the word alignment found
+bias_settle_ns      when the later bias line came within 1 % of its level (mean over the last
+                    nanosecond), from the start of the power-up
 power_mw            the tree's own vcc and vdd power (cells, dividers, decimator)
 ==================  ===========================================================================
 
-The read instant, 224 ps after c1 rises, is the clock converter and driver (364 ps) less a data
-converter (140 ps) at typical, from the tspc bench. It stands in for the TSPC capture, whose
-own margin is measured in the tspc bench.
+The read instant is the rising clk1 edge of the run itself, where the TSPC flops take their
+bits, so the clock path and converter delays of each corner are in it and no delay is typed
+in. capture_margin is the phase that the tspc bench sets up by ``clock_delay_ps`` and measures
+at the flops.
 
 The word alignment is searched, but the order of the streams is not. PRBS7 repeats after 127
 bits, one less than eight words, so streams renumbered by one would match again eight words
-later except where they wrap from s15 to s0. The search counts e as well, and PRBS9 rules those
-alignments out, so a misnumbered tree shows errors either way.
+later except where they wrap from s15 to s0. The search counts e as well, whose ones follow
+PRBS9, which rules those alignments out, so a misnumbered tree shows errors either way.
 
 Results
 -------
 
-``benches/demux.sp`` at each corner, schematic, with c1 taken from q3 as above (runs
-demux_q3_typical, demux_q3_slow and demux_q3_fast). Where the first read instant falls relative
-to the start of the compared part decides whether 9 or 10 words are compared.
+``benches/demux.sp`` at each corner, schematic, one run a corner (``signoff sim
+signoff/quillane.toml demux --corner C --out build/demux/C`` with C typical, slow and fast):
 
 ===================  ========  ========  ========
 Figure               typical   slow      fast
 ===================  ========  ========  ========
 errors               0         0         0
-bits_compared        160       160       144
+bits_compared        160       160       160
 errors_e             0         0         0
-bits_compared_e      10        10        9
-margin_rank1         0.462     0.491     0.426
-margin_rank2         0.495     0.492     0.498
-margin_rank3         0.477     0.479     0.476
-clock_delay_ps       354.5     328.1     377.2
-clock_delay_min_ps   353.0     325.7     376.3
-clock_delay_max_ps   373.7     351.2     392.8
-latency_ps           696       745       654
-first_word           2         2         3
-power_mw             55.4      51.7      59.4
+bits_compared_e      10        10        10
+margin_rank1         0.452     0.443     0.458
+margin_rank2         0.496     0.492     0.498
+margin_rank3         0.481     0.482     0.481
+clock_delay_ps       364.6     334.2     390.1
+clock_delay_min_ps   363.3     331.6     389.4
+clock_delay_max_ps   385.8     360.5     407.2
+clock_path_ps        381.5     466.4     326.9
+converter_delay_ps   197.5     245.9     166.5
+capture_margin       0.423     0.380     0.389
+latency_ps           683.4     735.8     639.1
+first_word           2         2         2
+bias_settle_ns       12.14     14.49     11.43
+power_mw             56.9      52.1      61.5
 ===================  ========  ========  ========
 
-The sixteen streams change within 2 ps of each other. e changes about 19 ps earlier than they
-do, and it gives clock_delay_max_ps.
+All six project rows on this bench are met at every corner. The least rank margin is 0.443, at
+rank 1 at slow. The earlier bench, whose data timing was typed in, gave 0.426 to 0.491 at rank 1
+(runs demux_q3_typical, demux_q3_slow and demux_q3_fast). In this bench's waveforms the sixteen
+streams change within 4 ps of each other, and e changes 17 to 26 ps earlier than they do, which
+gives ``clock_delay_max_ps``. The capture margin at the converter outputs is 0.38 of a bit or
+more. The tspc bench's setting of 355 ps for ``clock_delay_ps`` lies between this bench's slow
+and fast values (334 and 390 ps).
 
 Known limits
 ------------
 
 * The npn13G2 in the latches go below the 0.6 V Vce floor at every corner, as in the dividers
   and the slicer bank. ``design_notes/demux-vce.rst`` has the figures and the cause.
-* The bench loads the streams with capacitors in place of cml_to_cmos, because the operating
-  point fails with the converters in the deck (``design_notes/demux-operating-point.rst``).
-  The same note explains the bench's ``rshunt`` and bias-line ``nodeset``.
-* The bench's data timing uses the slicer's clock-to-output time as a fixed 20 ps. The lane
-  runs the real slicer bank.
+* The converters' TSPC flops are capacitors of their d pin's size, and the read is ideal at the
+  clk1 crossing. The tspc bench measures the flops' own capture.
+* The slicer input is a clean two-level NRZ source, not the CTLE's output. The lane runs the
+  front end.
+* At slow, a clock started into the fully settled slice stops the transient with "timestep
+  too small" (at 24.31 ns for a start at 24 ns, ``build/demux/probe24``), and the cause is not
+  known (``design_notes/demux-power-up.rst``). The start at 16 ns runs through at every corner,
+  but a change elsewhere in the slice can bring the failure back, as a run with no figures.

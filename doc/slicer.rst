@@ -167,11 +167,11 @@ offset_mv (worse)      0.31     2.51     -7.23 to 7.85       -3.80 to 5.05
 The worse sampler was the even one in 9 samples and the odd one in 7. The specification's row
 allows 12.5 mV and is met at 7.85 mV, and our own design target of 8 mV at three sigma is met
 on the worse sampler by 0.15 mV. An earlier run of the same bench, taken before the bias
-generator gained its start-up aids and so with other draws (``build/h_slicer/offset``), gave
+generator gained its start-up aids and so with other draws (a design run whose folder is not kept), gave
 9.57 mV on the worse sampler. 16 samples pin sigma down only to about 20 %, so the target
 holds with little margin. Without mismatch ``offset_mv`` is 0.31, 0.19 and 0.31 mV at
-typical, slow and fast, and the hysteresis 1.2 to 1.9 mV (``--samples 0``,
-``build/h_slicer/offset_corners``, schematic).
+typical, slow and fast, and the hysteresis 1.2 to 1.9 mV (``--samples 0``, a design
+run whose folder is not kept, schematic).
 
 The slicer bench gives at each corner:
 

@@ -60,24 +60,21 @@ Latency
 -------
 
 The latency from the slicer's sampling edge of b(16n + 14) to the change of s14 at the tree's
-output is given below (``benches/demux.sp``, schematic, runs demux_q3_typical, demux_q3_slow
-and demux_q3_fast). The earliest bit of
-the same group, b(16n - 1) on s15, was sampled 15 serial bits (937.5 ps) earlier, so its latency
-is longer by that amount. The bench assumes 20 ps from the slicer's sampling edge to its output.
+output is given below (``benches/demux.sp`` with the real slicer bank and clock buffer, runs
+``build/demux/typical``, ``slow`` and ``fast``, schematic). The earliest bit of the same group,
+b(16n - 1) on s15, was sampled 15 serial bits (937.5 ps) earlier, so its latency is longer by
+that amount.
 
 =========  ============================  ==============================
 Corner     s14, latest bit of the group  s15, earliest bit of the group
 =========  ============================  ==============================
-typical    696 ps                        1633 ps
-slow       745 ps                        1682 ps
-fast       654 ps                        1591 ps
+typical    683 ps                        1621 ps
+slow       736 ps                        1673 ps
+fast       639 ps                        1577 ps
 =========  ============================  ==============================
 
 Which absolute bit lands on s0 depends on which 8 GHz edge starts divider_rank1 after reset,
-as described in ``doc/clocking.rst``. In the demux bench reset crosses vdd/2 at 1.10 ns, 140 ps
-before a rising edge of the buffered clock. The bench numbers the serial bits so that interval
-k of the slicer outputs (k = 0 starting 27 ps after the first rising crossing of the bench
-clock, at 107.5 ps) carries the even bit b(2k - 4) and the odd bit b(2k - 5). With that
-numbering s0 carries b(16n), as the table states. A bench that releases reset at another point
+as described in ``doc/clocking.rst``. The demux bench numbers the serial bits from its own reset release so that s0 carries
+b(16n), as the table states (``doc/demux.rst`` gives its timing). A bench that releases reset at another point
 of the clock cycle moves the word boundary in steps of two serial bits, but never the order of
 the streams.

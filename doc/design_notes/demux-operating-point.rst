@@ -32,5 +32,6 @@ wire plus 19 fF per side, the input divider that cml_to_cmos presents (two cap_c
 series), instead of the converters themselves. The TSPC sampling instant is then taken from
 c1 with the clock path and converter delays stated in ``doc/stream_map.rst``.
 
-The converters belong back on the streams once the tree and the converters converge
-together, which needs a look at the converter's operating point in a large deck.
+The converters are back on the streams, because the bench now starts from a power-up
+transient and needs no operating point (``demux-power-up.rst``). The tree with its converters
+still has no DC operating point. The bench keeps ``rshunt`` and no longer sets the nodeset.

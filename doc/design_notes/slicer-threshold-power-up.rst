@@ -5,11 +5,11 @@ What failed
 -----------
 
 In the demux bench at the slow corner, with the clock started 12 ns after power-up, the error
-stream carried one wrong bit in ten (``errors_e`` = 1, ``build/h_slicer/demux_rshunt``, slow,
-schematic). The bit was a 1 sent at 150 mV after five more at 150 mV, and the error sampler
-decided it above the code 36 threshold, which is 244 mV at slow at DC. Read at that bit, the
-error preamplifier's output (``a_p - a_n``) was +6 mV, where a DC operating point of the slicer
-bank at slow gives -39 mV for the same input.
+stream carried one wrong bit in ten (``errors_e`` = 1, run demux_rshunt, slow, schematic, not
+kept in this tree). The bit was a 1 sent at 150 mV after five more at 150 mV, and the error
+sampler decided it above the code 36 threshold, which is 244 mV at slow at DC. Read at that bit,
+the error preamplifier's output (``a_p - a_n``) was +6 mV, where a DC operating point of the
+slicer bank at slow gives -39 mV for the same input.
 
 Cause
 -----
@@ -17,7 +17,7 @@ Cause
 The threshold DAC's gate line (``xpreamp.dac_gate``) carries the gates of about 235 unit
 devices, about 2.5 pF, and only the 100 uA of its reference mirror charges it. A power-up of
 the slicer bank and bias_generator alone at slow, with the clock still and 150 mV at the input
-(``build/h_slicer/dac/powerup_slow.sp``, schematic), gave:
+(a hand deck, schematic, not kept in this tree), gave:
 
 ========  ========  =================================
 Time      dac_gate  a_p - a_n for 150 mV at the input
@@ -39,3 +39,9 @@ it, would bring the threshold up with the bias lines, as ``lane-bias-startup.rst
 bias_tail. The lane does not compare the error stream, so its figures do not depend on it, but
 the error sampler's threshold is about 100 mV low for the first 20 ns after power-up at slow.
 The item stands on ``signoff/pending`` as ``dac_startup``.
+
+The demux bench, whose compared part begins 20.5 ns after power-up, sends its short bits at
+75 mV instead of 150 mV, below where the threshold has risen to by then at slow. Waiting for
+the DAC instead would have cost about three minutes of CPU at each corner, and a clock started
+into the fully settled slice at slow met the simulator failure described in
+``demux-power-up.rst``.

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from sources import error_sample, interval_of, serial_bit
+from sources import error_sample, serial_bit
 
 # stream J carries serial bit 16 n + J, and e carries the error of 16 n + 14 (doc/stream_map.rst).
 # One rank 3 edge presents b(16 n - 1) to b(16 n + 14), so s15 is a word behind the rest.
@@ -13,9 +13,8 @@ STREAMS = 16
 ERROR_STREAM_BIT = 14
 WORD_SHIFT = {15: -1}
 
-# The streams are read this long after c1 rises. It is the clock converter and driver (364 ps)
-# less a data converter (140 ps) at typical, from the tspc bench (doc/cmos.rst).
-READ_DELAY = 224e-12
+UNIT = 62.5e-12
+STREAM_BIT = 1e-9
 
 RANKS = {
     1: ("clock4", 125e-12, ["in1_even", "in1_odd"]),
@@ -23,6 +22,10 @@ RANKS = {
     3: ("clock1", 500e-12,
         [f"in3_{side}_{r1}{r2}" for side in ("even", "odd") for r1 in "ab" for r2 in "ab"]),
 }
+
+# CML streams and their converters' outputs, CMOS written less vdd/2
+CML_STREAMS = [f"s{j}" for j in range(STREAMS)] + ["e_stream"]
+CONVERTED = [f"cmos_d{j}" for j in range(STREAMS)] + ["cmos_derr"]
 
 
 class CheckError(Exception):
@@ -97,28 +100,30 @@ def rank_margin(waves, rank, start):
     return least_margin(edges, data, bit)
 
 
-def sample_instants(waves, start):
-    """Times at which the TSPC flops take the streams, referred to the CML streams."""
+def capture_edges(waves, start):
+    """Rising crossings of the TSPC clock clk1 from start on, where the flops take the streams."""
     time = need(waves, "time")
-    edges = crossings(time, need(waves, "c1"), direction=1) + READ_DELAY
-    edges = edges[(edges >= start) & (edges <= time[-1])]
+    edges = crossings(time, need(waves, "cmos_clk1"), direction=1)
+    edges = edges[edges >= start]
     if len(edges) < 8:
-        raise CheckError(f"only {len(edges)} TSPC clock edges after {start:g} s, 8 needed")
+        raise CheckError(f"only {len(edges)} rising clk1 crossings after {start:g} s, 8 needed")
     return edges
 
 
-def sample_streams(waves, edges):
-    """Stream levels at the given instants, as 0/1 per stream and for e."""
+def sample_converters(waves, edges):
+    """The converters' outputs at the given clk1 edges, as 0/1 per stream and for e."""
     time = need(waves, "time")
-    samples = {j: (np.interp(edges, time, need(waves, f"s{j}")) > 0).astype(int)
-               for j in range(STREAMS)}
-    error_samples = (np.interp(edges, time, need(waves, "e_stream")) > 0).astype(int)
-    return samples, error_samples
+
+    def bits(name):
+        return (np.interp(edges, time, need(waves, name)) > 0).astype(int)
+
+    samples = {j: bits(f"cmos_d{j}") for j in range(STREAMS)}
+    return samples, bits("cmos_derr")
 
 
 def delays_to_clock(data_edges, clock_rises, period):
-    """Delay from each data edge to the next rising clock crossing, which must come within one
-    clock period."""
+    """Delay from each data edge to the next clock edge, which must come within period. Data
+    edges with no clock edge after them at all are left out."""
     clock_rises = np.sort(np.asarray(clock_rises))
     delays = []
     for edge in np.asarray(data_edges):
@@ -127,17 +132,17 @@ def delays_to_clock(data_edges, clock_rises, period):
             continue
         delay = clock_rises[position] - edge
         if delay > period:
-            raise CheckError(f"no rising c1 crossing within {period:g} s of a data edge at {edge:g} s")
+            raise CheckError(f"no clock edge within {period:g} s after the edge at {edge:g} s")
         delays.append(delay)
     return delays
 
 
-def clock_delay(waves, start, period=1e-9):
+def clock_delay(waves, start, period=STREAM_BIT):
     """Data change at a stream or e to the next rising crossing of c1: median, least and most."""
     time = need(waves, "time")
     rises = crossings(time, need(waves, "c1"), direction=1)
     delays = []
-    for name in [f"s{j}" for j in range(STREAMS)] + ["e_stream"]:
+    for name in CML_STREAMS:
         edges = crossings(time, need(waves, name))
         delays += delays_to_clock(edges[edges >= start], rises, period)
     if not delays:
@@ -145,13 +150,80 @@ def clock_delay(waves, start, period=1e-9):
     return float(np.median(delays)), float(np.min(delays)), float(np.max(delays))
 
 
+def path_delays(waves, start):
+    """Median delays of the clock path (c1 rising to clk1 rising) and of the data converters
+    (a stream's change to its converter's next change), from start on. A converter change more
+    than half a stream bit after the stream's is not paired, so a misconnected converter shows
+    as bit errors."""
+    time = need(waves, "time")
+    late = time >= start
+
+    def moves(name, direction=0):
+        return crossings(time[late], need(waves, name)[late], direction=direction)
+
+    clock = delays_to_clock(moves("c1", 1), moves("cmos_clk1", 1), STREAM_BIT)
+    data = []
+    for cml, cmos in zip(CML_STREAMS, CONVERTED):
+        after = moves(cmos)
+        for edge in moves(cml):
+            later = after[(after > edge) & (after <= edge + STREAM_BIT / 2)]
+            if len(later):
+                data.append(later[0] - edge)
+    if not clock or not data:
+        raise CheckError(f"no clock or converter edge after {start:g} s")
+    return float(np.median(clock)), float(np.median(data))
+
+
+def capture_margin(waves, edges):
+    """Least distance from a rising clk1 crossing to a change at a flop's d input, in 1 ns bits."""
+    time = need(waves, "time")
+    data = [crossings(time, need(waves, name)) for name in CONVERTED]
+    return least_margin(edges, data, STREAM_BIT)
+
+
+def settle_time(time, values, start, tolerance=0.01, window=1e-9, step=10e-12):
+    """Last time at which a bias line's mean over the window before it lies further than
+    tolerance from the line's mean from start on. The trailing mean removes clock ripple and
+    lags the line, so the figure errs late."""
+    if time[-1] - start < window:
+        raise CheckError(f"less than {window:g} s of run after {start:g} s")
+    grid = np.arange(time[0], time[-1], step)
+    line = np.interp(grid, time, values)
+    final = float(np.mean(line[grid >= start]))
+    if final <= 0:
+        raise CheckError(f"a bias line ends at {final:g} V")
+    width = int(round(window / step))
+    total = np.concatenate([[0.0], np.cumsum(line)])
+    mean = (total[width:] - total[:-width]) / width
+    outside = np.nonzero(np.abs(mean - final) > tolerance * final)[0]
+    if len(outside) == 0:
+        return float(grid[width - 1])
+    if outside[-1] + width >= len(grid):
+        raise CheckError("a bias line is still moving at the end of the run")
+    return float(grid[outside[-1] + width])
+
+
+BIAS_LINES = ("line_tail", "line_cmos")
+
+
+def bias_settling(waves, start):
+    """Latest settling time of the bias lines, which must come before start."""
+    time = need(waves, "time")
+    settled = max(settle_time(time, need(waves, name), start) for name in BIAS_LINES)
+    if settled > start:
+        raise CheckError(f"the bias lines settle at {settled * 1e9:.2f} ns, after the compared "
+                         f"part starts at {start * 1e9:.2f} ns")
+    return settled
+
+
 def compare(samples, bit_of, error_samples, error_of, words_back=64):
     """Bit errors of the streams and of e at the best word alignment.
 
     Sample w of stream J must carry bit_of(16 (w + n0 + shift) + J), one n0 for all streams and
     shift from WORD_SHIFT, and e the error of bit 16 (w + n0) + 14. The PRBS7 period is one
-    less than eight words, so relabelled streams can match again eight words later; e, from its
-    own pattern, rules those alignments out. Returns (errors, bits, errors_e, bits_e, n0).
+    less than eight words, so relabelled streams can match again eight words later; e, whose
+    error samples also follow PRBS9, rules those alignments out. Returns (errors, bits,
+    errors_e, bits_e, n0).
     """
     count = len(samples[0])
     best = None
@@ -168,22 +240,28 @@ def compare(samples, bit_of, error_samples, error_of, words_back=64):
     return best
 
 
-def latency(waves, n0, word_edges, data_start, slicer_delay):
+def latency(waves, n0, edges, bit_zero):
     """Slicer sampling edge of a word's latest bit (s14) to the change of s14 at the tree.
 
-    Only words whose s14 bit differs from the word before count, and the change is looked for
-    in the word period that ends at the word's TSPC clock edge.
+    The sampling edge is the rising crossing of the buffered 8 GHz clock nearest the bit's
+    centre at the source. Only words whose s14 bit differs from the word before count, and the
+    change is looked for in the word period that ends at the edge where the flops take the word.
     """
     time = need(waves, "time")
     changes = crossings(time, need(waves, "s14"))
+    rises = crossings(time, need(waves, "clock8"), direction=1)
+    if len(rises) == 0:
+        raise CheckError("the 8 GHz clock never rises")
     delays = []
-    for w in range(1, len(word_edges)):
+    for w in range(1, len(edges)):
         bit = 16 * (w + n0) + ERROR_STREAM_BIT
         if serial_bit(bit) == serial_bit(bit - 16):
             continue
-        # the slicer takes the bit one slicer delay before its interval starts
-        sampled = data_start + interval_of(bit) * 125e-12 - slicer_delay
-        inside = changes[(changes > word_edges[w - 1]) & (changes < word_edges[w])]
+        centre = bit_zero + bit * UNIT
+        sampled = rises[np.argmin(np.abs(rises - centre))]
+        if abs(sampled - centre) > UNIT:
+            raise CheckError(f"no rising 8 GHz crossing near the centre of b({bit})")
+        inside = changes[(changes > edges[w - 1]) & (changes < edges[w])]
         if len(inside) != 1:
             raise CheckError(f"s14 changes {len(inside)} times in word {w}, once expected")
         delays.append(inside[0] - sampled)
@@ -195,22 +273,25 @@ def latency(waves, n0, word_edges, data_start, slicer_delay):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves")
-    parser.add_argument("--data-start", type=float, required=True,
-                        help="crossing time of the first data interval's edge, s")
-    parser.add_argument("--slicer-delay", type=float, required=True)
+    parser.add_argument("--bit-zero", type=float, required=True,
+                        help="centre of serial bit 0 at the slicer-input source, s")
     parser.add_argument("--compare-from", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
         waves = read_waves(arguments.waves)
-        edges = sample_instants(waves, arguments.compare_from)
-        samples, error_samples = sample_streams(waves, edges)
-        errors, bits, errors_e, bits_e, n0 = compare(
-            samples, serial_bit, error_samples, lambda bit: error_sample(interval_of(bit)))
+        edges = capture_edges(waves, arguments.compare_from)
+        samples, error_samples = sample_converters(waves, edges)
+        errors, bits, errors_e, bits_e, n0 = compare(samples, serial_bit, error_samples,
+                                                     error_sample)
         margins = {rank: rank_margin(waves, rank, arguments.compare_from - 1e-9) for rank in RANKS}
         to_clock = clock_delay(waves, arguments.compare_from)
-        delay = latency(waves, n0, edges, arguments.data_start, arguments.slicer_delay)
+        clock_path, converter = path_delays(waves, arguments.compare_from)
+        capture = capture_margin(waves, edges)
+        delay = latency(waves, n0, edges, arguments.bit_zero)
+        settled = bias_settling(waves, arguments.compare_from)
     except (CheckError, OSError, ValueError, IndexError) as problem:
-        print(f"demux_check failed: {problem}", file=sys.stderr)
+        # ngspice copies this line into the run's log, where it voids the run
+        print(f"Error: demux_check: {problem}")
         return 1
     print(f"errors = {errors}")
     print(f"bits_compared = {bits}")
@@ -220,8 +301,12 @@ def main(argv=None):
         print(f"margin_rank{rank} = {value:.4f}")
     for suffix, value in zip(("", "_min", "_max"), to_clock):
         print(f"clock_delay{suffix}_ps = {value * 1e12:.1f}")
+    print(f"clock_path_ps = {clock_path * 1e12:.1f}")
+    print(f"converter_delay_ps = {converter * 1e12:.1f}")
+    print(f"capture_margin = {capture:.4f}")
     print(f"latency_ps = {delay * 1e12:.1f}")
     print(f"first_word = {n0}")
+    print(f"bias_settle_ns = {settled * 1e9:.2f}")
     return 0
 
 

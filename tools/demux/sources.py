@@ -1,4 +1,4 @@
-"""Bit patterns and PWL sources for the demux testbench."""
+"""Bit patterns and the slicer-input source of the demux testbench."""
 
 
 def lfsr(count, taps, length, seed):
@@ -22,14 +22,8 @@ def prbs7(count, seed=0x7F):
 
 
 def prbs9(count, seed=0x1FF):
-    """PRBS9, x^9 + x^5 + 1, used as the error pattern so it never tracks the data."""
+    """PRBS9, x^9 + x^5 + 1, used for the amplitude so the error bits never track the data."""
     return lfsr(count, (9, 5), 9, seed)
-
-
-# Interval k of the bench's slicer outputs carries the even bit b(2k - 4) and the odd bit
-# b(2k - 5). The offset puts the word boundaries on multiples of 16 for the bench's reset and
-# clock timing (doc/stream_map.rst).
-BIT_OFFSET = 4
 
 
 def serial_bit(index):
@@ -37,47 +31,44 @@ def serial_bit(index):
     return PRBS7_PERIOD[index % 127]
 
 
-def interval_of(even_bit):
-    """Bench interval (8 GHz period) whose even output carries serial bit even_bit."""
-    if even_bit % 2:
-        raise ValueError(f"b({even_bit}) is an odd bit")
-    return (even_bit + BIT_OFFSET) // 2
+def tall(index):
+    """True where b(index) is sent at the larger amplitude, three bits in four.
+
+    The error sampler decides 1 only on a tall 1, so more tall bits give its stream more ones
+    to tell a wrong alignment by. PRBS9 repeated, tall unless it holds 0 at index and index + 1.
+    """
+    return bool(PRBS9_PERIOD[index % 511] or PRBS9_PERIOD[(index + 1) % 511])
 
 
-def even_bits(count):
-    return [serial_bit(2 * k - BIT_OFFSET) for k in range(count)]
+def error_sample(index):
+    """Error sampler's decision on b(index): above the threshold only for a tall 1."""
+    return int(serial_bit(index) and tall(index))
 
 
-def odd_bits(count):
-    """The odd sampler's bit in the same interval is one earlier than the even one."""
-    return [serial_bit(2 * k - 1 - BIT_OFFSET) for k in range(count)]
+def slicer_input(first, last, centre, unit, edge, short, high):
+    """PWL (time, differential volts) of bits first to last, bit n centred on centre + n unit.
 
+    A 1 is +short or +high and a 0 the same negative, by tall(n). Every level change ramps over
+    edge, centred on the bit boundary, and the first bit's level holds from time 0.
+    """
+    if centre + (first + 0.5) * unit - edge / 2 <= 0:
+        raise ValueError(f"bit {first} ends before time 0")
 
-def error_sample(k):
-    """Error sample e(k) of interval k, the error of even bit b(2k - 4); PRBS9 repeated."""
-    return PRBS9_PERIOD[k % 511]
+    def level(index):
+        size = high if tall(index) else short
+        return size if serial_bit(index) else -size
 
-
-def error_bits(count):
-    return [error_sample(k) for k in range(count)]
-
-
-def pwl_points(bits, start, period, edge, amplitude):
-    """PWL (time, value) points of a +-amplitude NRZ pattern whose bit k starts at start + k period."""
-    level = amplitude if bits[0] else -amplitude
-    points = [(0.0, level)]
-    for index in range(1, len(bits)):
-        new = amplitude if bits[index] else -amplitude
-        if new != level:
-            time = start + index * period
-            points.append((time, level))
-            points.append((time + edge, new))
-            level = new
+    points = [(0.0, level(first))]
+    for index in range(first + 1, last + 1):
+        before, after = level(index - 1), level(index)
+        if after != before:
+            boundary = centre + (index - 0.5) * unit
+            points += [(boundary - edge / 2, before), (boundary + edge / 2, after)]
     return points
 
 
-def pwl_text(points, sign=1):
-    return " ".join(f"{time * 1e12:.2f}p {sign * value:.3f}" for time, value in points)
+def pwl_text(points, scale=1.0):
+    return " ".join(f"{time * 1e12:.2f}p {scale * value + 0.0:.4f}" for time, value in points)
 
 
 PRBS7_PERIOD = prbs7(127)
