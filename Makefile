@@ -12,7 +12,8 @@ DEPS_STAMP := $(VENV)/.requirements
 PLOTS_STAMP := $(VENV)/.plots
 
 # Tools the build, tests and plots call, as command:apt-package
-APT_TOOLS := ngspice:ngspice cmake:cmake ctest:cmake g++:g++ make:make patch:patch rsync:rsync
+APT_TOOLS := ngspice:ngspice cmake:cmake ctest:cmake g++:g++ make:make patch:patch rsync:rsync \
+  verilator:verilator iverilog:iverilog vvp:iverilog yosys:yosys
 # The plots extra, kept out of CI
 PLOT_PACKAGES := matplotlib>=3.7
 
