@@ -51,3 +51,92 @@ typical. The lane bench measures the same figure on every run as ``bias_settle_n
 15.22 and 11.67 ns at typical, slow and fast (``build/lane/typical``, ``slow`` and ``fast``,
 schematic). The clock starts 20 ns after power-up. That is still longer than the few
 nanoseconds we aim at, so the target stays on the pending list.
+
+Start-up within a few nanoseconds: not reached
+----------------------------------------------
+
+We tried to bring bias_tail, bias_cmos and the slicer bank's DAC gate line (``dac_gate``,
+``slicer-threshold-power-up.rst``) within 1 % of their level about 5 ns after power-up at every
+corner, with every aid off at DC, no overshoot beyond 1 % and the generator inside its 2.5 mW. No
+version met that, so bias_generator and the DAC stay as described above.
+
+The runs use a reduced power-up deck, ``build/bias/powerup.py``: rx_analog alone with the lane's
+ramps (vcc, vdd, iref and the clock's common mode from 0 V over 1 ns), the clock still, reset
+held, the lane's codes, and the pads behind the charged coupling, on the schematic. A settling
+time is the lane's measure, the last time the 1 ns trailing mean lies more than 1 % from the
+line's level, taken from a 40 ns run of the present circuit at the same corner. On the present
+circuit the deck gives the lane's ``bias_settle_ns`` within 0.05 ns:
+
+=======  =========  =========  =========  ========
+Corner   bias_tail  bias_cmos  dac_gate   iref
+=======  =========  =========  =========  ========
+typical  9.8 ns     12.6 ns    23.6 ns    3.7 ns
+slow     14.8 ns    15.2 ns    28.3 ns    4.0 ns
+fast     8.3 ns     11.7 ns    20.4 ns    3.5 ns
+=======  =========  =========  =========  ========
+
+(``build/bias/runs/base_typical``, ``base_slow`` and ``base_fast``, schematic.) The reference
+itself needs 3.5 to 4 ns, so each line has to follow it within about a nanosecond.
+
+Each row below is one run of 20 ns in ``build/bias/runs``, schematic. Times are in nanoseconds
+from power-up, and an overshoot is given where the line passed its level by more than 1 %. A
+line that was not within 1 % at 20 ns reads ">20".
+
+==========  =======  ==================================  ===========  ===========  ============
+Run         Corner   Change                              bias_tail    bias_cmos    dac_gate
+==========  =======  ==================================  ===========  ===========  ============
+v1_typical  typical  pull-downs on mirror_pmos and       9.5          8.4, +7.1%   17.4, +12.6%
+                     dac_pmos, trip aids without a
+                     clamp on bias_cmos and dac_gate
+v1_slow     slow     as v1_typical                       14.4         11.3         18.0, +6.1%
+v2_typical  typical  clamped aids on bias_cmos and       >20, +3.7%   9.6          >20, +3.7%
+                     dac_gate, clamped pull-downs,
+                     bias_tail follower 40 clamps
+v2_slow     slow     as v2_typical                       15.8, +1.4%  11.6         19.7, +1.2%
+v3_typical  typical  v2 with body-tied pull-downs that   17.5, +2.3%  11.2, +5.8%  >20, +3.2%
+                     stop at 95 %, follower 30 clamps
+v3_slow     slow     as v3_typical                       10.4         10.3, +3.2%  >20, +1.6%
+v4_typical  typical  pull-downs stop at 93 % with 10     9.4          7.8, +1.6%   >20, +2.0%
+                     clamps, follower back to 20
+v4_slow     slow     as v4_typical                       14.1         7.4          >20
+v4_fast     fast     as v4_typical                       7.9          7.9, +2.0%   >20, +2.8%
+v5_typical  typical  v4 with the comparator's tail       9.0          7.6, +1.5%   >20, +2.2%
+                     raised by 2/3 of the clamp current
+v6_typical  typical  v5 with a pair three times wider    9.0          6.7          >20, +2.2%
+                     and 14 clamps
+v7_typical  typical  v6 with the DAC aid's load raised   9.0          6.7          18.6, +7.3%
+                     by 4/5 of its clamp current
+v8_typical  typical  v4 with the bias_tail comparator    16.4, +2.5%  9.9, +1.4%   >20, +3.0%
+                     doubled to 400 uA (over budget)
+==========  =======  ==================================  ===========  ===========  ============
+
+What limits each line:
+
+- The PMOS gate lines (``mirror_pmos``, the comparator's ``pair_mirror`` and the DAC's
+  ``dac_pmos``) have their capacitance to vcc, so they follow vcc up during the ramp and every
+  mirror is off until its reference current pulls the line down, about 0.2 V/ns on
+  ``mirror_pmos``. A clamped pull-down (v4) brought ``mirror_pmos`` within 1 % at 5.3, 7.5 and
+  6.4 ns at typical, slow and fast, against 10.1, 11.4 and 9.1 ns, and bias_cmos with it. At
+  fast, though, both pull-downs stayed partly on at DC (0.7 uA and 2.7 uA), which moved dac_gate
+  by 0.6 % (``build/bias/runs/dc_v4_fast``, operating point of bias_generator and slicer_bank).
+- bias_tail needs about 16 pC. Its aid is twenty times the comparator's current, and the line
+  rose at 0.16 to 0.2 V/ns (about 3 mA) in every version inside the budget. More follower (v2,
+  v3) or a larger comparator (v8) gave overshoot of 1.4 to 3.7 % that took over 10 ns to decay,
+  because the follower's gate capacitance grows with its size and, near balance, the comparator
+  has only tens of microamps to discharge it. The comparator cannot run harder only while the
+  line is far off (v5, v6), since its gates sit at iref, about 1.05 V, which leaves about 0.2 V
+  for its tail.
+- dac_gate follows bias_tail, because its reference sink is a tail unit, and then needs about
+  2.3 pC. With comparators of 10 to 20 uA, kept small so that the slicer bank's power moves by
+  less than 0.3 %, a follower large enough for 1 mA has its gate charged at only 0.1 to 0.4 V/ns,
+  and an aid without a clamp overshoots by 6 to 13 %.
+- The generator draws 0.93 mA from vcc at typical (2.32 mW, ``dc_base_typical``), so about
+  70 uA is left for new comparators. The v4 additions took it to 0.98 mA (2.45 mW) at typical
+  and 1.01 mA at fast (``dc_v4_typical``, ``dc_v4_fast``).
+
+A pull-down on ``mirror_pmos`` like v4's, with more margin at fast, belongs in any later fix.
+For bias_tail, an aid at one point would have to put 6 to 8 mA into the line from about 1.5 ns
+on and still stop within 1 %, which neither the comparator's headroom nor its follower's gate
+capacitance allowed inside the budget. Distributing the tail bias as currents to a local diode
+in each block, so that no block waits on a 15 pF line, is the other route the architecture
+names, and the one we would take next.

@@ -40,6 +40,14 @@ bias_tail. The lane does not compare the error stream, so its figures do not dep
 the error sampler's threshold is about 100 mV low for the first 20 ns after power-up at slow.
 The item stands on ``signoff/pending`` as ``dac_startup``.
 
+In the whole slice the line is later still, since bias_tail, which sets the DAC's reference, is
+slower there. A power-up of rx_analog with the clock still and reset held puts ``dac_gate`` within
+1 % at 23.6, 28.3 and 20.4 ns at typical, slow and fast (``build/bias/runs/base_typical``,
+``base_slow`` and ``base_fast``, schematic). Pull-downs on ``dac_pmos`` and aids on ``dac_gate``
+were tried together with aids on the bias lines, and none brought the line within 1 % by 20 ns
+without overshoot. ``lane-bias-startup.rst`` lists those runs and why they fell short, so the DAC
+is unchanged.
+
 The demux bench, whose compared part begins 20.5 ns after power-up, sends its short bits at
 75 mV instead of 150 mV, below where the threshold has risen to by then at slow. Waiting for
 the DAC instead would have cost about three minutes of CPU at each corner, and a clock started
