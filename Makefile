@@ -21,7 +21,7 @@ PLOT_PACKAGES := matplotlib>=3.7
 # bench is `python3 benches/lane/lane.py`, so signoff's runs must find the venv's python3 too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps model test lane check signoff pending tables plots plot-loss plot-peaking plot-eye clean
+.PHONY: all deps model test lane check signoff pending tables phase plots plot-loss plot-peaking plot-eye clean
 
 all: model
 
@@ -89,6 +89,10 @@ check:
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# Fixed sampling phase from the model's ramps at all three corners (block runs of each corner)
+phase: model
+	python3 benches/model/choose_phase.py
 
 # Generated views, kept in the tree
 tables: $(DEPS_STAMP)

@@ -209,7 +209,7 @@ def test_stand_ins_only_by_name():
 
 
 def test_deck_powers_up_and_includes_in_order(tmp_path):
-    deck, bits, saved = lane.lane_deck(tmp_path / "h.spice", tmp_path / "c.spice", "typical")
+    deck, bits, saved = lane.lane_deck(tmp_path / "h.spice", tmp_path / "c.spice", {"boost": 9, "threshold": 37}, 5e-12)
     lines = deck.splitlines()
     includes = [line for line in lines if line.startswith(".include")]
     assert "h.spice" in includes[0] and "c.spice" in includes[1]
@@ -235,6 +235,124 @@ def test_deck_powers_up_and_includes_in_order(tmp_path):
     transmit = next(line for line in lines if line.startswith("vtx_p")).split("PWL(")[1].split()
     first_move = next(float(transmit[k]) for k in range(0, len(transmit), 2) if float(transmit[k + 1]) != 0)
     assert first_move == pytest.approx(lane.START + lane.PRE_ROLL + lane.TX_RAMP / 2)
+
+    # codes least significant bit first: boost 9 = 1001, threshold 37 = 100101
+    assert "vboost0 boost0 0 PWL(0 0 1.000000e-09 {vdd*1})" in lines
+    assert "vboost1 boost1 0 PWL(0 0 1.000000e-09 {vdd*0})" in lines
+    assert "vboost3 boost3 0 PWL(0 0 1.000000e-09 {vdd*1})" in lines
+    assert "vthreshold1 threshold1 0 PWL(0 0 1.000000e-09 {vdd*0})" in lines
+    assert "vthreshold2 threshold2 0 PWL(0 0 1.000000e-09 {vdd*1})" in lines
+    assert "vthreshold5 threshold5 0 PWL(0 0 1.000000e-09 {vdd*1})" in lines
+
+
+# Sampling instant and levels against the model
+
+def test_read_phase(tmp_path):
+    path = tmp_path / "phase.txt"
+    path.write_text("# comment\nclock_phase_s 7.5e-12\n")
+    assert lane.read_phase(path) == pytest.approx(7.5e-12)
+    for text in ("", "clock_phase_s x\n", "clock_phase_s 1e-12\nother 2\n", "clock_phase_s 200e-12\n",
+                 "clock_phase_s nan\n"):
+        path.write_text(text)
+        with pytest.raises((lane.BenchError, ValueError)):
+            lane.read_phase(path)
+    assert 0 <= lane.read_phase() < lane.CLOCK_PERIOD
+
+
+def test_wrap_folds_into_half_ui():
+    ui = lane.UI
+    assert lane.wrap(0.3 * ui) == pytest.approx(0.3 * ui)
+    assert lane.wrap(0.7 * ui) == pytest.approx(-0.3 * ui)
+    assert lane.wrap(-0.2 * ui) == pytest.approx(-0.2 * ui)
+    assert lane.wrap(2.1 * ui) == pytest.approx(0.1 * ui)
+
+
+def test_sampling_delay_adds_aperture_and_measures_from_centre():
+    ui = lane.UI
+    # clock crossings every UI at 10 ps past the grid, eye edges 36 ps apart
+    edges = lane.PRE_ROLL + 10e-12 + ui * np.arange(40)
+    eye = {"left_edge": 0.400e-9, "right_edge": 0.436e-9}
+    centre = (eye["left_edge"] + eye["right_edge"]) / 2
+    delay, offset = lane.sampling_delay(edges, 4e-12, eye)
+    assert offset == pytest.approx(lane.wrap(14e-12 - centre), abs=1e-15)
+    assert delay == pytest.approx(centre + offset, abs=1e-15)
+    # a later aperture moves the instant later by the same amount, not earlier
+    _, later = lane.sampling_delay(edges, 9e-12, eye)
+    assert lane.wrap(later - offset) == pytest.approx(5e-12, abs=1e-15)
+    with pytest.raises(lane.BenchError):
+        lane.sampling_delay(np.array([]), 4e-12, eye)
+
+
+def test_mean_level_picks_the_bit_and_the_instant():
+    ui = lane.UI
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    time = np.arange(0, lane.PRE_ROLL + 10 * ui, 1e-12)
+    # each bit holds +-(0.2 + 0.01 k) V from its start plus 30 ps to the next bit's
+    values = np.zeros_like(time)
+    for k, bit in enumerate(bits):
+        span = (time >= lane.PRE_ROLL + k * ui + 30e-12) & (time < lane.PRE_ROLL + (k + 1) * ui + 30e-12)
+        values[span] = (0.2 + 0.01 * k) * (1 if bit else -1)
+    window = (0.0, time[-1])
+    ones = [0.2 + 0.01 * k for k, bit in enumerate(bits) if bit]
+    zeros = [-(0.2 + 0.01 * k) for k, bit in enumerate(bits) if not bit]
+    assert lane.mean_level(time, values, bits, 60e-12, window, 1) == pytest.approx(np.mean(ones))
+    assert lane.mean_level(time, values, bits, 60e-12, window, 0) == pytest.approx(np.mean(zeros))
+    with pytest.raises(lane.BenchError):
+        lane.mean_level(time, values, bits, 60e-12, (0.0, 1e-12), 1)
+
+
+def test_read_sampler_and_temperature(tmp_path):
+    path = tmp_path / "sampler.txt"
+    path.write_text("offset_v 0.007\nclock_delay_s 30e-12 32e-12 35e-12\naperture_s 5e-12 6e-12 8e-12  # three\n")
+    found = lane.read_sampler(path)
+    assert found["aperture_s"] == [5e-12, 6e-12, 8e-12]
+    assert lane.at_temperature(found["aperture_s"], 25) == pytest.approx(6e-12)
+    assert lane.at_temperature(found["aperture_s"], 55) == pytest.approx(7e-12)
+    assert lane.at_temperature(found["aperture_s"], 0) == pytest.approx(5.5e-12)
+    with pytest.raises(lane.BenchError):
+        lane.at_temperature(found["aperture_s"], 90)
+    for text in ("aperture_s 5e-12 6e-12 8e-12\n", "clock_delay_s 1 2\naperture_s 1 2 3\n",
+                 "clock_delay_s 1 2 x\naperture_s 1 2 3\n"):
+        path.write_text(text)
+        with pytest.raises((lane.BenchError, ValueError)):
+            lane.read_sampler(path)
+
+
+TRAIN_OUTPUT = """train_temp_c = 85.00
+train_locked = 1
+# boost threshold words eye_height_mv eye_width_ui
+# 11 40 30000 120.500 0.6100
+# 12 41 35536 118.250 0.6050
+train_boost = 12
+train_threshold = 41
+model_eye_height_mv = 118.250
+model_eye_width_ui = 0.6050
+model_mean_one_mv = 251.000
+model_sampling_less_centre_ps = -1.250
+"""
+
+
+def test_read_model_output():
+    figures, visited = lane.read_model_output(TRAIN_OUTPUT)
+    assert figures["train_boost"] == 12 and figures["model_sampling_less_centre_ps"] == -1.25
+    assert [entry["boost"] for entry in visited] == [11, 12]
+    assert visited[1]["height_mv"] == pytest.approx(118.25)
+    with pytest.raises(lane.BenchError):
+        lane.read_model_output(TRAIN_OUTPUT.replace("train_locked = 1", "train_locked = 0"))
+    with pytest.raises(lane.BenchError):
+        lane.read_model_output(TRAIN_OUTPUT.replace("model_mean_one_mv = 251.000\n", ""))
+    with pytest.raises(lane.BenchError):
+        lane.read_model_output(TRAIN_OUTPUT + "garbled line\n")
+    with pytest.raises(lane.BenchError):
+        lane.read_model_output("\n".join(line for line in TRAIN_OUTPUT.splitlines() if not line.startswith("# 1")))
+
+
+def test_percent_error_is_a_magnitude():
+    assert lane.percent_error(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.percent_error(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.percent_error(100.0, 50.0) == pytest.approx(100.0)
+    with pytest.raises(lane.BenchError):
+        lane.percent_error(10.0, 0.0)
 
 
 # Bias settling

@@ -16,6 +16,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 STANDIN_FOLDER = ROOT / "benches" / "lane" / "standins"
 MEASURE_TOOL = ROOT / "build" / "model" / "quillane-measure"
+MODEL_TOOL = ROOT / "build" / "model" / "quillane-model"
+BLOCK_RUNS = ROOT / "benches" / "model" / "block_runs.py"
+PHASE_FILE = ROOT / "benches" / "clock_phase.txt"
 
 LEAF_CELLS = [
     "input_termination", "ctle_stage", "clock_buffer", "slicer_bank",
@@ -60,18 +63,8 @@ PRBS_SEED = 0x7F
 CLOCK_EMF_SWING = 1.2
 CLOCK_RAMP = 25e-12
 
-# Rising zero crossings of the bench clock, after the start of a transmitted bit
-CLOCK_PHASE = 5e-12
-
-# Codes at each corner. Boost is the front end's bench setting, the code whose peaking with the
-# 3.5 dB de-emphasis best cancels the channel's slope at 8 GHz. The threshold is the mean +1
-# level at the slicer input at typical (259 mV, 6.25 mV a code), used at every corner until
-# the model trains it.
-SETTINGS = {
-    "typical": {"boost": 13, "threshold": 41},
-    "slow": {"boost": 12, "threshold": 41},
-    "fast": {"boost": 14, "threshold": 41},
-}
+# Training on the model: words held in LOCKED over which the visited codes are listed
+TRAIN_SPAN_WORDS = 65536
 
 # Streams read at one instant, earliest bit first. Stream sJ carries serial bits 16 n + J, and
 # since the odd bit of each aligned pair is the earlier one, s15 holds the bit just before s0's.
@@ -147,7 +140,24 @@ def pwl_text(points, scale):
     return " ".join(f"{time:.6e} {value * scale:.6f}" for time, value in points)
 
 
-def clock_delay(phase=CLOCK_PHASE, start=PRE_ROLL):
+def read_phase(path=PHASE_FILE):
+    """The fixed sampling phase: the bench clock's rising crossings after the start of a
+    transmitted bit, one value for every corner."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            key, _, value = line.partition(" ")
+            values[key] = float(value)
+    if set(values) != {"clock_phase_s"} or not math.isfinite(values["clock_phase_s"]):
+        raise BenchError(f"{path} must hold one clock_phase_s line")
+    phase = values["clock_phase_s"]
+    if not 0 <= phase < CLOCK_PERIOD:
+        raise BenchError(f"clock phase {phase:g} s lies outside one clock period")
+    return phase
+
+
+def clock_delay(phase, start=PRE_ROLL):
     """PULSE delay of the p side so that its rising crossings fall at start + phase + n T."""
     return (start + phase - CLOCK_RAMP / 2) % CLOCK_PERIOD
 
@@ -217,12 +227,11 @@ def includes(header, netlist):
     return lines
 
 
-def lane_deck(header, netlist, corner, stop=None):
-    settings = SETTINGS[corner]
+def lane_deck(header, netlist, codes, phase, stop=None):
     bits = prbs7(SIMULATED_UI)
     levels = transmit_levels(bits)
     points = pwl_points(levels, START + PRE_ROLL)
-    delay = START + clock_delay()
+    delay = START + clock_delay(phase)
     stop = START + STOP_TIME if stop is None else stop
     lines = ["* quillane lane: PRBS7 through the channel into rx_analog", ""]
     lines += includes(header, netlist)
@@ -256,9 +265,9 @@ def lane_deck(header, netlist, corner, stop=None):
     release = START + RESET_RELEASE
     lines += ["", "* reset and codes at vdd levels",
               f"vreset reset 0 PWL(0 0 {POWER_RAMP:.6e} {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)"]
-    for index, bit in enumerate(code_bits(settings["boost"], 4)):
+    for index, bit in enumerate(code_bits(codes["boost"], 4)):
         lines.append(f"vboost{index} boost{index} 0 {ramp(f'vdd*{bit}')}")
-    for index, bit in enumerate(code_bits(settings["threshold"], 6)):
+    for index, bit in enumerate(code_bits(codes["threshold"], 6)):
         lines.append(f"vthreshold{index} threshold{index} 0 {ramp(f'vdd*{bit}')}")
 
     streams = " ".join(f"d{j}" for j in range(16))
@@ -556,7 +565,8 @@ def measure_lane(folder, raw_waves, bits, vdd, vcc):
         "eye": eye, "slicer_latency": slicer_latency, "compared": compared, "power": power,
         "pad_mean": pad[pad_span].mean(), "stream_phase": phase, "words": len(reads),
         "tree_latency": reads[0] - (PRE_ROLL + first * UI + slicer_latency),
-        "clock_offset": sampling_offset(time, waves, slicer_latency),
+        "clock_edges": slicer_clock_edges(time, waves, slicer_latency),
+        "slicer": (time, slicer, window),
         "settle": bias_settling(raw_waves, (START + reads[0] - STREAM_BIT / 2, START + reads[-1] + STREAM_BIT / 2)),
     }
 
@@ -567,16 +577,146 @@ def bias_settling(raw_waves, span):
     return {line: settle_time(time, vector(raw_waves, f"v(xdut.{line})"), span) for line in ("bias_tail", "bias_cmos")}
 
 
-def sampling_offset(time, waves, slicer_latency):
-    """Clock-buffer crossings less the eye centre, modulo one UI, for setting the phase."""
+def slicer_clock_edges(time, waves, slicer_latency):
+    """Crossings of the clock at the slicer bank's pins while the compared bits pass."""
     clock = vector(waves, "v(xdut.clk_p)") - vector(waves, "v(xdut.clk_n)")
     edges = crossings(time, clock, 0.0)
-    edges = edges[edges > PRE_ROLL + slicer_latency]
-    if len(edges) == 0:
+    return edges[edges > PRE_ROLL + slicer_latency]
+
+
+def wrap(offset, period=UI):
+    """An offset folded into (-period/2, period/2]."""
+    offset = offset % period
+    return offset - period if offset > period / 2 else offset
+
+
+def sampling_delay(clock_edges, aperture, eye, start=PRE_ROLL):
+    """The slicer's own sampling delay after the start of a sent bit, and that delay less the eye
+    centre. The latches take their sample one aperture after the crossings of the clock at their
+    pins, and the eye centre is midway between the eye's edges."""
+    if len(clock_edges) == 0:
         raise BenchError("the slicer clock never switched")
-    centre = (PRE_ROLL + slicer_latency) % UI
-    offset = (transition_phase(edges, UI) - centre) % UI
-    return offset - UI if offset > UI / 2 else offset
+    instant = transition_phase(clock_edges, UI) + aperture - start
+    centre = (eye["left_edge"] + eye["right_edge"]) / 2
+    offset = wrap(instant - centre)
+    return centre + offset, offset
+
+
+def mean_level(time, values, bits, delay, window, value=1, start=PRE_ROLL):
+    """Mean of the waveform at the sampling delay over the sent bits equal to value whose
+    sample lies in the window."""
+    times = start + np.arange(len(bits)) * UI + delay
+    chosen = (np.asarray(bits) == value) & (times >= window[0]) & (times <= window[1])
+    if not chosen.any():
+        raise BenchError(f"no bit {value} sampled inside the window")
+    if times[chosen][0] < time[0] or times[chosen][-1] > time[-1]:
+        raise BenchError("the sampled bits lie outside the waveform")
+    return float(np.interp(times[chosen], time, values).mean())
+
+
+def read_sampler(path):
+    """The clock delay and aperture lines of the model's sampler.txt, each at -25, 25 and 85 C."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] in ("clock_delay_s", "aperture_s"):
+            values = [float(field) for field in fields[1:]]
+            if len(values) != 3 or not all(math.isfinite(value) for value in values):
+                raise BenchError(f"{path}: {fields[0]} needs three finite values")
+            found[fields[0]] = values
+    if set(found) != {"clock_delay_s", "aperture_s"}:
+        raise BenchError(f"{path} lacks clock_delay_s or aperture_s")
+    return found
+
+
+def at_temperature(values, temp, temps=(-25.0, 25.0, 85.0)):
+    if not temps[0] <= temp <= temps[-1]:
+        raise BenchError(f"temperature {temp} C lies outside {temps[0]} to {temps[-1]} C")
+    return float(np.interp(temp, temps, values))
+
+
+# Training on the model
+
+def run_block_runs(folder, environment, corner, under_signoff):
+    """The corner's block runs for the model's parameters. Under signoff they share the bench's
+    folder (runs/ and params/), and by hand they get one of their own."""
+    command = [sys.executable, str(BLOCK_RUNS)]
+    work = folder
+    if not under_signoff:
+        work = folder / "block_runs"
+        command += ["--corner", corner, "--out", str(work)]
+    log = folder / "block_runs.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    if done.returncode != 0:
+        raise BenchError(f"the block runs failed; see {log}")
+    params = work / "params"
+    if not params.is_dir():
+        raise BenchError(f"the block runs wrote no {params}")
+    return params
+
+
+def read_model_output(text):
+    """Figures and the table of visited codes from quillane-model train."""
+    figures, visited = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            fields = line[1:].split()
+            if len(fields) == 5 and all(re.fullmatch(r"-?[\d.eE+-]+", field) for field in fields):
+                visited.append({"boost": int(fields[0]), "threshold": int(fields[1]), "words": int(fields[2]),
+                                "height_mv": float(fields[3]), "width_ui": float(fields[4])})
+            continue
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if not match:
+            raise BenchError(f"quillane-model printed an unreadable line: {line!r}")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise BenchError(f"quillane-model printed {match.group(1)} = {match.group(2)}")
+        figures[match.group(1)] = value
+    needed = ["train_locked", "train_boost", "train_threshold", "model_eye_height_mv", "model_eye_width_ui",
+              "model_mean_one_mv", "model_sampling_less_centre_ps"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise BenchError(f"quillane-model train did not print {', '.join(missing)}")
+    if figures["train_locked"] != 1:
+        raise BenchError(f"training did not hold LOCKED (state {figures.get('train_state')}, "
+                         f"cause {figures.get('train_failure_cause')})")
+    if not visited:
+        raise BenchError("quillane-model train listed no visited codes")
+    return figures, visited
+
+
+def train_eye(folder, params, temp, phase, codes):
+    """The model's eye at codes set by hand."""
+    command = [str(MODEL_TOOL), "eye", "--params", str(params), "--temp-c", f"{temp:g}",
+               "--boost", str(codes["boost"]), "--threshold", str(codes["threshold"]),
+               "--phase-s", f"{phase:.6e}", "--out", str(folder / "model_eye.txt")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"quillane-model eye failed: {done.stderr.strip()[-400:]}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for name in ("model_eye_height_mv", "model_eye_width_ui", "model_mean_one_mv", "model_sampling_less_centre_ps"):
+        if name not in figures:
+            raise BenchError(f"quillane-model eye did not print {name}")
+    return figures
+
+
+def train(folder, params, temp, phase):
+    command = [str(MODEL_TOOL), "train", "--params", str(params), "--temp-c", f"{temp:g}",
+               "--phase-s", f"{phase:.6e}", "--span-words", str(TRAIN_SPAN_WORDS),
+               "--trace", str(folder / "training_trace.txt")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"quillane-model train failed: {done.stderr.strip()[-400:]}")
+    return read_model_output(done.stdout)
 
 
 def tspc_power(folder, header, netlist, environment, vdd, measure_only=False):
@@ -601,6 +741,8 @@ def parse_arguments(argv):
                         help="hand runs only: comma-separated leaf cells to replace by stand-ins, or 'all'")
     parser.add_argument("--corner", default=None, help="hand runs only: typical, slow or fast")
     parser.add_argument("--dir", default=None, help="hand runs only: work folder")
+    parser.add_argument("--codes", default=None,
+                        help="hand runs only: BOOST,THRESHOLD in place of training on the model")
     parser.add_argument("--measure-only", action="store_true",
                         help="hand runs only: measure the raw files already in the folder")
     arguments = parser.parse_args(argv)
@@ -609,7 +751,18 @@ def parse_arguments(argv):
     for name in arguments.standins:
         if name not in LEAF_CELLS:
             raise BenchError(f"no leaf cell {name}")
+    if arguments.codes is not None:
+        fields = arguments.codes.split(",")
+        if len(fields) != 2 or not all(field.isdigit() for field in fields):
+            raise BenchError("--codes takes BOOST,THRESHOLD")
+        arguments.codes = {"boost": int(fields[0]), "threshold": int(fields[1])}
     return arguments
+
+
+def percent_error(model, transistors):
+    if transistors <= 0:
+        raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
+    return 100 * abs(model - transistors) / transistors
 
 
 def main(argv):
@@ -618,12 +771,13 @@ def main(argv):
     under_signoff = "SIGNOFF_DIR" in environment
 
     if under_signoff:
-        if arguments.standins or arguments.corner or arguments.dir or arguments.measure_only:
-            raise BenchError("stand-ins, corner and folder are for hand runs; signoff sets them")
+        if arguments.standins or arguments.corner or arguments.dir or arguments.measure_only or arguments.codes:
+            raise BenchError("stand-ins, corner, folder and codes are for hand runs; signoff sets them")
         folder = Path(environment["SIGNOFF_DIR"])
         corner = environment["SIGNOFF_CORNER"]
         header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
         vdd, vcc = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VCC"])
+        temp = float(environment["SIGNOFF_TEMP"])
     else:
         corner = arguments.corner or "typical"
         folder = Path(arguments.dir or ROOT / "build" / "lane" / corner).resolve()
@@ -639,12 +793,29 @@ def main(argv):
         environment.pop("SPICE_USERINIT_DIR", None)
         vdd = float(re.search(r"\.param vdd=(\S+)", header.read_text()).group(1))
         vcc = float(re.search(r"\.param vcc=(\S+)", header.read_text()).group(1))
-    if corner not in SETTINGS:
-        raise BenchError(f"no bench setting for corner {corner}")
-    if not MEASURE_TOOL.is_file():
-        raise BenchError(f"{MEASURE_TOOL} is missing; build model/ first")
+        temp = float(re.search(r"\.temp (\S+)", header.read_text()).group(1))
+    for tool in (MEASURE_TOOL, MODEL_TOOL):
+        if not tool.is_file():
+            raise BenchError(f"{tool} is missing; build model/ first")
+    phase = read_phase()
 
-    deck, bits, _ = lane_deck(header, netlist, corner)
+    # Block runs and training on the model at the corner's temperature
+    params = (folder if under_signoff else folder / "block_runs") / "params"
+    if not (arguments.measure_only and params.is_dir()):
+        params = run_block_runs(folder, environment, corner, under_signoff)
+    model, visited = train(folder, params, temp, phase)
+    codes = {"boost": int(model["train_boost"]), "threshold": int(model["train_threshold"])}
+    print("# codes visited in LOCKED (boost threshold words model eye): " +
+          ", ".join(f"{entry['boost']} {entry['threshold']} {entry['words']} {entry['height_mv']:.1f} mV "
+                    f"{entry['width_ui']:.3f} UI" for entry in visited), file=sys.stderr)
+    print(f"# chosen, smallest model eye: boost {codes['boost']}, threshold {codes['threshold']}", file=sys.stderr)
+    if arguments.codes is not None:
+        codes = arguments.codes
+        print(f"# hand run: codes set to boost {codes['boost']}, threshold {codes['threshold']}", file=sys.stderr)
+        model = train_eye(folder, params, temp, phase, codes)
+
+    # The corner's whole transistor deck
+    deck, bits, _ = lane_deck(header, netlist, codes, phase)
     if arguments.measure_only:
         waves = read_raw(folder / "lane.raw")
     else:
@@ -652,6 +823,14 @@ def main(argv):
         waves = read_raw(run_ngspice(folder, "lane.sp", "lane.raw", environment))
     result = measure_lane(folder, waves, bits, vdd, vcc)
     demux, flop = tspc_power(folder, header, netlist, environment, vdd, arguments.measure_only)
+
+    # Sampling instant and +1 level against the model
+    sampler = read_sampler(params / "sampler.txt")
+    aperture = at_temperature(sampler["aperture_s"], temp)
+    delay, sampling_less_centre = sampling_delay(result["clock_edges"], aperture, result["eye"])
+    time, slicer, window = result["slicer"]
+    mean_one = mean_level(time, slicer, bits, delay, window, value=1)
+    mean_zero = mean_level(time, slicer, bits, delay, window, value=0)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     compared = result["compared"]
@@ -659,26 +838,37 @@ def main(argv):
     errors = int(compared["errors"]) + errors_tspc
     bits_compared = int(compared["bits_compared"]) + int(compared["extra0_bits"])
     energy = (result["power"] + ABSENT_DEMUXES * (demux - flop)) / BIT_RATE
+    height = result["eye"]["eye_height"] * 1e3
+    width = result["eye"]["eye_width_ui"]
 
     settle = result["settle"]
-    print(f"# corner {corner}, stand-ins: {', '.join(arguments.standins) or 'none'}", file=sys.stderr)
+    print(f"# corner {corner} at {temp:g} C, stand-ins: {', '.join(arguments.standins) or 'none'}", file=sys.stderr)
     print(f"# settings: power-up {START * 1e9:.1f} ns before the clock starts, {SIMULATED_UI} UI after it, "
-          f"clock phase {CLOCK_PHASE * 1e12:.1f} ps, boost {SETTINGS[corner]['boost']}, "
-          f"threshold {SETTINGS[corner]['threshold']}", file=sys.stderr)
+          f"clock phase {phase * 1e12:.2f} ps, boost {codes['boost']}, threshold {codes['threshold']}",
+          file=sys.stderr)
     print("# bias lines: " + ", ".join(f"{line} {value * 1e3:.1f} mV settled at {time * 1e9:.2f} ns"
                                        for line, (time, value) in settle.items()), file=sys.stderr)
-    print(f"# slicer latency {result['slicer_latency'] * 1e12:.1f} ps, clock crossing minus eye centre "
-          f"{result['clock_offset'] * 1e12:+.1f} ps, stream phase {result['stream_phase'] * 1e12:.0f} ps, "
+    print(f"# slicer latency {result['slicer_latency'] * 1e12:.1f} ps, aperture {aperture * 1e12:.2f} ps, "
+          f"mean 0 level {mean_zero * 1e3:.1f} mV, stream phase {result['stream_phase'] * 1e12:.0f} ps, "
           f"{result['words']} words, TSPC lag {int(compared['extra0_lag'])}, "
           f"slicer to stream read {result['tree_latency'] * 1e9:.2f} ns", file=sys.stderr)
+    print(f"# model: eye {model['model_eye_height_mv']:.1f} mV, {model['model_eye_width_ui']:.3f} UI; "
+          f"transistors: eye {height:.1f} mV, {width:.3f} UI", file=sys.stderr)
     print(f"# lane power {result['power'] * 1e3:.2f} mW, tspc_demux_1to4 {demux * 1e6:.1f} uW, "
           f"tspc_flop {flop * 1e6:.1f} uW", file=sys.stderr)
     figures = {
         "errors": errors,
         "bits_compared": bits_compared,
         "errors_tspc": errors_tspc,
-        "eye_height_mv": result["eye"]["eye_height"] * 1e3,
-        "eye_width_ui": result["eye"]["eye_width_ui"],
+        "eye_height_mv": height,
+        "eye_width_ui": width,
+        "model_height_error_pct": percent_error(model["model_eye_height_mv"], height),
+        "model_width_error_pct": percent_error(model["model_eye_width_ui"], width),
+        "mean_one_mv": mean_one * 1e3,
+        "model_mean_one_mv": model["model_mean_one_mv"],
+        "sampling_less_centre_ps": sampling_less_centre * 1e12,
+        "model_sampling_less_centre_ps": model["model_sampling_less_centre_ps"],
+        "sampling_error_ps": abs(sampling_less_centre * 1e12 - model["model_sampling_less_centre_ps"]),
         "energy_pj_per_bit": energy * 1e12,
         "pad_mean_mv": result["pad_mean"] * 1e3,
         "bias_settle_ns": max(time for time, _ in settle.values()) * 1e9,

@@ -1,0 +1,263 @@
+Model parameters
+================
+
+The lane model reads one folder of figures per corner, taken from transistor runs of the leaf
+blocks at that corner. ``benches/model/block_runs.py`` makes the folder. The model and lane
+command benches call it with every leaf block in ``cell``, so under signoff it works in
+``$SIGNOFF_DIR`` and builds its decks on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. By hand it
+writes its own header, as the lane bench does::
+
+    python3 benches/model/block_runs.py --corner typical --out build/blockruns/typical
+
+Either way the folder is ``OUT/params``, the decks and their logs are under ``OUT/runs``, and
+``OUT/runs/cpu.txt`` lists the CPU time of every run. Every file is written into a fresh folder
+beside ``params`` first, which is renamed into place once complete, so a reader sees the old
+folder or the new one and never a part of either. The script prints a few figures as
+``name = value`` and exits non-zero if any run fails or any figure can't be read.
+
+Every run below is on the schematic netlists at the corner's process, supplies and passive
+corners. Only the temperature changes between the runs at -25, 25 and 85 C. Up to three
+ngspice processes run at once, each on one thread.
+
+Runs
+----
+
+====================  ===============================  =========================  ============================
+File                  Run                              Source                     Load
+====================  ===============================  =========================  ============================
+channel.txt           transient of the board trace,    1 V EMF pulse, 50 ohm per  open far end
+                      12 temperatures                  side
+frontend_<T>.txt      AC, every boost code             floating 1 V EMF, 50 ohm   slicer_bank, clock standing
+                                                       per side
+compression_<T>.txt   DC sweep, every boost code       as the AC                  as the AC
+sampler.txt, offset   transient, 16 mismatch samples   input ramp, 50 ohm per     HBT pair and 8 fF on each
+                                                       side; 8 GHz clock          output
+sampler.txt, noise    .noise of the front end and the  as the AC                  as the AC
+                      data preamplifier
+sampler.txt, jitter   .noise of clock_buffer, and the  bench clock, 50 ohm per    slicer_bank, divider_rank1,
+                      edge slope from the transient    side                       24 fF of wire per side
+sampler.txt, delay    transient at -25, 25 and 85 C    bench clock as the lane's  as for the jitter
+and aperture                                           and 1010 data, 50 ohm per
+                                                       side
+sampler.txt,          DC, every threshold code         50 ohm per side            clock standing
+threshold
+====================  ===============================  =========================  ============================
+
+Channel
+-------
+
+Each side of the pair is one ``channel_trace`` from ``benches/parts/channel.spice``, driven with
+half of a 1 V differential EMF through 50 ohm. The pulse is one UI long with the lane's 25 ps
+linear ramps (15 ps from 20 to 80 %): it rises from 0 at t = 0, so sample 0 is the start of the
+leading ramp and the ramp's centre is 12.5 ps later. One deck steps the temperature from -25 to
+85 C in 10 K steps with ``option temp``, so the trace's own coefficients act. The transient is
+linearized on the UI/32 grid over 4096 samples (8 ns), which holds the 1.78 ns flight time and
+the tail.
+
+The open far end shows echoes that the same trace into 50 ohm does not, about a quarter of
+the main cursor 1.5 ns after it. They come from the netlist's lumped middle and are described
+in ``doc/design_notes/model-channel-open-end.rst``. The run also writes
+``channel_matched.txt`` beside the folder, in the same format, with twice the far-end voltage
+into 50 ohm per side. The model does not read it, but with it in place of ``channel.txt`` the
+model's eye at typical comes within 4 % of the transistor lane's height, and with
+``channel.txt`` it is a quarter of it.
+
+Front end
+---------
+
+The front-end deck holds ``input_termination``, ``ctle`` and ``slicer_bank`` with
+``bias_generator`` and 100 uA of iref, as in the lane. A floating 1 V AC source with 50 ohm on
+each side drives the pads, as the AC-coupled channel does, so the pads take their common mode
+from the termination's tap and the pad's pole is in the response. The slicer bank's clock
+stands at its CML levels through 50 ohm per side, and its threshold code is 0. The boost code
+is a deck parameter, set afresh for each code, and the deck starts each CTLE stage's latching
+code level shifters at that code's levels. Without that start the operating points at the fast
+process and 85 C fell through gmin and source stepping to a transient start, minutes a code.
+The start names the shifters' nodes of the schematic.
+
+The AC sweep runs from 1 kHz to 64 GHz in 256 equal steps, which puts point k within 1 kHz of
+k times 250 MHz. The file therefore has 257 points. The 1-UI pulse has a null at 16 GHz, and the
+channel's pulse spectrum above it stays below 1e-4 of its DC value, so the response above
+64 GHz does not reach the model.
+
+ngspice's AC of the kit's HBTs drives their thermal nodes with the wrong sign
+(``doc/design_notes/model-thermal-ac.rst``). Every AC, noise and DC-sweep run therefore holds
+each HBT's thermal node at its rise in an operating point at code 0 and the corner's own
+temperature, taken first. The circuit is then isothermal, as the signal sees it above the
+thermal corner of about 30 MHz. The rises follow the bias currents and change by at most 0.5 K
+between -25 and 85 C, so the runs at the other two temperatures hold the same values. This
+also lets the fast process at 85 C converge, where the free operating point ends with its
+thermal nodes at NaN.
+
+Compression
+-----------
+
+The same deck sweeps the differential EMF from -0.6 to +0.6 V in 25 mV steps at every code and
+records the slicer input. ``gain`` is the real part of the AC response at 1 kHz, and ``x`` is
+that gain times the EMF. The run fails unless the DC sweep's slope through zero agrees with the
+AC gain within 3 %, and unless ``bias_tail`` stays between 0.8 and 1.4 V at every point, which
+rules out the false operating point that the ctle bench met.
+
+Sampler
+-------
+
+**Offset.** The kit has a mismatch section beside every corner section: ``mos_ss_mismatch`` and
+``mos_ff_mismatch`` for both MOS libraries, ``res_wcs_mismatch``, ``cap_bcs_mismatch``,
+``hbt_wcs_mismatch`` and so on. Each sets the corner's global shifts and then loads the same
+``*_mod_mismatch.lib`` files, where every instance draws its own values with ``agauss``
+(emitter area at 10 % sigma for npn13G2, threshold, mobility, width and length for MOS, sheet
+resistance for resistors). The local spread is therefore the same at every corner. The diode
+library has no such section. Signoff draws a sample by loading these sections and setting
+``.option seed``, with seeds 1 to 16 for a row of 16 samples, and the block runs do the same
+from the corner's header. The draws follow the order in which the deck instantiates its
+devices.
+
+Each sample runs the slicer bank with its bias generator at 8 GHz and ramps the input from -20
+to +20 mV and back at 2.5 mV a clock period, so each trip point has a resolution of 2.5 mV and
+each offset, the mean of the two trips, about 1.25 mV. The trips are read with
+``tools/slicer/slicer_check.py``, as in the offset bench. For each sample the offset of the
+sampler with the larger magnitude is taken with its sign, and ``offset_v`` is the magnitude of
+their mean plus three times their sample standard deviation.
+
+The offset bench ramps ten times slower. Two samples at typical were run both ways
+(``build/blockruns/checks``, schematic). Sample 12 gave the same offsets within 0.2 mV, but
+sample 2 gave 0.9 mV (even) and 1.6 mV (odd) more on the fast ramp, with both trips raised,
+which is more than the step explains. A likely reason is the self-heating, whose 5 ns time
+constant is 40 clock periods: on the slow ramp the latches' temperatures follow the long runs
+of equal decisions, and on the fast one they do not. The figure here is the fast ramp's.
+
+**Window.** ``window_v`` is the mean, over both data samplers in all 16 samples, of the
+magnitude of the up trip less the down trip. A sampler whose last decision was a 0 trips that
+much higher than one whose last was a 1, so a bit needs half of it beyond the offset to be safe,
+which is what the model's window does. The latch's own metastable window is not measured
+separately.
+
+**Noise.** ``.noise`` runs with the sparse solver, because KLU gives wrong noise. The front
+end's output noise at the slicer input is taken at codes 0, 5, 10 and 15, each integrated from
+1 MHz to twice that code's bandwidth, where the bandwidth is the frequency above the peak at
+which the AC response falls to 1/sqrt(2) of its peak. The source resistors stay noisy, as the
+channel's are. The largest of the four is added in power to the data preamplifier's own noise,
+which is its output noise referred back to the slicer input less the front end's share, at
+code 0 over the same band. The latches behind the preamplifier are not counted.
+
+**Jitter.** The clock noise deck stands the bench clock at zero difference with noiseless
+source resistors, because the model adds the bench clock's own jitter. The clock buffer's
+output noise at the slicer's clock pins, integrated from 1 MHz to 100 GHz, is divided by the
+mean slope of the clock pins' crossings in the transient at the corner's temperature.
+
+**Clock delay and aperture.** One transient a temperature, with a 2 ps step limit, runs the
+bench clock exactly as the
+lane does (1.2 Vppd EMF, 50 ohm per side, 25 ps ramps) into ``clock_buffer``, loaded by
+``slicer_bank`` and ``divider_rank1`` over 24 fF of wire per side. ``clock_delay_s`` is the mean
+delay from the source's differential crossings to the clock pins' crossings, rising and falling
+edges alike. The data input is a 1010 pattern of 0.5 Vppd EMF from 50 ohm per side with the
+lane's ramps, and each edge comes 0.5 ps later against the clock than the one before, so each
+sampler sees its data crossing walk through its sampling instant in 1 ps steps. For each
+decision the nearest data crossing at the slicer's input pins is compared with the deciding
+clock-pin crossing. The sampling instant is the midpoint between the latest crossing that still
+reached the decision and the earliest that did not, and the run fails if the two sets overlap.
+``aperture_s`` is the mean of the even sampler (rising clock) and the odd sampler (falling
+clock). So the model's sampling instant, the bench clock's phase plus both figures, is the
+mean of the two samplers' instants, as the lane measures from all its clock-pin crossings.
+
+**Threshold.** The DAC's code only moves a current between the error preamplifier's loads, so
+the preamplifier's output is its code-0 transfer plus a step per code. One DC sweep takes the
+output at every code with the input at zero, another the transfer at code 0 from -0.1 to 0.6 V
+in 5 mV steps, and each code's level is the input at the slicer's pins where the transfer meets
+minus its step. A direct sweep at code 63 must agree within 1 mV. The error latch's own offset
+is not included. The slicer bench's transient trip points (199.9 and 399.3 mV at codes 32 and
+63, typical) lie about 1 mV above these levels.
+
+Solver
+------
+
+No operating point of these decks converges by plain Newton iterations, even from its own
+solution, so each takes gmin stepping, 1.3 to 4.4 s of CPU, and more at -25 C, where the
+dynamic kind fails for every code and the true kind takes over. A transient whose step
+collapses at a clock edge, as at a few seeds and corners, is run once more with a tighter step
+limit, 2 ps in place of 10 ps for the offsets and 1 ps in place of 2 ps for the clock delay. A
+10 ps limit gave the same decisions as 1 ps in one offset sample at typical. In the clock
+delay run a 5 ps limit flattened the clock pins' edges by 12 % and moved the delay and the
+aperture by 0.3 ps each in opposite directions, so that run keeps 2 ps.
+
+Results
+-------
+
+All figures are from the schematic, by hand runs of the script at each corner, folders
+``build/blockruns/typical/params``, ``build/blockruns/slow/params`` and
+``build/blockruns/fast/params``.
+
+==========================================  =========  =========  =========
+Figure                                      typical    slow       fast
+==========================================  =========  =========  =========
+offset_v, mV                                9.44       11.78      8.09
+mean of the worse sampler, mV               0.83       0.78       1.18
+sigma of the worse sampler, mV              2.87       3.67       2.30
+noise_v_rms, mV                             1.50       1.40       1.61
+front end's share, at code 15, mV           1.47       1.36       1.59
+data preamplifier's share, mV               0.30       0.35       0.26
+noise band, GHz                             44.9       37.9       53.9
+clock_jitter_added_s_rms, fs                53.2       53.3       54.5
+window_v, mV                                1.26       1.30       1.24
+clock_delay_s at -25 C, ps                  7.54       8.63       6.55
+clock_delay_s at 25 C, ps                   7.85       9.01       6.78
+clock_delay_s at 85 C, ps                   8.23       9.48       7.07
+aperture_s at -25 C, ps                     -3.66      -4.07      -3.35
+aperture_s at 25 C, ps                      -3.45      -3.42      -2.58
+aperture_s at 85 C, ps                      -3.31      -3.39      -1.84
+threshold_v at code 1, mV                   6.2        6.7        5.7
+threshold_v at code 32, mV                  198.8      216.7      183.0
+threshold_v at code 63, mV                  398.2      434.6      366.1
+==========================================  =========  =========  =========
+
+The clock's rising crossings reach the pins about 1.3 ps later than its falling ones at every
+corner and temperature (8.51 and 7.19 ps at typical and 25 C), and the odd sampler's instant
+lies up to 2.1 ps before the even one's, most at typical and 85 C. Both figures above are the
+means of the two.
+
+Small-signal gain from the EMF at 25 C (``gain`` in ``compression_25.txt``), and the slicer
+input at +-0.6 V of EMF:
+
+=====  =======  =======  =======  ===========  ===========  ===========
+Code   Gain,    Gain,    Gain,    0.6 V EMF,   0.6 V EMF,   0.6 V EMF,
+       typical  slow     fast     typical, mV  slow, mV     fast, mV
+=====  =======  =======  =======  ===========  ===========  ===========
+0      1.766    1.649    1.829    269          284          251
+1      1.706    1.593    1.769    269          284          251
+2      1.644    1.535    1.705    269          283          251
+3      1.579    1.474    1.639    269          283          251
+4      1.511    1.411    1.569    269          283          251
+5      1.440    1.344    1.497    268          283          250
+6      1.366    1.275    1.420    268          282          250
+7      1.288    1.202    1.340    268          282          250
+8      1.207    1.127    1.257    267          281          250
+9      1.122    1.047    1.169    267          281          249
+10     1.033    0.965    1.077    266          279          248
+11     0.941    0.879    0.981    264          277          247
+12     0.844    0.790    0.882    262          274          246
+13     0.745    0.697    0.778    258          269          243
+14     0.642    0.602    0.671    252          259          238
+15     0.538    0.505    0.561    239          243          229
+=====  =======  =======  =======  ===========  ===========  ===========
+
+At 200 mV of linear prediction the slicer input is 7 to 9 % below it at typical, 5 to 6 % at
+slow and 10 to 12 % at fast. The output at 0.6 V of EMF is the limit for the low codes, while
+at codes 14 and 15 the front end is still short of it there.
+
+The offset exceeds the design target of 8 mV at three sigma at every corner, most at slow
+(``doc/design_notes/model-sampler-offset.rst``).
+
+The block runs take 820 s of CPU at typical, 1047 s at slow and 1278 s at fast, two to four
+times the 6 minutes they were given (``doc/design_notes/model-operating-point-cost.rst``).
+With three runs at once they take 5 to 7 minutes.
+
+Tests
+-----
+
+``tests/test_block_runs.py`` checks the measurement helpers with known answers: header edits,
+the walk and ramp plans, crossings and delays, the sampling instant walked either way and its
+refusal of overlapping or unpassed decisions, the bandwidth of a pole and of a peak, the
+compression's gain check, white-noise integration, the preamplifier's own noise, the worse
+offset with the samplers in either order and with both signs, trip points from a synthetic
+ramp, the threshold inversion, the thermal rises, the file formats, the folder swap, and
+ngspice logs that must fail. Garbled, ragged and missing inputs must raise.

@@ -1,0 +1,445 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "block_runs"
+spec = importlib.util.spec_from_file_location("block_runs", ROOT / "benches" / "model" / "block_runs.py")
+block_runs = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(block_runs)
+BlockRunError = block_runs.BlockRunError
+
+HEADER = """.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=1 reltol=1e-4
+.temp 85
+.param vdd=1.14
+"""
+
+
+# Headers
+
+def test_temperature_replaces_the_one_line():
+    text = block_runs.with_temperature(HEADER, -25)
+    assert ".temp -25\n" in text and ".temp 85" not in text
+    with pytest.raises(BlockRunError):
+        block_runs.with_temperature(HEADER.replace(".temp 85\n", ""), 25)
+    with pytest.raises(BlockRunError):
+        block_runs.with_temperature(HEADER + ".temp 27\n", 25)
+
+
+def test_mismatch_sections_and_seed():
+    text = block_runs.with_mismatch(HEADER, 7)
+    for section in ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs_mismatch"):
+        assert section in text
+    assert text.count("mos_ss_mismatch") == 2
+    assert "dio_ss\n" in text and "dio_ss_mismatch" not in text
+    assert ".option seed=7 reltol=1e-4" in text
+    assert block_runs.with_mismatch(text, 3).count("_mismatch_mismatch") == 0
+
+
+def test_mismatch_needs_every_library_and_one_seed():
+    with pytest.raises(BlockRunError, match="HBT"):
+        block_runs.with_mismatch(HEADER.replace("cornerHBT.lib hbt_wcs\n", "cornerHBT.lib\n"), 1)
+    with pytest.raises(BlockRunError, match="seed"):
+        block_runs.with_mismatch(HEADER.replace(".option seed=1 reltol=1e-4\n", ""), 1)
+
+
+# Stimulus plans
+
+def test_pulse_has_the_lanes_ramps():
+    points = block_runs.pulse_points()
+    assert points[0] == (0.0, 0.0)
+    rise = points[1][0] - points[0][0]
+    assert 0.6 * rise == pytest.approx(15e-12)
+    assert points[2][0] + rise / 2 - (points[0][0] + rise / 2) == pytest.approx(block_runs.UI)
+
+
+def test_walk_steps_the_offset_by_one_step_a_ui():
+    edges, stop = block_runs.timing_plan(centre=5e-12, span=24e-12, step=0.5e-12)
+    source = block_runs.CLOCK_START + block_runs.CLOCK_RAMP / 2
+    settle = block_runs.SETTLE_PERIODS
+    first_measured = edges[2 * settle] - (source + settle * block_runs.PERIOD)
+    assert first_measured == pytest.approx(5e-12 - 12e-12)
+    odd = edges[2 * settle + 1] - (source + settle * block_runs.PERIOD + block_runs.PERIOD / 2)
+    assert odd - first_measured == pytest.approx(0.5e-12)
+    last = edges[-2] - (source + (len(edges) // 2 - 1) * block_runs.PERIOD)
+    assert last == pytest.approx(5e-12 + 12e-12)
+    assert stop > edges[-1] + block_runs.PERIOD
+
+
+def test_offset_ramp_steps():
+    top, bottom, stop = block_runs.offset_plan(span=0.02, step=2.5e-3, settle=0.4e-9)
+    assert (top - 0.4e-9) / block_runs.PERIOD == pytest.approx(16)
+    assert bottom - top == pytest.approx(top - 0.4e-9)
+
+
+# Reading
+
+def test_read_table_by_name():
+    table = block_runs.read_table(CASES / "table.txt", ["hre", "him"])
+    assert table["scale"] == pytest.approx([1e3, 2.50000996e8])
+    assert table["him"] == pytest.approx([0.0, -0.25])
+
+
+@pytest.mark.parametrize("name, message", [("ragged.txt", "fields"), ("garbled.txt", "could not convert"),
+                                           ("table.txt", "no column gain"), ("missing.txt", "no ngspice output"),
+                                           ("empty.txt", "no data")])
+def test_read_table_refuses_bad_files(name, message):
+    with pytest.raises(BlockRunError, match=message):
+        block_runs.read_table(CASES / name, ["gain"] if name == "table.txt" else ["hre"])
+
+
+# Timing
+
+def test_crossings_by_direction():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.sin(2 * math.pi * 4e9 * (time - 100e-12))
+    assert block_runs.crossings(time, wave, +1) == pytest.approx([100e-12, 350e-12, 600e-12, 850e-12], abs=1e-13)
+    assert block_runs.crossings(time, wave, -1) == pytest.approx([225e-12, 475e-12, 725e-12, 975e-12], abs=1e-13)
+    assert len(block_runs.crossings(time, wave)) == 8
+
+
+def test_crossing_delay_known_and_wandering():
+    source = np.arange(20) * 125e-12
+    assert block_runs.crossing_delay(source, source + 8.5e-12) == pytest.approx(8.5e-12)
+    assert block_runs.crossing_delay(source, source[5:] + 8.5e-12, after=1e-9) == pytest.approx(8.5e-12)
+    wandering = source + np.where(np.arange(20) % 2, 8e-12, 30e-12)
+    with pytest.raises(BlockRunError, match="wanders"):
+        block_runs.crossing_delay(source, wandering)
+    with pytest.raises(BlockRunError, match="half"):
+        block_runs.crossing_delay(source, source - 1e-12)
+
+
+def test_edge_slope_of_a_ramp():
+    time = np.linspace(0, 100e-12, 401)
+    wave = 4e10 * (time - 50e-12)
+    assert block_runs.edge_slope(time, -wave, [50e-12]) == pytest.approx(4e10)
+    with pytest.raises(BlockRunError):
+        block_runs.edge_slope(time, wave, [1e-9])
+
+
+def walk_case(instant, offsets, rising=True):
+    """Clock edges every period, one data crossing near each, and the sampler's decision."""
+    edges = np.arange(len(offsets)) * block_runs.PERIOD + 1e-9
+    data = edges + np.asarray(offsets)
+    after = 1 if rising else 0
+    decisions = [after if offset < instant else 1 - after for offset in offsets]
+    return edges, data, [rising] * len(offsets), decisions
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_sampling_instant_walking_later(rising):
+    offsets = np.arange(-10, 11) * 1e-12
+    instant, gap = block_runs.sampling_instant(*walk_case(-1.4e-12, offsets, rising))
+    assert instant == pytest.approx(-1.5e-12)
+    assert gap == pytest.approx(1e-12)
+
+
+def test_sampling_instant_walking_earlier():
+    offsets = np.arange(10, -11, -1) * 1e-12
+    instant, _ = block_runs.sampling_instant(*walk_case(3.2e-12, offsets))
+    assert instant == pytest.approx(3.5e-12)
+
+
+def test_sampling_instant_refuses_overlap_and_no_pass():
+    edges, data, rising, decisions = walk_case(0.0, np.arange(-5, 6) * 1e-12)
+    decisions[2] = 1 - decisions[2]
+    with pytest.raises(BlockRunError, match="overlap"):
+        block_runs.sampling_instant(edges, data, rising, decisions)
+    with pytest.raises(BlockRunError, match="never passed"):
+        block_runs.sampling_instant(*walk_case(20e-12, np.arange(-5, 6) * 1e-12))
+    with pytest.raises(BlockRunError):
+        block_runs.sampling_instant(edges, data, rising, decisions[:-1])
+
+
+def test_sampler_decisions_read_after_the_edge():
+    period = block_runs.PERIOD
+    time = np.arange(0, 2e-9, 0.5e-12)
+    clock = np.sin(2 * math.pi * (time - 0.1e-9) / period)
+    rising = 0.1e-9 + period * np.arange(15)
+    falling = rising + period / 2
+    bits_even = [1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1]
+    bits_odd = [0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1]
+    even = np.full_like(time, -0.3)
+    odd = np.full_like(time, -0.3)
+    for k, edge in enumerate(rising):
+        even[time >= edge + 20e-12] = 0.3 if bits_even[k] else -0.3
+        # the odd bit taken at the falling edge shows after the next rising edge
+        odd[time >= edge + period + 20e-12] = 0.3 if bits_odd[k] else -0.3
+    edges, decisions = block_runs.sampler_decisions(time, clock, even, "even")
+    assert edges[:10] == pytest.approx(rising[:10], abs=1e-13)
+    assert decisions[:10] == bits_even[:10]
+    # the clock's first falling crossing, before the first rising one, decides nothing here
+    edges, decisions = block_runs.sampler_decisions(time, clock, odd, "odd")
+    assert edges[1:11] == pytest.approx(falling[:10], abs=1e-13)
+    assert decisions[1:11] == bits_odd[:10]
+
+
+# Front end
+
+def test_bandwidth_of_one_pole_and_of_a_peak():
+    frequency = np.linspace(0, 60e9, 6001)
+    pole = np.abs(1 / (1 + 1j * frequency / 10e9))
+    assert block_runs.bandwidth(frequency, pole) == pytest.approx(10e9, rel=1e-3)
+    peaked = pole * np.abs(1 + 1j * frequency / 5e9) / np.abs(1 + 1j * frequency / 20e9)
+    measured = block_runs.bandwidth(frequency, peaked)
+    peak = peaked.max()
+    assert np.interp(measured, frequency, peaked) == pytest.approx(peak / math.sqrt(2), rel=1e-3)
+    assert measured > frequency[np.argmax(peaked)]
+    with pytest.raises(BlockRunError):
+        block_runs.bandwidth(frequency, np.ones_like(frequency))
+
+
+def test_compression_gain_and_table():
+    emf = np.linspace(-0.6, 0.6, 49)
+    y = 0.29 * np.tanh(1.6 * emf / 0.29)
+    gain, x, measured = block_runs.compression(emf, y, np.array([1.6 + 1e-6j]))
+    assert gain == pytest.approx(1.6)
+    assert x == pytest.approx(1.6 * emf)
+    assert measured is y or np.allclose(measured, y)
+    with pytest.raises(BlockRunError, match="disagree"):
+        block_runs.compression(emf, y, np.array([3.2 + 0j]))
+    with pytest.raises(BlockRunError, match="positive"):
+        block_runs.compression(emf, -y, np.array([-1.6 + 0j]))
+    with pytest.raises(BlockRunError, match="zero"):
+        block_runs.compression(emf + 0.0125, y, np.array([1.6 + 0j]))
+
+
+def test_front_end_files_on_the_grid(tmp_path):
+    points = 5
+    top = (points - 1) * block_runs.DF
+    frequency = block_runs.FIRST_POINT + np.arange(points) * (top - block_runs.FIRST_POINT) / (points - 1)
+    emf = np.linspace(-0.6, 0.6, 49)
+    for code in range(block_runs.BOOST_CODES):
+        with open(tmp_path / f"ac_code{code}", "w") as handle:
+            handle.write(" frequency hre him\n")
+            for f in frequency:
+                handle.write(f" {f:.8e} {1.0 + code:.6e} {-f / 1e12:.6e}\n")
+        with open(tmp_path / f"dc_code{code}", "w") as handle:
+            handle.write(" v-sweep emf y tail\n")
+            for e in emf:
+                handle.write(f" {e:.8e} {e:.8e} {0.3 * math.tanh(e):.8e} 1.06\n")
+    responses, sweeps = block_runs.parse_front_end(tmp_path, points=points)
+    assert responses[3][1] == pytest.approx(4.0 - 0.00025j)
+    assert sweeps[0][1][-1] == pytest.approx(0.3 * math.tanh(0.6))
+    text = (tmp_path / "dc_code7").read_text().replace(" 1.06\n", " 0.2\n", 1)
+    (tmp_path / "dc_code7").write_text(text)
+    with pytest.raises(BlockRunError, match="false solution"):
+        block_runs.parse_front_end(tmp_path, points=points)
+    with pytest.raises(BlockRunError, match="off the grid"):
+        block_runs.parse_front_end(tmp_path, points=points + 1)
+
+
+# Noise
+
+def test_white_noise_integrates_to_its_band():
+    frequency = np.geomspace(1e6, 200e9, 107)
+    density = np.full_like(frequency, 2e-9)
+    assert block_runs.integrate_density(frequency, density, 1e6, 40e9) == pytest.approx(2e-9 * math.sqrt(40e9 - 1e6),
+                                                                                        rel=1e-3)
+    with pytest.raises(BlockRunError):
+        block_runs.integrate_density(frequency, density, 1e6, 400e9)
+    with pytest.raises(BlockRunError):
+        block_runs.integrate_density(frequency[::-1], density, 1e6, 40e9)
+
+
+def test_own_density_removes_the_input_share():
+    total = np.array([5.0, 10.0])
+    gain = np.array([2.0, 4.0])
+    front = np.array([1.5, 2.0])
+    assert block_runs.own_density(total, front, gain) == pytest.approx([2.0, 1.5])
+    with pytest.raises(BlockRunError):
+        block_runs.own_density(np.array([1.0]), np.array([2.0]), np.array([1.0]))
+    with pytest.raises(BlockRunError):
+        block_runs.own_density(total, front, np.array([2.0, 0.0]))
+
+
+def test_on_grid_log_log():
+    moved = block_runs.on_grid([1e6, 1e8], [1.0, 100.0], [1e7])
+    assert moved == pytest.approx([10.0])
+    with pytest.raises(BlockRunError):
+        block_runs.on_grid([1e6, 1e8], [1.0, 100.0], [1e9])
+
+
+# Offset and window
+
+def test_offset_statistic_takes_the_worse_sampler_in_either_order():
+    samples = [{"even": 0.002, "odd": -0.003}, {"even": 0.004, "odd": 0.001}, {"even": -0.001, "odd": 0.0005},
+               {"even": 0.0, "odd": 0.006}]
+    swapped = [dict(reversed(list(sample.items()))) for sample in samples]
+    for case in (samples, swapped):
+        figure, mean, sigma, worst = block_runs.offset_statistics(case)
+        assert worst == pytest.approx([-0.003, 0.004, -0.001, 0.006])
+        assert mean == pytest.approx(0.0015)
+        assert sigma == pytest.approx(np.std([-0.003, 0.004, -0.001, 0.006], ddof=1))
+        assert figure == pytest.approx(abs(mean) + 3 * sigma)
+    negative = [{name: -value for name, value in sample.items()} for sample in samples]
+    assert block_runs.offset_statistics(negative)[0] == pytest.approx(figure)
+
+
+def test_offset_statistic_refuses_missing_samplers():
+    with pytest.raises(BlockRunError):
+        block_runs.offset_statistics([{"even": 0.001}, {"even": 0.002}])
+    with pytest.raises(BlockRunError):
+        block_runs.offset_statistics([{"even": 0.001, "odd": math.nan}, {"even": 0.002, "odd": 0.0}])
+    with pytest.raises(BlockRunError):
+        block_runs.offset_statistics([{"even": 0.001, "odd": 0.0}])
+
+
+def test_window_is_the_mean_spread():
+    assert block_runs.mean_window([0.0025, -0.0025, 0.0, 0.005]) == pytest.approx(0.0025)
+    with pytest.raises(BlockRunError):
+        block_runs.mean_window([])
+
+
+def write_ramp(folder, trips, hysteresis, flat=False):
+    """The offset run's wrdata file for samplers with the given trip points and hysteresis."""
+    period = block_runs.PERIOD
+    top, bottom, stop = block_runs.offset_plan()
+    settle, span = block_runs.OFFSET_SETTLE, block_runs.OFFSET_SPAN
+    time = np.arange(0, stop, 1e-12)
+    ramp = np.interp(time, [0, settle, top, bottom], [-span / 2, -span / 2, span / 2, -span / 2])
+    rising = 50e-12 + 7.5e-12 + period * np.arange(int(stop / period) + 1)
+    columns = {"time": time, "clock": np.sin(2 * math.pi * (time - rising[0]) / period), "input": ramp}
+    for name, lag in (("even", 0.0), ("odd", period / 2)):
+        state, wave = 0, np.full_like(time, -0.3)
+        for edge in rising:
+            level = np.interp(edge - lag, time, ramp)
+            trip = trips[name] + (hysteresis / 2 if state == 0 else -hysteresis / 2)
+            state = 0 if flat else int(level > trip)
+            wave[time >= edge + 20e-12] = 0.3 if state else -0.3
+        columns[name] = wave
+    folder.mkdir()
+    with open(folder / "offset", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in np.column_stack(list(columns.values())):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return folder
+
+
+def test_offset_trips_from_a_ramp(tmp_path):
+    folder = write_ramp(tmp_path / "ramp", {"even": 0.00425, "odd": -0.0061}, 0.005)
+    trips = block_runs.parse_offset(folder)
+    step = block_runs.OFFSET_STEP
+    up, down = trips["even"]
+    assert (up + down) / 2 == pytest.approx(0.00425, abs=step / 2)
+    assert up - down == pytest.approx(0.005, abs=step)
+    up, down = trips["odd"]
+    assert (up + down) / 2 == pytest.approx(-0.0061, abs=step / 2)
+    with pytest.raises(BlockRunError, match="never changes"):
+        block_runs.parse_offset(write_ramp(tmp_path / "flat", {"even": 0.0, "odd": 0.0}, 0.0, flat=True))
+    with pytest.raises(BlockRunError):
+        block_runs.parse_offset(tmp_path / "absent")
+
+
+# Threshold DAC
+
+def test_inverse_level_and_zero_crossing():
+    inputs = np.linspace(-0.1, 0.6, 141)
+    outputs = 0.4 * inputs - 0.01
+    assert block_runs.inverse_level(inputs, outputs, [-0.01, 0.07]) == pytest.approx([0.0, 0.2])
+    assert block_runs.zero_crossing(inputs, outputs) == pytest.approx(0.025)
+    with pytest.raises(BlockRunError):
+        block_runs.inverse_level(inputs, outputs, [0.5])
+    with pytest.raises(BlockRunError):
+        block_runs.inverse_level(inputs, -outputs, [0.0])
+    with pytest.raises(BlockRunError):
+        block_runs.zero_crossing(inputs, np.abs(outputs) + 1)
+
+
+# Writing
+
+def test_records_and_finite_values():
+    assert block_runs.record("pulse", ["-25", 0.5, 1e-3]) == "pulse -25 0.5 0.001"
+    with pytest.raises(BlockRunError):
+        block_runs.record("gain", [math.inf])
+
+
+def test_folder_text_formats():
+    pulses = {temp: np.array([0.0, 0.25, -1e-4]) for temp in block_runs.CHANNEL_TEMPS}
+    text = block_runs.channel_text(pulses)
+    lines = [line for line in text.split("\n") if line and not line.startswith("#")]
+    assert lines[0] == "step_s 1.953125e-12"
+    assert lines[1] == "temps_c -25 -15 -5 5 15 25 35 45 55 65 75 85"
+    assert lines[2] == "pulse -25 0 0.25 -0.0001"
+    responses = {code: np.array([1.5 + 0j, 0.5 - 0.25j]) for code in range(16)}
+    text = block_runs.front_end_text(-25, responses, points=2)
+    lines = [line for line in text.split("\n") if line and not line.startswith("#")]
+    assert lines[:3] == ["temp_c -25", "df_hz 250000000", "points 2"]
+    assert lines[3] == "code 0 1.5 0 0.5 -0.25"
+    assert block_runs.corner_text("slow", 85, 2.375, 1.14) == "corner slow\ntemp_c 85\nvcc 2.375\nvdd 1.14\n"
+
+
+def test_write_folder_replaces_whole(tmp_path):
+    target = tmp_path / "params"
+    block_runs.write_folder(target, {"a.txt": "1\n", "b.txt": "2\n"})
+    block_runs.write_folder(target, {"a.txt": "3\n"})
+    assert sorted(path.name for path in target.iterdir()) == ["a.txt"]
+    assert (target / "a.txt").read_text() == "3\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["params"]
+
+
+# Thermal hold
+
+def test_rises_are_the_hbt_thermal_nodes():
+    rises = block_runs.parse_rises(CASES / "rises.txt")
+    assert rises == [("xctle.xstage1.xpair_n.t", pytest.approx(5.977283)), ("xslicer.xamp.xqin_p1.t", pytest.approx(0.125))]
+    lines = block_runs.thermal_hold(rises)
+    assert lines[1] == "vthermal0 xctle.xstage1.xpair_n.t 0 dc 5.977283"
+    with pytest.raises(BlockRunError, match="rise"):
+        block_runs.parse_rises(CASES / "rises_nan.txt")
+    with pytest.raises(BlockRunError, match="no thermal node"):
+        block_runs.parse_rises(CASES / "table.txt")
+    with pytest.raises(BlockRunError):
+        block_runs.parse_rises(CASES / "missing.txt")
+
+
+# Running ngspice
+
+def fake_ngspice(tmp_path, text, status=0):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {status}\n")
+    script.chmod(0o755)
+    return {"PATH": f"{folder}:/usr/bin:/bin"}
+
+
+def test_run_deck_passes_a_clean_log(tmp_path):
+    environment = fake_ngspice(tmp_path, "Note: Simulation executed from .control section")
+    cpu = block_runs.run_deck(tmp_path / "run", "deck", "* deck\n", environment)
+    assert cpu >= 0
+    assert (tmp_path / "run" / "deck.sp").read_text() == "* deck\n"
+
+
+@pytest.mark.parametrize("text, status, kind", [
+    ("Error: no such vector onoise_spectrum", 0, BlockRunError),
+    ("doAnalyses: TRAN:  Timestep too small; time = 7.2e-11", 0, block_runs.TimestepError),
+    ("all fine", 1, BlockRunError),
+    ("Warning : Nodeset on non-existent node - xq.t, ignored", 0, BlockRunError),
+])
+def test_run_deck_refuses_failures(tmp_path, text, status, kind):
+    environment = fake_ngspice(tmp_path, text, status)
+    with pytest.raises(kind):
+        block_runs.run_deck(tmp_path / "run", "deck", "* deck\n", environment)
+
+
+def test_transient_retries_a_collapsed_step_once(tmp_path):
+    environment = fake_ngspice(tmp_path, "Timestep too small")
+    limits = []
+
+    def maker(limit=10e-12):
+        limits.append(limit)
+        return "* deck\n"
+
+    with pytest.raises(block_runs.TimestepError):
+        block_runs.run_transient(tmp_path / "run", "deck", maker, environment, None)
+    assert limits == [10e-12, 2e-12]
