@@ -96,15 +96,23 @@ BOOST on and keeps running in LOCKED. Setting freeze_boost holds boost in LOCKED
 and never during training. Clearing enable holds the sequencer in RESET, and writing restart
 sends it back to RESET for one word.
 
-A loop has settled once its code has stayed within a band of its window's centre for 64 full
-steps' worth of votes (64 times 2^shift). The band is plus or minus 2 codes for the threshold
-and plus or minus 1 code for boost. When a code leaves its band, the window restarts with the
+A loop has settled once its code has stayed within a band for 64 full steps' worth of votes
+(64 times 2^shift). For the threshold the band is any five adjacent codes, plus or minus 2 codes around
+some centre. Its window keeps the lowest and highest code since it began, and restarts at the
+current code when they lie more than four codes apart. For boost the band is plus or minus 1
+code around the window's centre, and when the code leaves it the window restarts with the
 current code as its centre. At the reset shifts this is 512 votes (about 128 words) for the
 threshold and 4,096 votes (about 1,024 words) for boost. We count votes, not steps, because a
 loop can settle without moving. With a clean PRBS7 pattern and a large post-cursor, the
 threshold sits between the two groups of +1 levels, where the votes of a pattern period cancel
 exactly and the accumulator never reaches a step. A boost pushed against code 0 or 15 also
 settles, since an end code can be the best one.
+
+The threshold band is not tied to a centre because about four words of votes are in flight when
+the code steps. Where the front end compresses every +1 bit to nearly one level, all votes have
+one sign until the code crosses that level, so the code swings over about four codes. A window
+centred on the code that left it would restart on every swing (design note
+logic-threshold-settle).
 
 In CHECK an errored word restarts the 4,096-word window. It costs a try only if the last failed
 try was at least four words earlier, because a bit error in the last seven bits of a word marks
@@ -213,7 +221,7 @@ These runs were made on the RTL as it stands, with Icarus Verilog 13.0, Verilato
 
 * ``verilator --lint-only -Wall`` and ``iverilog -g2012 -Wall`` on rtl/ give no warning.
 * ``tests/test_rtl_synth.py`` maps onto the typical Liberty (1.20 V, 25 C) with no latch, no
-  unmapped cell and no undriven output: 3,706 cells, 788 of them flip-flops. A deliberately
+  unmapped cell and no undriven output: 3,784 cells, 794 of them flip-flops. A deliberately
   flawed top with a latch and an undriven output is refused.
 * ``benches/logic/reset_test.py`` holds reset for 58 ns with unknown data inputs, releases it
   and runs to 12 us with bus traffic, sampling every output each 0.5 ns. It prints ``reset_unknown_outputs = 0``. A copy with the
@@ -225,7 +233,8 @@ These runs were made on the RTL as it stands, with Icarus Verilog 13.0, Verilato
   boost 0 and from boost 15 the first four steps go towards the toy's best boost (10.5) and
   LOCKED holds 10 or 11. The toy also gives failure causes 3, 4, 5 and 6.
 
-The threshold and boost time-outs (65,536 and 262,144 words) were not simulated, since they
-take minutes in Icarus. The logic has not yet been closed around the slice model, and the
-planted fault ``tests/faults/boost_sign.patch`` is there for that bench. The flow (placement,
-clock tree, routing) has not been run.
+The threshold and boost time-outs (65,536 and 262,144 words) were not simulated in Icarus,
+since they take minutes there. The logic bench (``doc/logic_bench.rst``) closes the logic around the
+slice model and gives 0 failures in 11 cases, and with the planted fault
+``tests/faults/boost_sign.patch`` applied it fails every boost check. The flow (placement, clock
+tree, routing) has not been run.

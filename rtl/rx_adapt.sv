@@ -27,7 +27,8 @@ module rx_adapt (
 );
 
     // Settled after 64 full steps' worth of votes inside the band. A loop that still drifts by
-    // more than about one code in 32 steps' worth leaves its band first and keeps training.
+    // more than about one code in 16 steps' worth (threshold) or 32 (boost) leaves its band first
+    // and keeps training.
     localparam int SETTLE_SPAN = 64;
     localparam int THRESHOLD_DITHER = 2;
     localparam int BOOST_DITHER = 1;
@@ -187,29 +188,42 @@ module rx_adapt (
             boost_settle_votes     <= 22'(boost_limit) << $clog2(SETTLE_SPAN);
         end
 
-    logic [5:0]  threshold_centre;
+    logic [5:0]  threshold_low;
+    logic [5:0]  threshold_high;
+    logic [5:0]  threshold_low_next;
+    logic [5:0]  threshold_high_next;
     logic [21:0] threshold_votes;
-    logic [5:0]  threshold_offset;
     logic [3:0]  boost_centre;
     logic [21:0] boost_votes;
     logic [3:0]  boost_offset;
 
-    assign threshold_offset = (threshold > threshold_centre) ? threshold - threshold_centre
-                                                             : threshold_centre - threshold;
+    assign threshold_low_next  = (threshold < threshold_low) ? threshold : threshold_low;
+    assign threshold_high_next = (threshold > threshold_high) ? threshold : threshold_high;
     assign boost_offset = (boost > boost_centre) ? boost - boost_centre : boost_centre - boost;
 
+    // The threshold window keeps the lowest and highest code since it began, and restarts only
+    // when they lie more than 2 * THRESHOLD_DITHER apart. About four words of votes are in flight
+    // when the code steps, so where the +1 levels are compressed and every vote has one sign, the
+    // code swings about two codes past the level each way. A window centred on the code that
+    // leaves it would restart on every swing.
     always_ff @(posedge word_clk or posedge word_reset)
         if (word_reset) begin
-            threshold_centre <= '0;
-            threshold_votes  <= '0;
+            threshold_low   <= '0;
+            threshold_high  <= '0;
+            threshold_votes <= '0;
         end else if (load_start || !threshold_run) begin
-            threshold_centre <= load_start ? threshold_start : threshold;
-            threshold_votes  <= '0;
-        end else if (threshold_offset > 6'(THRESHOLD_DITHER)) begin
-            threshold_centre <= threshold;
-            threshold_votes  <= '0;
-        end else if (!threshold_settled) begin
-            threshold_votes <= threshold_votes + 22'(voted);
+            threshold_low   <= load_start ? threshold_start : threshold;
+            threshold_high  <= load_start ? threshold_start : threshold;
+            threshold_votes <= '0;
+        end else if (threshold_high_next - threshold_low_next > 6'(2 * THRESHOLD_DITHER)) begin
+            threshold_low   <= threshold;
+            threshold_high  <= threshold;
+            threshold_votes <= '0;
+        end else begin
+            threshold_low  <= threshold_low_next;
+            threshold_high <= threshold_high_next;
+            if (!threshold_settled)
+                threshold_votes <= threshold_votes + 22'(voted);
         end
 
     always_ff @(posedge word_clk or posedge word_reset)
