@@ -21,7 +21,7 @@ PLOT_PACKAGES := matplotlib>=3.7
 # bench is `python3 benches/lane/lane.py`, so signoff's runs must find the venv's python3 too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps model test lane check signoff pending tables phase plots plot-loss plot-peaking plot-eye clean
+.PHONY: all deps model test lane check signoff pending tables phase crossed plots plot-loss plot-peaking plot-eye plot-ramps clean
 
 all: model
 
@@ -94,6 +94,10 @@ check:
 phase: model
 	python3 benches/model/choose_phase.py
 
+# Crossed corners, kept out of CI; results in doc/crossed_corners.rst
+crossed: $(DEPS_STAMP)
+	SIGNOFF=$(SIGNOFF) tools/crossed/run.sh
+
 # Generated views, kept in the tree
 tables: $(DEPS_STAMP)
 	python3 tables/sweep.py
@@ -105,13 +109,16 @@ $(PLOTS_STAMP): $(DEPS_STAMP)
 $(LANE_OUT):
 	$(MAKE) --no-print-directory lane
 
-plots: plot-loss plot-peaking plot-eye
+plots: plot-loss plot-peaking plot-eye plot-ramps
 
 plot-loss: $(PLOTS_STAMP)
 	python3 tools/channel/plot_loss.py
 
 plot-peaking: $(PLOTS_STAMP)
 	python3 tools/frontend/plot_peaking.py
+
+plot-ramps: $(PLOTS_STAMP) model
+	python3 tools/model/plot_ramps.py --corner slow
 
 plot-eye: $(PLOTS_STAMP) model | $(LANE_OUT)
 	python3 benches/lane/plot_eye.py $(LANE_OUT) doc/plots/eye_typical.png
