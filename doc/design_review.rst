@@ -24,9 +24,9 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
      - Blocks the ramp rows
      - Each bit adds Q((b (y - v_os) - w/2) / sigma) with the sent bit, the offset and the
        sensitivity window, and the margin is signed.
-     - Not covered in this release. The model and its unit tests (a closed eye, an offset of
-       half the eye height of either sign, a margin that turns negative) come with the next
-       release, and the model is on the pending list.
+     - The model's unit tests (``model/tests/test_error_rate.cpp``): one wrong-sign bit in a
+       PRBS7 period gives at least 1/127, an offset of half the eye height of either sign gives
+       0.5 at the decision, and the margin turns negative when the eye moves off the phase.
    * - R2
      - A 0.3 UI eye at the hot end of the slow ramp leaves about 0.10 UI a side after the
        stated jitter, short of the 0.15 UI ramp margin before any offset or phase drift.
@@ -34,8 +34,9 @@ is not built yet, the row says so and the part is on ``signoff/pending``.
      - The slicer-input target is a noiseless PRBS7 eye of 0.5 UI and 60 mV at slow and 85 C,
        with the data sampler offset at most 8 mV at three sigma. One fixed sampling phase is
        chosen over all three corners' ramps.
-     - Partly. The offset bench holds the sampler offset (16 mismatch samples). The eye at
-       slow and the phase sweep over the model's ramps come with the next release.
+     - The offset bench holds the sampler offset (16 mismatch samples), the model bench prints
+       its ramp margin at every corner (row ``ramp_margin``), and ``make phase`` sweeps the bench
+       phase over the three corners' ramps and writes ``benches/clock_phase.txt``.
    * - R3
      - 100 nF per side holds its charge for about 10 us, so a transmitter that starts on a data
        level leaves about 240 mV frozen on the coupling for the whole run.
@@ -178,15 +179,12 @@ it). The findings below are D1 to D13.
      - The demux bench drove rank 1 from ideal sources with typed-in delays and loaded the
        streams with capacitors.
      - Margin rows could be judged on the wrong timing
-     - A bench that drives rank 1 from the real slicer_bank through the real clock_buffer and
-       loads every output with its cml_to_cmos, started by a power-up. With the clock started
-       16 ns after power-up it met every demux row at the three corners, but started later it
-       stopped with "timestep too small" in the error decimator's last latch at slow, for a
-       cause not found, so it is not in the tree yet. On the way it showed the slicer bank's threshold DAC powering up slowly
-       (``design_notes/slicer-threshold-power-up.rst``).
-     - Open: ``demux_drive`` and ``dac_startup`` on ``signoff/pending``. The lane drives the
-       tree from the real slicer bank and loads it with its converters at every corner, and
-       compares every stream.
+     - The bench drives rank 1 from the real slicer_bank through the real clock_buffer and
+       loads every output with its cml_to_cmos, started by a power-up with the clock at 16 ns.
+       Started at 24 ns or later it stops with "timestep too small" at slow, for a cause not
+       found (``design_notes/demux-power-up.rst``).
+     - The demux rows at every corner, and the project's row ``demux_capture`` on the
+       converters' outputs.
    * - D7
      - The offset row judged only the even sampler, and its +-10 mV ramp voided a sample
        between 10 and 12.5 mV.
@@ -233,20 +231,23 @@ it). The findings below are D1 to D13.
        starts from a power-up with the coupling's settled charge
        (``design_notes/lane-bias-startup.rst``, ``lane-operating-point.rst``).
      - The lane at every corner, printing ``bias_settle_ns`` and ``pad_mean_mv``, held by the
-       project's rows ``bias_settle`` and ``pad_mean``, with the specification's lane rows.
+       project's rows ``bias_settle`` and ``pad_mean``, with the specification's lane rows. The
+       lines settle 12 to 15 ns after power-up, not the few nanoseconds the architecture asks
+       for. Eight start-up aids were tried (``design_notes/lane-bias-startup.rst``) and the
+       target stays on the pending list as ``bias_startup``.
    * - D13
      - At slow, codes 0 to 6 add about 2.4 dB together while each top code adds 1.2 to 1.7 dB,
        so the dither in LOCKED toggles peaking by up to about 1.5 dB near the settling point.
      - Risk for the ramp margin
-     - None now.
-     - The model's ramps in release 0.2 show what the dither costs in margin.
+     - None. The ramps show the cost is small.
+     - The model bench prints ``ramp_cold_dither_cost_ui`` and ``ramp_hot_dither_cost_ui``, the
+       least margin with boost frozen less the least margin with boost adapting.
 
 Review of the release 0.2 plan
 ------------------------------
 
 The plan for the logic, the model, training and the corners was read against the
-specification and release 0.1 before it was built. Nothing below is built yet, so each row
-names the test that will cover it, and the parts stand on ``signoff/pending``.
+specification and release 0.1 before it was built.
 
 .. list-table::
    :header-rows: 1
@@ -264,42 +265,46 @@ names the test that will cover it, and the parts stand on ``signoff/pending``.
      - model_height at every corner, training at fast
      - A linear response followed by a static compression per code and temperature, fitted
        from a DC sweep of the front end on transistors.
-     - The lane and the model print their mean +1 level, and a threshold stuck at either end
-       is a failure cause. Release 0.2.
+     - The lane prints ``mean_one_mv`` and ``model_mean_one_mv`` beside the eye comparison, a
+       threshold stuck at either end is failure cause 4, and the logic bench's
+       ``linear_front_end`` case ends in it (``doc/logic_bench.rst``).
    * - M2
      - The model's sampler offset would have been the corner's systematic offset (about
        0.65 mV), not the 3 sigma that the budget counts.
      - Ramp rows judged on a nominal part
      - The model bench runs 16 fixed-seed mismatch samples at its corner and applies
        abs(mean) + 3 sigma of the worse data sampler with both signs.
-     - The model prints the offset it uses. Release 0.2.
+     - The model prints ``model_offset_mv`` with its noise and jitter, and the block runs print
+       the mean and sigma behind it (``doc/model_parameters.rst``).
    * - M3
      - Nothing checked the model's sampling instant against the transistors'. Leaving out the
        pad's pole or the slicer's delays moves it by 5 ps or more, 0.08 UI of margin.
      - ramp_margin at slow
      - The front end's response is taken from the pads, and the clock delay and aperture from
        transients at -25, 25 and 85 C.
-     - A project row holds the lane's and the model's sampling instant less eye centre within
-       2 ps. The lane prints its figure today (-5.1 ps at typical). Release 0.2.
+     - The lane prints ``sampling_less_centre_ps`` and ``model_sampling_less_centre_ps``, and
+       the project's row ``sampling_match`` holds their difference within 2 ps.
    * - M4
      - The lane's boost code would have been whatever the dither held when training stopped,
        so the eye rows at slow could flip with no circuit change.
      - Eye rows at slow
      - The model lists the codes visited in LOCKED and the lane runs the one with the smallest
        model eye.
-     - The lane prints the list and the choice. Release 0.2.
+     - The lane prints the list and the choice with each model eye.
    * - M5
      - The listed logic cases need not catch an inverted boost update, since at fast a start
        at code 14 or more ends inside the correct loop's own dither.
      - The logic fault could pass
      - Every adapting case checks the settled boost within one code of the case's best code
        from a sweep of the model's eye, and at typical one case starts at code 0 and one at 15.
-     - The logic's bench and the planted fault fault_boost_sign. Release 0.2.
+     - The logic's bench, which counts the best code by the widest model eye, and the planted
+       fault ``boost_sign``, which the bench catches in every adapting case.
    * - M6
      - The CTLE limits at the slicer input, so the sign-sign boost loop reads compressed ISI
        and can drift to more boost than the eye wants.
      - Risk for the continuous adaptation
      - Keep the front end linear up to the +1 level, or show on the compressed model that the
        loop settles within one code of the eye-optimal code at every corner and temperature.
-     - The logic bench's check of the settled code on the compressed model, and the lane's
-       printed +1 levels. Release 0.2.
+     - The logic bench's check of the settled code on its compressed test model, and on the
+       corner's own block runs the model bench's ``boost_from_best_codes`` at -25, 25 and 85 C,
+       held within one code by the project's row ``settled_boost``.

@@ -92,21 +92,36 @@ Power-up                         supplies ramped over 1 ns, clock still for 20 n
 Run length                       350 UI (21.875 ns) after the start
 Pre-roll                         1.5 ns (24 UI) of zero differential, then PRBS7
 Reset                            high from power-up to 1.0 ns after the start
-Clock phase                      5 ps
-Boost code                       13 at typical, 12 at slow, 14 at fast
-Threshold code                   41 at every corner (about 256 mV at typical)
+Clock phase                      ``benches/clock_phase.txt``, written by ``make phase``
+Boost and threshold codes        trained on the model at the corner's temperature
 Time step                        at most 4 ps, resampled to 1 ps for the measurements
 ===============================  =========================================================
 
-The boost codes are the front end's bench setting (``doc/frontend.rst``). The threshold is
-the mean +1 level at the slicer input at typical (259 mV in an earlier lane run), used at
-every corner for now. Both will come from training on the model in release 0.2. The bench
-prints its settings on its error output, not as figures.
+The bench prints its settings on its error output, not as figures.
 
-The clock phase was set so that the slicer bank's clock crossings fall near the centre of
-the slicer-input eye at typical. The bench prints, on its error output, the clock-buffer
-crossings less the eye centre (-5.1 ps at typical). We left them a few picoseconds early,
-because the latches sample after the clock level shift inside the slicer bank.
+Training on the model
+---------------------
+
+Before the transistor deck, the bench runs the corner's block runs
+(``benches/model/block_runs.py``, ``doc/model_parameters.rst``) into its own folder and trains
+rx_logic on the model at the corner's temperature (``quillane-model train``). Training runs
+from reset to LOCKED and then holds LOCKED for 65,536 words. The sign-sign loops dither, so
+the model lists every boost and threshold code pair held in that span, with the words held
+and the model's eye at that boost. The lane runs the pair whose model eye is the smallest,
+and prints the list and the choice on its error output.
+
+The clock phase is one value for every corner, chosen by ``make phase`` as the phase with the
+largest least margin over the three corners' cold-start ramps on the model
+(``benches/model/choose_phase.py``). The file records the whole scan.
+
+After the transistor run the bench compares the two eyes, both measured by the same C++
+routine. ``model_height_error_pct`` and ``model_width_error_pct`` are magnitudes. It also
+prints the mean +1 level at the sampling instant from both (``mean_one_mv`` and
+``model_mean_one_mv``), and both sampling instants less the eye centre
+(``sampling_less_centre_ps`` and ``model_sampling_less_centre_ps``). The lane's sampling
+instant is the circular mean of the clock crossings at the slicer bank's pins plus the
+aperture from the block runs, and the eye centre is midway between the eye's edges. The
+project's row ``sampling_match`` holds the two within 2 ps.
 
 How bits are compared
 ---------------------
