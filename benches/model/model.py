@@ -123,8 +123,11 @@ def main():
         trained = run([str(MODEL_TOOL), "train", "--params", str(params), "--temp-c", f"{temp:g}",
                        "--phase-s", f"{phase:.6e}", "--span-words", str(TRAIN_SPAN_WORDS)],
                       folder / f"train_{temp:g}.log")
+        # A link that never locks has no settled code, so it counts as the whole code range away
         if read_figures(trained, ["train_locked"])["train_locked"] != 1:
-            raise BenchError(f"training at {temp:g} C did not hold LOCKED")
+            print(f"# {temp:g} C: training did not hold LOCKED", file=sys.stderr)
+            distances.append(BOOST_CODES)
+            continue
         boost, threshold = settled_codes(visited_codes(trained))
         widths = []
         for code in range(BOOST_CODES):
