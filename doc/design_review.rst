@@ -283,7 +283,10 @@ specification and release 0.1 before it was built.
      - The front end's response is taken from the pads, and the clock delay and aperture from
        transients at -25, 25 and 85 C.
      - The lane prints ``sampling_less_centre_ps`` and ``model_sampling_less_centre_ps``, and
-       the project's row ``sampling_match`` holds their difference within 2 ps.
+       the project's row ``sampling_match`` holds their difference within 2 ps. The sampling
+       instants agree, but the model's eye opens 4 to 6.5 ps earlier on its left side, so the
+       row is missed at typical and fast and stands on the pending list
+       (``design_notes/lane-sampling-instant.rst``).
    * - M4
      - The lane's boost code would have been whatever the dither held when training stopped,
        so the eye rows at slow could flip with no circuit change.

@@ -103,8 +103,7 @@ def main(argv):
     if not trace.is_file():
         raise TraceError(f"no ramp trace at {trace}")
     ramps = read_trace(trace.read_text())
-    source = (f"block runs on the schematic, run {arguments.run}; "
-              "channel, front end and samplers from transistor runs at this corner")
+    source = f"parameters from block runs on the schematic, {arguments.run}"
     draw(ramps, arguments.corner, source, ROOT / arguments.training, ROOT / arguments.margin)
     return 0
 
