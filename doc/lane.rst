@@ -219,9 +219,11 @@ thread each.
 
 .. image:: plots/eye_typical.png
 
-The plot is the slicer-input eye of ``build/lane/typical``, every compared UI folded around
-the best sampling phase, with the open span shaded. The flat tops at about +-270 mV show the
-CTLE's second stage limiting at the lane's levels.
+The plot is the slicer-input eye of ``build/lane02/spec/lane/typical`` (boost 12 and
+threshold 41 from training, clock phase 10 ps), every compared UI folded around the best
+sampling phase, with the open span shaded. The flat tops at about +-270 mV show the CTLE's
+second stage limiting at the lane's levels. ``make plots`` draws it again from ``make lane``'s
+run.
 
 Stand-ins and hand runs
 -----------------------
