@@ -22,7 +22,8 @@ A = 0.8 V / (1 + alpha), so a transition bit reaches 0.8 V. These are the lane b
 levels. Bit k's boundary ramp (25 ps, linear) is centred on k UI.
 
 The channel is held as FIR states at -25, -15 ... 85 C, one pulse response per state from
-``channel.txt``: the far end's open-circuit voltage for a 1 V EMF pulse one UI long, sampled at
+``channel.txt``: twice the far end's voltage into 50 ohm per side for a 1 V EMF pulse one UI
+long, which is the EMF of a 50 ohm source seen by the receiver, sampled at
 UI/32 from the start of its leading ramp. At a temperature T between states T_i and T_(i+1)
 the pulse is
 
@@ -57,9 +58,9 @@ the compression follows the linear part only if they agree.
 
 Note that the cascade puts the channel's pulse in front of a front end measured from a 50
 ohm-per-side source, so the pulse must be the EMF of such a source. The open-circuit voltage
-that ``channel.txt`` holds today is not: the open end's reflection returns about 27 UI after
-the cursor, and the model's eye at typical closes (``doc/design_notes/model-channel-open-end.rst``).
-Twice the far-end voltage into 50 ohm per side is the pulse that fits.
+at the far end is not: the open end's reflection returns about 27 UI after the cursor and the
+model's eye at typical closes (``doc/design_notes/model-channel-open-end.rst``), so the block
+runs write twice the voltage into 50 ohm per side.
 
 Sampling and the logic
 ----------------------
@@ -225,10 +226,7 @@ adds ``model/logic_bench`` when it holds a ``CMakeLists.txt``. rx_logic is Veril
 Speed
 -----
 
-Everything builds with -O2 and without -march=native. With the logic in the loop the four
-ramps ran at 1.23e7 to 1.49e7 bits per second on one thread of this machine with the corners'
-front ends and the matched channel pulse (``ramp_bits_per_second``, model, runs below), against
-the 1e7 that the ramps need.
+Everything builds with -O2 and without -march=native. The figures are under Results.
 
 Tests
 -----
@@ -254,66 +252,52 @@ model and say nothing about the design.
 Results
 -------
 
-Every figure here is a model figure from ``quillane-model`` with seed 1 and the phase of 5 ps
-in ``benches/clock_phase.txt``, made in ``build/model-dev``. The parameters are the folders
-that the block runs wrote to ``build/blockruns/<corner>/params`` (every block on transistors,
-schematic), copied to ``build/model-dev/<corner>/params_snapshot``. Because of the channel's
-open end (see Signal path) we ran each corner a second time with ``channel.txt`` replaced by the
-block runs' ``channel_matched.txt`` (``build/model-dev/<corner>/params_matched``). Training runs
-at the corner's own temperature with a span of 65,536 words.
-
-With the matched pulse:
+Every figure here is a model figure from CI's ``signoff run`` (bench ``model``, run folder
+``build/signoff/quillane/spec/model/<corner>``), with seed 1, the clock phase of 10 ps in
+``benches/clock_phase.txt`` and the parameters from that run's own block runs (every block on
+transistors, schematic).
 
 =================================  ==============  ==============  ==============
 Figure                             typical         slow            fast
 =================================  ==============  ==============  ==============
-model_offset_mv                    9.4409          11.7820         8.0903
+model_offset_mv                    9.4409          11.782          8.0903
 model_noise_mv_rms                 1.4958          1.4049          1.6095
-model_jitter_ps_rms                0.4284          0.4276          0.4277
+model_jitter_ps_rms                0.4276          0.4276          0.4277
 model_window_mv                    1.2595          1.2981          1.2401
 ramp_log10_ber                     -300 (floor)    -300 (floor)    -300 (floor)
-ramp_margin_ui                     0.3047          0.2687          0.3437
-ramp_cold_frozen_margin_ui         0.3047          0.2685          0.3501
-ramp_hot_adapting_margin_ui        0.3047          0.2685          0.3501
-ramp_hot_frozen_margin_ui          0.3047          0.2685          0.3836
-ramp_cold_dither_cost_ui           0.0000          -0.0000         -0.0001
-ramp_hot_dither_cost_ui            0.0000          0.0000          0.0335
-ramp_cold_dither_spread_ui         0.0316          0.0188          0.0542
+ramp_margin_ui                     0.345           0.3342          0.3175
+ramp_cold_frozen_margin_ui         0.3746          0.3486          0.3503
+ramp_hot_adapting_margin_ui        0.3443          0.3342          0.3165
+ramp_hot_frozen_margin_ui          0.3746          0.3486          0.3503
+ramp_cold_dither_cost_ui           0               0.0269          0
+ramp_hot_dither_cost_ui            0.035           0.0143          0
 ramp_decision_errors               0 of 2.2e7      0 of 2.2e7      0 of 2.2e7
-ramp_bits_per_second               1.49e7          1.35e7          1.23e7
-train_boost, train_threshold       13, 40          12, 32          14, 43
-model_eye_height_mv (trained)      453.7           406.4           488.0
-model_eye_width_ui (trained)       0.909           0.880           0.936
-model_mean_one_mv (trained)        246.0           216.5           251.3
-model_sampling_less_centre_ps      -2.4            -6.2            1.1
+boost_from_best_codes              0               1               1
 =================================  ==============  ==============  ==============
 
-Every ramp reaches LOCKED and boost moves by at most two codes over the whole ramp (12 to 13 at
-typical, 11 to 12 at slow, 12 to 14 at fast). The least margin falls at 85 C except in the fast
-cold-start ramp, where a visit to code 12 near -17 C sets it. At fast the hot start locks at
-code 14 and the dither visits 13, which costs 0.0335 UI at 85 C. The small negative dither costs
-are the margin search's own resolution.
+Every ramp reaches LOCKED and holds it. The dither costs are the least margin with boost frozen
+less the least margin with boost adapting, so the dither of the sign-sign loop costs at most
+0.035 UI. The estimate stays below the printed floor of 1e-300 over every ramp. At slow and
+85 C, the eye row's own condition, the least margin is 0.334 UI against the 0.15 UI row.
 
-With the block runs' own folders (the open-end pulse) the eye closes and the figures fail:
+.. image:: plots/training_slow.png
 
-===========================================  =====================  =====================  =====================
-Figure                                       typical                slow                   fast
-===========================================  =====================  =====================  =====================
-cold-start ramps                             FAILED, check tries    FAILED, check tries    LOCKED, log10 -1.98
-hot-start ramps                              LOCKED, log10 -1.80    LOCKED, log10 -2.10    FAILED, check tries
-ramp_log10_ber, ramp_margin_ui               0, -0.5 (fail)         0, -0.5 (fail)         -1.98, -1.0 (fail)
-trained eye, mV by UI                        58.8 by 0.412          71.7 by 0.317          67.5 by 0.561
-===========================================  =====================  =====================  =====================
+.. image:: plots/margin_slow.png
 
-A phase scan of the cold-start adapting ramp over the three matched folders gave a least margin
-of 0.2036, 0.2426, 0.2687, 0.3085 and 0.3165 UI at 0, 2.5, 5, 7.5 and 10 ps. At 12.5 and 15 ps
-the slow corner's cold start ended in FAILED (threshold time-out) at -25 C with an open eye
-(0.38 UI of margin at code 8): all of its +1 bits sit within 6 mV of the compression's limit
-near 288 mV, and the threshold's dither, which ran over codes 40 to 45, never stayed within
-two codes of one centre for the settle span.
+The plots come from ``make plots`` (run ``build/plots/model``, slow, the same parameters). The
+training trace shows the cold start: reset, DETECT and THRESHOLD within a few thousand words,
+LOCKED with boost at 10 to 11, and the threshold following the +1 level down as the board
+warms. Boost moves by one code over the whole ramp at slow, since rsil's temperature
+coefficient raises the CTLE's peaking as the channel's loss rises.
 
-The bits per second include training. The block runs' folders run slower because their
-closed eyes make nearly every decision draw noise and their training runs through the check
-tries. On the synthetic test set, whose figures test the model and say nothing about the
-design, the cold-start ramp gave a least margin of 0.3367 UI at 56 ps and the four ramps ran
-at 1.68e7 bits per second.
+Speed of these runs
+~~~~~~~~~~~~~~~~~~~
+
+With the logic in the loop the four ramps ran at 1.37e7, 1.54e7 and 1.66e7 bits per second at
+typical, slow and fast (``quillane-model ramps`` on ``build/lane02/spec/lane/<corner>/params``,
+one thread of an idle 2.0 GHz Xeon, training included). Under CI's load, with every core
+busy, the same runs gave 0.88e7 to 1.39e7.
+
+The phase scan that chose 10 ps (``make phase`` on the same parameter folders) is recorded in
+``benches/clock_phase.txt``. Its least margin over the three corners is 0.3175 UI there, and
+it stays above 0.15 UI from about -4 ps to 22.5 ps.
