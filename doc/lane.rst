@@ -185,37 +185,43 @@ tool.
 Results
 -------
 
-Every leaf block is on transistors in these runs (schematic). Typical is ``make lane``
-(``build/lane/typical``), slow and fast are ``signoff sim signoff/quillane.toml lane --corner
-slow`` and ``--corner fast`` (``build/lane/slow`` and ``build/lane/fast``), each with the
-bench's codes for its corner.
+Every leaf block is on transistors in these runs (schematic). The figures come from CI's
+``signoff run`` on a clean clone (run folder ``build/signoff/quillane/spec/lane/<corner>``),
+each corner with the codes that training on the model chose there. The validation runs in
+``build/lane02`` gave the same figures.
 
-=====================  ===========  ===========  ===========
-Figure                 typical      slow         fast
-=====================  ===========  ===========  ===========
-errors                 0            0            0
-bits_compared          236          236          236
-errors_tspc            0            0            0
-eye_height_mv          438.9        368.8        496.0
-eye_width_ui           0.842        0.810        0.841
-energy_pj_per_bit      7.55         6.89         8.22
-pad_mean_mv            1.84         1.91         1.76
-bias_settle_ns         12.57        15.22        11.67
-cpu_seconds            1326         1293         1544
-=====================  ===========  ===========  ===========
+=============================  ===========  ===========  ===========
+Figure                         typical      slow         fast
+=============================  ===========  ===========  ===========
+boost, threshold (trained)     12, 41       10, 34       14, 43
+errors                         0            0            0
+bits_compared                  236          236          236
+errors_tspc                    0            0            0
+eye_height_mv                  466.9        400.3        496.3
+eye_width_ui                   0.813        0.805        0.840
+model_height_error_pct         1.11         1.79         1.69
+model_width_error_pct          12.94        12.15        11.44
+mean_one_mv                    265.3        232.4        267.6
+model_mean_one_mv              251.6        227.5        251.1
+sampling_less_centre_ps        -1.08        -4.38        2.67
+model_sampling_less_centre_ps  1.07         -3.57        6.12
+energy_pj_per_bit              7.56         6.89         8.22
+pad_mean_mv                    1.84         1.91         1.76
+bias_settle_ns                 12.56        15.22        11.67
+cpu_seconds                    2525         2651         3256
+=============================  ===========  ===========  ===========
 
 The bits compared are 224 at the sixteen streams (14 words) and 12 at stream 0's TSPC
 outputs. None of this is an error rate: ngspice's devices add no noise in a transient, and
-236 bits say nothing about rates below about 1e-2. At typical the lane draws 119.7 mW from the
-supplies over the compared words (iref included), the tspc_demux_1to4 71.4 uW and the
-tspc_flop 12.0 uW, which gives the 7.55 pJ/bit by the rule above. The clock-buffer crossings
-fall 5.1 ps ahead of the eye centre, and the streams are read 2.3 ns after their bits cross
-the slicer input. The bias_tail line settles at 9.7 ns and bias_cmos at 12.6 ns, so bias_cmos
-sets the figure at typical.
+236 bits say nothing about rates below about 1e-2. The sampling instants of lane and model
+agree, but the model's eye opens earlier on its left side, so ``sampling_error_ps`` misses the
+2 ps of the row ``sampling_match`` at typical and fast
+(``design_notes/lane-sampling-instant.rst``).
 
-The CPU time is the whole bench: about 20 ns of power-up with the clock still, 21.9 ns with
-the clock running, and the short TSPC power deck. The three corners ran side by side on one
-thread each.
+The CPU time is the whole bench: the block runs (about 900 to 1300 CPU s), training, about
+20 ns of power-up with the clock still, 21.9 ns with the clock running, and the short TSPC
+power deck. The three corners ran side by side on one thread each, with the model benches
+beside them.
 
 .. image:: plots/eye_typical.png
 
