@@ -34,6 +34,11 @@ def test_read_figures_known_and_damaged():
     with pytest.raises(model_bench.BenchError):
         model_bench.read_figures("ramp_margin_ui = nan\n", ["ramp_margin_ui"])
 
+    # a figure no row reads may be missing from a failed ramp, and is dropped, not passed
+    figures = model_bench.read_figures("ramp_margin_ui = -0.5\nramp_cold_dither_cost_ui = nan\n",
+                                       ["ramp_margin_ui"])
+    assert figures == {"ramp_margin_ui": -0.5}
+
 
 def test_settled_codes_sum_words_per_boost():
     rows = model_bench.visited_codes(TRAINED)

@@ -40,7 +40,9 @@ def read_phase(path=PHASE_FILE):
 
 
 def read_figures(text, needed):
-    """Every 'name = value' line of a model printout; comment lines pass through."""
+    """Every 'name = value' line of a model printout; comment lines pass through. A figure that
+    is not a number is dropped with a note, since a ramp that never locks has no dither cost,
+    but a needed figure must be a number."""
     figures = {}
     for line in text.splitlines():
         line = line.strip()
@@ -51,7 +53,10 @@ def read_figures(text, needed):
             raise BenchError(f"unreadable line: {line!r}")
         value = float(match.group(2))
         if not math.isfinite(value):
-            raise BenchError(f"{match.group(1)} = {match.group(2)} is not a number")
+            if match.group(1) in needed:
+                raise BenchError(f"{match.group(1)} = {match.group(2)} is not a number")
+            print(f"# {match.group(1)} = {match.group(2)}, not printed as a figure", file=sys.stderr)
+            continue
         figures[match.group(1)] = value
     missing = [name for name in needed if name not in figures]
     if missing:
