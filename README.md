@@ -156,7 +156,17 @@ from if its run is missing), and `make tables` sweeps the device tables again.
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice,
 CMake, a C++17 compiler, Verilator, Icarus Verilog and Yosys. Only `SIGNOFF PASS` on the last
 line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
-`signoff/pending`, and this tree ends there today. The kit is IHP SG13G2 under `$PDK_ROOT`.
+`signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT`.
+
+The last whole run of `.ci/run` on a clean clone (commit ddadebc, CI=true and an empty HOME,
+about 66 minutes) ended `SIGNOFF FAIL`. Every row that failed was on `signoff/pending` and the
+lock passed, but the faults check counted the planted fault `dac_reference` as a crash of the
+model bench, which refused a `nan` that a failed ramp prints for its dither cost
+(`doc/design_notes/model-failed-ramp-figures.rst`). The bench is mended since. A partial rerun
+of the faults check on a clean clone of the mended tree was stopped before it ended: in it the
+fault gave `ramp_margin_ui = -0.5` at typical, and at slow the block runs of the faulty circuit
+stopped in a timing transient ("timestep too small"). The whole run has not been repeated on
+the mended tree, so this tree is not shown to end at `SIGNOFF OPEN`.
 
 ## Layout of the tree
 
