@@ -425,6 +425,7 @@ def test_run_deck_passes_a_clean_log(tmp_path):
     ("doAnalyses: TRAN:  Timestep too small; time = 7.2e-11", 0, block_runs.TimestepError),
     ("all fine", 1, BlockRunError),
     ("Warning : Nodeset on non-existent node - xq.t, ignored", 0, BlockRunError),
+    ("Error: Transient op failed, timestep too small", 0, block_runs.OperatingPointError),
 ])
 def test_run_deck_refuses_failures(tmp_path, text, status, kind):
     environment = fake_ngspice(tmp_path, text, status)
@@ -443,3 +444,52 @@ def test_transient_retries_a_collapsed_step_once(tmp_path):
     with pytest.raises(block_runs.TimestepError):
         block_runs.run_transient(tmp_path / "run", "deck", maker, environment, None)
     assert limits == [10e-12, 2e-12]
+
+
+def test_an_operating_point_failure_is_not_a_collapsed_step(tmp_path):
+    environment = fake_ngspice(tmp_path, "Error: Transient op failed, timestep too small")
+    with pytest.raises(block_runs.OperatingPointError) as caught:
+        block_runs.run_deck(tmp_path / "run", "deck", "* deck\n", environment)
+    assert not isinstance(caught.value, block_runs.TimestepError)
+
+
+def test_without_hints_drops_only_nodesets():
+    deck = "* deck\n.nodeset v(a)=1\nr1 a 0 1k\n  .NODESET v(b)=2\n.end\n"
+    assert block_runs.without_hints(deck) == "* deck\nr1 a 0 1k\n.end\n"
+
+
+def hinted_failure(tmp_path):
+    """A fake ngspice whose operating point fails only while the deck has a .nodeset line."""
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nif grep -qi nodeset \"$2\"; then echo 'Error: Transient op failed, "
+                      "timestep too small'; else echo 'Note: done'; fi\n")
+    script.chmod(0o755)
+    return {"PATH": f"{folder}:/usr/bin:/bin"}
+
+
+def test_started_run_retries_without_hints(tmp_path):
+    environment = hinted_failure(tmp_path)
+    deck = "* deck\n.nodeset v(bias_tail)=1.1\n.end\n"
+    block_runs.run_started(tmp_path / "run", "deck", deck, environment)
+    assert (tmp_path / "run" / "deck.sp").read_text() == "* deck\n.end\n"
+
+
+def test_started_run_without_hints_to_drop_fails(tmp_path):
+    environment = fake_ngspice(tmp_path, "Error: Transient op failed, timestep too small")
+    with pytest.raises(block_runs.OperatingPointError):
+        block_runs.run_started(tmp_path / "run", "deck", "* deck\n.end\n", environment)
+
+
+def test_transient_takes_a_failed_operating_point_to_the_hint_retry(tmp_path):
+    environment = hinted_failure(tmp_path)
+    limits = []
+
+    def maker(limit=10e-12):
+        limits.append(limit)
+        return "* deck\n.nodeset v(bias_tail)=1.1\n.end\n"
+
+    block_runs.run_transient(tmp_path / "run", "deck", maker, environment, None)
+    assert limits == [10e-12]
+    assert ".nodeset" not in (tmp_path / "run" / "deck.sp").read_text()

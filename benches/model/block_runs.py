@@ -514,6 +514,15 @@ class TimestepError(BlockRunError):
     pass
 
 
+class OperatingPointError(BlockRunError):
+    pass
+
+
+# ngspice's words when an operating point, alone or before a transient, does not converge
+OPERATING_POINT_FAILED = re.compile(
+    r"transient op failed|operating point could not be simulated|dc solution failed|no convergence in dc", re.I)
+
+
 def run_deck(folder, name, deck, environment, init=None):
     """Run one deck in a fresh folder; returns the CPU seconds that ngspice took."""
     if folder.exists():
@@ -534,24 +543,55 @@ def run_deck(folder, name, deck, environment, init=None):
     if process.returncode != 0 or found:
         reason = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() if found else \
             f"exit status {process.returncode}"
-        kind = TimestepError if "timestep too small" in reason.lower() else BlockRunError
+        if OPERATING_POINT_FAILED.search(text):
+            kind = OperatingPointError
+        elif "timestep too small" in reason.lower():
+            kind = TimestepError
+        else:
+            kind = BlockRunError
         error = kind(f"ngspice failed on {folder / name}.sp: {reason}")
         error.cpu = cpu
         raise error
     return cpu
 
 
+def without_hints(deck):
+    """The deck with its .nodeset lines taken out."""
+    return "".join(line for line in deck.splitlines(keepends=True)
+                   if not line.lstrip().lower().startswith(".nodeset"))
+
+
+def run_started(folder, name, deck, environment, init=None):
+    """Run a deck, and once more without its .nodeset start hints if the operating point fails.
+
+    The hints keep the solver off a false solution with bias_tail far from its level, but the
+    kit's OSDI models limit no Newton step, and from a hinted start the first iterations can run
+    into a NaN at some corners (doc/design_notes/model-operating-point-hints.rst). Without the
+    hints ngspice's gmin stepping starts from zero instead; the measurements that follow refuse
+    a deck whose clocks or outputs do not behave, so a false solution fails there.
+    """
+    try:
+        return run_deck(folder, name, deck, environment, init)
+    except OperatingPointError as error:
+        plain = without_hints(deck)
+        if plain == deck:
+            raise
+        print(f"# {error}; again without the .nodeset start hints", file=sys.stderr)
+        return error.cpu + run_deck(folder, name, plain, environment, init)
+
+
 def run_transient(folder, name, maker, environment, init, fallback=2e-12):
     """Run a transient deck, and once more with a tighter step limit if the solver's step collapses.
 
     At some corners and seeds a clock edge collapses the step in a clock follower; a tighter
-    limit carries it through at two to three times the CPU.
+    limit carries it through at two to three times the CPU. A failed operating point is not a
+    collapsed step, and goes to run_started's retry instead.
     """
     try:
-        return run_deck(folder, name, maker(), environment, init)
+        return run_started(folder, name, maker(), environment, init)
     except TimestepError as error:
         print(f"# {error}; again with a {fallback * 1e12:g} ps step limit", file=sys.stderr)
-        return error.cpu + run_deck(folder, name, maker(limit=fallback), environment, init)
+        return error.cpu + run_started(folder, name, maker(limit=fallback), environment, init)
 
 
 # Reading ngspice output
@@ -1041,7 +1081,7 @@ def thermal_rises(work, netlist, environment, init):
 
     def one(name):
         folder = work / f"thermal_{name}"
-        cpu = run_deck(folder, "thermal", thermal_deck(circuits[name]), environment, init)
+        cpu = run_started(folder, "thermal", thermal_deck(circuits[name]), environment, init)
         return parse_rises(folder / "rises.txt"), cpu
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
@@ -1056,15 +1096,15 @@ def run_job(job, work, netlist, environment, init, rises):
     folder = work / "_".join(str(part).replace("-", "m") for part in job)
     header = work / "header.spice"
     if kind == "channel":
-        cpu = run_deck(folder, "channel", channel_deck(), environment, init)
+        cpu = run_started(folder, "channel", channel_deck(), environment, init)
         return parse_channel(folder), cpu
     if kind in ("front_end", "noise", "clock_noise"):
         path = work / f"header_{FRONT_END_TEMPS[job[1]]}.spice" if kind == "front_end" else header
         if kind == "front_end":
-            cpu = run_deck(folder, kind, front_end_deck(path, netlist, job[1], rises["front_end"]), environment, init)
+            cpu = run_started(folder, kind, front_end_deck(path, netlist, job[1], rises["front_end"]), environment, init)
             return parse_front_end(folder), cpu
         maker, parser = (noise_deck, parse_noise) if kind == "noise" else (clock_noise_deck, parse_clock_noise)
-        cpu = run_deck(folder, kind, maker(path, netlist, rises["front_end" if kind == "noise" else "clock"]),
+        cpu = run_started(folder, kind, maker(path, netlist, rises["front_end" if kind == "noise" else "clock"]),
                        environment, init)
         return parser(folder), cpu
     if kind == "timing":
@@ -1080,7 +1120,7 @@ def run_job(job, work, netlist, environment, init, rises):
         return parse_offset(folder), cpu
     if kind != "threshold":
         raise BlockRunError(f"unknown run {job}")
-    cpu = run_deck(folder, kind, threshold_deck(header, netlist), environment, init)
+    cpu = run_started(folder, kind, threshold_deck(header, netlist), environment, init)
     return parse_threshold(folder), cpu
 
 
