@@ -99,6 +99,14 @@ def ft_from_h21(freq, h21, slope_limit=-0.98):
     return freq[k] * magnitude[k]
 
 
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -108,6 +116,8 @@ def read_wrdata(path, columns):
     if len(lines) < 2:
         raise ExtractionError(f"{path} holds no data")
     names = lines[0].split()
+    if all(is_number(name) for name in names):
+        raise ExtractionError(f"{path} has no header line of vector names")
     if len(names) != columns:
         raise ExtractionError(f"{path} has {len(names)} columns, expected {columns}")
     try:

@@ -148,6 +148,7 @@ def test_wrdata_missing_raises(tmp_path):
     [" frequency h21 h21", " 1.0e7 5.0e2 -3.0e1", " 2.0e7 inf -6.0e1"],
     [" frequency h21 h21", " 1.0e7 5.0e2 -3.0e1 7.0", " 2.0e7 4.9e2 -6.0e1"],
     [" frequency h21", " 1.0e7 5.0e2"],
+    [" 1.0e7 5.0e2 -3.0e1", " 2.0e7 4.9e2 -6.0e1", " 3.0e7 4.8e2 -9.0e1"],
 ])
 def test_wrdata_garbled_raises(tmp_path, lines):
     path = write_lines(tmp_path / "bad.dat", lines)
