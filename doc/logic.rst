@@ -97,22 +97,22 @@ and never during training. Clearing enable holds the sequencer in RESET, and wri
 sends it back to RESET for one word.
 
 A loop has settled once its code has stayed within a band for 64 full steps' worth of votes
-(64 times 2^shift). For the threshold the band is any five adjacent codes, plus or minus 2 codes around
-some centre. Its window keeps the lowest and highest code since it began, and restarts at the
-current code when they lie more than four codes apart. For boost the band is plus or minus 1
-code around the window's centre, and when the code leaves it the window restarts with the
-current code as its centre. At the reset shifts this is 512 votes (about 128 words) for the
+(64 times 2^shift). For the threshold the band is any five adjacent codes, plus or minus 2 codes
+around some centre, and for boost any three adjacent codes. Each window keeps the lowest and
+highest code since it began, and restarts at the current code when they lie further apart than
+the band allows. At the reset shifts this is 512 votes (about 128 words) for the
 threshold and 4,096 votes (about 1,024 words) for boost. We count votes, not steps, because a
 loop can settle without moving. With a clean PRBS7 pattern and a large post-cursor, the
 threshold sits between the two groups of +1 levels, where the votes of a pattern period cancel
 exactly and the accumulator never reaches a step. A boost pushed against code 0 or 15 also
 settles, since an end code can be the best one.
 
-The threshold band is not tied to a centre because about four words of votes are in flight when
-the code steps. Where the front end compresses every +1 bit to nearly one level, all votes have
-one sign until the code crosses that level, so the code swings over about four codes. A window
-centred on the code that left it would restart on every swing (design note
-logic-threshold-settle).
+The bands are not tied to a centre because about four words of votes are in flight when the
+code steps. Where the front end compresses every +1 bit to nearly one level, all threshold votes
+have one sign until the code crosses that level, so the code swings over about four codes. A
+window centred on the code that left it would restart on every swing (design note
+logic-threshold-settle). A boost dither over three codes would do the same if the window
+happened to start at one end of it.
 
 In CHECK an errored word restarts the 4,096-word window. It costs a try only if the last failed
 try was at least four words earlier, because a bit error in the last seven bits of a word marks

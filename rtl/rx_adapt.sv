@@ -193,16 +193,19 @@ module rx_adapt (
     logic [5:0]  threshold_low_next;
     logic [5:0]  threshold_high_next;
     logic [21:0] threshold_votes;
-    logic [3:0]  boost_centre;
+    logic [3:0]  boost_low;
+    logic [3:0]  boost_high;
+    logic [3:0]  boost_low_next;
+    logic [3:0]  boost_high_next;
     logic [21:0] boost_votes;
-    logic [3:0]  boost_offset;
 
     assign threshold_low_next  = (threshold < threshold_low) ? threshold : threshold_low;
     assign threshold_high_next = (threshold > threshold_high) ? threshold : threshold_high;
-    assign boost_offset = (boost > boost_centre) ? boost - boost_centre : boost_centre - boost;
+    assign boost_low_next  = (boost < boost_low) ? boost : boost_low;
+    assign boost_high_next = (boost > boost_high) ? boost : boost_high;
 
-    // The threshold window keeps the lowest and highest code since it began, and restarts only
-    // when they lie more than 2 * THRESHOLD_DITHER apart. About four words of votes are in flight
+    // Each window keeps the lowest and highest code since it began, and restarts only when they
+    // lie more than twice the loop's dither apart. About four words of votes are in flight
     // when the code steps, so where the +1 levels are compressed and every vote has one sign, the
     // code swings about two codes past the level each way. A window centred on the code that
     // leaves it would restart on every swing.
@@ -228,16 +231,22 @@ module rx_adapt (
 
     always_ff @(posedge word_clk or posedge word_reset)
         if (word_reset) begin
-            boost_centre <= '0;
-            boost_votes  <= '0;
+            boost_low   <= '0;
+            boost_high  <= '0;
+            boost_votes <= '0;
         end else if (load_start || !boost_run) begin
-            boost_centre <= boost;
-            boost_votes  <= '0;
-        end else if (boost_offset > 4'(BOOST_DITHER)) begin
-            boost_centre <= boost;
-            boost_votes  <= '0;
-        end else if (!boost_settled) begin
-            boost_votes <= boost_votes + 22'(voted);
+            boost_low   <= load_start ? boost_start : boost;
+            boost_high  <= load_start ? boost_start : boost;
+            boost_votes <= '0;
+        end else if (boost_high_next - boost_low_next > 4'(2 * BOOST_DITHER)) begin
+            boost_low   <= boost;
+            boost_high  <= boost;
+            boost_votes <= '0;
+        end else begin
+            boost_low  <= boost_low_next;
+            boost_high <= boost_high_next;
+            if (!boost_settled)
+                boost_votes <= boost_votes + 22'(voted);
         end
 
     // threshold against an end

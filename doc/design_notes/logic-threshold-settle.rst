@@ -32,7 +32,8 @@ Fix
 The threshold window now keeps the lowest and highest code since it began. It restarts at the
 current code only when they lie more than four codes apart, so a loop whose codes fit within
 plus or minus 2 codes of any centre settles after 64 full steps' worth of votes, as the
-architecture states. The boost window keeps its centre rule.
+architecture states. The boost window had the same centre rule, so it now keeps its extremes
+too and restarts when they lie more than two codes apart.
 
 We also tried narrowing the swing by dropping the votes of five words after every threshold
 move, without and with the new window. The threshold then dithered over two codes and slow
@@ -66,3 +67,9 @@ reaches code 10 while still at -25 C. The best phase stays at 10 ps (0.3175 UI a
 THRESHOLD after 156 words and locks after 5,500 to 7,500 words. The logic bench gives 0 failures
 in 11 cases, and the word clock's longest internal path arrives at 4.8 ns at the slow Liberty,
 as before.
+
+With the boost window changed in the same way, the phase scan on the same block-run folders
+(model, build/phase of each corner, ``choose_phase.py --reuse``) still chose 10 ps with a least
+margin of 0.3175 UI. Most phases moved by under 0.001 UI and the largest change was 0.027 UI
+(slow at 15 ps, up). The settled boost lay within one code of the widest model eye at -25, 25
+and 85 C at every corner, and the logic bench gave 0 failures in 11 cases.
