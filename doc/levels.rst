@@ -28,7 +28,9 @@ CML data and clock between blocks  referenced to vcc, 300 mV single-ended swing 
                                    low at vcc - 0.3 V), common mode vcc - 0.15 V, 600 mVppd
 Clock pairs inside a latch         one Vbe lower, through emitter followers inside the block
                                    that uses the clock
-Pad common mode (vtcm)             vcc - 0.5 V, made inside input_termination
+Pad common mode (vtcm)             0.8 vcc from a divider inside input_termination (vcc - 0.5 V
+                                   at 2.5 V), pulled about 15 mV lower by the CTLE's base
+                                   currents through its 3 kohm at typical
 CTLE stage input and output        common mode vcc - 0.5 V, so both stages are the same cell
 Slicer bank input                  the CTLE output, common mode vcc - 0.5 V
 Codes boost0..3, threshold0..5     vdd levels, static between updates; a block whose switches
