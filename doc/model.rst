@@ -22,16 +22,19 @@ A = 0.8 V / (1 + alpha), so a transition bit reaches 0.8 V. These are the lane b
 levels. Bit k's boundary ramp (25 ps, linear) is centred on k UI.
 
 The channel is held as FIR states at -25, -15 ... 85 C, one pulse response per state from
-``channel.txt``: twice the far end's voltage into 50 ohm per side for a 1 V EMF pulse one UI
-long, which is the EMF of a 50 ohm source seen by the receiver, sampled at
-UI/32 from the start of its leading ramp. At a temperature T between states T_i and T_(i+1)
-the pulse is
+``channel.txt``: the differential voltage at the pads for a 1 V EMF pulse one UI long, sent
+from 50 ohm per side through the trace and the board coupling into the receiver (termination,
+CTLE at code 8 and the slicer bank), sampled at UI/32 from the start of its leading ramp. The
+block run sends 50 mV and scales the result, so the pads stay linear. The pads' impedance moves
+by under 1.5 ohm over the boost codes, so one code serves every code. At a temperature T
+between states T_i and T_(i+1) the pulse is
 
     c(T) = (1 - w) c_i + w c_(i+1),  w = (T - T_i) / (T_(i+1) - T_i)
 
 so the output moves continuously with T and equals each state at its own temperature.
 
-The front end is one AC response per boost code at -25, 25 and 85 C, on a uniform grid of
+The front end is one AC response per boost code at -25, 25 and 85 C, from the pads'
+differential voltage to the slicer input, on a uniform grid of
 df = 1 / (2048 UI/32). We turn each into 2048 taps at UI/32 with our own inverse real DFT:
 
     g[n] = (1/N) [ Re H_0 + sum_(k=1)^(K-1) 2 Re(H_k e^(j 2 pi k n / N)) ],  N = 2048
@@ -43,24 +46,29 @@ of -25, 25 and 85 C, and the cascade p_(i,code) = c_i * g(T_i, code) is one puls
 code, computed when first used. Both ends of a pulse are trimmed where its samples lie below
 1e-7 of its peak.
 
-The transistor CTLE limits near +-290 mV, so the linear cascade is followed by a static
-compression per code and temperature (a Wiener model). ``compression_*.txt`` gives the linear
-prediction x (the small-signal DC gain times the EMF) against the slicer input y from a DC
-sweep on transistors. We read y = f(x) piecewise linearly between the points and along the end
-segments beyond them, and mix the curves of the two nearest block temperatures linearly. The
-slicer input is then
+The transistor CTLE limits near +-265 mV. Its first stage limits ahead of its own dynamics,
+so the front end is that stage's static DC transfer on the pads' voltage, the linear response
+and a static compression of the result. ``stage1_compression_*.txt`` gives h, the first stage's
+DC transfer over its small-signal gain G1 (the middle node between the stages over G1, against
+the pads' voltage). ``compression_*.txt`` gives f, the slicer input against G times the middle
+node over G1, with G the front end's small-signal gain. Both come from one DC sweep on
+transistors, are read piecewise linearly between the points and along the end segments beyond
+them, and mix the curves of the two nearest block temperatures linearly. The slicer input is
+then
 
-    y(t) = f_(T,code)( sum_k v[k] p_(T,code)(t - k UI + 12.5 ps) )
+    y(t) = f_(T,code)( sum_m g_(T,code)(m) h_(T,code)( pad(t - m UI/32) ) )
+    pad(t) = sum_k v[k] c_T(t - k UI + 12.5 ps)
 
-where p_(T,code) mixes the two nearest states' cascades as the channel does. The programs print
-the largest mismatch between the front end's lowest AC point and the compression's gain, since
-the compression follows the linear part only if they agree.
+Without the first stage's compression this is the linear cascade p = c * g followed by f, and
+the programs print the largest mismatch between the front end's lowest AC point and f's gain,
+since f follows the linear part only if they agree.
 
-Note that the cascade puts the channel's pulse in front of a front end measured from a 50
-ohm-per-side source, so the pulse must be the EMF of such a source. The open-circuit voltage
-at the far end is not: the open end's reflection returns about 27 UI after the cursor and the
-model's eye at typical closes (``doc/design_notes/model-channel-open-end.rst``), so the block
-runs write twice the voltage into 50 ohm per side.
+Because h acts before g, the slicer input is no sum of pulses. For each channel state and code
+the model computes one PRBS7 period of its argument on the UI/32 grid: the pads' voltage of
+the repeated pattern, h at the state's temperature, and the circular convolution with g at that
+temperature. Every window and eye is read from these periods, mixed between the two nearest
+states as the channel is. ``doc/design_notes/lane-sampling-instant.rst`` gives the comparison
+with transistors that chose this form.
 
 Sampling and the logic
 ----------------------
@@ -123,10 +131,10 @@ UI if none does). The bit association stays that of the instant while the phase 
 search walks out in steps of UI/64 from the instant (or from the crossings found last at the
 same code) and bisects the last step seven times.
 
-A window's y_k at any phase comes from windows on the pulse's own UI/32 grid, built once per
-channel state, code and grid point and kept. The pulse is linear between its samples, so the
-window at any phase and temperature is exact as the linear interpolation between the grid
-windows of the two nearest states, and the slope is their difference over one grid step.
+A window's y_k at any phase comes from windows on the UI/32 grid of the state's period, built
+once per channel state, code and grid point and kept. The window at any phase and temperature
+is the linear interpolation between the grid windows of the two nearest states and grid points,
+and the slope is their difference over one grid step.
 
 We use the fact that the pattern repeats while the codes and the temperature are nearly
 constant: a window's figures depend only on its boost code and temperature, and they are
@@ -234,20 +242,24 @@ Tests
 ``ctest`` in the build folder runs the known answers: the inverse DFT against a whole-sample
 delay and an 8 GHz RC pole, the channel states' interpolation (the midpoint is the mean and
 nothing jumps at a state), the compression table and its mixing between temperatures, the
-window of a pulse with a pre-cursor, the transmitter's levels, the mapping of contract bits onto
+window of a pulse with a pre-cursor, the same windows from a state's period with the first
+stage at y = x, a first stage that clips the pads at 0.5 V ahead of the front end's gain, the
+eye layout of a period, the transmitter's levels, the mapping of contract bits onto
 rx_logic's ports with unequal patterns, and the error-rate cases: a wrong-sign bit in a PRBS7
 period (at least 1/127), an offset of half the eye height on each sign (0.5 at the decision),
 a margin that turns negative as the eye moves off the phase, sigma from noise, jitter and both
 (a factor of 2 fails), and the worse offset sign in both orders. The readers must throw on a
-missing folder and on garbled, short, repeated and unknown records of every file. With the logic
+missing folder, a missing first-stage file and on garbled, short, repeated and unknown records
+of every file. With the logic
 in the loop, the lane must lock on the synthetic set, put out words that follow the PRBS7
 recurrence, hold a frozen boost, and print failing figures for a lane without signal.
 
 The synthetic parameter set in ``tests/cases/model/synthetic`` comes from
 ``tests/cases/model/make_params.py``: a causal lossy line with a skin term and one pole (12.3
 to 16 dB at 8 GHz over temperature), a front end with one zero and three poles whose peaking
-rises by 0.8 dB a code, a tanh compression near 290 mV and a plain sampler. Its figures test the
-model and say nothing about the design.
+rises by 0.8 dB a code, a tanh compression near 290 mV and a plain sampler. Its first stage
+passes the pads' voltage unchanged (``tests/cases/model/make_stage1.py``). Its figures test
+the model and say nothing about the design.
 
 Results
 -------
@@ -255,7 +267,10 @@ Results
 Every figure here is a model figure from CI's ``signoff run`` (bench ``model``, run folder
 ``build/signoff/quillane/spec/model/<corner>``), with seed 1, the clock phase of 10 ps in
 ``benches/clock_phase.txt`` and the parameters from that run's own block runs (every block on
-transistors, schematic).
+transistors, schematic). They were taken before the channel at the pads and the first stage's
+compression came in, and have not been run again since. On the lane02 corners the changed
+model's least margins are 0.242, 0.242 and 0.262 UI at typical, slow and fast
+(``doc/design_notes/lane-sampling-instant.rst``).
 
 =================================  ==============  ==============  ==============
 Figure                             typical         slow            fast

@@ -493,3 +493,75 @@ def test_transient_takes_a_failed_operating_point_to_the_hint_retry(tmp_path):
     block_runs.run_transient(tmp_path / "run", "deck", maker, environment, None)
     assert limits == [10e-12]
     assert ".nodeset" not in (tmp_path / "run" / "deck.sp").read_text()
+
+
+# Channel at the pads and the first stage's compression
+
+def test_receiver_channel_deck_drives_the_pads_through_the_trace():
+    deck = block_runs.receiver_channel_deck(Path("h.spice"), Path("c.spice"), 35, [("xctle.xstage1.xpair_p.t", 1.5)])
+    assert "xtrace_p near_p board_p channel_trace" in deck
+    assert "ccouple_n board_n pad_n 100n" in deck
+    assert "xtermination pad_p pad_n vcc 0 input_termination" in deck
+    assert ".param code=8" in deck
+    assert "vdrive" not in deck
+    assert "rsource_p emf_p near_p 50" in deck
+    assert "/ 0.05" in deck and "pwl(0.000000e+00 0 2.500000e-11 0.025" in deck
+    assert "vthermal0 xctle.xstage1.xpair_p.t 0 dc 1.5" in deck
+
+
+def test_receiver_channel_on_the_grid(tmp_path):
+    points = 6
+    with open(tmp_path / "receiver_channel", "w") as handle:
+        handle.write(" time pulse\n")
+        for n in range(points):
+            handle.write(f" {n * block_runs.STEP:.9e} {0.1 * n:.6e}\n")
+    assert block_runs.parse_receiver_channel(tmp_path, points=points)[3] == pytest.approx(0.3)
+    with pytest.raises(BlockRunError, match="grid"):
+        block_runs.parse_receiver_channel(tmp_path, points=points + 1)
+    with pytest.raises(BlockRunError):
+        block_runs.parse_receiver_channel(tmp_path / "missing", points=points)
+
+
+def test_pad_front_end_files(tmp_path):
+    points = 5
+    top = (points - 1) * block_runs.DF
+    frequency = block_runs.FIRST_POINT + np.arange(points) * (top - block_runs.FIRST_POINT) / (points - 1)
+    pad = np.linspace(-0.3, 0.3, 25)
+    for code in range(block_runs.BOOST_CODES):
+        for name, gain in (("pad", 3.0 + code), ("middle", 1.5)):
+            with open(tmp_path / f"{name}_code{code}", "w") as handle:
+                handle.write(" frequency hre him\n")
+                for f in frequency:
+                    handle.write(f" {f:.8e} {gain:.6e} 0\n")
+        with open(tmp_path / f"dc_code{code}", "w") as handle:
+            handle.write(" v-sweep emf y tail pad middle\n")
+            for p in pad:
+                handle.write(f" {2 * p:.8e} {2 * p:.8e} {0.27 * math.tanh(p):.8e} 1.06 {p:.8e} {0.26 * math.tanh(p):.8e}\n")
+    responses, middles, sweeps = block_runs.parse_pad_front_end(tmp_path, points=points)
+    assert responses[4][0] == pytest.approx(7.0)
+    assert middles[4][0] == pytest.approx(1.5)
+    assert sweeps[2][0][-1] == pytest.approx(0.3)
+    assert sweeps[2][1][-1] == pytest.approx(0.26 * math.tanh(0.3))
+    (tmp_path / "middle_code9").unlink()
+    with pytest.raises(BlockRunError, match="middle_code9"):
+        block_runs.parse_pad_front_end(tmp_path, points=points)
+
+
+def test_stage_compression_splits_at_the_middle_node():
+    pad = np.linspace(-0.3, 0.3, 49)
+    middle = 0.26 * np.tanh(1.3 * pad / 0.26)
+    y = 0.27 * np.tanh(1.4 * middle / 0.27)
+    first, last = block_runs.stage_compression(pad, middle, y, np.array([1.82 + 0j]), np.array([1.3 + 0j]))
+    gain1, x1, y1 = first
+    assert gain1 == pytest.approx(1.3)
+    assert x1 == pytest.approx(pad)
+    assert y1 == pytest.approx(middle / 1.3)
+    gain, x, out = last
+    assert gain == pytest.approx(1.82)
+    assert x == pytest.approx(1.82 * middle / 1.3)
+    assert out == pytest.approx(y)
+    # A stage that swaps sign, or a middle-node gain off by a factor of 2, must fail
+    with pytest.raises(BlockRunError):
+        block_runs.stage_compression(pad, -middle, y, np.array([1.82 + 0j]), np.array([1.3 + 0j]))
+    with pytest.raises(BlockRunError, match="disagree"):
+        block_runs.stage_compression(pad, middle, y, np.array([1.82 + 0j]), np.array([2.6 + 0j]))

@@ -39,6 +39,8 @@ FIRST_POINT = 1e3
 CHANNEL_TEMPS = list(range(-25, 86, 10))
 CHANNEL_POINTS = 4096
 TX_RAMP = 25e-12           # linear, 15 ps from 20 % to 80 %, as the lane's PWL
+RECEIVER_PULSE_EMF = 0.05  # V, small enough for the pads and the ctle input to stay linear
+RECEIVER_LOAD_CODE = 8     # the pads' impedance moves by under 1 ohm over the codes
 
 # Front end
 FRONT_END_TEMPS = {-25: "m25", 25: "25", 85: "85"}
@@ -289,12 +291,28 @@ def boost_code(code):
     return lines
 
 
-def front_end_circuit(header, netlist, code=0):
+def floating_source():
+    return ["* source, floating at 50 ohm per side as the AC-coupled channel",
+            "vdrive drive_p drive_n dc 0 ac 1",
+            "rsource_p drive_p pad_p 50", "rsource_n drive_n pad_n 50"]
+
+
+def channel_source(emf=RECEIVER_PULSE_EMF):
+    """The lane's transmitter, trace and board coupling ahead of the pads, sending one pulse."""
+    pwl_p = " ".join(f"{t:.6e} {v / 2:g}" for t, v in pulse_points(emf=emf))
+    pwl_n = " ".join(f"{t:.6e} {-v / 2:g}" for t, v in pulse_points(emf=emf))
+    return [f'.include "{CHANNEL}"',
+            f"* {emf * 1e3:g} mV differential EMF pulse, 50 ohm per side, through the trace",
+            f"vsource_p emf_p 0 pwl({pwl_p})", f"vsource_n emf_n 0 pwl({pwl_n})",
+            "rsource_p emf_p near_p 50", "rsource_n emf_n near_n 50",
+            "xtrace_p near_p board_p channel_trace", "xtrace_n near_n board_n channel_trace",
+            "ccouple_p board_p pad_p 100n", "ccouple_n board_n pad_n 100n"]
+
+
+def front_end_circuit(header, netlist, code=0, source=None):
     lines = includes(header, netlist, ctle=True)
     lines += ["", *supplies()]
-    lines += ["", "* source, floating at 50 ohm per side as the AC-coupled channel",
-              "vdrive drive_p drive_n dc 0 ac 1",
-              "rsource_p drive_p pad_p 50", "rsource_n drive_n pad_n 50",
+    lines += ["", *(floating_source() if source is None else source),
               "xtermination pad_p pad_n vcc 0 input_termination"]
     lines += ["", "* boost code", *boost_code(code)]
     lines += ["xctle pad_p pad_n slin_p slin_n boost0 boost1 boost2 boost3 vcc vdd 0 bias_tail ctle"]
@@ -332,11 +350,18 @@ def front_end_deck(header, netlist, temp, rises, points=FRONT_END_POINTS):
                  "let h = (v(slin_p) - v(slin_n)) / (v(drive_p) - v(drive_n))",
                  "let hre = real(h)", "let him = imag(h)",
                  f"wrdata ac_code{code} hre him",
+                 "let hpad = (v(slin_p) - v(slin_n)) / (v(pad_p) - v(pad_n))",
+                 "let hre = real(hpad)", "let him = imag(hpad)",
+                 f"wrdata pad_code{code} hre him",
+                 "let hmiddle = (v(xctle.middle_p) - v(xctle.middle_n)) / (v(pad_p) - v(pad_n))",
+                 "let hre = real(hmiddle)", "let him = imag(hmiddle)",
+                 f"wrdata middle_code{code} hre him",
                  f"dc vdrive {-COMPRESSION_LIMIT:g} {COMPRESSION_LIMIT * 1.0001:g} {COMPRESSION_STEP:g}",
                  "let y = v(slin_p) - v(slin_n)", "let emf = v(drive_p) - v(drive_n)",
-                 "let tail = v(bias_tail)",
-                 f"wrdata dc_code{code} emf y tail"]
-    lines = [f"* front end at {temp} C: AC and DC sweep per boost code"]
+                 "let pad = v(pad_p) - v(pad_n)", "let tail = v(bias_tail)",
+                 "let middle = v(xctle.middle_p) - v(xctle.middle_n)",
+                 f"wrdata dc_code{code} emf y tail pad middle"]
+    lines = [f"* front end at {temp} C: AC from the pads and DC sweep per boost code"]
     lines += front_end_circuit(header, netlist) + thermal_hold(rises) + control(body)
     return "\n".join(lines) + "\n"
 
@@ -357,6 +382,24 @@ def noise_deck(header, netlist, rises, codes=NOISE_CODES):
              "wrdata preamp_gain gain"]
     lines = ["* front end and data preamplifier noise"] + front_end_circuit(header, netlist) + thermal_hold(rises)
     return "\n".join(lines + control(body, sparse=True)) + "\n"
+
+
+def receiver_channel_deck(header, netlist, temp, rises, points=CHANNEL_POINTS, step=STEP, limit=STEP / 2):
+    """The channel's pulse at the pads with the receiver as its load.
+
+    The pads are far from 100 ohm differential above a few GHz (about 64 - 49j ohm at 8 GHz at
+    typical), and their reflection returns from the trace's lumped sections, so the pulse into
+    50 ohm per side does not give the pads' voltage.
+    """
+    lines = [f"* channel pulse at the pads at {temp} C, receiver at code {RECEIVER_LOAD_CODE}"]
+    lines += front_end_circuit(header, netlist, RECEIVER_LOAD_CODE, channel_source())
+    lines += thermal_hold(rises)
+    body = [f"tran {step:.9e} {(points - 1) * step:.9e} 0 {limit:.9e}",
+            "linearize v(pad_p) v(pad_n)",
+            "let pad = v(pad_p) - v(pad_n)",
+            f"let pulse = (pad - pad[0]) / {RECEIVER_PULSE_EMF:g}",
+            "wrdata receiver_channel pulse"]
+    return "\n".join(lines + control(body)) + "\n"
 
 
 # Clock buffer with its loads
@@ -821,7 +864,15 @@ def parse_channel(folder, temps=CHANNEL_TEMPS):
     return pulses, matched
 
 
+def parse_receiver_channel(folder, points=CHANNEL_POINTS):
+    table = read_table(folder / "receiver_channel", ["pulse"])
+    if len(table["scale"]) != points or not np.allclose(table["scale"], np.arange(points) * STEP, rtol=1e-6, atol=1e-15):
+        raise BlockRunError(f"{folder}: the pulse at the pads is not on the {points}-point grid")
+    return table["pulse"]
+
+
 def parse_front_end(folder, points=FRONT_END_POINTS):
+    """Responses from the 50 ohm source and the DC sweeps against the source EMF, per code."""
     responses, sweeps = {}, {}
     top = (points - 1) * DF
     grid = FIRST_POINT + np.arange(points) * (top - FIRST_POINT) / (points - 1)
@@ -838,22 +889,57 @@ def parse_front_end(folder, points=FRONT_END_POINTS):
     return responses, sweeps
 
 
-def compression(emf, y, response, agreement=GAIN_AGREEMENT):
-    """Gain and (x, y) table of one code. The gain is the AC response at 1 kHz, which must agree
-    with the DC sweep's slope through zero."""
-    emf, y = np.asarray(emf, dtype=float), np.asarray(y, dtype=float)
-    if np.any(np.diff(emf) <= 0):
+def parse_pad_front_end(folder, points=FRONT_END_POINTS):
+    """Per code, the responses from the pads' voltage to the slicer input and to the middle node
+    between the two ctle stages, and the DC sweeps of the pads, middle node and slicer input."""
+    responses, middles, sweeps = {}, {}, {}
+    top = (points - 1) * DF
+    grid = FIRST_POINT + np.arange(points) * (top - FIRST_POINT) / (points - 1)
+    for code in range(BOOST_CODES):
+        for name, table in (("pad", responses), ("middle", middles)):
+            ac = read_table(folder / f"{name}_code{code}", ["hre", "him"])
+            if len(ac["scale"]) != points or not np.allclose(ac["scale"], grid, rtol=1e-7, atol=1.0):
+                raise BlockRunError(f"{folder}: code {code} AC points from the pads off the grid")
+            table[code] = ac["hre"] + 1j * ac["him"]
+        dc = read_table(folder / f"dc_code{code}", ["pad", "middle", "y"])
+        sweeps[code] = (dc["pad"], dc["middle"], dc["y"])
+    return responses, middles, sweeps
+
+
+def stage_compression(pad, middle, y, response, middle_response, agreement=GAIN_AGREEMENT):
+    """Input and output compression of one code, (gain, x, y) each.
+
+    The first ctle stage compresses ahead of its own dynamics, so its DC transfer, referred to its
+    input as middle / G1, acts on the pads' voltage before the front end's linear response. The
+    rest of the compression acts on that response's output: its x is G middle / G1, the linear
+    prediction at the slicer input, and its y the slicer input. G and G1 are the responses at
+    1 kHz from the pads to the slicer input and to the middle node.
+    """
+    first_gain, _, first = compression(pad, middle, middle_response, agreement)
+    gain, x, _ = compression(pad, y, response, agreement)
+    stage_input = first / first_gain
+    if np.any(np.diff(stage_input) <= 0):
+        raise BlockRunError("the first stage's transfer does not rise")
+    return (first_gain, np.asarray(pad, dtype=float), stage_input), (gain, gain * stage_input, np.asarray(y, dtype=float))
+
+
+def compression(inputs, y, response, agreement=GAIN_AGREEMENT):
+    """Gain and (x, y) table of one code, from a DC sweep of the front end's input (the pads'
+    differential voltage). The gain is the AC response at 1 kHz, which must agree with the
+    sweep's slope through zero."""
+    inputs, y = np.asarray(inputs, dtype=float), np.asarray(y, dtype=float)
+    if np.any(np.diff(inputs) <= 0):
         raise BlockRunError("the compression sweep does not rise")
     gain = float(np.real(response[0]))
     if not gain > 0 or abs(np.imag(response[0])) > 1e-3 * gain:
         raise BlockRunError(f"the 1 kHz response {response[0]:.4g} is no positive DC gain")
-    centre = int(np.argmin(np.abs(emf)))
-    if abs(emf[centre]) > 1e-9 or centre == 0 or centre == len(emf) - 1:
+    centre = int(np.argmin(np.abs(inputs)))
+    if abs(inputs[centre]) > 1e-6 or centre == 0 or centre == len(inputs) - 1:
         raise BlockRunError("the compression sweep has no point at zero")
-    slope = (y[centre + 1] - y[centre - 1]) / (emf[centre + 1] - emf[centre - 1])
+    slope = (y[centre + 1] - y[centre - 1]) / (inputs[centre + 1] - inputs[centre - 1])
     if abs(slope / gain - 1) > agreement:
         raise BlockRunError(f"DC slope {slope:.4g} and AC gain {gain:.4g} disagree")
-    return gain, gain * emf, y
+    return gain, gain * inputs, y
 
 
 def parse_noise(folder, codes=NOISE_CODES):
@@ -963,7 +1049,7 @@ def channel_text(pulses, title="far end open"):
 
 
 def front_end_text(temp, responses, points=FRONT_END_POINTS):
-    lines = [f"# slicer input over source EMF, point 0 at {FIRST_POINT:g} Hz, point k within 1 kHz of k df",
+    lines = [f"# slicer input over the pads' voltage, point 0 at {FIRST_POINT:g} Hz, point k within 1 kHz of k df",
              record("temp_c", [temp]), record("df_hz", [DF]), f"points {points}"]
     for code in range(BOOST_CODES):
         pairs = np.column_stack([np.real(responses[code]), np.imag(responses[code])]).ravel()
@@ -971,8 +1057,8 @@ def front_end_text(temp, responses, points=FRONT_END_POINTS):
     return "\n".join(lines) + "\n"
 
 
-def compression_text(temp, tables):
-    lines = ["# static compression on transistors, DC sweep of the source EMF", record("temp_c", [temp])]
+def compression_text(temp, tables, title="slicer input against its linear prediction, DC sweep of the pads"):
+    lines = [f"# static compression on transistors: {title}", record("temp_c", [temp])]
     for code in range(BOOST_CODES):
         gain, x, y = tables[code]
         lines += [record("code", [str(code), "gain", gain]), record("code", [str(code), "x"] + list(x)),
@@ -1024,11 +1110,16 @@ def write_folder(target, files):
 # Figures
 
 def front_end_figures(results):
-    responses, tables = {}, {}
+    """Responses from the pads, input and output compression tables, and the responses from a
+    50 ohm source that set the noise bandwidth."""
+    responses, inputs, tables, source_responses = {}, {}, {}, {}
     for temp in FRONT_END_TEMPS:
-        responses[temp], sweeps = results[("front_end", temp)]
-        tables[temp] = {code: compression(*sweeps[code], responses[temp][code]) for code in range(BOOST_CODES)}
-    return responses, tables
+        source_responses[temp], _, responses[temp], middles, sweeps = results[("front_end", temp)]
+        inputs[temp], tables[temp] = {}, {}
+        for code in range(BOOST_CODES):
+            inputs[temp][code], tables[temp][code] = stage_compression(*sweeps[code], responses[temp][code],
+                                                                       middles[code])
+    return responses, inputs, tables, source_responses
 
 
 def noise_figures(results, responses, corner_temp):
@@ -1066,6 +1157,7 @@ def jobs_for():
     jobs += [("offset", seed) for seed in range(1, OFFSET_SAMPLES + 1)]
     jobs += [("threshold",), ("clock_noise",)]
     jobs += [("channel",)]
+    jobs += [("receiver_channel", temp) for temp in CHANNEL_TEMPS]
     return jobs
 
 
@@ -1098,11 +1190,15 @@ def run_job(job, work, netlist, environment, init, rises):
     if kind == "channel":
         cpu = run_started(folder, "channel", channel_deck(), environment, init)
         return parse_channel(folder), cpu
+    if kind == "receiver_channel":
+        path = work / f"header_channel_{str(job[1]).replace('-', 'm')}.spice"
+        cpu = run_started(folder, kind, receiver_channel_deck(path, netlist, job[1], rises["front_end"]), environment, init)
+        return parse_receiver_channel(folder), cpu
     if kind in ("front_end", "noise", "clock_noise"):
         path = work / f"header_{FRONT_END_TEMPS[job[1]]}.spice" if kind == "front_end" else header
         if kind == "front_end":
             cpu = run_started(folder, kind, front_end_deck(path, netlist, job[1], rises["front_end"]), environment, init)
-            return parse_front_end(folder), cpu
+            return (*parse_front_end(folder), *parse_pad_front_end(folder)), cpu
         maker, parser = (noise_deck, parse_noise) if kind == "noise" else (clock_noise_deck, parse_clock_noise)
         cpu = run_started(folder, kind, maker(path, netlist, rises["front_end" if kind == "noise" else "clock"]),
                        environment, init)
@@ -1128,6 +1224,8 @@ def run_all(work, header_text, netlist, environment, init):
     (work / "header.spice").write_text(header_text)
     for temp, label in FRONT_END_TEMPS.items():
         (work / f"header_{label}.spice").write_text(with_temperature(header_text, temp))
+    for temp in CHANNEL_TEMPS:
+        (work / f"header_channel_{str(temp).replace('-', 'm')}.spice").write_text(with_temperature(header_text, temp))
     for seed in range(1, OFFSET_SAMPLES + 1):
         (work / f"header_sample{seed}.spice").write_text(with_mismatch(header_text, seed))
     rises, thermal_cpu = thermal_rises(work, netlist, environment, init)
@@ -1148,8 +1246,8 @@ def run_all(work, header_text, netlist, environment, init):
 
 def build_parameters(results, corner, corner_temp, vcc, vdd):
     pulses, matched = results[("channel",)]
-    responses, tables = front_end_figures(results)
-    noise, front_end, own, worst_code, top, _ = noise_figures(results, responses, corner_temp)
+    responses, inputs, tables, source_responses = front_end_figures(results)
+    noise, front_end, own, worst_code, top, _ = noise_figures(results, source_responses, corner_temp)
 
     samples = [results[("offset", seed)] for seed in range(1, OFFSET_SAMPLES + 1)]
     offsets = [{name: (up + down) / 2 for name, (up, down) in sample.items()} for sample in samples]
@@ -1181,17 +1279,21 @@ def build_parameters(results, corner, corner_temp, vcc, vdd):
                "window": window, "clock_delay": clock_delay, "aperture": aperture, "threshold": threshold,
                "notes": notes}
 
-    # The model takes twice the far-end voltage into 50 ohm per side as the channel's EMF. The open
-    # far end carries echoes from the trace's lumped sections that the pads absorb in the lane
-    # (design_notes/model-channel-open-end.rst), so that pulse is kept beside it for reference.
+    # The model takes the pads' voltage with the receiver as the channel's load, and the front end
+    # from the pads on. The open far end and twice the voltage into 50 ohm per side are kept beside
+    # it for reference (design_notes/model-channel-open-end.rst, lane-sampling-instant.rst).
+    receiver = {temp: results[("receiver_channel", temp)] for temp in CHANNEL_TEMPS}
     files = {"corner.txt": corner_text(corner, corner_temp, vcc, vdd),
-             "channel.txt": channel_text({temp: 2 * matched[temp] for temp in CHANNEL_TEMPS},
-                                         "twice the voltage into 50 ohm per side"),
+             "channel.txt": channel_text(receiver, f"voltage at the pads, receiver at code {RECEIVER_LOAD_CODE}"),
              "sampler.txt": sampler_text(figures)}
     for temp, label in FRONT_END_TEMPS.items():
         files[f"frontend_{label}.txt"] = front_end_text(temp, responses[temp])
         files[f"compression_{label}.txt"] = compression_text(temp, tables[temp])
-    extras = {"channel_open.txt": channel_text(pulses)}
+        files[f"stage1_compression_{label}.txt"] = compression_text(
+            temp, inputs[temp], "first ctle stage's DC transfer over its gain, against the pads' voltage")
+    extras = {"channel_open.txt": channel_text(pulses),
+              "channel_matched.txt": channel_text({temp: 2 * matched[temp] for temp in CHANNEL_TEMPS},
+                                                  "twice the voltage into 50 ohm per side")}
     summary = {
         "offset_mv": offset * 1e3, "offset_mean_mv": mean * 1e3, "offset_sigma_mv": sigma * 1e3,
         "noise_uv_rms": noise * 1e6, "clock_jitter_added_fs_rms": jitter * 1e15, "window_mv": window * 1e3,

@@ -323,7 +323,7 @@ void Lane::window_at(int boost, double temp, double offset, WindowSamples& out) 
 
     auto sampler = [&](std::size_t state) -> WindowSampler& {
         auto& slot = samplers_[std::make_pair(state, boost)];
-        if (!slot) slot = std::make_unique<WindowSampler>(link_.state_pulse(state, boost), levels_);
+        if (!slot) slot = std::make_unique<WindowSampler>(link_.state_waveform(state, boost, levels_));
         return *slot;
     };
     WindowSampler& lower = sampler(weight.lower);

@@ -106,8 +106,9 @@ Pulse Channel::pulse(double temp) const {
     return blend(states_[weight.lower], states_[weight.upper], weight.fraction);
 }
 
-FrontEnd::FrontEnd(const std::array<FrontendResponse, 3>& responses, const std::array<CompressionTable, 3>& compression)
-    : compression_(compression), temps_(block_temperatures.begin(), block_temperatures.end()) {
+FrontEnd::FrontEnd(const std::array<FrontendResponse, 3>& responses, const std::array<CompressionTable, 3>& compression,
+                   const std::array<CompressionTable, 3>& stage1_compression)
+    : compression_(compression), stage1_(stage1_compression), temps_(block_temperatures.begin(), block_temperatures.end()) {
     for (std::size_t t = 0; t < 3; ++t) {
         for (int code = 0; code < boost_codes; ++code) {
             const auto taps = inverse_real_dft(responses[t].codes[code], dft_size);
@@ -135,6 +136,13 @@ double FrontEnd::compress(double x, double temp, int code) const {
     return low + weight.fraction * (high - low);
 }
 
+double FrontEnd::compress_stage1(double pad, double temp, int code) const {
+    const auto weight = temperature_weight(temps_, temp);
+    const double low = stage1_[weight.lower].codes.at(code).at(pad);
+    const double high = stage1_[weight.upper].codes.at(code).at(pad);
+    return low + weight.fraction * (high - low);
+}
+
 double FrontEnd::compress_slope(double x, double temp, int code) const {
     const auto weight = temperature_weight(temps_, temp);
     const double low = compression_[weight.lower].codes.at(code).slope(x);
@@ -159,7 +167,9 @@ void FrontEnd::compress(const std::vector<double>& x, const std::vector<double>&
 }
 
 Link::Link(const ModelParams& params)
-    : params_(params), channel_(params.channel), front_end_(params.frontend, params.compression) {}
+    : params_(params),
+      channel_(params.channel),
+      front_end_(params.frontend, params.compression, params.stage1_compression) {}
 
 const Pulse& Link::state_pulse(std::size_t state, int code) const {
     if (code < 0 || code >= boost_codes) throw std::runtime_error("boost code out of range");
@@ -173,6 +183,41 @@ const Pulse& Link::state_pulse(std::size_t state, int code) const {
     cascade.start = channel.start + impulse.start;
     cascade.values = convolve(channel.values, impulse.values);
     return cascades_.emplace(key, trimmed(cascade)).first->second;
+}
+
+std::vector<double> Link::state_waveform(std::size_t state, int code, const std::vector<double>& levels) const {
+    if (code < 0 || code >= boost_codes) throw std::runtime_error("boost code out of range");
+    if (levels.empty()) throw std::runtime_error("empty pattern");
+    const long length = static_cast<long>(levels.size()) * samples_per_ui;
+    const double temp = channel_.temps().at(state);
+    auto wrapped = [length](long m) { return ((m % length) + length) % length; };
+
+    // Pads' voltage over one period
+    const Pulse channel = trimmed(channel_.state(state));
+    const long channel_start = std::lround(channel.start / sample_step);
+    std::vector<double> pads(static_cast<std::size_t>(length), 0.0);
+    for (std::size_t k = 0; k < levels.size(); ++k) {
+        long m = wrapped(channel_start + static_cast<long>(k) * samples_per_ui);
+        for (double tap : channel.values) {
+            pads[m] += levels[k] * tap;
+            if (++m == length) m = 0;
+        }
+    }
+
+    // First stage's compression, then the front end's response
+    for (double& value : pads) value = front_end_.compress_stage1(value, temp, code);
+    const Pulse impulse = front_end_.impulse_at(temp, code);
+    const long impulse_start = std::lround(impulse.start / sample_step);
+    std::vector<double> result(static_cast<std::size_t>(length), 0.0);
+    for (long m = 0; m < length; ++m) {
+        const double value = pads[m];
+        long n = wrapped(m + impulse_start);
+        for (double tap : impulse.values) {
+            result[n] += value * tap;
+            if (++n == length) n = 0;
+        }
+    }
+    return result;
 }
 
 Pulse Link::pulse(double temp, int code) const {
@@ -197,6 +242,15 @@ double Link::jitter() const {
     return std::sqrt(transmitter_jitter * transmitter_jitter + clock_jitter * clock_jitter + added * added);
 }
 
+const Pulse WindowSampler::empty_pulse_{};
+const std::vector<double> WindowSampler::empty_levels_{};
+
+WindowSampler::WindowSampler(std::vector<double> periodic)
+    : pulse_(empty_pulse_), levels_(empty_levels_), periodic_(std::move(periodic)) {
+    if (periodic_.empty() || periodic_.size() % samples_per_ui)
+        throw std::runtime_error("a periodic waveform must hold whole UIs");
+}
+
 WindowSampler::WindowSampler(const Pulse& pulse, const std::vector<double>& levels) : pulse_(pulse), levels_(levels) {
     if (pulse.values.empty() || levels.empty()) throw std::runtime_error("empty pulse or pattern");
 
@@ -213,6 +267,18 @@ WindowSampler::WindowSampler(const Pulse& pulse, const std::vector<double>& leve
 const std::vector<double>& WindowSampler::grid(long index) {
     const auto found = grids_.find(index);
     if (found != grids_.end()) return found->second;
+
+    if (!periodic_.empty()) {
+        const long length = static_cast<long>(periodic_.size());
+        std::vector<double> window(periodic_.size() / samples_per_ui);
+        long m = ((index % length) + length) % length;
+        for (double& value : window) {
+            value = periodic_[m];
+            m += samples_per_ui;
+            if (m >= length) m -= length;
+        }
+        return grids_.emplace(index, std::move(window)).first->second;
+    }
 
     // Grid window `index` reads sample index + 32 j of the pulse for tap j
     if (index < -2 * samples_per_ui) throw std::runtime_error("window read more than two UI before the pulse");
@@ -257,6 +323,28 @@ void sample_window(const Pulse& pulse, const std::vector<double>& levels, double
 
 void compress_window(const Link& link, double temp, int code, WindowSamples& samples) {
     link.front_end().compress(samples.linear, samples.linear_slope, temp, code, samples.value, samples.slope);
+}
+
+Waveform eye_waveform(const std::vector<double>& periodic, int periods) {
+    if (periods < 1) throw std::runtime_error("at least one period");
+    if (periodic.empty()) throw std::runtime_error("empty periodic waveform");
+    const long length = static_cast<long>(periodic.size());
+    const double shift = transmitter_ramp / 2.0 / sample_step;
+
+    Waveform waveform;
+    waveform.start = 0.0;
+    waveform.step = sample_step;
+    waveform.values.resize(static_cast<std::size_t>(length * periods));
+    for (long m = 0; m < length * periods; ++m) {
+        const double position = static_cast<double>(m) + shift;
+        const double floor = std::floor(position);
+        const long index = static_cast<long>(floor) % length;
+        const double fraction = position - floor;
+        const double early = periodic[index];
+        const double late = periodic[(index + 1) % length];
+        waveform.values[m] = early + fraction * (late - early);
+    }
+    return waveform;
 }
 
 Waveform periodic_waveform(const Pulse& pulse, const std::vector<double>& levels, int periods) {

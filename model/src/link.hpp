@@ -58,18 +58,21 @@ private:
 // a (1 - fraction) + b fraction over the union of both spans
 Pulse blend(const Pulse& a, const Pulse& b, double fraction);
 
-// Front end impulse responses per code at -25, 25 and 85 C and the compression that follows
+// Front end impulse responses per code at -25, 25 and 85 C, the first stage's compression ahead
+// of them and the compression that follows
 class FrontEnd {
 public:
     // Samples before time zero kept from the DFT's wrap, where the band edge leaves some ringing
     static constexpr int lead = dft_size / 16;
 
-    FrontEnd(const std::array<FrontendResponse, 3>& responses, const std::array<CompressionTable, 3>& compression);
+    FrontEnd(const std::array<FrontendResponse, 3>& responses, const std::array<CompressionTable, 3>& compression,
+             const std::array<CompressionTable, 3>& stage1_compression);
     const Pulse& impulse(std::size_t temp_index, int code) const { return impulses_.at(temp_index).at(code); }
     Pulse impulse_at(double temp, int code) const;
     double dc_gain(std::size_t temp_index, int code) const { return dc_gains_.at(temp_index).at(code); }
     const CompressionCurve& curve(std::size_t temp_index, int code) const { return compression_.at(temp_index).codes.at(code); }
     double compress(double x, double temp, int code) const;
+    double compress_stage1(double pad, double temp, int code) const;
     double compress_slope(double x, double temp, int code) const;
     void compress(const std::vector<double>& x, const std::vector<double>& x_slope, double temp, int code,
                   std::vector<double>& y, std::vector<double>& y_slope) const;
@@ -78,6 +81,7 @@ private:
     std::array<std::array<Pulse, boost_codes>, 3> impulses_;
     std::array<std::array<double, boost_codes>, 3> dc_gains_{};
     std::array<CompressionTable, 3> compression_;
+    std::array<CompressionTable, 3> stage1_;
     std::vector<double> temps_;
 };
 
@@ -91,9 +95,15 @@ public:
     const FrontEnd& front_end() const { return front_end_; }
     const Transmitter& transmitter() const { return transmitter_; }
 
-    // Slicer input for a 1 V EMF pulse one UI long, time 0 at its leading ramp's start
+    // Linear slicer input for a 1 V EMF pulse one UI long, time 0 at its leading ramp's start
     const Pulse& state_pulse(std::size_t state, int code) const;
     Pulse pulse(double temp, int code) const;
+
+    // Input of the output compression for a pattern repeated without end, at channel state
+    // `state` and a code: the pads' voltage through the first stage's compression and then the
+    // front end's response. Sample m lies at m sample_step, on the time axis of state_pulse, so
+    // bit n's window at grid index i is sample 32 n + i, modulo one period.
+    std::vector<double> state_waveform(std::size_t state, int code, const std::vector<double>& levels) const;
 
     double compress(double x, double temp, int code) const { return front_end_.compress(x, temp, code); }
     double compress_slope(double x, double temp, int code) const { return front_end_.compress_slope(x, temp, code); }
@@ -134,6 +144,8 @@ struct WindowSamples {
 class WindowSampler {
 public:
     WindowSampler(const Pulse& pulse, const std::vector<double>& levels);
+    // Windows read from one period of Link::state_waveform
+    explicit WindowSampler(std::vector<double> periodic);
     void sample(double time, WindowSamples& out);
 
     // Window with every tap read at a sample of the model's grid: time index * sample_step
@@ -142,8 +154,11 @@ public:
 private:
     const std::vector<double>& grid(long index);
 
+    static const Pulse empty_pulse_;
+    static const std::vector<double> empty_levels_;
     const Pulse& pulse_;
     const std::vector<double>& levels_;
+    std::vector<double> periodic_;
     std::vector<double> extended_;
     long newest_tap_ = 0;
     std::map<long, std::vector<double>> grids_;
@@ -151,6 +166,10 @@ private:
 
 void sample_window(const Pulse& pulse, const std::vector<double>& levels, double time, WindowSamples& out);
 void compress_window(const Link& link, double temp, int code, WindowSamples& samples);
+
+// Periods of a state waveform laid out as an eye waveform: bit k's boundary ramp is centred at
+// k UI, and the result starts at time 0 of bit 0.
+Waveform eye_waveform(const std::vector<double>& periodic, int periods);
 
 // The periodic noiseless slicer input on the pulse's own grid over `periods` repeats of the
 // pattern, before compression. Transmitted bit k starts at k UI (its boundary ramp is centred

@@ -379,6 +379,8 @@ ModelParams read_params(const std::string& folder) {
         params.frontend[t] = read_file(base + "frontend_" + suffix, [temp](std::istream& input) { return read_frontend(input, temp); });
         params.compression[t] =
             read_file(base + "compression_" + suffix, [temp](std::istream& input) { return read_compression(input, temp); });
+        params.stage1_compression[t] = read_file(base + "stage1_compression_" + suffix,
+                                                 [temp](std::istream& input) { return read_compression(input, temp); });
     }
     params.sampler = read_file(base + "sampler.txt", read_sampler);
     return params;

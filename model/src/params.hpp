@@ -81,6 +81,7 @@ struct ModelParams {
     ChannelStates channel;
     std::array<FrontendResponse, 3> frontend;
     std::array<CompressionTable, 3> compression;
+    std::array<CompressionTable, 3> stage1_compression;  // x the pads' voltage, y middle node over its gain
     SamplerParams sampler;
 };
 

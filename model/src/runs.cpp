@@ -166,11 +166,16 @@ double ramp_margin_figure(const RampResult& result) {
 
 ModelEye model_eye(const Lane& lane, double temp, int boost) {
     const Link& link = lane.link();
-    const Pulse pulse = link.pulse(temp, boost);
     const int periods = 3;
 
+    // State waveforms mixed between the two nearest channel states
+    const auto weight = temperature_weight(link.channel().temps(), temp);
+    std::vector<double> periodic = link.state_waveform(weight.lower, boost, lane.levels());
+    const std::vector<double> upper = link.state_waveform(weight.upper, boost, lane.levels());
+    for (std::size_t m = 0; m < periodic.size(); ++m) periodic[m] += weight.fraction * (upper[m] - periodic[m]);
+
     ModelEye result;
-    result.waveform = periodic_waveform(pulse, lane.levels(), periods);
+    result.waveform = eye_waveform(periodic, periods);
     for (double& value : result.waveform.values) value = link.compress(value, temp, boost);
     for (int k = 0; k < periods * prbs7_period; ++k) result.bits.push_back(lane.pattern()[k % prbs7_period]);
 
@@ -187,7 +192,7 @@ ModelEye model_eye(const Lane& lane, double temp, int boost) {
     result.eye = measure_eye(result.waveform, result.bits, settings);
 
     WindowSamples samples;
-    sample_window(pulse, lane.levels(), lane.cursor_time(temp), samples);
+    WindowSampler(std::move(periodic)).sample(lane.cursor_time(temp), samples);
     compress_window(link, temp, boost, samples);
     double sum = 0.0;
     int ones = 0;

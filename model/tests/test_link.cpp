@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <vector>
 
@@ -10,7 +11,7 @@ using quillane::Pulse;
 using quillane::sample_step;
 using quillane::unit_interval;
 
-// Flat front end of gain `gain` and a compression y = x at every code and temperature
+// Flat front end of gain `gain`, and y = x for both compressions at every code and temperature
 quillane::ModelParams flat_params(const std::vector<double>& temps, const std::vector<std::vector<double>>& pulses,
                                   double gain) {
     quillane::ModelParams params;
@@ -21,12 +22,17 @@ quillane::ModelParams flat_params(const std::vector<double>& temps, const std::v
         params.frontend[t].temp_c = quillane::block_temperatures[t];
         params.frontend[t].df = 1.0 / (quillane::dft_size * sample_step);
         params.compression[t].temp_c = quillane::block_temperatures[t];
+        params.stage1_compression[t].temp_c = quillane::block_temperatures[t];
         for (int code = 0; code < quillane::boost_codes; ++code) {
             params.frontend[t].codes[code].assign(quillane::dft_size / 2 + 1, gain);
             auto& curve = params.compression[t].codes[code];
             curve.gain = gain;
             curve.x = {-1.0, 1.0};
             curve.y = {-1.0, 1.0};
+            auto& first = params.stage1_compression[t].codes[code];
+            first.gain = 1.0;
+            first.x = {-1.0, 1.0};
+            first.y = {-1.0, 1.0};
         }
     }
     params.sampler.clock_delay_s = {40e-12, 42e-12, 46e-12};
@@ -114,7 +120,7 @@ void compression() {
     params.compression[0].codes[3] = curve;
     params.compression[1].codes[3].x = {-1.0, 1.0};
     params.compression[1].codes[3].y = {-0.5, 0.5};
-    const quillane::FrontEnd front_end(params.frontend, params.compression);
+    const quillane::FrontEnd front_end(params.frontend, params.compression, params.stage1_compression);
     CHECK_NEAR(front_end.compress(0.3, -25.0, 3), 0.21, 1e-12);
     CHECK_NEAR(front_end.compress(0.3, 0.0, 3), 0.5 * (0.21 + 0.15), 1e-12);
     CHECK_NEAR(front_end.compress(0.3, 25.0, 3), 0.15, 1e-12);
@@ -163,6 +169,68 @@ void cascade_and_window() {
     CHECK_NEAR(link.jitter(), std::sqrt(0.09 + 0.09 + 0.04) * 1e-12, 1e-18);
 }
 
+void state_waveform() {
+    // The cascade of cascade_and_window: pre-cursor 0.1, cursor 0.8, post-cursor 0.2 through a
+    // flat front end of gain 0.5
+    std::vector<double> pulse(3 * quillane::samples_per_ui, 0.0);
+    for (int i = 0; i < quillane::samples_per_ui; ++i) {
+        pulse[i] = 0.1;
+        pulse[i + quillane::samples_per_ui] = 0.8;
+        pulse[i + 2 * quillane::samples_per_ui] = 0.2;
+    }
+    std::vector<double> temps;
+    std::vector<std::vector<double>> pulses;
+    for (int t = -25; t <= 85; t += 10) {
+        temps.push_back(t);
+        pulses.push_back(pulse);
+    }
+    auto params = flat_params(temps, pulses, 0.5);
+    const quillane::Transmitter tx;
+    const std::vector<int> bits{1, 0, 0, 1, 1, 1, 0};
+    const auto levels = tx.periodic_levels(bits);
+    const std::size_t count = bits.size();
+
+    // With y = x in the first stage, windows from the state waveform equal those of the pulse
+    {
+        const quillane::Link link(params);
+        quillane::WindowSampler from_waveform(link.state_waveform(0, 7, levels));
+        quillane::WindowSampler from_pulse(link.state_pulse(0, 7), levels);
+        for (long index : {10L, 32L + 10L, 64L + 21L, 150L, -5L}) {
+            const auto& a = from_waveform.grid_at(index);
+            const auto& b = from_pulse.grid_at(index);
+            for (std::size_t n = 0; n < count; ++n) CHECK_NEAR(a[n], b[n], 1e-12);
+        }
+        const auto& window = from_waveform.grid_at(quillane::samples_per_ui + 10);
+        for (std::size_t n = 0; n < count; ++n)
+            CHECK_NEAR(window[n], 0.4 * levels[n] + 0.1 * levels[(n + count - 1) % count] + 0.05 * levels[(n + 1) % count], 1e-9);
+    }
+
+    // A first stage that clips the pads at +-0.5 V acts before the front end's gain of 0.5
+    for (std::size_t t = 0; t < 3; ++t)
+        for (int code = 0; code < quillane::boost_codes; ++code) {
+            auto& first = params.stage1_compression[t].codes[code];
+            first.x = {-1.0, -0.5, 0.5, 1.0};
+            first.y = {-0.5, -0.5, 0.5, 0.5};
+        }
+    const quillane::Link clipped(params);
+    const auto waveform = clipped.state_waveform(3, 7, levels);
+    CHECK(waveform.size() == count * quillane::samples_per_ui);
+    // Grid index 32 + 16 lies in bit n's cursor UI, its neighbours' pre- and post-cursors
+    for (std::size_t n = 0; n < count; ++n) {
+        const double pad = 0.8 * levels[n] + 0.1 * levels[(n + 1) % count] + 0.2 * levels[(n + count - 1) % count];
+        const double expected = 0.5 * std::clamp(pad, -0.5, 0.5);
+        CHECK_NEAR(waveform[(quillane::samples_per_ui * (n + 1) + 16) % waveform.size()], expected, 1e-9);
+    }
+
+    // The eye layout moves it by half the ramp and repeats it
+    const auto eye = quillane::eye_waveform(waveform, 2);
+    CHECK(eye.values.size() == 2 * waveform.size());
+    const double shift = quillane::transmitter_ramp / 2.0 / sample_step;
+    CHECK_NEAR(eye.values[10], waveform[16] + (shift - 6.0) * (waveform[17] - waveform[16]), 1e-12);
+    CHECK_NEAR(eye.values[waveform.size() + 10], eye.values[10], 1e-12);
+    CHECK_THROWS(quillane::WindowSampler(std::vector<double>(31, 0.0)));
+}
+
 void periodic_waveform() {
     // A rectangular pulse one UI long: inside bit k the waveform holds its level v[k]
     Pulse pulse;
@@ -186,6 +254,7 @@ int main() {
     channel_interpolation();
     compression();
     cascade_and_window();
+    state_waveform();
     periodic_waveform();
     return finish("test_link");
 }

@@ -1,3 +1,4 @@
+#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <sstream>
@@ -51,6 +52,8 @@ void whole_set() {
     CHECK(params.frontend[2].codes[15].size() == 129);
     CHECK_NEAR(params.frontend[0].temp_c, -25.0, 0.0);
     CHECK(params.compression[1].codes[4].x.size() == 81);
+    CHECK(params.stage1_compression[2].codes[15].x.size() == 2);
+    CHECK_NEAR(params.stage1_compression[0].codes[4].at(0.3), 0.3, 1e-12);
     CHECK_NEAR(params.sampler.offset_v, 0.004, 1e-15);
     CHECK_NEAR(params.sampler.threshold_v[63], 0.39375, 1e-12);
     CHECK_NEAR(params.sampler.aperture_s[2], 7e-12, 1e-24);
@@ -124,6 +127,16 @@ void sampler_files() {
 void missing_files() {
     CHECK_THROWS(quillane::read_params("/nonexistent/params"));
     CHECK_THROWS(quillane::read_params(folder + "/../garbled"));
+
+    // A set without one first-stage compression file
+    namespace fs = std::filesystem;
+    const fs::path partial = fs::temp_directory_path() / "quillane_test_params_partial";
+    fs::remove_all(partial);
+    fs::copy(folder, partial);
+    CHECK(quillane::read_params(partial.string()).stage1_compression[1].codes[0].x.size() == 2);
+    fs::remove(partial / "stage1_compression_m25.txt");
+    CHECK_THROWS(quillane::read_params(partial.string()));
+    fs::remove_all(partial);
 }
 
 }  // namespace
