@@ -51,3 +51,12 @@ by 0.91 UI, against the transistor lane's 438.9 mV by 0.842 UI from release 0.1
 (``quillane-model eye`` on ``build/blockruns/typical/params`` with each channel file, model).
 Spreading the trace's loss along the line would make its open end realistic too, and is left
 for a later change to ``benches/parts/channel.spice``.
+
+The error left was not small. The pads are far from 100 ohm differential (64 - 49j ohm at 8 GHz
+at typical), and the matched pulse put the model's pads' crossings 2.4 ps rms away from the
+transistor lane's, which made most of the model's 11 to 13% width error
+(``doc/design_notes/lane-sampling-instant.rst``). ``channel.txt`` now holds the pads' own
+voltage, from a block run that sends the pulse through the trace into the receiver's
+termination, CTLE and slicer bank, and the front end's response is taken from the pads on.
+The trace's lumped sections still return part of the pads' reflection, in the lane exactly as
+in the model.
