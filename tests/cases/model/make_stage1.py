@@ -12,7 +12,7 @@ BOOST_CODES = 16
 
 
 def stage1_text(temp):
-    lines = ["# synthetic first stage: no compression ahead of the front end's response", f"temp_c {temp:g}"]
+    lines = ["# synthetic first stage: no compression ahead of the front end's response, written by make_stage1.py", f"temp_c {temp:g}"]
     for code in range(BOOST_CODES):
         lines += [f"code {code} gain 1", f"code {code} x -1 1", f"code {code} y -1 1"]
     return "\n".join(lines) + "\n"
