@@ -47,6 +47,8 @@ to look like the slice as the release 0.1 benches measured it:
   262 and 250 mV at codes 11, 13 and 15. This knee gives the 246 mV for 320 mV of linear
   prediction that the DC sweep of the ctle circuit gave at code 13. At the lane's levels the
   mean +1 level sits at 82 to 99% of the limit, depending on code and temperature.
+* The first stage's compression files hold y = x at every code, so the front end limits only
+  after its linear response.
 * The sampler has 6 mV of offset, 1.1 mV rms of noise and a 2 mV window (chosen near the
   budget's figures), and the threshold DAC's 64 levels run from 0 to 394 mV.
 

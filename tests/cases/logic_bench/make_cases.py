@@ -108,6 +108,7 @@ def numbers(values, digits):
 
 
 def write(folder, name, lines):
+    lines = ["# written by tests/cases/logic_bench/make_cases.py", *lines]
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
@@ -139,6 +140,12 @@ def write_set(folder):
                       f"code {code} x " + numbers(x, 6),
                       f"code {code} y " + numbers(compress(x, limit(code, temp)), 5)]
         write(folder, f"compression_{name}.txt", lines)
+
+        # No first-stage compression ahead of the response: y = x over +-1 V
+        lines = [f"temp_c {temp:g}"]
+        for code in range(16):
+            lines += [f"code {code} gain 1", f"code {code} x -1 1", f"code {code} y -1 1"]
+        write(folder, f"stage1_compression_{name}.txt", lines)
 
     # assumed, near the budget's figures
     write(folder, "sampler.txt", [
