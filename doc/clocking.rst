@@ -70,12 +70,19 @@ with normal CML levels, and the i latch, which follows not q whenever its input 
 0. So during reset every rank shows i = 0 and q = 1, and every rank below the first sees its input
 held high, which is the state its own latches agree with.
 
-The steering base never goes below vdd. The level shifter's latch swings from vss to vcc, and
-an output stage after it moves the base between vcc and vdd. A 41 fF ``cap_cmim`` from the latch
-node carries the fast fall at release, and a transmission gate then holds the base at vdd while
-the divider runs. The steering emitter reaches the tail through a resistor equal to the latch
-load, so under reset the tail sits 0.3 V lower than one Vbe under the base. The always-off dummy
-on ``q_p`` has its base at vdd too, so both q outputs carry the same device at the same bias.
+The steering base never follows the latch down to vss. The level shifter's latch swings from vss to
+vcc, and an output stage after it moves the base between vcc and vdd. A 41 fF ``cap_cmim`` from the
+latch node carries the fast fall at release, and a transmission gate then holds the base at vdd
+while the divider runs. The steering emitter reaches the tail through a resistor equal to the latch
+load, so under reset the tail sits 0.3 V lower than one Vbe under the base. The always-off dummy on
+``q_p`` is the same device with its base at vdd, so both q outputs carry the same load at the same
+bias. In ranks 2 and 3 the steering devices are ``Nx=2 le=2.5u`` and ``Nx=1 le=3.5u``, which keeps
+the tail at about 0.14 mA per um of emitter, inside the kit's collector current limit at the 0.5 V
+of Vce they see under reset. Rank 1 carries its 1.2 mA in an ``Nx=1`` device, above that limit
+(``doc/design_notes/clocking-steer-current.rst``). The shifter holds both of its latch nodes within
+0.1 V of the rails at release, far short of turning on a junction
+(``doc/design_notes/clocking-level-shift-kick.rst``). It takes up to 1.7 ns at slow to turn over
+when reset is asserted.
 
 All of this keeps the base-emitter junctions well inside their rating. The SG13G2 Process
 Specification (section 3) gives BVEBO as 1.0 V at least for ``npn13G2`` and ``npn13G2v``, and

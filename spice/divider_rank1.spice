@@ -71,9 +71,21 @@ xinvert_p in_bar in vdd vdd sg13_lv_pmos w=8u l=0.13u as=1.44p ad=1.44p ps=16.36
 xinvert_n in_bar in vss vss sg13_lv_nmos w=4u l=0.13u as=0.72p ad=0.72p ps=8.36u pd=8.36u
 
 * Wide pull-downs against narrow pull-ups, since the inputs see only vdd at slow
-xpull_n latch_bar in vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* About 4.3 kohm into the wide gate, so that the fast reset fall does not kick latch_bar below
+* vss through the gate-drain capacitance while nothing else holds it.
+xpull_n_gate in in_slow vss rppd w=0.5u l=8u
+xpull_n latch_bar in_slow vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xpull_p latch in_bar vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* The input cancels the kicks that in_bar gives the latch through the pull-down's gate-drain
+* capacitance, above vcc at release and below vss when reset comes. It is larger here than in
+* the other ranks, so the latch starts to fall before in_bar rises and rank 1 lets go of its
+* tail in time for the first falling 8 GHz edge after release.
+xcancel in latch cap_cmim w=4u l=4u
 xlatch_n latch_bar latch vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* latch_bar floats after release until the latch has fallen, while the latch and the steering
+* base fall 2 V past it. This pulls it toward vdd from the moment in_bar rises, and is off in
+* both rest states.
+xrelease vdd in_bar latch_bar vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlatch_p latch latch_bar vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * output, vcc under reset and vdd after release

@@ -36,12 +36,15 @@ cwire_q_n q_n vss 6f
 * falling input edge and i rises on the next rising one. The V device is used because its
 * collector sees 2 Vbe to the tail when off.
 xshift reset reset_high vcc vdd vss divider_rank3_level_shift
-xsteer q_n reset_high steer_emitter vss npn13G2v Nx=1
+* The whole 0.5 mA tail flows here at a Vce of only about 0.5 V, where the kit halves the
+* npn13G2V's Ic,max of 0.41 mA per um of emitter. 3.5 um of emitter keeps it at 0.14 mA/um,
+* about a third of the fT peak density of ft_npn13G2V_nx1_25c.csv.
+xsteer q_n reset_high steer_emitter vss npn13G2v Nx=1 le=3.5u
 * The latch load again, so the tail sits 0.3 V lower under reset and no base-emitter
 * junction on it is reversed by much (BVEBO is 1.0 V at least).
 xsteer_emitter steer_emitter tail_q vss rppd w=1u l=2.06u
 * dummy on q_p, base at the steering base's run level, so both q outputs see the same load
-xsteer_dummy q_p vdd tail_q vss npn13G2v Nx=1
+xsteer_dummy q_p vdd tail_q vss npn13G2v Nx=1 le=3.5u
 
 .ends divider_rank3
 
@@ -71,9 +74,19 @@ xinvert_p in_bar in vdd vdd sg13_lv_pmos w=8u l=0.13u as=1.44p ad=1.44p ps=16.36
 xinvert_n in_bar in vss vss sg13_lv_nmos w=4u l=0.13u as=0.72p ad=0.72p ps=8.36u pd=8.36u
 
 * Wide pull-downs against narrow pull-ups, since the inputs see only vdd at slow
-xpull_n latch_bar in vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* About 4.3 kohm into the wide gate, so that the fast reset fall does not kick latch_bar below
+* vss through the gate-drain capacitance while nothing else holds it.
+xpull_n_gate in in_slow vss rppd w=0.5u l=8u
+xpull_n latch_bar in_slow vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xpull_p latch in_bar vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* The input cancels the kicks that in_bar gives the latch through the pull-down's gate-drain
+* capacitance, above vcc at release and below vss when reset comes.
+xcancel in latch cap_cmim w=2.5u l=2.5u
 xlatch_n latch_bar latch vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* latch_bar floats after release until the latch has fallen, while the latch and the steering
+* base fall 2 V past it. This pulls it toward vdd from the moment in_bar rises, and is off in
+* both rest states.
+xrelease vdd in_bar latch_bar vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlatch_p latch latch_bar vcc vcc sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * output, vcc under reset and vdd after release

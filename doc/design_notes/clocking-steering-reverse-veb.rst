@@ -34,12 +34,14 @@ Fix
 
 Three changes, in every divider:
 
-- The steering base swings between vcc and vdd and never goes to vss. The level shifter keeps
+- The steering base swings between vcc and vdd and is not tied to vss. The level shifter keeps
   its latch, and a new output stage follows it. A 41 fF ``cap_cmim`` from the latch node carries
   the fast fall at release into the base, a transmission gate (``sg13_hv_pmos`` on the latch
   node, ``sg13_hv_nmos`` on its complement) then holds the base at vdd, and a 0.3 um
   ``sg13_hv_pmos`` supplies the base current under reset. With the base at vdd the steering
   device sits at about 0.4 V forward while the divider runs, far too little to carry current.
+  Note that the fast fall at release still takes the base down to about 0.45 V at slow for a
+  short time before the gate pulls it back to vdd (doc/design_notes/clocking-level-shift-kick.rst).
 - A resistor equal to the latch load (250, 430 and 600 ohm) is placed in series with the
   steering emitter. It drops the 0.3 V of the swing under reset, so the q latch tail sits that
   much lower. It also hands the tail back to the clock pair when the steering base is still
