@@ -151,41 +151,43 @@ Run it with ``signoff sim signoff/quillane.toml clocks --corner typical`` (or sl
 Results
 -------
 
-Schematic, clocks bench, run ``build/h_clocks/final2`` at each corner.
+Schematic, clocks bench, from CI's ``signoff run`` (run folder
+``build/signoff/quillane/spec/clocks/<corner>``).
 
 ======================  =======  =====  =====
 Figure                  typical  slow   fast
 ======================  =======  =====  =====
-swing_clk_mv            363.5    372.3  354.4
+swing_clk_mv            363.4    372.3  354.4
 edge_clk_ps             11.2     13.1   9.7
-swing_i1_mv             325.0    344.8  303.1
-swing_q1_mv             324.4    343.9  302.4
+swing_i1_mv             325.0    344.8  303.0
+swing_q1_mv             324.6    344.1  302.5
 edge_i1_ps              16.6     19.3   14.2
-edge_q1_ps              18.1     21.1   15.5
-swing_i2_mv             321.7    339.3  301.5
-swing_q2_mv             324.4    340.9  303.9
-edge_i2_ps              33.9     39.7   29.6
-edge_q2_ps              36.5     44.0   31.8
-swing_i3_mv             310.9    329.8  290.0
-swing_q3_mv             314.3    333.6  293.0
-edge_i3_ps              62.0     70.9   54.0
-edge_q3_ps              65.2     74.8   56.7
+edge_q1_ps              18.1     21.0   15.5
+swing_i2_mv             322.2    340.0  302.0
+swing_q2_mv             325.7    341.2  305.0
+edge_i2_ps              34.0     39.8   29.7
+edge_q2_ps              38.6     47.1   33.4
+swing_i3_mv             310.9    329.7  290.0
+swing_q3_mv             315.2    334.6  293.9
+edge_i3_ps              62.0     70.8   54.0
+edge_q3_ps              66.2     76.1   57.5
 delay_i1_ps             15.9     19.3   13.0
 delay_q1_ps             79.1     82.8   76.1
-delay_i2_ps             106.7    115.9  99.0
-delay_q2_ps             108.0    117.5  100.0
-delay_i3_ps             149.4    167.2  134.2
-delay_q3_ps             150.6    168.8  135.1
+delay_i2_ps             106.8    116.0  99.0
+delay_q2_ps             108.9    118.6  100.7
+delay_i3_ps             150.3    168.3  134.9
+delay_q3_ps             152.1    170.7  136.3
 reset_state_ok          1        1      1
 power_mw_clock_buffer   14.3     13.3   15.4
 power_mw_divider_rank1  7.5      7.0    8.1
 power_mw_divider_rank2  4.5      4.2    4.9
 power_mw_divider_rank3  3.5      3.3    3.8
-veb_reverse_max_v       0.389    0.316  0.444
+veb_reverse_max_v       0.367    0.263  0.433
 ======================  =======  =====  =====
 
-The q outputs match the i outputs within 4 mV of swing, and their edges are up to 4.3 ps slower
-because they also carry the steering device and its dummy. The swings follow the rppd corner,
+The q outputs match the i outputs within 4 mV of swing, and their edges are up to 7.3 ps slower
+(rank 2 at slow) because they also carry the steering device and its dummy, which ranks 2 and 3
+size for the tail current under reset (design note clocking-steer-current). The swings follow the rppd corner,
 because the tails come from the fixed 100 uA reference.
 
 The largest reverse base-emitter voltage comes on the dummy about 1 ns after reset is asserted

@@ -283,9 +283,10 @@ specification and release 0.1 before it was built.
      - The front end's response is taken from the pads, and the clock delay and aperture from
        transients at -25, 25 and 85 C.
      - The lane prints ``sampling_less_centre_ps`` and ``model_sampling_less_centre_ps``, and
-       the project's row ``sampling_match`` holds their difference within 2 ps. The sampling
-       instants agree, but the model's eye opens 4 to 6.5 ps earlier on its left side, so the
-       row is missed at typical and fast and stands on the pending list
+       the project's row ``sampling_match`` holds their difference within 2 ps. The model
+       first missed it, because its eye opened 4 to 6.5 ps early on the left. It now takes the
+       channel at the pads with the receiver in place and applies the first ctle stage's
+       compression ahead of the response, and the row is met
        (``design_notes/lane-sampling-instant.rst``).
    * - M4
      - The lane's boost code would have been whatever the dither held when training stopped,
@@ -310,4 +311,8 @@ specification and release 0.1 before it was built.
        loop settles within one code of the eye-optimal code at every corner and temperature.
      - The logic bench's check of the settled code on its compressed test model, and on the
        corner's own block runs the model bench's ``boost_from_best_codes`` at -25, 25 and 85 C,
-       held within one code by the project's row ``settled_boost``.
+       held within one code by the project's row ``settled_boost``. With the first stage's
+       compression ahead of the response the loop settles at the tallest eye, two to four
+       codes below the widest, the opposite of the drift feared here. The row is missed and
+       stands on the pending list with its attempts
+       (``design_notes/logic-boost-settle-point.rst``).

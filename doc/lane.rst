@@ -188,45 +188,49 @@ Results
 Every leaf block is on transistors in these runs (schematic). The figures come from CI's
 ``signoff run`` on a clean clone (run folder ``build/signoff/quillane/spec/lane/<corner>``),
 each corner with the codes that training on the model chose there. The validation runs in
-``build/lane02`` gave the same figures.
+``build/lane03``, taken before the last change to the dividers' reset path, gave the same
+codes and figures within 0.1 ps, 0.1 mV, 0.05 ns and 0.02 percentage points.
 
 =============================  ===========  ===========  ===========
 Figure                         typical      slow         fast
 =============================  ===========  ===========  ===========
-boost, threshold (trained)     12, 41       10, 34       14, 43
+boost, threshold (trained)     10, 42       11, 35       10, 45
 errors                         0            0            0
 bits_compared                  236          236          236
 errors_tspc                    0            0            0
-eye_height_mv                  466.9        400.3        496.3
-eye_width_ui                   0.813        0.805        0.840
-model_height_error_pct         1.11         1.79         1.69
-model_width_error_pct          12.94        12.15        11.44
-mean_one_mv                    265.3        232.4        267.6
-model_mean_one_mv              251.6        227.5        251.1
-sampling_less_centre_ps        -1.08        -4.38        2.67
-model_sampling_less_centre_ps  1.07         -3.57        6.12
+eye_height_mv                  455.0        384.3        493.6
+eye_width_ui                   0.742        0.822        0.731
+model_height_error_pct         3.38         3.49         1.60
+model_width_error_pct          1.58         0.53         1.14
+mean_one_mv                    269.5        232.6        274.5
+model_mean_one_mv              260.7        237.5        255.7
+sampling_less_centre_ps        -1.26        -0.48        -0.70
+model_sampling_less_centre_ps  -0.97        -0.50        -0.34
+sampling_error_ps              0.29         0.03         0.36
 energy_pj_per_bit              7.56         6.89         8.22
 pad_mean_mv                    1.84         1.91         1.76
-bias_settle_ns                 12.56        15.22        11.67
-cpu_seconds                    2525         2651         3256
+bias_settle_ns                 12.61        15.22        11.69
+cpu_seconds                    2967         3089         3590
 =============================  ===========  ===========  ===========
 
 The bits compared are 224 at the sixteen streams (14 words) and 12 at stream 0's TSPC
 outputs. None of this is an error rate: ngspice's devices add no noise in a transient, and
-236 bits say nothing about rates below about 1e-2. The sampling instants of lane and model
-agree, but the model's eye opens earlier on its left side, so ``sampling_error_ps`` misses the
-2 ps of the row ``sampling_match`` at typical and fast
-(``design_notes/lane-sampling-instant.rst``).
+236 bits say nothing about rates below about 1e-2. The row ``sampling_match`` is met at every
+corner since the model takes the channel at the pads and the first ctle stage's compression
+ahead of the response (``design_notes/lane-sampling-instant.rst``). The eyes are narrower than
+in the runs before that change (0.813, 0.805 and 0.840 UI at boost 12, 10 and 14), because the
+corrected model trains boost to 10 or 11, near the tallest eye and below the widest
+(``design_notes/logic-boost-settle-point.rst``).
 
-The CPU time is the whole bench: the block runs (about 900 to 1300 CPU s), training, about
+The CPU time is the whole bench: the block runs (about 1600 to 2000 CPU s), training, about
 20 ns of power-up with the clock still, 21.9 ns with the clock running, and the short TSPC
 power deck. The three corners ran side by side on one thread each, with the model benches
 beside them.
 
 .. image:: plots/eye_typical.png
 
-The plot is the slicer-input eye of ``build/lane02/spec/lane/typical`` (boost 12 and
-threshold 41 from training, clock phase 10 ps), every compared UI folded around the best
+The plot is the slicer-input eye of ``build/signoff/quillane/spec/lane/typical`` (boost 10
+and threshold 42 from training, clock phase 12.5 ps), every compared UI folded around the best
 sampling phase, with the open span shaded. The flat tops at about +-270 mV show the CTLE's
 second stage limiting at the lane's levels. ``make plots`` draws it again from ``make lane``'s
 run.

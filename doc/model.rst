@@ -265,12 +265,9 @@ Results
 -------
 
 Every figure here is a model figure from CI's ``signoff run`` (bench ``model``, run folder
-``build/signoff/quillane/spec/model/<corner>``), with seed 1, the clock phase of 10 ps in
+``build/signoff/quillane/spec/model/<corner>``), with seed 1, the clock phase of 12.5 ps in
 ``benches/clock_phase.txt`` and the parameters from that run's own block runs (every block on
-transistors, schematic). They were taken before the channel at the pads and the first stage's
-compression came in, and have not been run again since. On the lane02 corners the changed
-model's least margins are 0.242, 0.242 and 0.262 UI at typical, slow and fast
-(``doc/design_notes/lane-sampling-instant.rst``).
+transistors, schematic).
 
 =================================  ==============  ==============  ==============
 Figure                             typical         slow            fast
@@ -280,39 +277,45 @@ model_noise_mv_rms                 1.4958          1.4049          1.6095
 model_jitter_ps_rms                0.4276          0.4276          0.4277
 model_window_mv                    1.2595          1.2981          1.2401
 ramp_log10_ber                     -300 (floor)    -300 (floor)    -300 (floor)
-ramp_margin_ui                     0.345           0.3342          0.3175
-ramp_cold_frozen_margin_ui         0.3746          0.3486          0.3503
-ramp_hot_adapting_margin_ui        0.3443          0.3342          0.3165
-ramp_hot_frozen_margin_ui          0.3746          0.3486          0.3503
-ramp_cold_dither_cost_ui           0               0.0269          0
-ramp_hot_dither_cost_ui            0.035           0.0143          0
+ramp_margin_ui                     0.2659          0.2626          0.2886
+ramp_cold_frozen_margin_ui         0.2278          0.2983          0.2883
+ramp_hot_adapting_margin_ui        0.2659          0.2619          0.2884
+ramp_hot_frozen_margin_ui          0.3093          0.2983          0.294
+ramp_cold_dither_cost_ui           -0.0009         0.0293          0.0118
+ramp_hot_dither_cost_ui            0.0434          0               0.011
 ramp_decision_errors               0 of 2.2e7      0 of 2.2e7      0 of 2.2e7
-boost_from_best_codes              0               1               1
+boost_from_best_codes              4               2               4
 =================================  ==============  ==============  ==============
 
 Every ramp reaches LOCKED and holds it. The dither costs are the least margin with boost frozen
 less the least margin with boost adapting, so the dither of the sign-sign loop costs at most
-0.035 UI. The estimate stays below the printed floor of 1e-300 over every ramp. At slow and
-85 C, the eye row's own condition, the least margin is 0.334 UI against the 0.15 UI row.
+0.043 UI. At typical the cold start with boost frozen is 0.038 UI worse than with it adapting,
+since the code trained at -25 C is wrong for the warm board. The estimate stays below the
+printed floor of 1e-300 over every ramp. At slow and 85 C, the eye row's own condition, the
+least margin is 0.263 UI against the 0.15 UI row. The settled boost lies two to four codes below
+the widest model eye, so the project's row ``settled_boost`` is missed
+(``design_notes/logic-boost-settle-point.rst``).
 
 .. image:: plots/training_slow.png
 
 .. image:: plots/margin_slow.png
 
-The plots come from ``make plots`` (run ``build/plots/model``, slow, the same parameters). The
-training trace shows the cold start: reset, DETECT and THRESHOLD within a few thousand words,
-LOCKED with boost at 10 to 11, and the threshold following the +1 level down as the board
-warms. Boost moves by one code over the whole ramp at slow, since rsil's temperature
-coefficient raises the CTLE's peaking as the channel's loss rises.
+The plots come from ``tools/model/plot_ramps.py --run build/signoff/quillane`` on CI's model
+run at slow (``make plots`` draws them from a run of its own). The training trace shows the
+cold start: reset, DETECT and THRESHOLD within a few thousand words, then LOCKED with boost
+dithering between 9 and 10 and reaching 11 only near 85 C, and the threshold following the +1
+level down as the board warms. Boost moves by about one code over the whole ramp at slow,
+since rsil's temperature coefficient raises the CTLE's peaking as the channel's loss rises.
 
 Speed of these runs
 ~~~~~~~~~~~~~~~~~~~
 
-With the logic in the loop the four ramps ran at 1.37e7, 1.54e7 and 1.66e7 bits per second at
-typical, slow and fast (``quillane-model ramps`` on ``build/lane02/spec/lane/<corner>/params``,
+With the logic in the loop the four ramps ran at 1.58e7, 1.57e7 and 1.73e7 bits per second at
+typical, slow and fast (``quillane-model ramps`` on ``build/signoff/quillane/spec/model/<corner>/params``,
 one thread of an idle 2.0 GHz Xeon, training included). Under CI's load, with every core
-busy, the same runs gave 0.88e7 to 1.39e7.
+busy and other ngspice runs beside it, the same runs gave 5.2e6 to 1.4e7.
 
-The phase scan that chose 10 ps (``make phase`` on the same parameter folders) is recorded in
-``benches/clock_phase.txt``. Its least margin over the three corners is 0.3175 UI there, and
-it stays above 0.15 UI from about -4 ps to 22.5 ps.
+The phase scan that chose 12.5 ps (``make phase`` on the block-run folders of
+``build/phase3``, schematic, taken before the last change to the dividers' reset path) is
+recorded in ``benches/clock_phase.txt``. Its least margin over the three corners is 0.2626 UI
+there, and it stays above 0.15 UI from 2.5 ps to 20 ps.

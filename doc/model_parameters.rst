@@ -25,11 +25,13 @@ Runs
 ====================  ===============================  =========================  ============================
 File                  Run                              Source                     Load
 ====================  ===============================  =========================  ============================
-channel.txt           transient of the board trace,    1 V EMF pulse, 50 ohm per  open far end
-                      12 temperatures                  side
-frontend_<T>.txt      AC, every boost code             floating 1 V EMF, 50 ohm   slicer_bank, clock standing
-                                                       per side
-compression_<T>.txt   DC sweep, every boost code       as the AC                  as the AC
+channel.txt           transient of the board trace     50 mV EMF pulse, 50 ohm    input_termination, ctle at
+                      into the receiver, 12            per side, 100 nF coupling  code 8, slicer_bank
+                      temperatures
+frontend_<T>.txt      AC, every boost code, from the   floating 1 V EMF, 50 ohm   slicer_bank, clock standing
+                      pads' voltage                    per side
+compression_<T>.txt   DC sweep, every boost code,      as the AC                  as the AC
+                      also stage1_compression_<T>.txt
 sampler.txt, offset   transient, 16 mismatch samples   input ramp, 50 ohm per     HBT pair and 8 fF on each
                                                        side; 8 GHz clock          output
 sampler.txt, noise    .noise of the front end and the  as the AC                  as the AC
@@ -46,21 +48,25 @@ threshold
 Channel
 -------
 
-Each side of the pair is one ``channel_trace`` from ``benches/parts/channel.spice``, driven with
-half of a 1 V differential EMF through 50 ohm. The pulse is one UI long with the lane's 25 ps
-linear ramps (15 ps from 20 to 80 %): it rises from 0 at t = 0, so sample 0 is the start of the
-leading ramp and the ramp's centre is 12.5 ps later. One deck steps the temperature from -25 to
-85 C in 10 K steps with ``option temp``, so the trace's own coefficients act. The transient is
-linearized on the UI/32 grid over 4096 samples (8 ns), which holds the 1.78 ns flight time and
-the tail.
+``channel.txt`` holds the pads' differential voltage for a 1 V EMF pulse, with the receiver in
+place. Each side of the pair is one ``channel_trace`` from ``benches/parts/channel.spice``,
+driven with half of the EMF through 50 ohm and coupled into the pads through 100 nF, and the
+pads carry ``input_termination``, the ctle at code 8 and ``slicer_bank`` with its bias, as in the
+lane. The pulse is 50 mV, so the pads and the first stage stay linear, and the file is scaled to
+1 V. It is one UI long with the lane's 25 ps linear ramps (15 ps from 20 to 80 %): it rises from
+0 at t = 0, so sample 0 is the start of the leading ramp and the ramp's centre is 12.5 ps later.
+One deck a temperature runs from -25 to 85 C in 10 K steps, so the trace's own coefficients
+act. The transient is linearized on the UI/32 grid over 4096 samples (8 ns), which holds the
+1.78 ns flight time and the tail. The pads' impedance moves by under 1.5 ohm over the boost
+codes, so one code serves every code.
 
-The open far end shows echoes that the same trace into 50 ohm does not, about a quarter of
-the main cursor 1.5 ns after it. They come from the netlist's lumped middle and are described
-in ``doc/design_notes/model-channel-open-end.rst``. The run also writes
-``channel_matched.txt`` beside the folder, in the same format, with twice the far-end voltage
-into 50 ohm per side. The model does not read it, but with it in place of ``channel.txt`` the
-model's eye at typical comes within 4 % of the transistor lane's height, and with
-``channel.txt`` it is a quarter of it.
+The pads are far from 100 ohm differential above a few GHz (64 - 49j ohm at 8 GHz at typical),
+and their reflection returns from the trace's lumped sections. A pulse into 50 ohm per side,
+cascaded with a front end measured from 50 ohm, put the model's pads' crossings 2.4 ps rms away
+from the transistor lane's (``doc/design_notes/lane-sampling-instant.rst``). The open far end
+and twice the voltage into 50 ohm per side are written beside the folder for reference, as
+``channel_open.txt`` and ``channel_matched.txt`` in the same format, from one more deck
+(``doc/design_notes/model-channel-open-end.rst``).
 
 Front end
 ---------
@@ -75,7 +81,9 @@ code level shifters at that code's levels. Without that start the operating poin
 process and 85 C fell through gmin and source stepping to a transient start, minutes a code.
 The start names the shifters' nodes of the schematic.
 
-The AC sweep runs from 1 kHz to 64 GHz in 256 equal steps, which puts point k within 1 kHz of
+The AC response is taken from the pads' differential voltage to the slicer input, and a second
+one to the middle node between the two ctle stages. The response from the source EMF is kept
+for the noise bandwidth. The AC sweep runs from 1 kHz to 64 GHz in 256 equal steps, which puts point k within 1 kHz of
 k times 250 MHz. The file therefore has 257 points. The 1-UI pulse has a null at 16 GHz, and the
 channel's pulse spectrum above it stays below 1e-4 of its DC value, so the response above
 64 GHz does not reach the model.
@@ -93,9 +101,14 @@ Compression
 -----------
 
 The same deck sweeps the differential EMF from -0.6 to +0.6 V in 25 mV steps at every code and
-records the slicer input. ``gain`` is the real part of the AC response at 1 kHz, and ``x`` is
-that gain times the EMF. The run fails unless the DC sweep's slope through zero agrees with the
-AC gain within 3 %, and unless ``bias_tail`` stays between 0.8 and 1.4 V at every point, which
+records the pads' voltage, the middle node and the slicer input. The first ctle stage limits
+ahead of its own dynamics, so the model applies its DC transfer before the front end's
+response. ``stage1_compression_<T>.txt`` holds that transfer: ``x`` is the pads' voltage, ``y``
+the middle node over G1, and ``gain`` is G1, the AC response from the pads to the middle node at
+1 kHz. In ``compression_<T>.txt`` ``gain`` is G, the response from the pads to the slicer input
+at 1 kHz, ``x`` is G times the middle node over G1 (the linear prediction at the slicer input)
+and ``y`` the slicer input. Each run fails unless the DC sweep's slope through zero agrees with
+its AC gain within 3 %, and unless ``bias_tail`` stays between 0.8 and 1.4 V at every point, which
 rules out the false operating point that the ctle bench met.
 
 Sampler
@@ -183,9 +196,8 @@ aperture by 0.3 ps each in opposite directions, so that run keeps 2 ps.
 Results
 -------
 
-All figures are from the schematic, by hand runs of the script at each corner, folders
-``build/blockruns/typical/params``, ``build/blockruns/slow/params`` and
-``build/blockruns/fast/params``.
+All figures are from the schematic, from the block runs of CI's model bench, folders
+``build/signoff/quillane/spec/model/<corner>/params``.
 
 ==========================================  =========  =========  =========
 Figure                                      typical    slow       fast
@@ -215,41 +227,44 @@ corner and temperature (8.51 and 7.19 ps at typical and 25 C), and the odd sampl
 lies up to 2.1 ps before the even one's, most at typical and 85 C. Both figures above are the
 means of the two.
 
-Small-signal gain from the EMF at 25 C (``gain`` in ``compression_25.txt``), and the slicer
-input at +-0.6 V of EMF:
+Small-signal gains at 25 C from the pads' voltage to the slicer input (G, ``gain`` in
+``compression_25.txt``) and to the middle node between the ctle stages (G1, ``gain`` in
+``stage1_compression_25.txt``), and the slicer input at the end of the DC sweep (0.6 V of EMF,
+which puts 300, 312 and 287 mV on the pads at typical, slow and fast):
 
-=====  =======  =======  =======  ===========  ===========  ===========
-Code   Gain,    Gain,    Gain,    0.6 V EMF,   0.6 V EMF,   0.6 V EMF,
-       typical  slow     fast     typical, mV  slow, mV     fast, mV
-=====  =======  =======  =======  ===========  ===========  ===========
-0      1.766    1.649    1.829    269          284          251
-1      1.706    1.593    1.769    269          284          251
-2      1.644    1.535    1.705    269          283          251
-3      1.579    1.474    1.639    269          283          251
-4      1.511    1.411    1.569    269          283          251
-5      1.440    1.344    1.497    268          283          250
-6      1.366    1.275    1.420    268          282          250
-7      1.288    1.202    1.340    268          282          250
-8      1.207    1.127    1.257    267          281          250
-9      1.122    1.047    1.169    267          281          249
-10     1.033    0.965    1.077    266          279          248
-11     0.941    0.879    0.981    264          277          247
-12     0.844    0.790    0.882    262          274          246
-13     0.745    0.697    0.778    258          269          243
-14     0.642    0.602    0.671    252          259          238
-15     0.538    0.505    0.561    239          243          229
-=====  =======  =======  =======  ===========  ===========  ===========
+=====  =======  =======  =======  =======  =======  =======  ========  ========  ========
+Code   G,       G,       G,       G1,      G1,      G1,      End,      End,      End,
+       typical  slow     fast     typical  slow     fast     typical,  slow, mV  fast, mV
+                                                             mV
+=====  =======  =======  =======  =======  =======  =======  ========  ========  ========
+0      3.531    3.169    3.829    1.852    1.738    1.939    269       284       251
+1      3.412    3.062    3.702    1.821    1.710    1.907    269       284       251
+2      3.288    2.950    3.569    1.788    1.680    1.873    269       283       251
+3      3.158    2.833    3.430    1.754    1.648    1.837    269       283       251
+4      3.022    2.711    3.285    1.717    1.613    1.798    269       283       251
+5      2.880    2.583    3.132    1.677    1.577    1.756    268       283       250
+6      2.731    2.450    2.973    1.634    1.537    1.712    268       282       250
+7      2.575    2.310    2.805    1.588    1.494    1.663    268       282       250
+8      2.413    2.165    2.630    1.538    1.448    1.611    267       281       250
+9      2.243    2.012    2.446    1.484    1.399    1.555    267       281       249
+10     2.065    1.854    2.254    1.425    1.344    1.493    266       279       248
+11     1.880    1.688    2.054    1.361    1.285    1.426    264       277       247
+12     1.688    1.517    1.845    1.291    1.220    1.352    262       274       246
+13     1.489    1.339    1.628    1.214    1.149    1.271    258       269       243
+14     1.284    1.156    1.404    1.129    1.070    1.181    252       259       238
+15     1.075    0.969    1.174    1.034    0.982    1.082    239       243       229
+=====  =======  =======  =======  =======  =======  =======  ========  ========  ========
 
-At 200 mV of linear prediction the slicer input is 7 to 9 % below it at typical, 5 to 6 % at
-slow and 10 to 12 % at fast. The output at 0.6 V of EMF is the limit for the low codes, while
-at codes 14 and 15 the front end is still short of it there.
+The output at the end of the sweep is the limit for the low codes, while at codes 14 and 15 the
+front end is still short of it there. G is about twice the gain from the EMF, since the pads
+see about half of it.
 
 The offset exceeds the design target of 8 mV at three sigma at every corner, most at slow
 (``doc/design_notes/model-sampler-offset.rst``).
 
-The block runs take 820 s of CPU at typical, 1047 s at slow and 1278 s at fast, two to four
-times the 6 minutes they were given (``doc/design_notes/model-operating-point-cost.rst``).
-With three runs at once they take 5 to 7 minutes.
+The block runs took 1581 s of CPU at typical, 1820 s at slow and 2036 s at fast in CI, four to
+six times the 6 minutes they were given (``doc/design_notes/model-operating-point-cost.rst``).
+The twelve transients of the channel at the pads take 830 to 888 s of that.
 
 Tests
 -----

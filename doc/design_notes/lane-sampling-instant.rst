@@ -163,5 +163,9 @@ block runs of that stage, is the next step if the height error matters.
 The narrower model eye moved the fixed clock phase. ``make phase`` on the attempt's block-run
 folders (``build/phase3``, schematic and model) chose 12.5 ps with a least margin of 0.2626 UI
 over the three corners, where the old model chose 10 ps at 0.3175 UI. The lane runs at the
-codes that this model trains to, and its sampling_match figure with the kept model is the one
-that CI's lane run prints.
+codes that this model trains to (boost 10, 11 and 10 at typical, slow and fast). CI's lane run
+(``build/signoff/quillane/spec/lane/<corner>``, schematic and model) then gave
+``sampling_error_ps`` of 0.29, 0.03 and 0.36 ps, width errors of 1.6, 0.5 and 1.1% and height
+errors of 3.4, 3.5 and 1.6%, so the row is met. The trained boost sits two to four codes below
+the widest model eye, which the project's row ``settled_boost`` does not accept
+(``logic-boost-settle-point.rst``).

@@ -113,10 +113,112 @@ levels after a transition must stand at least 8.8% above those within a run (dif
 medians over their mean) for fast at 25 C to settle within one code, but at most 0.5% for the
 synthetic corner at -25 C. So we made no third attempt in the RTL.
 
+**3. A linear front end.** Design review item M6 also offers a fix in the circuit, which keeps
+the front end linear up to the +1 level. Both ctle stages were alike. Each pair steers fully
+once its input reaches 1.8 mA times its degeneration, 166 mV at the top code and less at lower
+codes, while the pads swing about +-200 mV. Stage 2 then limits near 262 mV at the slicer
+input, just above the +1 level. We kept every current, so each stage still draws 3.8 mA by
+design (not measured), inside the architecture's 10 mW per stage, and sized the two stages
+apart through parameters of ``ctle_stage`` that ``ctle`` sets for stage 1
+(``build/fe3/attempt3.patch``):
+
+=========================  ===============  ===============  ===============
+Part                       Before, both     Stage 1          Stage 2
+=========================  ===============  ===============  ===============
+Fixed degeneration         92 ohm, 384 fF   182 ohm, 192 fF  92 ohm, 384 fF
+Switched unit              2 x 200 ohm      2 x 400 ohm      2 x 200 ohm
+Loads                      80 ohm           52 ohm           130 ohm
+Common-mode drop           52 ohm           66 ohm           27 ohm
+=========================  ===============  ===============  ===============
+
+Doubling every degeneration resistor of stage 1 and halving its capacitor keeps the zeros in
+place and doubles the input that steers the pair fully. The switches are unchanged, so they
+take a smaller share of each unit. Stage 2's 130 ohm loads give 468 mV differential when its
+pair is fully steered, against 288 mV before. Stage 1's 52 ohm loads then set the overall gain
+so that the +1 level stays inside the threshold DAC's 400 mV. The common-mode drops hold every
+collector at vcc - 0.35 V. The lengths come from an operating point of the kit's rppd and rsil
+at typical, which was not kept.
+
+A first sizing, 3a, had 70 ohm loads and 57 ohm of common-mode drop in stage 1. Its
+small-signal gain stayed within 1.2 dB of the sizing before, but without the compression the
+output for 200 mV at the pads rose by up to 40% (table below). Training at 25 C on its typical
+block runs (``build/fe3/brA_typical``, model) left the threshold at code 56 of 63, and at -25 C
+the threshold ran into the top of the DAC (failure cause 4), so the lane never locked and every
+ramp failed. The cells at 25 and 85 C were 10 / 12 and 10 / 11. We then lowered the stage 1
+loads to 52 ohm and ran everything below on that sizing.
+
+A DC sweep of the pads at typical, with the slicer bank as load (``build/fe3/quick``,
+schematic), gives the small-signal gain, the output for 200 mV at the pads as a share of that
+gain, the same share at the middle node, and the largest output in the sweep to about 350 mV at
+the pads. Cells are before / 3a / 3:
+
+=====  ==================  ==================  ==================  ==================
+Code   Small-signal gain   Share at 200 mV     Stage 1 share       Largest output
+=====  ==================  ==================  ==================  ==================
+0      3.98 / 4.34 / 3.23  0.34 / 0.50 / 0.63  0.66 / 0.81 / 0.80  269 / 435 / 414 mV
+10     2.25 / 2.19 / 1.63  0.59 / 0.85 / 0.90  0.82 / 0.95 / 0.94  267 / 424 / 369 mV
+13     1.60 / 1.45 / 1.08  0.77 / 0.95 / 0.97  0.89 / 0.98 / 0.98  262 / 393 / 316 mV
+15     1.14 / 0.96 / 0.72  0.90 / 0.99 / 1.00  0.94 / 0.99 / 0.99  248 / 312 / 238 mV
+=====  ==================  ==================  ==================  ==================
+
+With 3 the output at 265 mV lies 7% under the small-signal gain at codes 0 to 13, against a
+limit below 265 mV before. At codes 10 and below the pads' 200 mV still drives the output past
+the +1 level, so the long runs stay compressed there.
+
+The ctle bench (``signoff sim signoff/quillane.toml ctle``, schematic) before
+(``build/fe3/ctle_head``) and with 3 (``build/fe3/ctle_1`` for typical, ``build/fe3/ctle_1sf``
+for slow and fast). Cells are before / 3:
+
+======================  ================  ================  ================  ====================
+Figure                  typical           slow              fast              Limit
+======================  ================  ================  ================  ====================
+Peaking, top code       12.77 / 14.67 dB  15.93 / 17.99 dB  9.63 / 11.31 dB   at least 12 dB, slow
+Peaking, bottom code    2.64 / 1.95 dB    4.54 / 3.98 dB    1.94 / 1.19 dB    at most 6 dB, fast
+Monotonic codes         16 / 16           16 / 16           16 / 16           at least 8
+Largest Vce             1.188 / 1.224 V   1.151 / 1.177 V   1.231 / 1.273 V   at most 1.6 V
+Least Vce               0.738 / 0.723 V   0.685 / 0.706 V   0.802 / 0.772 V   at least 0.6 V
+Least switch overdrive  0.513 / 0.513 V   0.443 / 0.443 V   0.591 / 0.591 V   at least 0.3 V, slow
+DC gain, top code       0.12 / -3.63 dB   -3.66 / -7.62 dB  3.60 / 0.08 dB    none
+DC gain, bottom code    9.98 / 8.48 dB    6.34 / 4.65 dB    13.12 / 11.81 dB  none
+======================  ================  ================  ================  ====================
+
+Every CTLE row that the ctle bench printed is met at typical and slow. The top-code peaking at
+slow rises from 15.93 to 17.99 dB, because stage 1 loses DC gain and keeps its gain at 8 GHz.
+At typical and slow the DC gain falls by 1.5 to 4.0 dB, most at the top code. At fast every row
+is met as well, with the bottom-code peaking at 1.19 dB, and the DC gain falls by 1.3 to 3.5
+dB. Run by hand over the three corners, signoff also reports the top-code peaking at fast
+(11.31 dB) and before (9.63 dB) against 12 dB, which the row sets at slow only.
+
+Block runs of attempt 3 at each corner (``benches/model/block_runs.py``,
+``build/fe3/br_<corner>``, schematic), then training and the eye sweep as in the table at the
+top, at the clock phase of 12.5 ps, which was not chosen again for this front end (model):
+
+=========  ===========  ===========  ===========  ===================================
+Corner     -25 C        25 C         85 C         Ramp margins (UI), order as above
+=========  ===========  ===========  ===========  ===================================
+typical    10 / 12      10 / 12      10 / 11      0.2964, 0.2964, 0.2964, 0.3063
+slow       10 / 11      9 / 10       9 / 10       0.3192, 0.3192, 0.3192, 0.3218
+fast       11 / 13      11 / 13      11 / 13      0.2741, 0.2741, 0.2741, 0.2865
+=========  ===========  ===========  ===========  ===================================
+
+Four cases now lie within one code, against one before, and the largest miss falls from 4 codes
+to 2. The settle point stayed or fell by one code. What moved is the widest eye, down by one to
+two codes. We did not look at the levels to see why. The least ramp margin over the corners
+rose from 0.2278 to 0.2741 UI, but at fast every margin fell, the cold adapting one from 0.2888
+to 0.2741 UI. The trained threshold at -25 C was code 58 of 63 at typical and fast, so the +1
+level sits close to the top of the DAC there.
+
+Attempt 3 does not meet the row. Typical misses by 2 codes at -25 and 25 C, and fast by 2 at
+every temperature. The patch is kept as a record and not applied. Lowering the stage 1 loads
+further would give the threshold more room at -25 C, but at codes 10 and below the long runs
+would still compress at the pads' 200 mV unless the DC gain there falls as well, and that moves
+the code at which the loop and the widest eye meet. Nothing of this was simulated.
+
 Fix
 ---
 
-None kept. The RTL is as before and the row stays missed by up to 4 codes. The loop only sees
+None kept after three attempts. The RTL and the front end are as before, and the row stays
+missed by up to 4 codes. The loop only sees
 the compressed levels at the sampling instant, and on the model's corners these do not tell
 where the widest eye is. The real fix lies in the front end, as the first option of design
 review item M6 says. As a what-if we replaced the first stage's compression files with y = x

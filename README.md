@@ -46,26 +46,29 @@ specification's limits are in `signoff/quillane.limits.toml`, and the project's 
 The lane bench trains rx_logic on the model at the corner's temperature, runs the whole
 transistor deck with the codes that the logic held in LOCKED (the one with the smallest model
 eye), and compares the bits at the sixteen 1 Gb/s streams and at stream 0's TSPC outputs. The
-clock phase is 10 ps at every corner (`benches/clock_phase.txt`, from `make phase`).
+clock phase is 12.5 ps at every corner (`benches/clock_phase.txt`, from `make phase`).
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Trained codes, boost and threshold | 12, 41 | 10, 34 | 14, 43 | |
+| Trained codes, boost and threshold | 10, 42 | 11, 35 | 10, 45 | |
 | Errors, bits compared | 0 in 236 | 0 in 236 | 0 in 236 | 0 in at least 127 |
-| Slicer-input eye height | 466.9 mV | 400.3 mV | 496.4 mV | at least 50 mV at slow |
-| Slicer-input eye width | 0.813 UI | 0.805 UI | 0.840 UI | at least 0.3 UI at slow |
-| Model eye height against transistors | 1.1% | 1.8% | 1.7% | at most 20% |
-| Model eye width against transistors | 12.9% | 12.2% | 11.4% | at most 20% |
-| Mean +1 level, transistors and model | 265.3, 251.6 mV | 232.4, 227.5 mV | 267.6, 251.1 mV | |
-| Sampling instant less eye centre, transistors and model | -1.08, +1.07 ps | -4.38, -3.57 ps | +2.67, +6.12 ps | within 2 ps of each other (project, missed at typical and fast) |
+| Slicer-input eye height | 455.0 mV | 384.3 mV | 493.6 mV | at least 50 mV at slow |
+| Slicer-input eye width | 0.742 UI | 0.822 UI | 0.731 UI | at least 0.3 UI at slow |
+| Model eye height against transistors | 3.4% | 3.5% | 1.6% | at most 20% |
+| Model eye width against transistors | 1.6% | 0.5% | 1.1% | at most 20% |
+| Mean +1 level, transistors and model | 269.5, 260.7 mV | 232.6, 237.5 mV | 274.5, 255.7 mV | |
+| Sampling instant less eye centre, transistors and model | -1.26, -0.97 ps | -0.48, -0.50 ps | -0.70, -0.34 ps | within 2 ps of each other (project) |
 | Energy per bit | 7.56 pJ/bit | 6.89 pJ/bit | 8.22 pJ/bit | at most 18 pJ/bit at typical (stretch 10) |
 | Pad mean differential voltage | 1.84 mV | 1.91 mV | 1.76 mV | within ± 5 mV (project) |
 | Bias lines within 1%, from power-up | 12.6 ns | 15.2 ns | 11.7 ns | at most 20 ns (project) |
-| CPU time of the lane bench | 2525 s | 2651 s | 3256 s | block runs, training, 20 ns of power-up and 350 UI |
+| CPU time of the lane bench | 2967 s | 3089 s | 3590 s | block runs, training, 20 ns of power-up and 350 UI |
 
 No error rate is claimed from the transistor runs: each compares 236 bits in a noiseless
-transient, and ngspice's devices add no noise. The sampling-instant row is missed at typical
-and fast and stands on the pending list (`doc/design_notes/lane-sampling-instant.rst`).
+transient, and ngspice's devices add no noise. The model takes the channel at the pads with
+the receiver in place and applies the first ctle stage's compression ahead of the front end's
+response, which brought its eye width within 2% of the transistors'
+(`doc/design_notes/lane-sampling-instant.rst`). The trained boost is 10 or 11, below the
+widest eye (see the model's table).
 
 ### Model, temperature ramps
 
@@ -78,22 +81,23 @@ from the sampling phase to where the estimate crosses 1e-12.
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Worst estimated error rate, cold start, adapting | below 1e-300 | below 1e-300 | below 1e-300 | 1e-12 or better |
-| Least margin, cold start, adapting | 0.345 UI | 0.334 UI | 0.318 UI | at least 0.15 UI |
-| Least margin, cold start, boost frozen | 0.375 UI | 0.349 UI | 0.350 UI | |
-| Least margin, hot start, adapting and frozen | 0.344, 0.375 UI | 0.334, 0.349 UI | 0.317, 0.350 UI | |
+| Least margin, cold start, adapting | 0.266 UI | 0.263 UI | 0.289 UI | at least 0.15 UI |
+| Least margin, cold start, boost frozen | 0.228 UI | 0.298 UI | 0.288 UI | |
+| Least margin, hot start, adapting and frozen | 0.266, 0.309 UI | 0.262, 0.298 UI | 0.288, 0.294 UI | |
 | Offset applied with both signs (abs(mean) + 3 sigma, 16 samples) | 9.44 mV | 11.78 mV | 8.09 mV | |
 | Noise at the slicer input, rms | 1.50 mV | 1.40 mV | 1.61 mV | |
 | Jitter, rms (transmitter 0.3 ps, clock 0.3 ps, clock buffer) | 0.428 ps | 0.428 ps | 0.428 ps | |
-| Boost held in LOCKED from the widest model eye, -25, 25, 85 °C | 0 codes | 1 code | 1 code | at most 1 (project) |
+| Boost held in LOCKED from the widest model eye, -25, 25, 85 °C | 4 codes | 2 codes | 4 codes | at most 1 (project, missed) |
 | Decision errors over the cold-start ramp | 0 in 2.2e7 | 0 in 2.2e7 | 0 in 2.2e7 | |
 
 The estimate sits below the printed floor of 1e-300 because the eye is wide against the stated
-noise and jitter. The model ran at 1.37e7, 1.54e7 and 1.66e7 bits per second with the logic in
-the loop (`quillane-model ramps` on the lane's parameter folders at typical, slow and fast, one
-thread of an idle 2.0 GHz Xeon, including training). That is a benchmark, not a test, and the
-figure under CI's load is lower (8.8e6 at typical). `doc/plots/training_slow.png` and
-`doc/plots/margin_slow.png` show the cold start's codes and the margins along all four ramps at
-slow (`make plots`).
+noise and jitter. The boost loop settles at the tallest eye, two to four codes below the widest,
+and three recorded attempts at moving it did not meet the project's row
+(`doc/design_notes/logic-boost-settle-point.rst`). It stays on the pending list. The model ran
+at 1.58e7, 1.57e7 and 1.73e7 bits per second with the logic in the loop (`quillane-model ramps`
+on CI's parameter folders, one thread of an idle 2.0 GHz Xeon, including training). That is a
+benchmark, not a test, and under CI's load it ran at 5.2e6 to 1.4e7. `doc/plots/training_slow.png` and `doc/plots/margin_slow.png` show the cold start's codes
+and the margins along all four ramps at slow (`make plots`).
 
 ### Logic
 
@@ -120,9 +124,9 @@ The cases and their checks are in `doc/logic_bench.rst`. The planted inverted bo
 | Data sampler offset, worse of the two, mean ± 3 sigma | -7.23 to 7.85 mV | | | within ± 12.5 mV at typical |
 | TSPC errors, bits | 0 in 72 | 0 in 72 | 0 in 72 | 0, at least 64 bits |
 | TSPC capture margin | 0.401 | 0.330 | 0.435 | at least 0.3 of the bit (project) |
-| Divider HBT reverse Veb, largest | 0.389 V | 0.316 V | 0.444 V | at most 0.5 V (project) |
+| Divider HBT reverse Veb, largest | 0.367 V | 0.263 V | 0.433 V | at most 0.5 V (project) |
 | Demux tree errors, bits | 0 in 160 | 0 in 160 | 0 in 160 | 0, at least 127 bits (project) |
-| Rank 1, 2, 3 clock margin | 0.45, 0.50, 0.48 | 0.44, 0.49, 0.48 | 0.46, 0.50, 0.48 | at least 0.3 at slow and fast (project) |
+| Rank 1, 2, 3 clock margin | 0.45, 0.50, 0.48 | 0.44, 0.50, 0.48 | 0.46, 0.50, 0.48 | at least 0.3 at slow and fast (project) |
 | Capture margin at the converters' outputs | 0.42 | 0.38 | 0.39 | at least 0.3 (project) |
 
 The crossed corners (slow at -25 °C, fast at 85 °C with low supplies, and passives against
@@ -158,15 +162,12 @@ CMake, a C++17 compiler, Verilator, Icarus Verilog and Yosys. Only `SIGNOFF PASS
 line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
 `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
-The last whole run of `.ci/run` on a clean clone (commit ddadebc, CI=true and an empty HOME,
-about 66 minutes) ended `SIGNOFF FAIL`. Every row that failed was on `signoff/pending` and the
-lock passed, but the faults check counted the planted fault `dac_reference` as a crash of the
-model bench, which refused a `nan` that a failed ramp prints for its dither cost
-(`doc/design_notes/model-failed-ramp-figures.rst`). The bench is mended since. A partial rerun
-of the faults check on a clean clone of the mended tree was stopped before it ended: in it the
-fault gave `ramp_margin_ui = -0.5` at typical, and at slow the block runs of the faulty circuit
-stopped in a timing transient ("timestep too small"). The whole run has not been repeated on
-the mended tree, so this tree is not shown to end at `SIGNOFF OPEN`.
+The last whole run of `.ci/run` on a clean clone (commit 15623fe, CI=true and an empty HOME,
+about 90 minutes with other runs beside it) exited 0, and `signoff run` ended `SIGNOFF OPEN`:
+the lock and the faults check passed (the planted faults `half_width_termination`,
+`dac_reference` and `boost_sign` were all caught), and 43 of 50 spec items passed. Every item
+that failed is on `signoff/pending`. The commits after it change only documents, plots and the
+reasons on the pending list.
 
 ## Layout of the tree
 
