@@ -242,9 +242,9 @@ Tests
 ``ctest`` in the build folder runs the known answers: the inverse DFT against a whole-sample
 delay and an 8 GHz RC pole, the channel states' interpolation (the midpoint is the mean and
 nothing jumps at a state), the compression table and its mixing between temperatures, the
-window of a pulse with a pre-cursor, the same windows from a state's period with the first
-stage at y = x, a first stage that clips the pads at 0.5 V ahead of the front end's gain, the
-eye layout of a period, the transmitter's levels, the mapping of contract bits onto
+windows of a state's period for a pulse with a pre-cursor, read between grid points and one UI
+apart across the period's wrap, a first stage that clips the pads at 0.5 V ahead of the front
+end's gain, the eye layout of a period, the transmitter's levels, the mapping of contract bits onto
 rx_logic's ports with unequal patterns, and the error-rate cases: a wrong-sign bit in a PRBS7
 period (at least 1/127), an offset of half the eye height on each sign (0.5 at the decision),
 a margin that turns negative as the eye moves off the phase, sigma from noise, jitter and both

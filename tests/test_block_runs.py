@@ -213,16 +213,25 @@ def test_compression_gain_and_table():
         block_runs.compression(emf + 0.0125, y, np.array([1.6 + 0j]))
 
 
+def ac_grid(points):
+    top = (points - 1) * block_runs.DF
+    return block_runs.FIRST_POINT + np.arange(points) * (top - block_runs.FIRST_POINT) / (points - 1)
+
+
+def write_ac(path, frequency, gain, phase_slope=0.0):
+    """An AC file of the front-end deck: gain - j f phase_slope at every frequency."""
+    with open(path, "w") as handle:
+        handle.write(" frequency hre him\n")
+        for f in frequency:
+            handle.write(f" {f:.8e} {gain:.6e} {-f * phase_slope:.6e}\n")
+
+
 def test_front_end_files_on_the_grid(tmp_path):
     points = 5
-    top = (points - 1) * block_runs.DF
-    frequency = block_runs.FIRST_POINT + np.arange(points) * (top - block_runs.FIRST_POINT) / (points - 1)
+    frequency = ac_grid(points)
     emf = np.linspace(-0.6, 0.6, 49)
     for code in range(block_runs.BOOST_CODES):
-        with open(tmp_path / f"ac_code{code}", "w") as handle:
-            handle.write(" frequency hre him\n")
-            for f in frequency:
-                handle.write(f" {f:.8e} {1.0 + code:.6e} {-f / 1e12:.6e}\n")
+        write_ac(tmp_path / f"ac_code{code}", frequency, 1.0 + code, 1e-12)
         with open(tmp_path / f"dc_code{code}", "w") as handle:
             handle.write(" v-sweep emf y tail\n")
             for e in emf:
@@ -524,15 +533,11 @@ def test_receiver_channel_on_the_grid(tmp_path):
 
 def test_pad_front_end_files(tmp_path):
     points = 5
-    top = (points - 1) * block_runs.DF
-    frequency = block_runs.FIRST_POINT + np.arange(points) * (top - block_runs.FIRST_POINT) / (points - 1)
+    frequency = ac_grid(points)
     pad = np.linspace(-0.3, 0.3, 25)
     for code in range(block_runs.BOOST_CODES):
         for name, gain in (("pad", 3.0 + code), ("middle", 1.5)):
-            with open(tmp_path / f"{name}_code{code}", "w") as handle:
-                handle.write(" frequency hre him\n")
-                for f in frequency:
-                    handle.write(f" {f:.8e} {gain:.6e} 0\n")
+            write_ac(tmp_path / f"{name}_code{code}", frequency, gain)
         with open(tmp_path / f"dc_code{code}", "w") as handle:
             handle.write(" v-sweep emf y tail pad middle\n")
             for p in pad:

@@ -242,72 +242,34 @@ double Link::jitter() const {
     return std::sqrt(transmitter_jitter * transmitter_jitter + clock_jitter * clock_jitter + added * added);
 }
 
-const Pulse WindowSampler::empty_pulse_{};
-const std::vector<double> WindowSampler::empty_levels_{};
-
-WindowSampler::WindowSampler(std::vector<double> periodic)
-    : pulse_(empty_pulse_), levels_(empty_levels_), periodic_(std::move(periodic)) {
+WindowSampler::WindowSampler(std::vector<double> periodic) : periodic_(std::move(periodic)) {
     if (periodic_.empty() || periodic_.size() % samples_per_ui)
         throw std::runtime_error("a periodic waveform must hold whole UIs");
 }
 
-WindowSampler::WindowSampler(const Pulse& pulse, const std::vector<double>& levels) : pulse_(pulse), levels_(levels) {
-    if (pulse.values.empty() || levels.empty()) throw std::runtime_error("empty pulse or pattern");
-
-    // Levels laid out so that bit n - j sits at n + newest_tap_ - j for every tap j of any grid
-    const long period = static_cast<long>(levels.size());
-    const long samples = static_cast<long>(pulse.values.size());
-    newest_tap_ = samples / samples_per_ui + 4;
-    const long oldest_tap = -newest_tap_;
-    extended_.resize(static_cast<std::size_t>(period + newest_tap_ - oldest_tap + 1));
-    for (long q = 0; q < static_cast<long>(extended_.size()); ++q)
-        extended_[q] = levels[((q - newest_tap_) % period + period) % period];
-}
-
-const std::vector<double>& WindowSampler::grid(long index) {
+const std::vector<double>& WindowSampler::grid_at(long index) {
     const auto found = grids_.find(index);
     if (found != grids_.end()) return found->second;
 
-    if (!periodic_.empty()) {
-        const long length = static_cast<long>(periodic_.size());
-        std::vector<double> window(periodic_.size() / samples_per_ui);
-        long m = ((index % length) + length) % length;
-        for (double& value : window) {
-            value = periodic_[m];
-            m += samples_per_ui;
-            if (m >= length) m -= length;
-        }
-        return grids_.emplace(index, std::move(window)).first->second;
-    }
-
-    // Grid window `index` reads sample index + 32 j of the pulse for tap j
-    if (index < -2 * samples_per_ui) throw std::runtime_error("window read more than two UI before the pulse");
-    const long period = static_cast<long>(levels_.size());
-    const long samples = static_cast<long>(pulse_.values.size());
-    std::vector<double> window(static_cast<std::size_t>(period), 0.0);
-    if (index > samples + 2 * samples_per_ui) throw std::runtime_error("window read more than two UI after the pulse");
-    const long first = -static_cast<long>(std::floor(static_cast<double>(index) / samples_per_ui));
-    for (long j = first; index + samples_per_ui * j < samples; ++j) {
-        const long sample = index + samples_per_ui * j;
-        const double tap = pulse_.values[static_cast<std::size_t>(sample)];
-        if (tap == 0.0) continue;
-        const double* source = extended_.data() + newest_tap_ - j;
-        for (long n = 0; n < period; ++n) window[n] += tap * source[n];
+    // Window `index` reads sample index + 32 n for bit n, modulo one period
+    const long length = static_cast<long>(periodic_.size());
+    std::vector<double> window(periodic_.size() / samples_per_ui);
+    long m = ((index % length) + length) % length;
+    for (double& value : window) {
+        value = periodic_[m];
+        m += samples_per_ui;
+        if (m >= length) m -= length;
     }
     return grids_.emplace(index, std::move(window)).first->second;
 }
 
-const std::vector<double>& WindowSampler::grid_at(long index) {
-    return grid(index - std::lround(pulse_.start / sample_step));
-}
-
 void WindowSampler::sample(double time, WindowSamples& out) {
-    const double position = (time - pulse_.start) / sample_step;
+    const double position = time / sample_step;
     const double floor = std::floor(position);
     const long index = static_cast<long>(floor);
     const double fraction = position - floor;
-    const auto& early = grid(index);
-    const auto& late = grid(index + 1);
+    const auto& early = grid_at(index);
+    const auto& late = grid_at(index + 1);
     const std::size_t period = early.size();
     out.linear.resize(period);
     out.linear_slope.resize(period);
@@ -315,10 +277,6 @@ void WindowSampler::sample(double time, WindowSamples& out) {
         out.linear[n] = early[n] + fraction * (late[n] - early[n]);
         out.linear_slope[n] = (late[n] - early[n]) / sample_step;
     }
-}
-
-void sample_window(const Pulse& pulse, const std::vector<double>& levels, double time, WindowSamples& out) {
-    WindowSampler(pulse, levels).sample(time, out);
 }
 
 void compress_window(const Link& link, double temp, int code, WindowSamples& samples) {
@@ -343,28 +301,6 @@ Waveform eye_waveform(const std::vector<double>& periodic, int periods) {
         const double early = periodic[index];
         const double late = periodic[(index + 1) % length];
         waveform.values[m] = early + fraction * (late - early);
-    }
-    return waveform;
-}
-
-Waveform periodic_waveform(const Pulse& pulse, const std::vector<double>& levels, int periods) {
-    if (periods < 1) throw std::runtime_error("at least one period");
-    const long period = static_cast<long>(levels.size());
-    const long samples = period * samples_per_ui * periods;
-    const double shift = transmitter_ramp / 2.0;
-
-    Waveform waveform;
-    waveform.start = 0.0;
-    waveform.step = sample_step;
-    waveform.values.assign(samples, 0.0);
-    for (long m = 0; m < samples; ++m) {
-        const double time = static_cast<double>(m) * sample_step;
-        const long k_first = static_cast<long>(std::floor((time + shift - pulse.end()) / unit_interval));
-        const long k_last = static_cast<long>(std::ceil((time + shift - pulse.start) / unit_interval));
-        double sum = 0.0;
-        for (long k = k_first; k <= k_last; ++k)
-            sum += levels[(k % period + period) % period] * pulse.at(time - static_cast<double>(k) * unit_interval + shift);
-        waveform.values[m] = sum;
     }
     return waveform;
 }

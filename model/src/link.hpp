@@ -138,42 +138,26 @@ struct WindowSamples {
     std::vector<double> slope;
 };
 
-// Windows read at any time from windows on the pulse's own sample grid. The pulse is linear
+// Windows of one period of Link::state_waveform, read at any time. The waveform is linear
 // between its samples, so the linear slicer input is exactly the interpolation between the two
 // grid windows around the time, and its slope their difference over one step.
 class WindowSampler {
 public:
-    WindowSampler(const Pulse& pulse, const std::vector<double>& levels);
-    // Windows read from one period of Link::state_waveform
     explicit WindowSampler(std::vector<double> periodic);
     void sample(double time, WindowSamples& out);
 
-    // Window with every tap read at a sample of the model's grid: time index * sample_step
+    // Window at time index * sample_step
     const std::vector<double>& grid_at(long index);
 
 private:
-    const std::vector<double>& grid(long index);
-
-    static const Pulse empty_pulse_;
-    static const std::vector<double> empty_levels_;
-    const Pulse& pulse_;
-    const std::vector<double>& levels_;
     std::vector<double> periodic_;
-    std::vector<double> extended_;
-    long newest_tap_ = 0;
     std::map<long, std::vector<double>> grids_;
 };
 
-void sample_window(const Pulse& pulse, const std::vector<double>& levels, double time, WindowSamples& out);
 void compress_window(const Link& link, double temp, int code, WindowSamples& samples);
 
 // Periods of a state waveform laid out as an eye waveform: bit k's boundary ramp is centred at
 // k UI, and the result starts at time 0 of bit 0.
 Waveform eye_waveform(const std::vector<double>& periodic, int periods);
-
-// The periodic noiseless slicer input on the pulse's own grid over `periods` repeats of the
-// pattern, before compression. Transmitted bit k starts at k UI (its boundary ramp is centred
-// there), and the returned waveform starts at time 0 of bit 0.
-Waveform periodic_waveform(const Pulse& pulse, const std::vector<double>& levels, int periods);
 
 }  // namespace quillane

@@ -127,9 +127,9 @@ void compression() {
     CHECK_NEAR(front_end.compress_slope(0.3, 0.0, 3), 0.5 * (0.3 + 0.5), 1e-12);
 }
 
-void cascade_and_window() {
-    // A channel pulse with a pre-cursor of 0.1, a cursor of 0.8 and a post-cursor of 0.2, one UI
-    // each, through a flat front end of gain 0.5
+// A channel pulse with a pre-cursor of 0.1, a cursor of 0.8 and a post-cursor of 0.2, one UI
+// each, at every channel state, through a flat front end of gain 0.5
+quillane::ModelParams three_tap_params() {
     std::vector<double> pulse(3 * quillane::samples_per_ui, 0.0);
     for (int i = 0; i < quillane::samples_per_ui; ++i) {
         pulse[i] = 0.1;
@@ -142,7 +142,11 @@ void cascade_and_window() {
         temps.push_back(t);
         pulses.push_back(pulse);
     }
-    const quillane::Link link(flat_params(temps, pulses, 0.5));
+    return flat_params(temps, pulses, 0.5);
+}
+
+void cascade_and_window() {
+    const quillane::Link link(three_tap_params());
     const Pulse& cascade = link.state_pulse(0, 7);
     CHECK_NEAR(cascade.at(10 * sample_step), 0.05, 1e-9);
     CHECK_NEAR(cascade.at(unit_interval + 10 * sample_step), 0.4, 1e-9);
@@ -155,12 +159,22 @@ void cascade_and_window() {
     const std::vector<int> bits{1, 0, 0, 1, 1, 1, 0};
     const auto levels = tx.periodic_levels(bits);
     const std::size_t count = bits.size();
+    quillane::WindowSampler sampler(link.state_waveform(0, 7, levels));
     quillane::WindowSamples samples;
     for (double time : {unit_interval + 10 * sample_step, unit_interval + 20.5 * sample_step}) {
-        quillane::sample_window(link.pulse(30.0, 7), levels, time, samples);
-        for (std::size_t n = 0; n < count; ++n)
+        sampler.sample(time, samples);
+        for (std::size_t n = 0; n < count; ++n) {
             CHECK_NEAR(samples.linear[n],
                        0.4 * levels[n] + 0.1 * levels[(n + count - 1) % count] + 0.05 * levels[(n + 1) % count], 1e-9);
+            CHECK_NEAR(samples.linear_slope[n], 0.0, 1e-3);
+        }
+    }
+
+    // One UI later every window moves on by one bit, across the period's wrap too
+    for (long index : {10L, -5L, 150L}) {
+        const auto now = sampler.grid_at(index);
+        const auto& later = sampler.grid_at(index + quillane::samples_per_ui);
+        for (std::size_t n = 0; n < count; ++n) CHECK_NEAR(later[n], now[(n + 1) % count], 1e-12);
     }
 
     // Clock path at 0 C, halfway from -25 to 25 C, and the jitter in quadrature
@@ -170,40 +184,11 @@ void cascade_and_window() {
 }
 
 void state_waveform() {
-    // The cascade of cascade_and_window: pre-cursor 0.1, cursor 0.8, post-cursor 0.2 through a
-    // flat front end of gain 0.5
-    std::vector<double> pulse(3 * quillane::samples_per_ui, 0.0);
-    for (int i = 0; i < quillane::samples_per_ui; ++i) {
-        pulse[i] = 0.1;
-        pulse[i + quillane::samples_per_ui] = 0.8;
-        pulse[i + 2 * quillane::samples_per_ui] = 0.2;
-    }
-    std::vector<double> temps;
-    std::vector<std::vector<double>> pulses;
-    for (int t = -25; t <= 85; t += 10) {
-        temps.push_back(t);
-        pulses.push_back(pulse);
-    }
-    auto params = flat_params(temps, pulses, 0.5);
+    auto params = three_tap_params();
     const quillane::Transmitter tx;
     const std::vector<int> bits{1, 0, 0, 1, 1, 1, 0};
     const auto levels = tx.periodic_levels(bits);
     const std::size_t count = bits.size();
-
-    // With y = x in the first stage, windows from the state waveform equal those of the pulse
-    {
-        const quillane::Link link(params);
-        quillane::WindowSampler from_waveform(link.state_waveform(0, 7, levels));
-        quillane::WindowSampler from_pulse(link.state_pulse(0, 7), levels);
-        for (long index : {10L, 32L + 10L, 64L + 21L, 150L, -5L}) {
-            const auto& a = from_waveform.grid_at(index);
-            const auto& b = from_pulse.grid_at(index);
-            for (std::size_t n = 0; n < count; ++n) CHECK_NEAR(a[n], b[n], 1e-12);
-        }
-        const auto& window = from_waveform.grid_at(quillane::samples_per_ui + 10);
-        for (std::size_t n = 0; n < count; ++n)
-            CHECK_NEAR(window[n], 0.4 * levels[n] + 0.1 * levels[(n + count - 1) % count] + 0.05 * levels[(n + 1) % count], 1e-9);
-    }
 
     // A first stage that clips the pads at +-0.5 V acts before the front end's gain of 0.5
     for (std::size_t t = 0; t < 3; ++t)
@@ -231,21 +216,6 @@ void state_waveform() {
     CHECK_THROWS(quillane::WindowSampler(std::vector<double>(31, 0.0)));
 }
 
-void periodic_waveform() {
-    // A rectangular pulse one UI long: inside bit k the waveform holds its level v[k]
-    Pulse pulse;
-    pulse.start = 0.0;
-    pulse.values.assign(quillane::samples_per_ui, 1.0);
-    const std::vector<double> levels{0.3, -0.2, 0.5};
-    const auto waveform = quillane::periodic_waveform(pulse, levels, 2);
-    CHECK(waveform.values.size() == 2u * 3u * quillane::samples_per_ui);
-    for (int k = 0; k < 6; ++k) CHECK_NEAR(waveform.at(k * unit_interval + 20e-12), levels[k % 3], 1e-12);
-
-    // The rectangle starts with bit k's ramp, 12.5 ps before k UI
-    CHECK_NEAR(waveform.at(2 * unit_interval - 10e-12), levels[2], 1e-12);
-    CHECK_NEAR(waveform.at(2 * unit_interval - 16e-12), levels[1], 1e-12);
-}
-
 }  // namespace
 
 int main() {
@@ -255,6 +225,5 @@ int main() {
     compression();
     cascade_and_window();
     state_waveform();
-    periodic_waveform();
     return finish("test_link");
 }
