@@ -162,12 +162,13 @@ CMake, a C++17 compiler, Verilator, Icarus Verilog and Yosys. Only `SIGNOFF PASS
 line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
 `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
-The last whole run of `.ci/run` on a clean clone (commit 15623fe, CI=true and an empty HOME,
-about 90 minutes with other runs beside it) exited 0, and `signoff run` ended `SIGNOFF OPEN`:
+The figures above come from the run of `.ci/run` on a clean clone of commit 15623fe (CI=true
+and an empty HOME, about 90 minutes with other runs beside it). The last whole run, on commit
+1b7488b (about 70 minutes), gave the same lane and model figures. Both exited 0, and
+`signoff run` ended `SIGNOFF OPEN`:
 the lock and the faults check passed (the planted faults `half_width_termination`,
 `dac_reference` and `boost_sign` were all caught), and 43 of 50 spec items passed. Every item
-that failed is on `signoff/pending`. The commits after it change only documents, plots and the
-reasons on the pending list.
+that failed is on `signoff/pending`. The commits after 1b7488b change only this paragraph.
 
 ## Layout of the tree
 
