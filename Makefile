@@ -10,10 +10,26 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_OUT := $(BUILD)/lane/typical
 DEPS_STAMP := $(VENV)/.requirements
 PLOTS_STAMP := $(VENV)/.plots
+PDK_ROOT ?= /opt/pdk
 
 # Tools the build, tests and plots call, as command:apt-package
 APT_TOOLS := ngspice:ngspice cmake:cmake ctest:cmake g++:g++ make:make patch:patch rsync:rsync \
   verilator:verilator iverilog:iverilog vvp:iverilog yosys:yosys
+# Headers the layout build compiles against, as file:apt-package
+APT_HEADERS := /usr/include/zlib.h:zlib1g-dev /usr/include/libqhull_r/libqhull_r.h:libqhull-dev
+
+# gdstk's C++ library, built from its source package
+GDSTK_VERSION := 1.0.2
+GDSTK_SHA256 := 50a0c534772a2054e3af88d535d36f1a87756a6eaaf8d8c53f5916f66c5d30b1
+GDSTK := $(BUILD)/gdstk
+GDSTK_ARCHIVE := $(GDSTK)/gdstk-$(GDSTK_VERSION).tar.gz
+GDSTK_STAMP := $(GDSTK)/.installed-$(GDSTK_VERSION)
+LAYOUT_DEPS_STAMP := $(VENV)/.layout-requirements
+LAYOUT_PROGRAM := $(BUILD)/layout/slicer_bank
+LAYOUT_GDS := $(BUILD)/layout/slicer_bank.gds
+LAYOUT_NETLIST := $(BUILD)/layout/slicer_bank.spice
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
 # The plots extra, kept out of CI
 PLOT_PACKAGES := matplotlib>=3.7
 
@@ -21,7 +37,7 @@ PLOT_PACKAGES := matplotlib>=3.7
 # bench is `python3 benches/lane/lane.py`, so signoff's runs must find the venv's python3 too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps model test lane check signoff pending tables phase crossed plots plot-loss plot-peaking plot-eye plot-ramps clean
+.PHONY: all deps model test lane check signoff pending tables phase crossed layout layout-gds plot-layout plots plot-loss plot-peaking plot-eye plot-ramps clean
 
 all: model
 
@@ -66,11 +82,11 @@ test: model
 	python3 -m pytest -q tests
 
 # Lane at typical, on transistors
-lane: model
+lane: model layout
 	$(SIGNOFF) sim signoff/quillane.toml lane --corner typical --out $(LANE_OUT)
 
 # Sign-off on every configuration, each run whatever the one before gave
-signoff: model
+signoff: model layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -91,7 +107,7 @@ check:
 	exit $$status
 
 # Fixed sampling phase from the model's ramps at all three corners (block runs of each corner)
-phase: model
+phase: model layout
 	python3 benches/model/choose_phase.py
 
 # Crossed corners, kept out of CI; results in doc/crossed_corners.rst
@@ -101,6 +117,69 @@ crossed: $(DEPS_STAMP)
 # Generated views, kept in the tree
 tables: $(DEPS_STAMP)
 	python3 tables/sweep.py
+
+# Slicer bank layout
+$(LAYOUT_DEPS_STAMP): requirements-layout.txt | $(DEPS_STAMP)
+	@missing=""; \
+	for pair in $(APT_HEADERS); do \
+	  [ -e "$${pair%%:*}" ] || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" != 0 ] || ! command -v apt-get >/dev/null; then \
+	    echo "missing apt packages:$$missing (install them, or run make as root where apt-get is present)"; \
+	    exit 1; \
+	  fi; \
+	  echo "== apt-get install$$missing"; \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update -qq; \
+	  apt-get install -y -qq --no-install-recommends $$missing >/dev/null; \
+	fi
+	@for pair in $(APT_HEADERS); do \
+	  [ -e "$${pair%%:*}" ] || { echo "missing header: $${pair%%:*} ($${pair#*:})"; exit 1; }; \
+	done
+	python3 -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements-layout.txt
+	@touch $@
+
+# pip prepares the package's metadata before it saves the archive, so the backend comes from the venv
+$(GDSTK_ARCHIVE): | $(LAYOUT_DEPS_STAMP)
+	python3 -m pip download -q --disable-pip-version-check --no-cache-dir --no-deps \
+	  --no-binary :all: --no-build-isolation -d $(GDSTK) gdstk==$(GDSTK_VERSION)
+	@echo "$(GDSTK_SHA256)  $@" | sha256sum --check --quiet - || { rm -f $@; exit 1; }
+
+$(GDSTK_STAMP): $(GDSTK_ARCHIVE)
+	rm -rf $(GDSTK)/source $(GDSTK)/build $(GDSTK)/install $(GDSTK)/.installed-*
+	mkdir -p $(GDSTK)/source
+	tar -xzf $< -C $(GDSTK)/source --strip-components=1
+	cmake -S $(GDSTK)/source -B $(GDSTK)/build -DCMAKE_BUILD_TYPE=Release -DBUILD_TESTING=OFF \
+	  "-DCMAKE_CXX_FLAGS_RELEASE=-O2 -DNDEBUG" "-DCMAKE_C_FLAGS_RELEASE=-O2 -DNDEBUG" \
+	  -DCMAKE_INSTALL_PREFIX=$(abspath $(GDSTK)/install) >/dev/null
+	cmake --build $(GDSTK)/build --target gdstk -j 4
+	cmake --install $(GDSTK)/build >/dev/null
+	@touch $@
+
+$(LAYOUT_PROGRAM): $(GDSTK_STAMP) layout/CMakeLists.txt $(wildcard layout/*.cpp layout/*.hpp)
+	cmake -S layout -B $(BUILD)/layout -DCMAKE_BUILD_TYPE=Release \
+	  -DCMAKE_PREFIX_PATH=$(abspath $(GDSTK)/install) >/dev/null
+	cmake --build $(BUILD)/layout -j 4
+	@touch $@
+
+# A failed run leaves no GDS behind, so the next make runs it again
+$(LAYOUT_GDS): $(LAYOUT_PROGRAM) $(KIT_CELLS)
+	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_PROGRAM) $@ || { rm -f $@; exit 1; }
+
+# Magic's extraction, taken through signoff with the project's own netlist set aside, then
+# its parallel MOS fingers merged; this is the netlist that every bench simulates
+$(LAYOUT_NETLIST): $(LAYOUT_GDS) spice/slicer_bank.spice tools/layout/merge_fingers.py signoff/slicer_bank.toml
+	$(SIGNOFF) extract -D netlist= signoff/slicer_bank.toml slicer_bank --to $(BUILD)/layout/magic \
+	  --out $(BUILD)/layout/extract
+	python3 tools/layout/merge_fingers.py $(BUILD)/layout/magic/slicer_bank.spice $@ --cell slicer_bank
+
+layout-gds: $(LAYOUT_GDS)
+
+layout: $(LAYOUT_NETLIST)
+
+plot-layout: $(LAYOUT_GDS)
+	$${PYTHON_EXE:-python3} tools/layout/plot_layout.py $(LAYOUT_GDS) doc/plots/slicer_layout.png --pixels 480
 
 $(PLOTS_STAMP): $(DEPS_STAMP)
 	python3 -m pip install -q --disable-pip-version-check "$(PLOT_PACKAGES)"
