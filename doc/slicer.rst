@@ -147,6 +147,64 @@ Both decks hand their waveforms to ``tools/slicer/slicer_check.py``, whose tests
 ``tests/test_slicer_tools.py``. The Vce check reads the schematic's node names, so it will need
 the extracted netlist's names once the block is drawn.
 
+Layout
+------
+
+The slicer bank is the one block drawn so far. ``layout/slicer_bank.cpp`` draws it device for
+device on gdstk's C++ library, with the device cells in ``layout/devices.hpp``, and ``make
+layout`` writes ``build/layout/slicer_bank.gds``. The npn13G2 and npn13G2V are the kit's fixed
+cells from ``sg13g2_pr.gds``. MOS, rppd and cap_cmim cells are drawn by the program with the
+kit's layers and rules. Every finger of a MOS with ``m`` or ``ng`` is drawn, and LVS merges
+them back.
+
+.. image:: plots/slicer_layout.png
+   :width: 360
+
+The block is 196.3 um wide and 321 um tall, 63,002 um2 (signoff's ``slicer_bank.area_um2``,
+``build/signoff/slicer_bank``). From the bottom up it holds:
+
+==========  ==============================================================================
+Band        Contents
+==========  ==========================================================================
+Lower       odd_slave, odd_master, data preamplifier, even_master, even_slave, side by side,
+            with their clock pairs in the top row next to the clock lines
+Middle      the clock level shift, its two cap_cmim at the ends, and the ck_p and ck_n lines
+Upper       odd_retime, error preamplifier, error_master, error_slave, with their clock pairs
+            in the bottom row
+Top         the threshold DAC, folded into seven rows, with the code inverters and the PMOS
+            mirror in wells of their own (vdd and vcc)
+==========  ==========================================================================
+
+Each row of devices has a channel of Metal3 tracks above it, one track per net with a terminal
+in the row. A terminal leaves its cell as a Metal2 stub that runs straight up to its net's
+track. Nets that span rows have a Metal4 trunk of their own, and ck_p and ck_n run on Metal5
+across the seven latches. Both halves of every pair are mirrored about the pair's centre, the
+data preamplifier's 6 + 6 input devices are common-centroid (pnnp, nppn, pnnp), and the two
+sides of a differential net never take neighbouring tracks. vcc and vss run as 4.5 um Metal4
+trunks at both edges and 2.5 um tracks, so each edge trunk alone carries the block's 9 mA at
+the kit's 2 mA per um of Metal2 to Metal5. Ptap strips stand at both ends of every npn group.
+
+The schematic keeps only the devices. The benches simulate Magic's extraction with each
+device's parallel fingers merged into one device with ``m`` (``tools/layout/merge_fingers.py``,
+``doc/design_notes/layout-extracted-fingers.rst``), which keeps Magic's wiring capacitance.
+The extracted wiring on the fast nets is (``make layout``, ``build/layout/slicer_bank.spice``,
+total capacitance per net, coupling counted on both nets):
+
+=================  =============  ===================================
+Net                Extracted      Schematic estimate it replaced
+=================  =============  ===================================
+ck_p, ck_n         43.9, 43.3 fF  16 fF
+d_p, d_n           49.9, 54.9 fF  8 fF
+me, mo, so, mr     20 to 29 fF    5 fF
+in_p, in_n         32.0, 33.1 fF  8 fF
+a_p, a_n           16.9, 20.4 fF  5 fF
+=================  =============  ===================================
+
+The drawn wiring is several times the estimates, and the masters could no longer forget their
+last decision within a 0.3 UI eye. The data preamplifier and both masters now run at 1.1 mA
+into 177 ohm loads, for the same swing as before
+(``doc/design_notes/layout-slicer-wiring.rst``).
+
 Results
 -------
 

@@ -34,11 +34,13 @@ xmtail tail bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m={units}
 
 * data sampler master latch
 .subckt slicer_bank_front d_p d_n ck_on ck_off q_p q_n vcc vss bias_tail
-* loads, 250 ohm for 200 mV at 800 uA, so the track phase forgets the last decision
-xrload_p vcc q_p vss rppd w=2u l=1.66u
-xrload_n vcc q_n vss rppd w=2u l=1.66u
+* loads, 177 ohm for 195 mV at 1.1 mA, so the track phase forgets the last decision. With
+* the drawn wiring (about 28 fF a side) the 250 ohm, 800 uA version still held the last bit
+* when the new one crossed late in a 0.3 UI eye.
+xrload_p vcc q_p vss rppd w=2u l=1.1u
+xrload_n vcc q_n vss rppd w=2u l=1.1u
 
-* track pair, 2 + 2 at 200 uA each, 150 GHz fT (ft_npn13G2_nx1_25c.csv, 0.19 mA)
+* track pair, 2 + 2 at 275 uA each, near peak fT (ft_npn13G2_nx1_25c.csv)
 xqtrack_p1 q_n d_p track vss npn13G2 Nx=1
 xqtrack_p2 q_n d_p track vss npn13G2 Nx=1
 xqtrack_n1 q_p d_n track vss npn13G2 Nx=1
@@ -58,7 +60,7 @@ xqhold_n q_p q_n hold vss npn13G2 Nx=1
 xqclock_on track ck_on tail vss npn13G2 Nx=1
 xqclock_off hold ck_off tail vss npn13G2 Nx=1
 
-xmtail tail bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=8
+xmtail tail bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=11
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u
 .ends slicer_bank_front
 
@@ -69,11 +71,11 @@ xmtail tail bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=8
 * instance (10 % sigma), whatever Nx or m is set.
 .subckt slicer_bank_amp in_p in_n out_p out_n vcc vss bias_tail
 * loads, common-mode drop puts the outputs near vcc - 0.4 V
-xrcommon vcc common vss rppd w=1u l=1.2u
-xrload_p common out_p vss rppd w=2u l=1.66u
-xrload_n common out_n vss rppd w=2u l=1.66u
+xrcommon vcc common vss rppd w=1u l=0.8u
+xrload_p common out_p vss rppd w=2u l=1.1u
+xrload_n common out_n vss rppd w=2u l=1.1u
 
-* input pair, 6 + 6 at 67 uA each, fT under 90 GHz (ft_npn13G2_nx1_25c.csv), enough here
+* input pair, 6 + 6 at 92 uA each, fT under 90 GHz (ft_npn13G2_nx1_25c.csv), enough here
 xqin_p1 out_n in_p tail vss npn13G2 Nx=1
 xqin_p2 out_n in_p tail vss npn13G2 Nx=1
 xqin_p3 out_n in_p tail vss npn13G2 Nx=1
@@ -87,8 +89,8 @@ xqin_n4 out_p in_n tail vss npn13G2 Nx=1
 xqin_n5 out_p in_n tail vss npn13G2 Nx=1
 xqin_n6 out_p in_n tail vss npn13G2 Nx=1
 
-* tail, 8 units
-xmtail tail bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=8
+* tail, 11 units
+xmtail tail bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=11
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u
 .ends slicer_bank_amp
 
@@ -126,8 +128,8 @@ xcdac_gate dac_gate vss cap_cmim w=10u l=10u
 * Cascodes keep the DAC's drain capacitance off the preamplifier loads. Their bases share the
 * PMOS mirror gate, about 1 V below vcc, which can put about 1.7 V across them at the fast
 * corner, so they are npn13G2V. They carry only static DAC current.
-xqcasc_p a_p dac_pmos sum_p vss npn13G2v Nx=1
-xqcasc_n a_n dac_pmos sum_n vss npn13G2v Nx=1
+xqcasc_p a_p dac_pmos sum_p vss npn13G2v Nx=1 le=1u
+xqcasc_n a_n dac_pmos sum_n vss npn13G2v Nx=1 le=1u
 
 * Each unit sits on an lv switch of proportional width, so every unit sees the same small drop,
 * the reference bank included. The switches stay below 0.5 V, so the codes need no level shift.
@@ -193,17 +195,8 @@ xmshift_p ck_p bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=3
 xmshift_n ck_n bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=3
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* shifted clock to seven latches (80 um)
-cwire_ck_p ck_p vss 16f
-cwire_ck_n ck_n vss 16f
-* input to the two preamplifiers (40 um)
-cwire_in_p in_p vss 8f
-cwire_in_n in_n vss 8f
-
-* data preamplifier, to both masters (40 um)
+* data preamplifier, to both masters
 xamp in_p in_n d_p d_n vcc vss bias_tail slicer_bank_amp
-cwire_d_p d_p vss 8f
-cwire_d_n d_n vss 8f
 
 * even sampler, takes its bit on the rising edge
 xeven_master d_p d_n ck_n ck_p me_p me_n vcc vss bias_tail slicer_bank_front
@@ -221,16 +214,4 @@ xpreamp in_p in_n a_p a_n threshold0 threshold1 threshold2 threshold3 threshold4
 xerror_master a_p a_n ck_n ck_p mr_p mr_n vcc vss bias_tail slicer_bank_latch
 + width=2u length=2.3u units=6
 xerror_slave mr_p mr_n ck_p ck_n error_p error_n vcc vss bias_tail slicer_bank_latch
-
-* latch to latch (25 um)
-cwire_me_p me_p vss 5f
-cwire_me_n me_n vss 5f
-cwire_mo_p mo_p vss 5f
-cwire_mo_n mo_n vss 5f
-cwire_so_p so_p vss 5f
-cwire_so_n so_n vss 5f
-cwire_mr_p mr_p vss 5f
-cwire_mr_n mr_n vss 5f
-cwire_a_p a_p vss 5f
-cwire_a_n a_n vss 5f
 .ends slicer_bank

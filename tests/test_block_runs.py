@@ -570,3 +570,18 @@ def test_stage_compression_splits_at_the_middle_node():
         block_runs.stage_compression(pad, -middle, y, np.array([1.82 + 0j]), np.array([1.3 + 0j]))
     with pytest.raises(BlockRunError, match="disagree"):
         block_runs.stage_compression(pad, middle, y, np.array([1.82 + 0j]), np.array([2.6 + 0j]))
+
+
+def test_hand_cells_take_the_drawn_slicer(tmp_path, monkeypatch):
+    drawn = tmp_path / "slicer_bank.spice"
+    drawn.write_text(".subckt slicer_bank drawn_marker\n.ends slicer_bank\n")
+    monkeypatch.setattr(block_runs, "DRAWN", {"slicer_bank": drawn})
+    cells = block_runs.hand_cells()
+    assert "drawn_marker" in cells
+    assert ".subckt slicer_bank_latch" not in cells
+
+
+def test_hand_cells_need_the_drawn_slicer(tmp_path, monkeypatch):
+    monkeypatch.setattr(block_runs, "DRAWN", {"slicer_bank": tmp_path / "none.spice"})
+    with pytest.raises(block_runs.BlockRunError, match="make layout"):
+        block_runs.hand_cells()

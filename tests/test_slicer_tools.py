@@ -315,3 +315,55 @@ def test_command_line_trip(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(lines["offset_mv"]) == pytest.approx(2.0, abs=0.15)
     assert float(lines["hysteresis_mv"]) == pytest.approx(1.0, abs=0.25)
+
+
+# Vce of npn13G2 devices
+NETLIST = """* two latches
+.subckt pair c_top e_top vss
+xq c_top b_node e_top vss npn13G2 Nx=1
+xqneutral c_top b_node b_node vss npn13G2 Nx=1
+.ends pair
+.subckt block out vcc vss
+xone vcc tail vss pair
+xtwo out tail vss pair
+.ends block
+"""
+
+
+def vce_raw(names):
+    time = np.linspace(0, 2e-9, 5)
+    columns = {"time": time}
+    for name, value in names.items():
+        columns[name] = np.full(5, value)
+    return columns
+
+
+def test_npn_terminals_walks_the_hierarchy(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text(NETLIST)
+    found = slicer_check.npn_terminals(path, "block", ["out", "vcc", "0"])
+    assert found == [("xdut.xone.xq", "vcc", "xdut.tail"), ("xdut.xtwo.xq", "out", "xdut.tail")]
+
+
+def test_vce_known(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text(NETLIST)
+    terminals = slicer_check.npn_terminals(path, "block", ["out", "vcc", "0"])
+    inner = "xdut.tail"
+    raw = vce_raw({"v(vcc)": 2.5, "v(out)": 1.9, f"v({inner})": 0.7})
+    ranges = slicer_check.collector_emitter(raw, terminals, 1e-9)
+    assert ranges["xdut.xone.xq"] == pytest.approx((1.8, 1.8))
+    assert ranges["xdut.xtwo.xq"] == pytest.approx((1.2, 1.2))
+
+
+def test_vce_reads_flattened_inner_nets():
+    terminals = [("xdut.xeven.xq", "xdut.xeven.track", "xdut.xeven.tail")]
+    raw = vce_raw({"v(xdut.xeven_track)": 1.5, "v(xdut.xeven_tail)": 0.4})
+    assert slicer_check.collector_emitter(raw, terminals, 0)["xdut.xeven.xq"] == pytest.approx((1.1, 1.1))
+
+
+def test_vce_missing_node():
+    terminals = [("xdut.xeven.xq", "xdut.xeven.track", "xdut.xeven.tail")]
+    raw = vce_raw({"v(xdut.xeven_track)": 1.5})
+    with pytest.raises(MeasureError):
+        slicer_check.collector_emitter(raw, terminals, 0)

@@ -158,12 +158,16 @@ def with_mismatch(header, seed):
     return seeds.sub(lambda match: f"{match.group(1)}{seed}", text)
 
 
+# Drawn blocks are simulated from their extraction (make layout), as signoff does
+DRAWN = {"slicer_bank": ROOT / "build" / "layout" / "slicer_bank.spice"}
+
+
 def hand_cells():
     parts = []
     for cell in LEAF_CELLS:
-        path = ROOT / "spice" / f"{cell}.spice"
+        path = DRAWN.get(cell, ROOT / "spice" / f"{cell}.spice")
         if not path.is_file():
-            raise BlockRunError(f"no file {path}")
+            raise BlockRunError(f"no file {path}" + (" (make layout)" if cell in DRAWN else ""))
         parts.append(path.read_text())
     return "\n".join(parts)
 

@@ -61,7 +61,7 @@ def read_scan(text, corners):
 def phase_text(phase, margin, rows, corners, work):
     lines = [f"# Fixed sampling phase: rising crossings of the bench clock after the start of a sent bit.",
              f"# Written by benches/model/choose_phase.py (make phase) from the model's cold-start ramps with",
-             f"# boost adapting at {', '.join(corners)}, block runs in {work.relative_to(ROOT)} (schematic).",
+             f"# boost adapting at {', '.join(corners)}, block runs in {work.relative_to(ROOT)} (schematic, slicer bank extracted).",
              f"# Largest least margin over the corners: {margin:.4f} UI.",
              "# phase_ps least_margin_ui " + " ".join(corners)]
     lines += ["# " + " ".join(f"{value:.4f}" for value in row) for row in rows]

@@ -335,7 +335,9 @@ def collector_emitter(raw, terminals, after):
     def volts(node):
         if node in ("0", "gnd"):
             return np.zeros(np.count_nonzero(late))
-        for name in (node, f"v({node})"):
+        top, _, inner = node.partition(".")
+        flat = f"{top}.{inner.replace('.', '_')}" if inner else node
+        for name in (node, f"v({node})", flat, f"v({flat})"):
             if name in raw:
                 return raw[name][late]
         raise MeasureError(f"the raw file has no node {node}")
