@@ -47,7 +47,7 @@ elsewhere, because its operating point fell back to true gmin stepping at every 
 Results
 -------
 
-Every figure is from the schematic (no block is drawn yet), from the run folders
+Every figure is from the schematic (run before the slicer bank was drawn), from the run folders
 ``build/crossed/slow_cold``, ``build/crossed/fast_hot``, ``build/crossed/slow_bcs``,
 ``build/crossed/fast_wcs`` and ``build/crossed/offset``. A row's own corners, where it names
 any, are in parentheses.

@@ -31,8 +31,9 @@ vcc vdd vss                                 2.5 V, 1.2 V and ground
 
 The CTLE output nets are named ``slin_p`` and ``slin_n``, so the slicer-input eye is probed as
 ``v(xdut.slin_p) - v(xdut.slin_n)``. Nets between blocks that run longer than 20 um carry an
-estimated wire load of 0.2 fF/um with the length in a comment. The route from the CTLE to the
-slicer bank is counted inside slicer_bank, and the clk1g net is loaded in the bench, where the
+estimated wire load of 0.2 fF/um with the length in a comment. The slicer bank is drawn, and
+the lane simulates its extraction (``doc/slicer.rst``), so its inner wiring and its input nets
+inside the block carry extracted capacitance. The clk1g net is loaded in the bench, where the
 TSPC stages are.
 
 The bench

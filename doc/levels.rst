@@ -83,4 +83,5 @@ Wire loads
 Every net longer than 20 um carries an estimated wire capacitance of 0.2 fF per um, written as a
 plain capacitor to vss beside the net with its estimated length in a comment. MOS devices carry
 ``as``, ``ad``, ``ps`` and ``pd``. Resistors and capacitors are the kit's (rppd, rsil, rhigh,
-cap_cmim); plain R and C appear only as parasitic estimates and in bench parts.
+cap_cmim); plain R and C appear only as parasitic estimates and in bench parts. A drawn block
+(the slicer bank) carries no estimate, because its extraction replaces it.

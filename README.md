@@ -5,11 +5,13 @@ pads and delivers 16 streams at 1 Gb/s, then 64 bits at 250 MHz through CMOS TSP
 the way to a 128-bit word at 125 MHz. The front end and every circuit above 1 GHz are npn13G2
 HBT CML stages on a 2.5 V supply (vcc). The converters and TSPC stages are CMOS on 1.2 V (vdd).
 It is rated from -25 to 85 °C. Its CTLE boost adapts all the time, so a link trained cold
-stays open as the board warms. Release 0.2, this tree, adds to the transistor lane of release
-0.1 the training logic rx_logic in SystemVerilog, the C++ lane model around the Verilated
-logic with its temperature ramps, the logic's self-checking bench, and the lane at every
-corner with the codes that the logic found on the model. The drawn slicer bank, the IBIS-AMI
-model and the datasheet come in later releases.
+stays open as the board warms. Release 0.2 added to the transistor lane of release 0.1 the
+training logic rx_logic in SystemVerilog, the C++ lane model around the Verilated logic with
+its temperature ramps, the logic's self-checking bench, and the lane at every corner with the
+codes that the logic found on the model. Release 0.3, this tree, draws the slicer bank with a
+C++ program on gdstk, checks it with the kit's DRC, Magic's extraction and netgen's LVS, and
+puts its extraction back into the lane, the model and every bench. The IBIS-AMI model, the flow
+for rx_logic and the datasheet come in release 1.0.
 
 ## Block diagram
 
@@ -145,8 +147,12 @@ make check    # builds, runs the unit tests, runs signoff on every configuration
 ```
 
 Both install what they use: missing apt packages (ngspice, cmake, g++, python3-venv, Verilator,
-Icarus Verilog, Yosys and a few more, which needs root) and a Python virtual environment in
-`build/venv` with the packages of `requirements.txt`. The lane is
+Icarus Verilog, Yosys, the zlib and Qhull headers and a few more, which needs root) and a
+Python virtual environment in `build/venv` with the packages of `requirements.txt`. Both also
+run `make layout`, which builds gdstk 1.0.2's C++ library from its source package (fetched
+by pip with the build backend of `requirements-layout.txt`), draws
+`build/layout/slicer_bank.gds`, and writes the netlist that the benches simulate, Magic's
+extraction with each device's parallel fingers merged (`build/layout/slicer_bank.spice`). The lane is
 `signoff sim signoff/quillane.toml lane --corner typical --out build/lane/typical`, and it
 ends with an error while a row that it prints is on the pending list. Longer runs are make
 targets whose results are recorded in `doc/`: `make phase` chooses the fixed clock phase from
@@ -158,7 +164,8 @@ from if its run is missing), and `make tables` sweeps the device tables again.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice,
-CMake, a C++17 compiler, Verilator, Icarus Verilog and Yosys. Only `SIGNOFF PASS` on the last
+CMake, a C++17 compiler, Verilator, Icarus Verilog and Yosys. signoff runs the kit's KLayout
+DRC, Magic and netgen on the drawn slicer bank. Only `SIGNOFF PASS` on the last
 line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
 `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
@@ -175,13 +182,14 @@ that failed is on `signoff/pending`. The commits after 1b7488b change only this 
 | Folder | Contents |
 |---|---|
 | `spice/` | one file per leaf block, and the hierarchy files ctle, demux_tree, tspc_demux_1to4 and rx_analog |
+| `layout/` | the slicer bank's layout program and its device cells (`make layout`) |
 | `rtl/` | rx_logic in SystemVerilog |
 | `benches/` | ngspice decks for channel, rl, ctle, offset, tspc, slicer, clocks and demux, the lane bench in `benches/lane/`, the model bench and block runs in `benches/model/`, the logic bench and reset test in `benches/logic/`, the channel trace in `benches/parts/` |
 | `model/` | the C++ lane model (`quillane-model`), the logic's self-checking bench (`quillane-logic-bench`), and the eye measurement and stream comparison (`quillane-measure`) |
 | `tables/` | gm/ID and fT tables swept in ngspice, with their generator |
 | `tools/` | deck writers, bench checkers, the crossed-corner sweep and plot scripts |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the slice and of the drawn slicer bank, the locked limits and the pending list |
 | `doc/` | design documents, the review table, design notes and plots |
 
 ## References
