@@ -16,7 +16,12 @@ What was tried
 --------------
 
 The slow deck was run again by hand without ``.option klu`` (``build/design/demux_slow``). It
-stopped at the same instant on the same device, so the sparse solver is not the cause.
+stopped at the same instant on the same device, so the sparse solver is not the cause. A third
+run saved every node from 16.6 ns and stopped at 17.184 ns, just short of the failure
+(``build/design/demux_diag``). The named latch was quiet up to there: its tail at 0.910 V,
+hold at 1.864 V, track at 1.632 V, its loads 20 to 320 mV below vcc, and no thermal node above
+0.43 K. In the last 20 ps the clock buffer and divider_rank1 were switching, as they do every
+clock edge, so the named device may only be where Newton gave up.
 
 Cause
 -----
