@@ -21,8 +21,8 @@ cwire_bias_tail bias_tail 0 120f
 
 * bench clock as in the lane, 1.2 Vppd EMF at vcc - 0.5 V, 50 ohm per side, 25 ps ramps
 vclk_cm clk_cm 0 {vcc-0.5}
-vclk_p clk_emf_p clk_cm pulse(-0.3 0.3 15.71p 25p 25p 37.5p 125p)
-vclk_n clk_emf_n clk_cm pulse(0.3 -0.3 15.71p 25p 25p 37.5p 125p)
+vclk_p clk_emf_p clk_cm pulse(-0.3 0.3 12.86p 25p 25p 37.5p 125p)
+vclk_n clk_emf_n clk_cm pulse(0.3 -0.3 12.86p 25p 25p 37.5p 125p)
 rclk_p clk_emf_p clk8_p 50
 rclk_n clk_emf_n clk8_n 50
 xbuffer clk8_p clk8_n clk_p clk_n vcc 0 bias_tail clock_buffer
@@ -44,66 +44,66 @@ cwire_q2_n q2_n 0 30f
 cwire_c1_p c1_p 0 60f
 cwire_c1_n c1_n 0 60f
 
-* data: PRBS7 from 1 ns, +-30.86 mV differential EMF, each crossing moved by a
+* data: PRBS7 from 1 ns, +-31.52 mV differential EMF, each crossing moved by a
 * fixed pattern within +-0.35 UI (bank_eye.py, seed 2718), 15 ps linear edges, 50 ohm
 * per side at the ctle output's common mode
 vdata_cm data_cm 0 {vcc-0.5}
-vdata_p data_emf_p data_cm pwl(0.00p -0.01543 1367.50p -0.01543 1382.50p +0.01543 1430.00p
-+ +0.01543 1445.00p -0.01543 1742.50p -0.01543 1757.50p +0.01543 1867.50p +0.01543 1882.50p
-+ -0.01543 2099.41p -0.01543 2114.41p +0.01543 2164.35p +0.01543 2179.35p -0.01543 2220.97p
-+ -0.01543 2235.97p +0.01543 2310.74p +0.01543 2325.74p -0.01543 2514.36p -0.01543 2529.36p
-+ +0.01543 2720.62p +0.01543 2735.62p -0.01543 2852.24p -0.01543 2867.24p +0.01543 2918.26p
-+ +0.01543 2933.26p -0.01543 3098.98p -0.01543 3113.98p +0.01543 3163.58p +0.01543 3178.58p
-+ -0.01543 3262.54p -0.01543 3277.54p +0.01543 3369.52p +0.01543 3384.52p -0.01543 3477.20p
-+ -0.01543 3492.20p +0.01543 3658.68p +0.01543 3673.68p -0.01543 3739.65p -0.01543 3754.65p
-+ +0.01543 3783.51p +0.01543 3798.51p -0.01543 3858.93p -0.01543 3873.93p +0.01543 3910.28p
-+ +0.01543 3925.28p -0.01543 4046.73p -0.01543 4061.73p +0.01543 4357.24p +0.01543 4372.24p
-+ -0.01543 4438.84p -0.01543 4453.84p +0.01543 4506.87p +0.01543 4521.87p -0.01543 4763.85p
-+ -0.01543 4778.85p +0.01543 4937.00p +0.01543 4952.00p -0.01543 5139.03p -0.01543 5154.03p
-+ +0.01543 5178.24p +0.01543 5193.24p -0.01543 5307.43p -0.01543 5322.43p +0.01543 5350.03p
-+ +0.01543 5365.03p -0.01543 5479.82p -0.01543 5494.82p +0.01543 5628.97p +0.01543 5643.97p
-+ -0.01543 5693.21p -0.01543 5708.21p +0.01543 5790.12p +0.01543 5805.12p -0.01543 5863.95p
-+ -0.01543 5878.95p +0.01543 5919.04p +0.01543 5934.04p -0.01543 5971.29p -0.01543 5986.29p
-+ +0.01543 6138.38p +0.01543 6153.38p -0.01543 6182.95p -0.01543 6197.95p +0.01543 6421.58p
-+ +0.01543 6436.58p -0.01543 6491.02p -0.01543 6506.02p +0.01543 6627.45p +0.01543 6642.45p
-+ -0.01543 6810.61p -0.01543 6825.61p +0.01543 6921.24p +0.01543 6936.24p -0.01543 6979.58p
-+ -0.01543 6994.58p +0.01543 7070.33p +0.01543 7085.33p -0.01543 7176.14p -0.01543 7191.14p
-+ +0.01543 7258.61p +0.01543 7273.61p -0.01543 7285.06p -0.01543 7300.06p +0.01543 7504.12p
-+ +0.01543 7519.12p -0.01543 7567.05p -0.01543 7582.05p +0.01543 7742.41p +0.01543 7757.41p
-+ -0.01543 7845.63p -0.01543 7860.63p +0.01543 7989.31p +0.01543 8004.31p -0.01543 8107.72p
-+ -0.01543 8122.72p +0.01543 8166.48p +0.01543 8181.48p -0.01543 8223.84p -0.01543 8238.84p
-+ +0.01543 8303.97p +0.01543 8318.97p -0.01543 8389.38p -0.01543 8404.38p +0.01543 8424.16p
-+ +0.01543 8439.16p -0.01543 8495.36p -0.01543 8510.36p +0.01543 8932.40p +0.01543 8947.40p
-+ -0.01543 9290.69p -0.01543 9305.69p +0.01543 9389.38p +0.01543 9404.38p -0.01543 9672.50p
-+ -0.01543 9687.50p +0.01543)
-vdata_n data_emf_n data_cm pwl(0.00p +0.01543 1367.50p +0.01543 1382.50p -0.01543 1430.00p
-+ -0.01543 1445.00p +0.01543 1742.50p +0.01543 1757.50p -0.01543 1867.50p -0.01543 1882.50p
-+ +0.01543 2099.41p +0.01543 2114.41p -0.01543 2164.35p -0.01543 2179.35p +0.01543 2220.97p
-+ +0.01543 2235.97p -0.01543 2310.74p -0.01543 2325.74p +0.01543 2514.36p +0.01543 2529.36p
-+ -0.01543 2720.62p -0.01543 2735.62p +0.01543 2852.24p +0.01543 2867.24p -0.01543 2918.26p
-+ -0.01543 2933.26p +0.01543 3098.98p +0.01543 3113.98p -0.01543 3163.58p -0.01543 3178.58p
-+ +0.01543 3262.54p +0.01543 3277.54p -0.01543 3369.52p -0.01543 3384.52p +0.01543 3477.20p
-+ +0.01543 3492.20p -0.01543 3658.68p -0.01543 3673.68p +0.01543 3739.65p +0.01543 3754.65p
-+ -0.01543 3783.51p -0.01543 3798.51p +0.01543 3858.93p +0.01543 3873.93p -0.01543 3910.28p
-+ -0.01543 3925.28p +0.01543 4046.73p +0.01543 4061.73p -0.01543 4357.24p -0.01543 4372.24p
-+ +0.01543 4438.84p +0.01543 4453.84p -0.01543 4506.87p -0.01543 4521.87p +0.01543 4763.85p
-+ +0.01543 4778.85p -0.01543 4937.00p -0.01543 4952.00p +0.01543 5139.03p +0.01543 5154.03p
-+ -0.01543 5178.24p -0.01543 5193.24p +0.01543 5307.43p +0.01543 5322.43p -0.01543 5350.03p
-+ -0.01543 5365.03p +0.01543 5479.82p +0.01543 5494.82p -0.01543 5628.97p -0.01543 5643.97p
-+ +0.01543 5693.21p +0.01543 5708.21p -0.01543 5790.12p -0.01543 5805.12p +0.01543 5863.95p
-+ +0.01543 5878.95p -0.01543 5919.04p -0.01543 5934.04p +0.01543 5971.29p +0.01543 5986.29p
-+ -0.01543 6138.38p -0.01543 6153.38p +0.01543 6182.95p +0.01543 6197.95p -0.01543 6421.58p
-+ -0.01543 6436.58p +0.01543 6491.02p +0.01543 6506.02p -0.01543 6627.45p -0.01543 6642.45p
-+ +0.01543 6810.61p +0.01543 6825.61p -0.01543 6921.24p -0.01543 6936.24p +0.01543 6979.58p
-+ +0.01543 6994.58p -0.01543 7070.33p -0.01543 7085.33p +0.01543 7176.14p +0.01543 7191.14p
-+ -0.01543 7258.61p -0.01543 7273.61p +0.01543 7285.06p +0.01543 7300.06p -0.01543 7504.12p
-+ -0.01543 7519.12p +0.01543 7567.05p +0.01543 7582.05p -0.01543 7742.41p -0.01543 7757.41p
-+ +0.01543 7845.63p +0.01543 7860.63p -0.01543 7989.31p -0.01543 8004.31p +0.01543 8107.72p
-+ +0.01543 8122.72p -0.01543 8166.48p -0.01543 8181.48p +0.01543 8223.84p +0.01543 8238.84p
-+ -0.01543 8303.97p -0.01543 8318.97p +0.01543 8389.38p +0.01543 8404.38p -0.01543 8424.16p
-+ -0.01543 8439.16p +0.01543 8495.36p +0.01543 8510.36p -0.01543 8932.40p -0.01543 8947.40p
-+ +0.01543 9290.69p +0.01543 9305.69p -0.01543 9389.38p -0.01543 9404.38p +0.01543 9672.50p
-+ +0.01543 9687.50p -0.01543)
+vdata_p data_emf_p data_cm pwl(0.00p -0.01576 1367.50p -0.01576 1382.50p +0.01576 1430.00p
++ +0.01576 1445.00p -0.01576 1742.50p -0.01576 1757.50p +0.01576 1867.50p +0.01576 1882.50p
++ -0.01576 2099.41p -0.01576 2114.41p +0.01576 2164.35p +0.01576 2179.35p -0.01576 2220.97p
++ -0.01576 2235.97p +0.01576 2310.74p +0.01576 2325.74p -0.01576 2514.36p -0.01576 2529.36p
++ +0.01576 2720.62p +0.01576 2735.62p -0.01576 2852.24p -0.01576 2867.24p +0.01576 2918.26p
++ +0.01576 2933.26p -0.01576 3098.98p -0.01576 3113.98p +0.01576 3163.58p +0.01576 3178.58p
++ -0.01576 3262.54p -0.01576 3277.54p +0.01576 3369.52p +0.01576 3384.52p -0.01576 3477.20p
++ -0.01576 3492.20p +0.01576 3658.68p +0.01576 3673.68p -0.01576 3739.65p -0.01576 3754.65p
++ +0.01576 3783.51p +0.01576 3798.51p -0.01576 3858.93p -0.01576 3873.93p +0.01576 3910.28p
++ +0.01576 3925.28p -0.01576 4046.73p -0.01576 4061.73p +0.01576 4357.24p +0.01576 4372.24p
++ -0.01576 4438.84p -0.01576 4453.84p +0.01576 4506.87p +0.01576 4521.87p -0.01576 4763.85p
++ -0.01576 4778.85p +0.01576 4937.00p +0.01576 4952.00p -0.01576 5139.03p -0.01576 5154.03p
++ +0.01576 5178.24p +0.01576 5193.24p -0.01576 5307.43p -0.01576 5322.43p +0.01576 5350.03p
++ +0.01576 5365.03p -0.01576 5479.82p -0.01576 5494.82p +0.01576 5628.97p +0.01576 5643.97p
++ -0.01576 5693.21p -0.01576 5708.21p +0.01576 5790.12p +0.01576 5805.12p -0.01576 5863.95p
++ -0.01576 5878.95p +0.01576 5919.04p +0.01576 5934.04p -0.01576 5971.29p -0.01576 5986.29p
++ +0.01576 6138.38p +0.01576 6153.38p -0.01576 6182.95p -0.01576 6197.95p +0.01576 6421.58p
++ +0.01576 6436.58p -0.01576 6491.02p -0.01576 6506.02p +0.01576 6627.45p +0.01576 6642.45p
++ -0.01576 6810.61p -0.01576 6825.61p +0.01576 6921.24p +0.01576 6936.24p -0.01576 6979.58p
++ -0.01576 6994.58p +0.01576 7070.33p +0.01576 7085.33p -0.01576 7176.14p -0.01576 7191.14p
++ +0.01576 7258.61p +0.01576 7273.61p -0.01576 7285.06p -0.01576 7300.06p +0.01576 7504.12p
++ +0.01576 7519.12p -0.01576 7567.05p -0.01576 7582.05p +0.01576 7742.41p +0.01576 7757.41p
++ -0.01576 7845.63p -0.01576 7860.63p +0.01576 7989.31p +0.01576 8004.31p -0.01576 8107.72p
++ -0.01576 8122.72p +0.01576 8166.48p +0.01576 8181.48p -0.01576 8223.84p -0.01576 8238.84p
++ +0.01576 8303.97p +0.01576 8318.97p -0.01576 8389.38p -0.01576 8404.38p +0.01576 8424.16p
++ +0.01576 8439.16p -0.01576 8495.36p -0.01576 8510.36p +0.01576 8932.40p +0.01576 8947.40p
++ -0.01576 9290.69p -0.01576 9305.69p +0.01576 9389.38p +0.01576 9404.38p -0.01576 9672.50p
++ -0.01576 9687.50p +0.01576)
+vdata_n data_emf_n data_cm pwl(0.00p +0.01576 1367.50p +0.01576 1382.50p -0.01576 1430.00p
++ -0.01576 1445.00p +0.01576 1742.50p +0.01576 1757.50p -0.01576 1867.50p -0.01576 1882.50p
++ +0.01576 2099.41p +0.01576 2114.41p -0.01576 2164.35p -0.01576 2179.35p +0.01576 2220.97p
++ +0.01576 2235.97p -0.01576 2310.74p -0.01576 2325.74p +0.01576 2514.36p +0.01576 2529.36p
++ -0.01576 2720.62p -0.01576 2735.62p +0.01576 2852.24p +0.01576 2867.24p -0.01576 2918.26p
++ -0.01576 2933.26p +0.01576 3098.98p +0.01576 3113.98p -0.01576 3163.58p -0.01576 3178.58p
++ +0.01576 3262.54p +0.01576 3277.54p -0.01576 3369.52p -0.01576 3384.52p +0.01576 3477.20p
++ +0.01576 3492.20p -0.01576 3658.68p -0.01576 3673.68p +0.01576 3739.65p +0.01576 3754.65p
++ -0.01576 3783.51p -0.01576 3798.51p +0.01576 3858.93p +0.01576 3873.93p -0.01576 3910.28p
++ -0.01576 3925.28p +0.01576 4046.73p +0.01576 4061.73p -0.01576 4357.24p -0.01576 4372.24p
++ +0.01576 4438.84p +0.01576 4453.84p -0.01576 4506.87p -0.01576 4521.87p +0.01576 4763.85p
++ +0.01576 4778.85p -0.01576 4937.00p -0.01576 4952.00p +0.01576 5139.03p +0.01576 5154.03p
++ -0.01576 5178.24p -0.01576 5193.24p +0.01576 5307.43p +0.01576 5322.43p -0.01576 5350.03p
++ -0.01576 5365.03p +0.01576 5479.82p +0.01576 5494.82p -0.01576 5628.97p -0.01576 5643.97p
++ +0.01576 5693.21p +0.01576 5708.21p -0.01576 5790.12p -0.01576 5805.12p +0.01576 5863.95p
++ +0.01576 5878.95p -0.01576 5919.04p -0.01576 5934.04p +0.01576 5971.29p +0.01576 5986.29p
++ -0.01576 6138.38p -0.01576 6153.38p +0.01576 6182.95p +0.01576 6197.95p -0.01576 6421.58p
++ -0.01576 6436.58p +0.01576 6491.02p +0.01576 6506.02p -0.01576 6627.45p -0.01576 6642.45p
++ +0.01576 6810.61p +0.01576 6825.61p -0.01576 6921.24p -0.01576 6936.24p +0.01576 6979.58p
++ +0.01576 6994.58p -0.01576 7070.33p -0.01576 7085.33p +0.01576 7176.14p +0.01576 7191.14p
++ -0.01576 7258.61p -0.01576 7273.61p +0.01576 7285.06p +0.01576 7300.06p -0.01576 7504.12p
++ -0.01576 7519.12p +0.01576 7567.05p +0.01576 7582.05p -0.01576 7742.41p -0.01576 7757.41p
++ +0.01576 7845.63p +0.01576 7860.63p -0.01576 7989.31p -0.01576 8004.31p +0.01576 8107.72p
++ +0.01576 8122.72p -0.01576 8166.48p -0.01576 8181.48p +0.01576 8223.84p +0.01576 8238.84p
++ -0.01576 8303.97p -0.01576 8318.97p +0.01576 8389.38p +0.01576 8404.38p -0.01576 8424.16p
++ -0.01576 8439.16p +0.01576 8495.36p +0.01576 8510.36p -0.01576 8932.40p -0.01576 8947.40p
++ +0.01576 9290.69p +0.01576 9305.69p -0.01576 9389.38p -0.01576 9404.38p +0.01576 9672.50p
++ +0.01576 9687.50p -0.01576)
 rdata_p data_emf_p in_p 50
 rdata_n data_emf_n in_n 50
 

@@ -21,8 +21,8 @@ cwire_bias_tail bias_tail 0 120f
 
 * bench clock as in the lane, 1.2 Vppd EMF at vcc - 0.5 V, 50 ohm per side, 25 ps ramps
 vclk_cm clk_cm 0 {vcc-0.5}
-vclk_p clk_emf_p clk_cm pulse(-0.3 0.3 15.71p 25p 25p 37.5p 125p)
-vclk_n clk_emf_n clk_cm pulse(0.3 -0.3 15.71p 25p 25p 37.5p 125p)
+vclk_p clk_emf_p clk_cm pulse(-0.3 0.3 12.86p 25p 25p 37.5p 125p)
+vclk_n clk_emf_n clk_cm pulse(0.3 -0.3 12.86p 25p 25p 37.5p 125p)
 rclk_p clk_emf_p clk8_p 50
 rclk_n clk_emf_n clk8_n 50
 xbuffer clk8_p clk8_n clk_p clk_n vcc 0 bias_tail clock_buffer
@@ -44,66 +44,66 @@ cwire_q2_n q2_n 0 30f
 cwire_c1_p c1_p 0 60f
 cwire_c1_n c1_n 0 60f
 
-* data: PRBS7 from 1 ns, +-30.00 mV differential EMF, each crossing moved by a
-* fixed pattern within +-0.345 UI (bank_eye.py, seed 2718), 15 ps linear edges, 50 ohm
+* data: PRBS7 from 1 ns, +-35.06 mV differential EMF, each crossing moved by a
+* fixed pattern within +-0.3435 UI (bank_eye.py, seed 2718), 15 ps linear edges, 50 ohm
 * per side at the ctle output's common mode
 vdata_cm data_cm 0 {vcc-0.5}
-vdata_p data_emf_p data_cm pwl(0.00p -0.01500 1367.50p -0.01500 1382.50p +0.01500 1430.00p
-+ +0.01500 1445.00p -0.01500 1742.50p -0.01500 1757.50p +0.01500 1867.50p +0.01500 1882.50p
-+ -0.01500 2139.06p -0.01500 2154.06p +0.01500 2158.44p +0.01500 2173.44p -0.01500 2221.28p
-+ -0.01500 2236.28p +0.01500 2310.66p +0.01500 2325.66p -0.01500 2514.05p -0.01500 2529.05p
-+ +0.01500 2720.94p +0.01500 2735.94p -0.01500 2852.46p -0.01500 2867.46p +0.01500 2918.43p
-+ +0.01500 2933.43p -0.01500 3099.25p -0.01500 3114.25p +0.01500 3201.56p +0.01500 3216.56p
-+ -0.01500 3220.94p -0.01500 3235.94p +0.01500 3369.49p +0.01500 3384.49p -0.01500 3477.42p
-+ -0.01500 3492.42p +0.01500 3658.99p +0.01500 3673.99p -0.01500 3739.69p -0.01500 3754.69p
-+ +0.01500 3783.82p +0.01500 3798.82p -0.01500 3859.05p -0.01500 3874.05p +0.01500 3910.56p
-+ +0.01500 3925.56p -0.01500 4046.85p -0.01500 4061.85p +0.01500 4357.39p +0.01500 4372.39p
-+ -0.01500 4438.71p -0.01500 4453.71p +0.01500 4506.67p +0.01500 4521.67p -0.01500 4763.54p
-+ -0.01500 4778.54p +0.01500 4936.90p +0.01500 4951.90p -0.01500 5138.73p -0.01500 5153.73p
-+ +0.01500 5178.26p +0.01500 5193.26p -0.01500 5307.39p -0.01500 5322.39p +0.01500 5350.28p
-+ +0.01500 5365.28p -0.01500 5480.00p -0.01500 5495.00p +0.01500 5628.81p +0.01500 5643.81p
-+ -0.01500 5693.02p -0.01500 5708.02p +0.01500 5790.33p +0.01500 5805.33p -0.01500 5864.00p
-+ -0.01500 5879.00p +0.01500 5919.20p +0.01500 5934.20p -0.01500 5971.60p -0.01500 5986.60p
-+ +0.01500 6138.08p +0.01500 6153.08p -0.01500 6182.91p -0.01500 6197.91p +0.01500 6421.70p
-+ +0.01500 6436.70p -0.01500 6491.04p -0.01500 6506.04p +0.01500 6627.31p +0.01500 6642.31p
-+ -0.01500 6810.53p -0.01500 6825.53p +0.01500 6921.37p +0.01500 6936.37p -0.01500 6979.76p
-+ -0.01500 6994.76p +0.01500 7070.11p +0.01500 7085.11p -0.01500 7176.20p -0.01500 7191.20p
-+ +0.01500 7258.38p +0.01500 7273.38p -0.01500 7285.34p -0.01500 7300.34p +0.01500 7503.95p
-+ +0.01500 7518.95p -0.01500 7566.87p -0.01500 7581.87p +0.01500 7742.41p +0.01500 7757.41p
-+ -0.01500 7845.94p -0.01500 7860.94p +0.01500 7989.36p +0.01500 8004.36p -0.01500 8107.86p
-+ -0.01500 8122.86p +0.01500 8166.67p +0.01500 8181.67p -0.01500 8224.10p -0.01500 8239.10p
-+ +0.01500 8303.99p +0.01500 8318.99p -0.01500 8389.06p -0.01500 8404.06p +0.01500 8424.24p
-+ +0.01500 8439.24p -0.01500 8495.32p -0.01500 8510.32p +0.01500 8932.37p +0.01500 8947.37p
-+ -0.01500 9290.89p -0.01500 9305.89p +0.01500 9389.06p +0.01500 9404.06p -0.01500 9672.61p
-+ -0.01500 9687.61p +0.01500)
-vdata_n data_emf_n data_cm pwl(0.00p +0.01500 1367.50p +0.01500 1382.50p -0.01500 1430.00p
-+ -0.01500 1445.00p +0.01500 1742.50p +0.01500 1757.50p -0.01500 1867.50p -0.01500 1882.50p
-+ +0.01500 2139.06p +0.01500 2154.06p -0.01500 2158.44p -0.01500 2173.44p +0.01500 2221.28p
-+ +0.01500 2236.28p -0.01500 2310.66p -0.01500 2325.66p +0.01500 2514.05p +0.01500 2529.05p
-+ -0.01500 2720.94p -0.01500 2735.94p +0.01500 2852.46p +0.01500 2867.46p -0.01500 2918.43p
-+ -0.01500 2933.43p +0.01500 3099.25p +0.01500 3114.25p -0.01500 3201.56p -0.01500 3216.56p
-+ +0.01500 3220.94p +0.01500 3235.94p -0.01500 3369.49p -0.01500 3384.49p +0.01500 3477.42p
-+ +0.01500 3492.42p -0.01500 3658.99p -0.01500 3673.99p +0.01500 3739.69p +0.01500 3754.69p
-+ -0.01500 3783.82p -0.01500 3798.82p +0.01500 3859.05p +0.01500 3874.05p -0.01500 3910.56p
-+ -0.01500 3925.56p +0.01500 4046.85p +0.01500 4061.85p -0.01500 4357.39p -0.01500 4372.39p
-+ +0.01500 4438.71p +0.01500 4453.71p -0.01500 4506.67p -0.01500 4521.67p +0.01500 4763.54p
-+ +0.01500 4778.54p -0.01500 4936.90p -0.01500 4951.90p +0.01500 5138.73p +0.01500 5153.73p
-+ -0.01500 5178.26p -0.01500 5193.26p +0.01500 5307.39p +0.01500 5322.39p -0.01500 5350.28p
-+ -0.01500 5365.28p +0.01500 5480.00p +0.01500 5495.00p -0.01500 5628.81p -0.01500 5643.81p
-+ +0.01500 5693.02p +0.01500 5708.02p -0.01500 5790.33p -0.01500 5805.33p +0.01500 5864.00p
-+ +0.01500 5879.00p -0.01500 5919.20p -0.01500 5934.20p +0.01500 5971.60p +0.01500 5986.60p
-+ -0.01500 6138.08p -0.01500 6153.08p +0.01500 6182.91p +0.01500 6197.91p -0.01500 6421.70p
-+ -0.01500 6436.70p +0.01500 6491.04p +0.01500 6506.04p -0.01500 6627.31p -0.01500 6642.31p
-+ +0.01500 6810.53p +0.01500 6825.53p -0.01500 6921.37p -0.01500 6936.37p +0.01500 6979.76p
-+ +0.01500 6994.76p -0.01500 7070.11p -0.01500 7085.11p +0.01500 7176.20p +0.01500 7191.20p
-+ -0.01500 7258.38p -0.01500 7273.38p +0.01500 7285.34p +0.01500 7300.34p -0.01500 7503.95p
-+ -0.01500 7518.95p +0.01500 7566.87p +0.01500 7581.87p -0.01500 7742.41p -0.01500 7757.41p
-+ +0.01500 7845.94p +0.01500 7860.94p -0.01500 7989.36p -0.01500 8004.36p +0.01500 8107.86p
-+ +0.01500 8122.86p -0.01500 8166.67p -0.01500 8181.67p +0.01500 8224.10p +0.01500 8239.10p
-+ -0.01500 8303.99p -0.01500 8318.99p +0.01500 8389.06p +0.01500 8404.06p -0.01500 8424.24p
-+ -0.01500 8439.24p +0.01500 8495.32p +0.01500 8510.32p -0.01500 8932.37p -0.01500 8947.37p
-+ +0.01500 9290.89p +0.01500 9305.89p -0.01500 9389.06p -0.01500 9404.06p +0.01500 9672.61p
-+ +0.01500 9687.61p -0.01500)
+vdata_p data_emf_p data_cm pwl(0.00p -0.01753 1367.50p -0.01753 1382.50p +0.01753 1430.00p
++ +0.01753 1445.00p -0.01753 1742.50p -0.01753 1757.50p +0.01753 1867.50p +0.01753 1882.50p
++ -0.01753 2138.97p -0.01753 2153.97p +0.01753 2158.53p +0.01753 2173.53p -0.01753 2221.37p
++ -0.01753 2236.37p +0.01753 2310.63p +0.01753 2325.63p -0.01753 2513.96p -0.01753 2528.96p
++ +0.01753 2721.03p +0.01753 2736.03p -0.01753 2852.52p -0.01753 2867.52p +0.01753 2918.48p
++ +0.01753 2933.48p -0.01753 3099.33p -0.01753 3114.33p +0.01753 3201.47p +0.01753 3216.47p
++ -0.01753 3221.03p -0.01753 3236.03p +0.01753 3369.48p +0.01753 3384.48p -0.01753 3477.49p
++ -0.01753 3492.49p +0.01753 3659.08p +0.01753 3674.08p -0.01753 3739.70p -0.01753 3754.70p
++ +0.01753 3783.91p +0.01753 3798.91p -0.01753 3859.09p -0.01753 3874.09p +0.01753 3910.65p
++ +0.01753 3925.65p -0.01753 4046.88p -0.01753 4061.88p +0.01753 4357.43p +0.01753 4372.43p
++ -0.01753 4438.68p -0.01753 4453.68p +0.01753 4506.61p +0.01753 4521.61p -0.01753 4763.45p
++ -0.01753 4778.45p +0.01753 4936.87p +0.01753 4951.87p -0.01753 5138.63p -0.01753 5153.63p
++ +0.01753 5178.27p +0.01753 5193.27p -0.01753 5307.38p -0.01753 5322.38p +0.01753 5350.36p
++ +0.01753 5365.36p -0.01753 5480.05p -0.01753 5495.05p +0.01753 5628.76p +0.01753 5643.76p
++ -0.01753 5692.97p -0.01753 5707.97p +0.01753 5790.40p +0.01753 5805.40p -0.01753 5864.02p
++ -0.01753 5879.02p +0.01753 5919.24p +0.01753 5934.24p -0.01753 5971.69p -0.01753 5986.69p
++ +0.01753 6137.99p +0.01753 6152.99p -0.01753 6182.90p -0.01753 6197.90p +0.01753 6421.74p
++ +0.01753 6436.74p -0.01753 6491.05p -0.01753 6506.05p +0.01753 6627.27p +0.01753 6642.27p
++ -0.01753 6810.51p -0.01753 6825.51p +0.01753 6921.40p +0.01753 6936.40p -0.01753 6979.82p
++ -0.01753 6994.82p +0.01753 7070.04p +0.01753 7085.04p -0.01753 7176.22p -0.01753 7191.22p
++ +0.01753 7258.31p +0.01753 7273.31p -0.01753 7285.43p -0.01753 7300.43p +0.01753 7503.90p
++ +0.01753 7518.90p -0.01753 7566.82p -0.01753 7581.82p +0.01753 7742.41p +0.01753 7757.41p
++ -0.01753 7846.03p -0.01753 7861.03p +0.01753 7989.37p +0.01753 8004.37p -0.01753 8107.91p
++ -0.01753 8122.91p +0.01753 8166.73p +0.01753 8181.73p -0.01753 8224.18p -0.01753 8239.18p
++ +0.01753 8303.99p +0.01753 8318.99p -0.01753 8388.97p -0.01753 8403.97p +0.01753 8424.26p
++ +0.01753 8439.26p -0.01753 8495.30p -0.01753 8510.30p +0.01753 8932.36p +0.01753 8947.36p
++ -0.01753 9290.96p -0.01753 9305.96p +0.01753 9388.97p +0.01753 9403.97p -0.01753 9672.64p
++ -0.01753 9687.64p +0.01753)
+vdata_n data_emf_n data_cm pwl(0.00p +0.01753 1367.50p +0.01753 1382.50p -0.01753 1430.00p
++ -0.01753 1445.00p +0.01753 1742.50p +0.01753 1757.50p -0.01753 1867.50p -0.01753 1882.50p
++ +0.01753 2138.97p +0.01753 2153.97p -0.01753 2158.53p -0.01753 2173.53p +0.01753 2221.37p
++ +0.01753 2236.37p -0.01753 2310.63p -0.01753 2325.63p +0.01753 2513.96p +0.01753 2528.96p
++ -0.01753 2721.03p -0.01753 2736.03p +0.01753 2852.52p +0.01753 2867.52p -0.01753 2918.48p
++ -0.01753 2933.48p +0.01753 3099.33p +0.01753 3114.33p -0.01753 3201.47p -0.01753 3216.47p
++ +0.01753 3221.03p +0.01753 3236.03p -0.01753 3369.48p -0.01753 3384.48p +0.01753 3477.49p
++ +0.01753 3492.49p -0.01753 3659.08p -0.01753 3674.08p +0.01753 3739.70p +0.01753 3754.70p
++ -0.01753 3783.91p -0.01753 3798.91p +0.01753 3859.09p +0.01753 3874.09p -0.01753 3910.65p
++ -0.01753 3925.65p +0.01753 4046.88p +0.01753 4061.88p -0.01753 4357.43p -0.01753 4372.43p
++ +0.01753 4438.68p +0.01753 4453.68p -0.01753 4506.61p -0.01753 4521.61p +0.01753 4763.45p
++ +0.01753 4778.45p -0.01753 4936.87p -0.01753 4951.87p +0.01753 5138.63p +0.01753 5153.63p
++ -0.01753 5178.27p -0.01753 5193.27p +0.01753 5307.38p +0.01753 5322.38p -0.01753 5350.36p
++ -0.01753 5365.36p +0.01753 5480.05p +0.01753 5495.05p -0.01753 5628.76p -0.01753 5643.76p
++ +0.01753 5692.97p +0.01753 5707.97p -0.01753 5790.40p -0.01753 5805.40p +0.01753 5864.02p
++ +0.01753 5879.02p -0.01753 5919.24p -0.01753 5934.24p +0.01753 5971.69p +0.01753 5986.69p
++ -0.01753 6137.99p -0.01753 6152.99p +0.01753 6182.90p +0.01753 6197.90p -0.01753 6421.74p
++ -0.01753 6436.74p +0.01753 6491.05p +0.01753 6506.05p -0.01753 6627.27p -0.01753 6642.27p
++ +0.01753 6810.51p +0.01753 6825.51p -0.01753 6921.40p -0.01753 6936.40p +0.01753 6979.82p
++ +0.01753 6994.82p -0.01753 7070.04p -0.01753 7085.04p +0.01753 7176.22p +0.01753 7191.22p
++ -0.01753 7258.31p -0.01753 7273.31p +0.01753 7285.43p +0.01753 7300.43p -0.01753 7503.90p
++ -0.01753 7518.90p +0.01753 7566.82p +0.01753 7581.82p -0.01753 7742.41p -0.01753 7757.41p
++ +0.01753 7846.03p +0.01753 7861.03p -0.01753 7989.37p -0.01753 8004.37p +0.01753 8107.91p
++ +0.01753 8122.91p -0.01753 8166.73p -0.01753 8181.73p +0.01753 8224.18p +0.01753 8239.18p
++ -0.01753 8303.99p -0.01753 8318.99p +0.01753 8388.97p +0.01753 8403.97p -0.01753 8424.26p
++ -0.01753 8439.26p +0.01753 8495.30p +0.01753 8510.30p -0.01753 8932.36p -0.01753 8947.36p
++ +0.01753 9290.96p +0.01753 9305.96p -0.01753 9388.97p -0.01753 9403.97p +0.01753 9672.64p
++ +0.01753 9687.64p -0.01753)
 rdata_p data_emf_p in_p 50
 rdata_n data_emf_n in_n 50
 
@@ -156,7 +156,7 @@ let odd = v(odd_p) - v(odd_n)
 let error = v(error_p) - v(error_n)
 let input = v(in_p) - v(in_n)
 wrdata bank_eye.txt clock even odd error input
-shell python3 $ROOT/tools/slicer/bank_eye.py check bank_eye.txt --bits 140 --start 1e-09 --skip 8 --pulses --bound 0.345
+shell python3 $ROOT/tools/slicer/bank_eye.py check bank_eye.txt --bits 140 --start 1e-09 --skip 8 --pulses --bound 0.3435
 .endc
 
 .end

@@ -34,10 +34,11 @@ preamplifier.
 
 Every latch has the usual three pairs: a track pair on the data, a cross-coupled hold pair, and a
 clock pair below them that steers the tail from one to the other. Latches that drive an output
-run at 800 uA (eight ``bias_tail`` units) into 375 ohm for the 300 mV swing. The masters run at
-800 uA into 250 ohm, and the odd slave and the error master at 600 uA into 333 ohm, all with a
-200 mV swing. The smaller swing speeds up the masters' track phase and keeps the hold pairs
-0.1 V further from saturation.
+run at 800 uA (eight ``bias_tail`` units) into 375 ohm for the 300 mV swing. The odd slave and
+the error master run at 600 uA into 333 ohm for a 200 mV swing, which keeps their hold pairs
+0.1 V further from saturation. The two data masters run at 1.1 mA into 177 ohm for 195 mV, and
+the data preamplifier at 2 mA into 99 ohm, because they drive the drawn block's wiring
+(``doc/design_notes/layout-slicer-wiring.rst``).
 
 Every latch carries a pair of neutralizing junctions (an npn13G2 with its emitter on its base)
 from each input to its own side of the output. They cancel the Cbc of the track pair, which
@@ -52,8 +53,10 @@ The clock pairs sit under track pairs whose emitters follow the input, about one
 vcc - 0.5 V. A clock shifted by one Vbe alone would leave them at 0.35 V Vce with their
 base-collector junctions 0.5 V forward, so each side of the clock goes through an emitter
 follower and a 1 kohm rppd, which adds 0.3 V at 300 uA. A cap_cmim of about 290 fF across the
-resistor carries the edges. The shifted clock swings about 230 mV on each side, which still
-switches the 800 uA tails fully.
+resistor carries the edges. The shifted clock swings about 230 mV on each side in the schematic, which
+still switches the 800 uA tails fully. In the drawn block at slow it swings only 160 mV, because
+the 300 uA sinks cannot pull the wired ck lines down as fast as the buffer falls, and the
+followers cut off on each falling edge (``doc/design_notes/slicer-clock-follower-slew.rst``).
 
 Offset
 ------
@@ -96,16 +99,19 @@ Power
 =================================  ===========
 Part                               vcc current
 =================================  ===========
-five latches at 800 uA             4.0 mA
+two data masters at 1.1 mA         2.2 mA
+three latches at 800 uA            2.4 mA
 two latches at 600 uA              1.2 mA
-data preamplifier                  0.8 mA
+data preamplifier                  2.0 mA
 clock followers                    0.6 mA
 error preamplifier                 0.4 mA
 DAC and its reference              0.48 mA
 =================================  ===========
 
-The codes draw only leakage from vdd. The slicer bench measures 18.2 mW at typical against a
-budget of 20 mW.
+The codes draw only leakage from vdd. The slicer bench measures 22.65 mW at typical on the
+extracted block (``build/lead/slicer_typ``), over the architecture's budget of 20 mW. The
+faster masters and data preamplifier that the drawn wiring needs added about 4.5 mW
+(``doc/design_notes/layout-slicer-wiring.rst``).
 
 Benches
 -------
@@ -160,14 +166,16 @@ them back.
 .. image:: plots/slicer_layout.png
    :width: 360
 
-The block is 196.3 um wide and 321 um tall, 63,002 um2 (signoff's ``slicer_bank.area_um2``,
-``build/signoff/slicer_bank``). From the bottom up it holds:
+The block is 196.8 um wide and 352.5 um tall, 69,192 um2 (signoff's ``slicer_bank.area_um2``,
+``build/layoutfix/final_v12``). From the bottom up it holds:
 
 ==========  ==============================================================================
 Band        Contents
 ==========  ==========================================================================
 Lower       odd_slave, odd_master, data preamplifier, even_master, even_slave, side by side,
-            with their clock pairs in the top row next to the clock lines
+            with their clock pairs in the top row next to the clock lines. The odd master
+            is the even master's mirror image about the clock spine, with its p and n sides
+            swapped, and the preamplifier's tail cells stand in the bottom row
 Middle      the clock level shift, its two cap_cmim at the ends, and the ck_p and ck_n lines
 Upper       odd_retime, error preamplifier, error_master, error_slave, with their clock pairs
             in the bottom row
@@ -180,9 +188,18 @@ in the row. A terminal leaves its cell as a Metal2 stub that runs straight up to
 track. Nets that span rows have a Metal4 trunk of their own, and ck_p and ck_n run on Metal5
 across the seven latches. Both halves of every pair are mirrored about the pair's centre, the
 data preamplifier's 6 + 6 input devices are common-centroid (pnnp, nppn, pnnp), and the two
-sides of a differential net never take neighbouring tracks. vcc and vss run as 4.5 um Metal4
-trunks at both edges and 2.5 um tracks, so each edge trunk alone carries the block's 9 mA at
-the kit's 2 mA per um of Metal2 to Metal5. Ptap strips stand at both ends of every npn group.
+sides of a differential net never take neighbouring tracks. d_p and d_n, which load the
+preamplifier more than any other wiring, take the lowest lines of each channel, 2.4 um apart
+and 1.2 um from every other line, and the in_p and in_n trunks run 2.5 um apart. vcc and vss
+run as 4.5 um Metal4 trunks at both edges and 2.5 um tracks, so each edge trunk alone carries
+the block's 9.9 mA at the kit's 2 mA per um of Metal2 to Metal5. Ptap strips stand at both
+ends of every npn group.
+
+Every port is labelled on metal in the top cell. The outputs, the threshold code, bias_tail and
+vdd each run one Metal3 track out to the nearer side edge and are labelled there, and vcc and
+vss are labelled where their tracks meet the left edge. in_p, in_n, clk_p and clk_n keep their
+labels inside, on their trunk or track, because a run of 50 to 90 um to an edge would load the
+input pins and the clock buffer.
 
 The schematic keeps only the devices. The benches simulate Magic's extraction with each
 device's parallel fingers merged into one device with ``m`` (``tools/layout/merge_fingers.py``,
@@ -193,17 +210,19 @@ total capacitance per net, coupling counted on both nets):
 =================  =============  ===================================
 Net                Extracted      Schematic estimate it replaced
 =================  =============  ===================================
-ck_p, ck_n         43.9, 43.3 fF  16 fF
-d_p, d_n           49.9, 54.9 fF  8 fF
-me, mo, so, mr     20 to 29 fF    5 fF
-in_p, in_n         32.0, 33.1 fF  8 fF
-a_p, a_n           16.9, 20.4 fF  5 fF
+ck_p, ck_n         44.6, 44.7 fF  16 fF
+d_p, d_n           48.3, 49.2 fF  8 fF
+me, mo, so, mr     21 to 34 fF    5 fF
+in_p, in_n         33.9, 35.2 fF  8 fF
+a_p, a_n           18.2, 20.1 fF  5 fF
 =================  =============  ===================================
 
 The drawn wiring is several times the estimates, and the masters could no longer forget their
-last decision within a 0.3 UI eye. The data preamplifier and both masters now run at 1.1 mA
-into 177 ohm loads, for the same swing as before
-(``doc/design_notes/layout-slicer-wiring.rst``).
+last decision within a 0.3 UI eye. Both masters now run at 1.1 mA into 177 ohm loads, and the
+data preamplifier, whose output delay set the sampling instant, at 2 mA into 99 ohm, each for
+the same swing as before (``doc/design_notes/layout-slicer-wiring.rst``). The preamplifier's
+loads are two parallel parts and its common-mode resistor three, to keep each rppd head within
+its electromigration limit.
 
 Results
 -------

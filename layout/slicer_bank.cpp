@@ -15,18 +15,23 @@
 
 // Electromigration, from the kit's process specification (maximum current densities, 11 years at
 // 105 C): Metal2 to Metal5 carry 2 mA per um of width, Via2 and Via3 0.4 mA each. The block draws
-// about 9 mA from vcc, nearly all through the loads and out through the tails. A band's loads and
-// tails carry up to 4 mA, so the vcc tracks of the rows with loads and the vss tracks above the
-// tails are 2.5 um wide, and each of the two vcc and two vss edge trunks, 4.5 um wide, can carry
-// the whole 9 mA. The other supply tracks carry under 1.1 mA and are 1 um wide. Every other net
-// carries 1.1 mA at most and gets 0.8 um tracks with two rows of vias. bias_tail only drives gates,
-// and is drawn as such a net. Nets of 0.1 mA at most, most of them into bases and gates only, get
-// 0.4 um tracks.
+// about 9.9 mA from vcc, nearly all through the loads and out through the tails. A band's loads and
+// tails carry up to 5.6 mA, fed from both edges, so the vcc tracks of the rows with loads and the
+// vss tracks above the tails are 2.5 um wide, and each of the two vcc and two vss edge trunks,
+// 4.5 um wide, can carry the whole block's current. The other supply tracks carry under 1.1 mA and
+// are 1 um wide. Every other net carries 1.1 mA at most and gets 0.8 um tracks with two rows of
+// vias, except d_p and d_n, whose load parts carry 1 mA at most and fit 0.5 um tracks with a
+// square landing under each wide stub, and the preamplifier's tail and common-mode nets, which
+// carry its whole 2 mA, get 1.2 um with nine Via3 where they meet their trunks. bias_tail only
+// drives gates, and is drawn as such a net. Nets of 0.1 mA at most, most of them into bases and
+// gates only, get 0.4 um tracks.
 constexpr double supply_track = 2.5;
 constexpr double supply_branch = 1.0;
 constexpr double supply_trunk = 4.5;
 constexpr double signal_track = 0.8;
 constexpr double light_track = 0.4;
+constexpr double heavy_track = 1.2;
+constexpr double output_track = 0.5;
 constexpr double quiet_space = 1.2;
 constexpr double trunk_space = 1.2;
 constexpr double supply_space = 0.6;
@@ -77,12 +82,26 @@ static std::string partner(const std::string& net) {
     return net.substr(0, n - 1) + (net[n - 1] == 'p' ? "n" : "p");
 }
 
+// The preamplifier's outputs load it more than any other wiring, so their lines come first in
+// each channel and keep a quiet space from their neighbours
+static bool is_preamplifier_output(const std::string& net) { return net == "d_p" || net == "d_n"; }
+
 static double track_width(const std::string& net) {
     static const std::set<std::string> light = {"ck_p", "ck_n", "clk_p", "clk_n", "in_p", "in_n", "vdd",
                                                 "xpreamp.dac_gate", "xpreamp.dac_pmos"};
     if (is_supply(net)) return supply_track;
+    if (is_preamplifier_output(net)) return output_track;
+    if (net == "xamp.tail" || net == "xamp.common") return heavy_track;
     if (light.count(net) || net.rfind("threshold", 0) == 0 || net.rfind("xpreamp.code_n", 0) == 0) return light_track;
     return signal_track;
+}
+
+static bool is_spaced(const std::string& net) { return is_quiet(net) || is_preamplifier_output(net); }
+
+// Trunks are as wide as their tracks, but those of d_p and d_n feed the collectors of the highest
+// input row, up to 0.67 mA, and take two Via3 at each track
+static double trunk_width(const std::string& net) {
+    return is_preamplifier_output(net) ? signal_track : track_width(net);
 }
 
 static void rect(gdstk::Cell* cell, double x0, double y0, double x1, double y1, uint32_t layer, uint32_t type = 0) {
@@ -172,7 +191,9 @@ enum { tails, clocks, pairs, pairs_upper, caps, band_rows };
 constexpr double spine_gap = 3.0;
 constexpr double clock_offset = 3.5;
 constexpr double clock_lift = 4.0;
-constexpr double input_offset = 9.0;
+constexpr double input_offset = 10.6;
+constexpr double input_pitch = 2.9;
+constexpr double bias_offset = 31.0;
 using Column = std::vector<Group>;
 
 // A latch: clock pair and hold pair in one row under the ck lines, the clock pair at the left end so
@@ -204,20 +225,34 @@ static Column latch(const std::string& x, const std::string& d_p, const std::str
 }
 
 // A master: as the latch, with its 177 ohm loads beside the first track row and its 2 + 2 track
-// devices crossed over two rows
+// devices crossed over two rows. A swapped master draws its n side where the other draws its p
+// side, so that the odd master, mirrored, is the even master's mirror image about the clock spine
+// and d_p and d_n still reach both masters over alike lengths.
 static Column front(const std::string& x, const std::string& d_p, const std::string& d_n, const std::string& ck_on,
-                    const std::string& ck_off, const std::string& q_p, const std::string& q_n) {
+                    const std::string& ck_off, const std::string& q_p, const std::string& q_n, bool swapped = false) {
     auto local = [&](const char* net) { return x + "." + net; };
+    std::string first = swapped ? "n" : "p", second = swapped ? "p" : "n";
+    auto d = [&](const std::string& side) { return side == "p" ? d_p : d_n; };
+    auto q = [&](const std::string& side) { return side == "p" ? q_p : q_n; };
+    auto q_other = [&](const std::string& side) { return side == "p" ? q_n : q_p; };
+    auto track = [&](const std::string& side, const char* index, bool mirrored) {
+        return npn(x + ".xqtrack_" + side + index, q_other(side), d(side), local("track"), mirrored);
+    };
+    auto neutral = [&](const std::string& side, const char* index, bool mirrored) {
+        return npn(x + ".xqneutral_" + side + index, q(side), d(side), d(side), mirrored);
+    };
+    auto hold = [&](const std::string& side, bool mirrored) {
+        return npn(x + ".xqhold_" + side, q_other(side), q(side), local("hold"), mirrored);
+    };
     Column column = latch(x, d_p, d_n, ck_on, ck_off, q_p, q_n, 2.0, 1.1, 11);
-    column[pairs] = tied({resistor(x + ".xrload_p", "vcc", q_p, 2.0, 1.1),
-                          npn(x + ".xqneutral_p1", q_p, d_p, d_p), npn(x + ".xqtrack_p1", q_n, d_p, local("track")),
-                          npn(x + ".xqtrack_n1", q_p, d_n, local("track"), true),
-                          npn(x + ".xqneutral_n1", q_n, d_n, d_n, true),
-                          resistor(x + ".xrload_n", "vcc", q_n, 2.0, 1.1, true)});
-    column[pairs_upper] = tied({npn(x + ".xqtrack_p2", q_n, d_p, local("track")),
-                                npn(x + ".xqneutral_p2", q_p, d_p, d_p),
-                                npn(x + ".xqneutral_n2", q_n, d_n, d_n, true),
-                                npn(x + ".xqtrack_n2", q_p, d_n, local("track"), true)});
+    column[clocks] = tied({npn(x + ".xqclock_on", local("track"), ck_on, local("tail")),
+                           npn(x + ".xqclock_off", local("hold"), ck_off, local("tail"), true), hold(first, false),
+                           hold(second, true)});
+    column[pairs] = tied({resistor(x + ".xrload_" + first, "vcc", q(first), 2.0, 1.1), neutral(first, "1", false),
+                          track(first, "1", false), track(second, "1", true), neutral(second, "1", true),
+                          resistor(x + ".xrload_" + second, "vcc", q(second), 2.0, 1.1, true)});
+    column[pairs_upper] = tied({track(first, "2", false), neutral(first, "2", false), neutral(second, "2", true),
+                                track(second, "2", true)});
     return column;
 }
 
@@ -225,7 +260,15 @@ static Column front(const std::string& x, const std::string& d_p, const std::str
 // (pnnp, nppn, pnnp), as wide as a latch.
 static Column amplifier() {
     Column column(band_rows);
-    column[tails] = {tail("xamp.xmtail", "xamp.tail", 11), resistor("xamp.xrcommon", "vcc", "xamp.common", 1.0, 0.8)};
+    // The 2 mA tail is two cells of ten 10 um fingers, each within its drain stub's 1.4 mA, so that
+    // it fits under the input rows with two of the three common-mode resistors. The third stands at
+    // the end of the highest input row.
+    auto half_tail = [](const std::string& name, bool mirrored) {
+        return transistor(name, Oxide::hv, Channel::n, "xamp.tail", "bias_tail", "vss", "vss", 10.0, 1.0, 10, mirrored);
+    };
+    column[tails] = {half_tail("xamp.xmtail_0", false), resistor("xamp.xrcommon_0", "vcc", "xamp.common", 2.0, 3.2),
+                     resistor("xamp.xrcommon_1", "vcc", "xamp.common", 2.0, 3.2, true),
+                     half_tail("xamp.xmtail_1", true)};
     const char* pattern[] = {"pnnp", "nppn", "pnnp"};
     int count_p = 0, count_n = 0, line = 0;
     for (int row : {clocks, pairs, pairs_upper}) {
@@ -236,11 +279,14 @@ static Column amplifier() {
             if (p) devices.push_back(npn("xamp.xqin_p" + index, "d_n", "in_p", "xamp.tail", mirrored));
             else devices.push_back(npn("xamp.xqin_n" + index, "d_p", "in_n", "xamp.tail", mirrored));
         }
-        if (row == pairs_upper) {
-            devices.insert(devices.begin(), resistor("xamp.xrload_p", "xamp.common", "d_p", 2.0, 1.1));
-            devices.push_back(resistor("xamp.xrload_n", "xamp.common", "d_n", 2.0, 1.1, true));
+        // one part of each load in each of the two lower rows
+        if (row == pairs_upper || row == pairs) {
+            std::string part = row == pairs_upper ? "_0" : "_1";
+            devices.insert(devices.begin(), resistor("xamp.xrload_p" + part, "xamp.common", "d_p", 2.0, 1.25));
+            devices.push_back(resistor("xamp.xrload_n" + part, "xamp.common", "d_n", 2.0, 1.25, true));
         }
         column[row] = tied(devices);
+        if (row == clocks) column[row].push_back(resistor("xamp.xrcommon_2", "vcc", "xamp.common", 2.0, 3.2));
         line++;
     }
     return column;
@@ -291,10 +337,12 @@ static Column error_amplifier() {
                      tail(x + "xmtail_n", x + "emit_n", 2, true)};
     column[clocks] = tied({npn(x + "xqin_p", "a_n", "in_p", x + "emit_p"),
                            npn(x + "xqin_n", "a_p", "in_n", x + "emit_n", true)});
-    column[pairs] = tied({resistor(x + "xrload_p", x + "common", "a_p", 1.0, 2.06),
-                                npn_hv(x + "xqcasc_p", "a_p", x + "dac_pmos", x + "sum_p"),
-                                npn_hv(x + "xqcasc_n", "a_n", x + "dac_pmos", x + "sum_n", true),
-                                resistor(x + "xrload_n", x + "common", "a_n", 1.0, 2.06, true)});
+    // Each load stands at the far end from its cascode, so that a_p and a_n run alike lengths to
+    // the error master
+    column[pairs] = tied({resistor(x + "xrload_n", x + "common", "a_n", 1.0, 2.06),
+                          npn_hv(x + "xqcasc_p", "a_p", x + "dac_pmos", x + "sum_p"),
+                          npn_hv(x + "xqcasc_n", "a_n", x + "dac_pmos", x + "sum_n", true),
+                          resistor(x + "xrload_p", x + "common", "a_p", 1.0, 2.06, true)});
     column[caps] = {capacitor(x + "xcdac_gate", x + "dac_gate", "vss", 10.0, 10.0),
                     resistor(x + "xrcommon", "vcc", x + "common", 2.0, 1.3),
                     resistor(x + "xrdegen", x + "emit_p", x + "emit_n", 1.0, 9.4)};
@@ -393,12 +441,10 @@ int main(int argc, char** argv) {
 
     // Two bands of latches with the clock level shift between them. The clock pairs of every latch face
     // the clock spine, which rises through the middle of the level shift over the data preamplifier,
-    // so the slave and retime latches left of it are mirrored. The odd master is not, because its
-    // clock pair lies inside the clock lines' span either way and unmirrored it gives d_p and d_n
-    // alike lengths. The lower band holds the data samplers with the
-    // preamplifier between the two masters, its clock row on top, next to the level shift. The upper
-    // band holds the odd retime latch over the odd slave and the error sampler after its
-    // preamplifier, its clock row at the bottom.
+    // so the latches left of it are mirrored, the odd master with its sides swapped. The lower band
+    // holds the data samplers with the preamplifier between the two masters, its clock row on top,
+    // next to the level shift. The upper band holds the odd retime latch over the odd slave and the
+    // error sampler after its preamplifier, its clock row at the bottom.
     struct Band {
         std::vector<Column> columns;
         std::vector<int> order;  // row kinds, bottom to top
@@ -407,7 +453,7 @@ int main(int argc, char** argv) {
     std::vector<Band> bands = {
         {{
              mirror(latch("xodd_slave", "mo_p", "mo_n", "ck_n", "ck_p", "so_p", "so_n", 2.0, 2.3, 6)),
-             front("xodd_master", "d_p", "d_n", "ck_p", "ck_n", "mo_p", "mo_n"),
+             mirror(front("xodd_master", "d_p", "d_n", "ck_p", "ck_n", "mo_p", "mo_n", true)),
              amplifier(),
              front("xeven_master", "d_p", "d_n", "ck_n", "ck_p", "me_p", "me_n"),
              latch("xeven_slave", "me_p", "me_n", "ck_p", "ck_n", "even_p", "even_n", 1.0, 1.2, 8),
@@ -537,10 +583,15 @@ int main(int argc, char** argv) {
         // clock and input trunks beside the spine
         if (net == "ck_p") preferred = spine - clock_offset;
         if (net == "ck_n") preferred = spine + clock_offset;
-        if (net == "in_p") preferred = spine - input_offset;
-        if (net == "in_n") preferred = spine - input_offset - 4.0;
+        // bias_tail's trunk keeps to the odd side, clear of the data and input trunks at the spine
+        if (net == "bias_tail") preferred = spine - bias_offset;
+        // The input trunks keep 2.5 um apart, in_n first
+        if (net == "in_n") preferred = spine - input_offset;
+        if (net == "in_p")
+            for (auto& t : trunks)
+                if (t.net == "in_n") preferred = t.x + input_pitch;
         auto clear = [&](double at) {
-            double half = track_width(net) / 2 + trunk_space;
+            double half = trunk_width(net) / 2 + trunk_space;
             if (at - half < edge || at + half > block_width - edge) return false;
             for (auto& t : trunks)
                 if (t.row0 <= row1 && row0 <= t.row1 && std::abs(t.x - at) < t.width / 2 + half) return false;
@@ -557,7 +608,7 @@ int main(int argc, char** argv) {
             }
             if (step == 19999) throw std::runtime_error("no room for the trunk of " + net);
         }
-        trunks.push_back({net, at, track_width(net), row0, row1});
+        trunks.push_back({net, at, trunk_width(net), row0, row1});
     }
 
     // Tracks: one per net with pins in the row, supplies across the whole block
@@ -586,19 +637,21 @@ int main(int argc, char** argv) {
         }
     }
 
-    // Channel lines from the row up: the clock lines, the data nets between latches, the input lines,
-    // then the rest, the shared lines by the left-edge rule, and the supplies last, so that the fast
-    // nets with the most pins have the shortest stubs. The two sides of a differential net never take neighbouring lines where they overlap, and
-    // the clock and input lines get wider spaces, to keep their coupling low.
+    // Channel lines from the row up: the clock lines, the preamplifier outputs, the data nets between
+    // latches, the input lines, then the rest, the shared lines by the left-edge rule, and the
+    // supplies last, so that the fast nets with the most pins have the shortest stubs. The two sides
+    // of a differential net never take neighbouring lines where they overlap, and the clock, input
+    // and preamplifier output lines get wider spaces, to keep their coupling low.
     std::vector<double> channel_height(rows.size());
     for (size_t r = 0; r < rows.size(); r++) {
         auto& tracks = channels[r];
         auto rank = [&](const Track& track) {
             const std::string& net = track.net;
-            if (is_supply(net)) return 4;
+            if (is_supply(net)) return 5;
             if (on_metal5(net)) return 0;
-            if (is_data(net)) return 1;
-            return is_quiet(net) ? 2 : 3;
+            if (is_preamplifier_output(net)) return 1;
+            if (is_data(net)) return 2;
+            return is_quiet(net) ? 3 : 4;
         };
         std::vector<int> order(tracks.size());
         for (size_t i = 0; i < order.size(); i++) order[i] = (int)i;
@@ -631,7 +684,7 @@ int main(int argc, char** argv) {
         double y = channel_margin;
         for (int i : order) {
             auto& track = tracks[i];
-            bool shared = rank(track) == 1 || rank(track) == 3;
+            bool shared = rank(track) == 2 || rank(track) == 4;
             size_t line = 0;
             for (; shared && line < lines.size(); line++)
                 if (lines[line].shared && lines[line].width == track.width &&
@@ -641,7 +694,9 @@ int main(int argc, char** argv) {
             if (!shared || line == lines.size()) {
                 if (!lines.empty()) {
                     const std::string& below = lines.back().tracks.back()->net;
-                    if (is_quiet(track.net) || is_quiet(below) || beside(track, lines.size() - 1)) y += quiet_space;
+                    if (is_preamplifier_output(track.net) && beside(track, lines.size() - 1)) y += 2 * quiet_space;
+                    else if (is_spaced(track.net) || is_spaced(below) || beside(track, lines.size() - 1))
+                        y += quiet_space;
                     else if (is_supply(track.net) || is_supply(below)) y += supply_space;
                     else y += line_space;
                 }
@@ -709,10 +764,69 @@ int main(int argc, char** argv) {
         throw std::runtime_error("no track for " + net);
     };
 
+    // Ports at the block's edge. The supplies' tracks reach both side edges. Every other port but the
+    // data and clock inputs runs one of its tracks along its own line to the side edge with the
+    // shortest free run. in_p, in_n, clk_p and clk_n keep their labels inside, because a run of 50 to
+    // 90 um to an edge would load the input pins and the clock buffer.
+    const std::vector<std::string> ports = {"in_p",       "in_n",       "clk_p",      "clk_n",      "even_p",
+                                            "even_n",     "odd_p",      "odd_n",      "error_p",    "error_n",
+                                            "threshold0", "threshold1", "threshold2", "threshold3", "threshold4",
+                                            "threshold5", "vcc",        "vdd",        "vss",        "bias_tail"};
+    struct EdgeRun { Track* track; bool left; };
+    std::map<std::string, EdgeRun> edge_runs;
+    for (auto& name : ports) {
+        if (is_supply(name) || name == "in_p" || name == "in_n" || name == "clk_p" || name == "clk_n") continue;
+        double best = 1e9;
+        for (size_t r = 0; r < channels.size(); r++)
+            for (auto& track : channels[r]) {
+                if (track.net != name) continue;
+                for (bool left : {true, false}) {
+                    double x0 = left ? 0.0 : track.x1, x1 = left ? track.x0 : block_width;
+                    bool free = true;
+                    for (auto& other : channels[r]) {
+                        if (other.net == name) continue;
+                        double half = other.width / 2 + track.width / 2 + metal_space;
+                        if (std::abs(other.y - track.y) >= half) continue;
+                        if (on_metal5(other.net)) {
+                            for (auto& trunk : trunks) {
+                                double reach = trunk.width / 2 + metal_space;
+                                if (trunk.net == other.net && trunk.row0 <= (int)r && (int)r <= trunk.row1 &&
+                                    trunk.x + reach > x0 && trunk.x - reach < x1)
+                                    free = false;
+                            }
+                        } else if (other.x1 + metal_space > x0 && other.x0 - metal_space < x1) {
+                            free = false;
+                        }
+                    }
+                    if (free && x1 - x0 < best) {
+                        best = x1 - x0;
+                        edge_runs[name] = {&track, left};
+                    }
+                }
+            }
+        if (!edge_runs.count(name)) throw std::runtime_error("no free run to the edge for " + name);
+        auto& run = edge_runs[name];
+        if (run.left) run.track->x0 = 0;
+        else run.track->x1 = block_width;
+    }
+
+    // A wide stub of d_p or d_n lands on a square of Metal3 as wide as itself, for two rows of Via2
+    auto land = [&](const Pin& pin, const Track& track) {
+        double x0 = snap(pin.x - pin.width / 2), x1 = snap(pin.x + pin.width / 2);
+        double bottom = snap(row_y[pin.row] + row_height[pin.row]), top_edge = snap(track.y + pin.width / 2);
+        rect(top, x0, bottom, x1, top_edge, metal2);
+        rect(top, x0, snap(track.y - pin.width / 2), x1, top_edge, metal3);
+        vias(top, x0, snap(track.y - pin.width / 2), x1, top_edge, via2);
+    };
+
     // Stubs up to their track, with Via2
     for (auto& [net, list] : pins)
         for (auto& pin : list) {
             Track& track = track_of(net, pin.row);
+            if (is_preamplifier_output(net) && pin.width > track.width) {
+                land(pin, track);
+                continue;
+            }
             double x0 = snap(pin.x - pin.width / 2), x1 = snap(pin.x + pin.width / 2);
             double bottom = snap(row_y[pin.row] + row_height[pin.row]), top_edge = snap(track.y + track.width / 2);
             rect(top, x0, bottom, x1, top_edge, metal2);
@@ -749,28 +863,35 @@ int main(int argc, char** argv) {
         trunk.high = high;
     }
 
-    // Port labels, on the trunk where there is one
-    const char* ports[] = {"in_p", "in_n", "clk_p", "clk_n", "even_p", "even_n", "odd_p", "odd_n", "error_p",
-                           "error_n", "threshold0", "threshold1", "threshold2", "threshold3", "threshold4",
-                           "threshold5", "vcc", "vdd", "vss", "bias_tail"};
-    for (const char* name : ports) {
-        bool done = false;
-        for (auto& trunk : trunks)
-            if (trunk.net == name && !done) {
-                double middle = snap((trunk.low + trunk.high) / 2);
-                port(top, name, snap(trunk.x - trunk.width / 2), middle - 0.4, snap(trunk.x + trunk.width / 2),
-                      middle + 0.4, metal4);
-                done = true;
-            }
-        for (size_t r = 0; r < channels.size() && !done; r++)
-            for (auto& track : channels[r])
-                if (track.net == name && !done) {
-                    double middle = (track.x0 + track.x1) / 2;
-                    port(top, name, snap(std::max(track.x0, middle - 0.4)), snap(track.y - track.width / 2),
-                         snap(std::min(track.x1, middle + 0.4)), snap(track.y + track.width / 2), metal3);
+    // Port labels
+    for (auto& name : ports) {
+        if (is_supply(name)) {
+            const Track& track = track_of(name, 0);
+            port(top, name, 0, snap(track.y - track.width / 2), 0.8, snap(track.y + track.width / 2), metal3);
+        } else if (edge_runs.count(name)) {
+            const Track& track = *edge_runs[name].track;
+            double x0 = edge_runs[name].left ? 0 : block_width - 0.8;
+            port(top, name, snap(x0), snap(track.y - track.width / 2), snap(x0 + 0.8), snap(track.y + track.width / 2),
+                 metal3);
+        } else {
+            bool done = false;
+            for (auto& trunk : trunks)
+                if (trunk.net == name && !done) {
+                    double middle = snap((trunk.low + trunk.high) / 2);
+                    port(top, name, snap(trunk.x - trunk.width / 2), middle - 0.4, snap(trunk.x + trunk.width / 2),
+                         middle + 0.4, metal4);
                     done = true;
                 }
-        if (!done) throw std::runtime_error(std::string("port without metal: ") + name);
+            for (size_t r = 0; r < channels.size() && !done; r++)
+                for (auto& track : channels[r])
+                    if (track.net == name && !done) {
+                        double middle = (track.x0 + track.x1) / 2;
+                        port(top, name, snap(std::max(track.x0, middle - 0.4)), snap(track.y - track.width / 2),
+                             snap(std::min(track.x1, middle + 0.4)), snap(track.y + track.width / 2), metal3);
+                        done = true;
+                    }
+            if (!done) throw std::runtime_error("port without metal: " + name);
+        }
     }
 
     // Library: the top cell and every cell under it

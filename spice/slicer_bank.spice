@@ -70,12 +70,15 @@ xmtail tail bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=11
 * Each side is six separate npn13G2 because the kit draws emitter-area mismatch once per
 * instance (10 % sigma), whatever Nx or m is set.
 .subckt slicer_bank_amp in_p in_n out_p out_n vcc vss bias_tail
-* loads, common-mode drop puts the outputs near vcc - 0.4 V
-xrcommon vcc common vss rppd w=1u l=0.8u
-xrload_p common out_p vss rppd w=2u l=1.1u
-xrload_n common out_n vss rppd w=2u l=1.1u
+* loads, 99 ohm for 99 mV at 2 mA, so the gain stays near 3.8. The drawn d_p and d_n carry
+* about 48 fF each, and at 177 ohm the masters still gave the bit before on short and late bits
+* at the slow corner. Each load is two parts and the common-mode drop three, to keep every rppd
+* head within its electromigration limit.
+xrcommon vcc common vss rppd w=2u l=3.2u m=3
+xrload_p common out_p vss rppd w=2u l=1.25u m=2
+xrload_n common out_n vss rppd w=2u l=1.25u m=2
 
-* input pair, 6 + 6 at 92 uA each, fT under 90 GHz (ft_npn13G2_nx1_25c.csv), enough here
+* input pair, 6 + 6 at 167 uA each, 137 GHz fT (ft_npn13G2_nx1_25c.csv)
 xqin_p1 out_n in_p tail vss npn13G2 Nx=1
 xqin_p2 out_n in_p tail vss npn13G2 Nx=1
 xqin_p3 out_n in_p tail vss npn13G2 Nx=1
@@ -89,9 +92,9 @@ xqin_n4 out_p in_n tail vss npn13G2 Nx=1
 xqin_n5 out_p in_n tail vss npn13G2 Nx=1
 xqin_n6 out_p in_n tail vss npn13G2 Nx=1
 
-* tail, 11 units
-xmtail tail bias_tail vss vss sg13_hv_nmos w=10u l=1u ng=2 m=11
-+ as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* tail, 2 mA as ten double units, whose 10 um fingers keep the drawn tail under the input rows
+xmtail tail bias_tail vss vss sg13_hv_nmos w=20u l=1u ng=2 m=10
++ as=6.8p ad=3.8p ps=41.36u pd=20.76u
 .ends slicer_bank_amp
 
 * Error preamplifier with the threshold DAC. The pair is degenerated so that it stays linear

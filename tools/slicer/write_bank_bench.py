@@ -17,31 +17,36 @@ MAX_STEP = 2e-12
 
 # Clock phase. The samplers take their bit one aperture after the clock's crossings at their
 # pins, and those come one buffer delay after the bench clock's. The model's block runs on the
-# drawn slicer give 8.00 ps and -1.03 ps at typical (make phase), and the pins' own eye lags the
-# source's by 3.93 ps through the input's RC (typical, extracted, build/design/bank_v3_typical),
-# so the bench clock rises PIN_LAG - delay - aperture after the eye's centre at the source. It
-# is one phase for every corner, as in the lane.
+# drawn slicer with the 2 mA data preamplifier give 8.00 ps and 2.09 ps at typical (make phase,
+# build/phase/typical), and the pins' own eye lags the source's by 4.20 ps through the input's
+# RC (typical, extracted, build/layoutfix/v10_typical), so the bench clock rises
+# PIN_LAG - delay - aperture after the eye's centre at the source. It is one phase for every
+# corner, as in the lane.
 BUFFER_DELAY = 8.00e-12
-APERTURE = -1.03e-12
-PIN_LAG = 3.93e-12
+APERTURE = 2.09e-12
+PIN_LAG = 4.20e-12
 SOURCE_CENTRE = UI / 2
 CLOCK_CROSSING = SOURCE_CENTRE + PIN_LAG - BUFFER_DELAY - APERTURE
 
 THRESHOLD_CODE = 0
 
 # Source level. The input's RC rounds the eye's short top, so the source's 50 mV by 0.3 UI
-# eye gave 42.4 mV at the schematic's pins (typical, build/bench/t2) and, at 50 / 42.4 of it,
-# 47.77 mV at the drawn block's pins (typical, extracted, build/design/bank_v3_typical). The
-# levels are raised by both ratios so the pins see the lane's least eye.
-LEVEL = 0.025 * 50 / 42.4 * 50 / 47.77
+# eye gave 42.4 mV at the schematic's pins (typical, build/bench/t2), at 50 / 42.4 of it
+# 47.77 mV at the drawn block's pins (typical, extracted, build/design/bank_v3_typical), and at
+# both ratios 48.95 mV at the pins of the drawn block with the 2 mA data preamplifier (typical,
+# extracted, build/layoutfix/v10_typical). The levels are raised by all three ratios so the pins
+# see the lane's least eye.
+LEVEL = 0.025 * 50 / 42.4 * 50 / 47.77 * 50 / 48.95
 
 # With a 0.3 UI bit of each sign the schematic's pins saw 47.9 mV by 0.288 UI at the
 # schematic's level, since the RC also cuts the short bits' peaks and moves their crossings.
 # That deck gets its own level and bound, trimmed in two runs to 49.8 mV by 0.300 UI at the
-# schematic's pins (typical, build/bench/pulses4_typical), and not trimmed again for the drawn
-# block, whose pins see less.
-PULSE_LEVEL = 0.0300
-PULSE_BOUND = 0.345
+# schematic's pins (typical, build/bench/pulses4_typical). The drawn block with the 2 mA data
+# preamplifier saw 42.78 mV by 0.2975 UI there (typical, extracted, build/layoutfix/final_v12),
+# so the level is raised by 50 / 42.78. That level and a bound of 0.3475 gave 49.41 mV by
+# 0.2922 UI (build/lead/pulses_t1), and the bound is taken down by half the missing width.
+PULSE_LEVEL = 0.0300 * 50 / 42.78
+PULSE_BOUND = 0.3435
 
 
 def wrap(line, width=98):
