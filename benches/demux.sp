@@ -18,21 +18,9 @@ cwire_bias_cmos bias_cmos 0 80f
 
 * bench clock, 8 GHz, 50 ohm per side, at the common mode of the buffer's termination
 vclock_common clock_common 0 pwl(0 0 1n {vcc-0.5})
-vclock_p clock_source_p clock_common pwl(0.00p 0.0000 1000.00p -0.2500 16100.00p -0.2500 16115.00p
-+ 0.2500 16162.50p 0.2500 16177.50p -0.2500 16225.00p -0.2500 16240.00p 0.2500 16287.50p 0.2500
-+ 16302.50p -0.2500 16350.00p -0.2500 16365.00p 0.2500 16412.50p 0.2500 16427.50p -0.2500
-+ 16475.00p -0.2500 16490.00p 0.2500 16537.50p 0.2500 16552.50p -0.2500 16600.00p -0.2500
-+ 16615.00p 0.2500 16662.50p 0.2500 16677.50p -0.2500 16725.00p -0.2500 16740.00p 0.2500 16787.50p
-+ 0.2500 16802.50p -0.2500 16850.00p -0.2500 16865.00p 0.2500 16912.50p 0.2500 16927.50p -0.2500
-+ 16975.00p -0.2500 16990.00p 0.2500 17037.50p 0.2500 17052.50p -0.2500 17100.00p -0.2500
-+ 17115.00p 0.2500 17162.50p 0.2500 17177.50p -0.2500 17225.00p -0.2500 17240.00p 0.2500 17287.50p
-+ 0.2500 17302.50p -0.2500 17350.00p -0.2500 17365.00p 0.2500 17412.50p 0.2500 17427.50p -0.2500
-+ 17475.00p -0.2500 17490.00p 0.2500 17537.50p 0.2500 17552.50p -0.2500 17600.00p -0.2500
-+ 17615.00p 0.2500 17662.50p 0.2500 17677.50p -0.2500 17725.00p -0.2500 17740.00p 0.2500 17787.50p
-+ 0.2500 17802.50p -0.2500 17850.00p -0.2500 17865.00p 0.2500 17912.50p 0.2500 17927.50p -0.2500
-+ 17975.00p -0.2500 17990.00p 0.2500 18037.50p 0.2500 18052.50p -0.2500 18100.00p -0.2500
-+ 18115.00p 0.2500 18162.50p 0.2500 18177.50p -0.2500 18225.00p -0.2500 18240.00p 0.2500 18287.50p
-+ 0.2500 18302.50p -0.2500 18350.00p -0.2500 18365.00p 0.2500 18412.50p 0.2500 18427.50p -0.2500
+vclock_p clock_source_p clock_common pwl(0.00p 0.0000 1000.00p -0.2500 18100.00p -0.2500 18115.00p
++ 0.2500 18162.50p 0.2500 18177.50p -0.2500 18225.00p -0.2500 18240.00p 0.2500 18287.50p 0.2500
++ 18302.50p -0.2500 18350.00p -0.2500 18365.00p 0.2500 18412.50p 0.2500 18427.50p -0.2500
 + 18475.00p -0.2500 18490.00p 0.2500 18537.50p 0.2500 18552.50p -0.2500 18600.00p -0.2500
 + 18615.00p 0.2500 18662.50p 0.2500 18677.50p -0.2500 18725.00p -0.2500 18740.00p 0.2500 18787.50p
 + 0.2500 18802.50p -0.2500 18850.00p -0.2500 18865.00p 0.2500 18912.50p 0.2500 18927.50p -0.2500
@@ -102,21 +90,21 @@ vclock_p clock_source_p clock_common pwl(0.00p 0.0000 1000.00p -0.2500 16100.00p
 + 29475.00p -0.2500 29490.00p 0.2500 29537.50p 0.2500 29552.50p -0.2500 29600.00p -0.2500
 + 29615.00p 0.2500 29662.50p 0.2500 29677.50p -0.2500 29725.00p -0.2500 29740.00p 0.2500 29787.50p
 + 0.2500 29802.50p -0.2500 29850.00p -0.2500 29865.00p 0.2500 29912.50p 0.2500 29927.50p -0.2500
-+ 29975.00p -0.2500 29990.00p 0.2500 30037.50p 0.2500 30052.50p -0.2500)
-vclock_n clock_source_n clock_common pwl(0.00p 0.0000 1000.00p 0.2500 16100.00p 0.2500 16115.00p
-+ -0.2500 16162.50p -0.2500 16177.50p 0.2500 16225.00p 0.2500 16240.00p -0.2500 16287.50p -0.2500
-+ 16302.50p 0.2500 16350.00p 0.2500 16365.00p -0.2500 16412.50p -0.2500 16427.50p 0.2500 16475.00p
-+ 0.2500 16490.00p -0.2500 16537.50p -0.2500 16552.50p 0.2500 16600.00p 0.2500 16615.00p -0.2500
-+ 16662.50p -0.2500 16677.50p 0.2500 16725.00p 0.2500 16740.00p -0.2500 16787.50p -0.2500
-+ 16802.50p 0.2500 16850.00p 0.2500 16865.00p -0.2500 16912.50p -0.2500 16927.50p 0.2500 16975.00p
-+ 0.2500 16990.00p -0.2500 17037.50p -0.2500 17052.50p 0.2500 17100.00p 0.2500 17115.00p -0.2500
-+ 17162.50p -0.2500 17177.50p 0.2500 17225.00p 0.2500 17240.00p -0.2500 17287.50p -0.2500
-+ 17302.50p 0.2500 17350.00p 0.2500 17365.00p -0.2500 17412.50p -0.2500 17427.50p 0.2500 17475.00p
-+ 0.2500 17490.00p -0.2500 17537.50p -0.2500 17552.50p 0.2500 17600.00p 0.2500 17615.00p -0.2500
-+ 17662.50p -0.2500 17677.50p 0.2500 17725.00p 0.2500 17740.00p -0.2500 17787.50p -0.2500
-+ 17802.50p 0.2500 17850.00p 0.2500 17865.00p -0.2500 17912.50p -0.2500 17927.50p 0.2500 17975.00p
-+ 0.2500 17990.00p -0.2500 18037.50p -0.2500 18052.50p 0.2500 18100.00p 0.2500 18115.00p -0.2500
-+ 18162.50p -0.2500 18177.50p 0.2500 18225.00p 0.2500 18240.00p -0.2500 18287.50p -0.2500
++ 29975.00p -0.2500 29990.00p 0.2500 30037.50p 0.2500 30052.50p -0.2500 30100.00p -0.2500
++ 30115.00p 0.2500 30162.50p 0.2500 30177.50p -0.2500 30225.00p -0.2500 30240.00p 0.2500 30287.50p
++ 0.2500 30302.50p -0.2500 30350.00p -0.2500 30365.00p 0.2500 30412.50p 0.2500 30427.50p -0.2500
++ 30475.00p -0.2500 30490.00p 0.2500 30537.50p 0.2500 30552.50p -0.2500 30600.00p -0.2500
++ 30615.00p 0.2500 30662.50p 0.2500 30677.50p -0.2500 30725.00p -0.2500 30740.00p 0.2500 30787.50p
++ 0.2500 30802.50p -0.2500 30850.00p -0.2500 30865.00p 0.2500 30912.50p 0.2500 30927.50p -0.2500
++ 30975.00p -0.2500 30990.00p 0.2500 31037.50p 0.2500 31052.50p -0.2500 31100.00p -0.2500
++ 31115.00p 0.2500 31162.50p 0.2500 31177.50p -0.2500 31225.00p -0.2500 31240.00p 0.2500 31287.50p
++ 0.2500 31302.50p -0.2500 31350.00p -0.2500 31365.00p 0.2500 31412.50p 0.2500 31427.50p -0.2500
++ 31475.00p -0.2500 31490.00p 0.2500 31537.50p 0.2500 31552.50p -0.2500 31600.00p -0.2500
++ 31615.00p 0.2500 31662.50p 0.2500 31677.50p -0.2500 31725.00p -0.2500 31740.00p 0.2500 31787.50p
++ 0.2500 31802.50p -0.2500 31850.00p -0.2500 31865.00p 0.2500 31912.50p 0.2500 31927.50p -0.2500
++ 31975.00p -0.2500 31990.00p 0.2500 32037.50p 0.2500 32052.50p -0.2500)
+vclock_n clock_source_n clock_common pwl(0.00p 0.0000 1000.00p 0.2500 18100.00p 0.2500 18115.00p
++ -0.2500 18162.50p -0.2500 18177.50p 0.2500 18225.00p 0.2500 18240.00p -0.2500 18287.50p -0.2500
 + 18302.50p 0.2500 18350.00p 0.2500 18365.00p -0.2500 18412.50p -0.2500 18427.50p 0.2500 18475.00p
 + 0.2500 18490.00p -0.2500 18537.50p -0.2500 18552.50p 0.2500 18600.00p 0.2500 18615.00p -0.2500
 + 18662.50p -0.2500 18677.50p 0.2500 18725.00p 0.2500 18740.00p -0.2500 18787.50p -0.2500
@@ -187,7 +175,19 @@ vclock_n clock_source_n clock_common pwl(0.00p 0.0000 1000.00p 0.2500 16100.00p 
 + 0.2500 29490.00p -0.2500 29537.50p -0.2500 29552.50p 0.2500 29600.00p 0.2500 29615.00p -0.2500
 + 29662.50p -0.2500 29677.50p 0.2500 29725.00p 0.2500 29740.00p -0.2500 29787.50p -0.2500
 + 29802.50p 0.2500 29850.00p 0.2500 29865.00p -0.2500 29912.50p -0.2500 29927.50p 0.2500 29975.00p
-+ 0.2500 29990.00p -0.2500 30037.50p -0.2500 30052.50p 0.2500)
++ 0.2500 29990.00p -0.2500 30037.50p -0.2500 30052.50p 0.2500 30100.00p 0.2500 30115.00p -0.2500
++ 30162.50p -0.2500 30177.50p 0.2500 30225.00p 0.2500 30240.00p -0.2500 30287.50p -0.2500
++ 30302.50p 0.2500 30350.00p 0.2500 30365.00p -0.2500 30412.50p -0.2500 30427.50p 0.2500 30475.00p
++ 0.2500 30490.00p -0.2500 30537.50p -0.2500 30552.50p 0.2500 30600.00p 0.2500 30615.00p -0.2500
++ 30662.50p -0.2500 30677.50p 0.2500 30725.00p 0.2500 30740.00p -0.2500 30787.50p -0.2500
++ 30802.50p 0.2500 30850.00p 0.2500 30865.00p -0.2500 30912.50p -0.2500 30927.50p 0.2500 30975.00p
++ 0.2500 30990.00p -0.2500 31037.50p -0.2500 31052.50p 0.2500 31100.00p 0.2500 31115.00p -0.2500
++ 31162.50p -0.2500 31177.50p 0.2500 31225.00p 0.2500 31240.00p -0.2500 31287.50p -0.2500
++ 31302.50p 0.2500 31350.00p 0.2500 31365.00p -0.2500 31412.50p -0.2500 31427.50p 0.2500 31475.00p
++ 0.2500 31490.00p -0.2500 31537.50p -0.2500 31552.50p 0.2500 31600.00p 0.2500 31615.00p -0.2500
++ 31662.50p -0.2500 31677.50p 0.2500 31725.00p 0.2500 31740.00p -0.2500 31787.50p -0.2500
++ 31802.50p 0.2500 31850.00p 0.2500 31865.00p -0.2500 31912.50p -0.2500 31927.50p 0.2500 31975.00p
++ 0.2500 31990.00p -0.2500 32037.50p -0.2500 32052.50p 0.2500)
 rclock_p clock_source_p clock_in_p 50
 rclock_n clock_source_n clock_in_n 50
 xbuffer clock_in_p clock_in_n clk_p clk_n vcc 0 bias_tail clock_buffer
@@ -199,122 +199,122 @@ cwire_clk_n clk_n 0 24f
 * It crosses vdd/2 1.1 ns after the clock starts, 140 ps before a rising edge of the
 * buffered clock, so the dividers let go 45 to 90 ps before that edge at every corner
 * and rank 1 always starts on it.
-vreset reset_source 0 pwl(0 0 1n {vdd} 17.08n {vdd} 17.12n 0)
+vreset reset_source 0 pwl(0 0 1n {vdd} 19.08n {vdd} 19.12n 0)
 rreset reset_source reset 200
 
 * data at the slicer input, 16 Gb/s PRBS7 at two sizes, 50 ohm per side
 vdata_common data_common 0 pwl(0 0 1n {vcc-0.5})
-vdata_p data_source_p data_common pwl(0.00p 0.0000 15985.00p 0.0000 16000.00p 0.1500 16325.75p
-+ 0.1500 16340.75p -0.0375 16575.75p -0.0375 16590.75p -0.1500 16700.75p -0.1500 16715.75p 0.1500
-+ 16763.25p 0.1500 16778.25p -0.1500 17075.75p -0.1500 17090.75p 0.1500 17200.75p 0.1500 17215.75p
-+ -0.1500 17263.25p -0.1500 17278.25p -0.0375 17388.25p -0.0375 17403.25p -0.1500 17450.75p
-+ -0.1500 17465.75p 0.1500 17513.25p 0.1500 17528.25p -0.1500 17575.75p -0.1500 17590.75p 0.1500
-+ 17638.25p 0.1500 17653.25p -0.1500 17763.25p -0.1500 17778.25p -0.0375 17825.75p -0.0375
-+ 17840.75p 0.1500 18013.25p 0.1500 18028.25p 0.0375 18075.75p 0.0375 18090.75p -0.1500 18200.75p
-+ -0.1500 18215.75p 0.0375 18263.25p 0.0375 18278.25p -0.0375 18450.75p -0.0375 18465.75p 0.1500
-+ 18513.25p 0.1500 18528.25p -0.1500 18575.75p -0.1500 18590.75p 0.0375 18638.25p 0.0375 18653.25p
-+ 0.1500 18700.75p 0.1500 18715.75p -0.1500 18825.75p -0.1500 18840.75p 0.1500 18888.25p 0.1500
-+ 18903.25p 0.0375 18950.75p 0.0375 18965.75p 0.1500 19013.25p 0.1500 19028.25p -0.1500 19075.75p
-+ -0.1500 19090.75p 0.1500 19138.25p 0.1500 19153.25p -0.1500 19200.75p -0.1500 19215.75p 0.1500
-+ 19263.25p 0.1500 19278.25p -0.1500 19388.25p -0.1500 19403.25p 0.1500 19513.25p 0.1500 19528.25p
-+ 0.0375 19638.25p 0.0375 19653.25p 0.1500 19700.75p 0.1500 19715.75p -0.1500 19763.25p -0.1500
-+ 19778.25p 0.1500 19825.75p 0.1500 19840.75p -0.1500 19950.75p -0.1500 19965.75p -0.0375
-+ 20013.25p -0.0375 20028.25p -0.1500 20075.75p -0.1500 20090.75p 0.1500 20263.25p 0.1500
-+ 20278.25p -0.1500 20388.25p -0.1500 20403.25p -0.0375 20450.75p -0.0375 20465.75p 0.1500
-+ 20513.25p 0.1500 20528.25p -0.1500 20638.25p -0.1500 20653.25p 0.1500 20700.75p 0.1500 20715.75p
-+ -0.1500 20825.75p -0.1500 20840.75p 0.0375 20950.75p 0.0375 20965.75p -0.1500 21013.25p -0.1500
-+ 21028.25p 0.1500 21138.25p 0.1500 21153.25p -0.1500 21200.75p -0.1500 21215.75p 0.1500 21263.25p
-+ 0.1500 21278.25p -0.1500 21325.75p -0.1500 21340.75p 0.0375 21388.25p 0.0375 21403.25p 0.1500
-+ 21450.75p 0.1500 21465.75p -0.1500 21513.25p -0.1500 21528.25p 0.0375 21638.25p 0.0375 21653.25p
-+ 0.1500 21763.25p 0.1500 21778.25p -0.1500 21825.75p -0.1500 21840.75p 0.1500 21888.25p 0.1500
-+ 21903.25p 0.0375 21950.75p 0.0375 21965.75p -0.0375 22013.25p -0.0375 22028.25p -0.1500
-+ 22138.25p -0.1500 22153.25p 0.1500 22263.25p 0.1500 22278.25p -0.1500 22325.75p -0.1500
-+ 22340.75p 0.1500 22388.25p 0.1500 22403.25p -0.1500 22513.25p -0.1500 22528.25p 0.1500 22575.75p
-+ 0.1500 22590.75p -0.1500 22638.25p -0.1500 22653.25p 0.1500 22825.75p 0.1500 22840.75p -0.1500
-+ 22888.25p -0.1500 22903.25p 0.0375 23013.25p 0.0375 23028.25p 0.1500 23075.75p 0.1500 23090.75p
-+ -0.1500 23138.25p -0.1500 23153.25p -0.0375 23200.75p -0.0375 23215.75p 0.1500 23325.75p 0.1500
-+ 23340.75p -0.1500 23388.25p -0.1500 23403.25p -0.0375 23450.75p -0.0375 23465.75p 0.0375
-+ 23513.25p 0.0375 23528.25p -0.1500 23575.75p -0.1500 23590.75p 0.1500 23638.25p 0.1500 23653.25p
-+ -0.0375 23700.75p -0.0375 23715.75p 0.0375 23763.25p 0.0375 23778.25p -0.1500 23825.75p -0.1500
-+ 23840.75p 0.1500 23888.25p 0.1500 23903.25p 0.0375 24263.25p 0.0375 24278.25p -0.0375 24325.75p
-+ -0.0375 24340.75p -0.1500 24450.75p -0.1500 24465.75p -0.0375 24638.25p -0.0375 24653.25p 0.1500
-+ 24700.75p 0.1500 24715.75p -0.1500 24763.25p -0.1500 24778.25p -0.0375 24888.25p -0.0375
-+ 24903.25p -0.1500 25013.25p -0.1500 25028.25p 0.1500 25075.75p 0.1500 25090.75p 0.0375 25138.25p
-+ 0.0375 25153.25p -0.0375 25263.25p -0.0375 25278.25p -0.1500 25388.25p -0.1500 25403.25p 0.0375
-+ 25450.75p 0.0375 25465.75p -0.1500 25513.25p -0.1500 25528.25p 0.1500 25575.75p 0.1500 25590.75p
-+ -0.1500 25700.75p -0.1500 25715.75p -0.0375 25763.25p -0.0375 25778.25p 0.1500 26013.25p 0.1500
-+ 26028.25p -0.1500 26138.25p -0.1500 26153.25p 0.1500 26200.75p 0.1500 26215.75p -0.1500
-+ 26325.75p -0.1500 26340.75p -0.0375 26388.25p -0.0375 26403.25p 0.0375 26450.75p 0.0375
-+ 26465.75p -0.0375 26513.25p -0.0375 26528.25p 0.1500 26638.25p 0.1500 26653.25p -0.1500
-+ 26763.25p -0.1500 26778.25p 0.1500 26950.75p 0.1500 26965.75p -0.1500 27013.25p -0.1500
-+ 27028.25p 0.1500 27075.75p 0.1500 27090.75p -0.1500 27138.25p -0.1500 27153.25p 0.0375 27200.75p
-+ 0.0375 27215.75p -0.1500 27325.75p -0.1500 27340.75p 0.1500 27638.25p 0.1500 27653.25p -0.0375
-+ 27700.75p -0.0375 27715.75p 0.1500 27763.25p 0.1500 27778.25p -0.1500 27825.75p -0.1500
-+ 27840.75p -0.0375 27950.75p -0.0375 27965.75p -0.1500 28013.25p -0.1500 28028.25p 0.1500
-+ 28200.75p 0.1500 28215.75p -0.0375 28388.25p -0.0375 28403.25p 0.1500 28450.75p 0.1500 28465.75p
-+ -0.1500 28575.75p -0.1500 28590.75p 0.1500 28638.25p 0.1500 28653.25p -0.1500 28763.25p -0.1500
-+ 28778.25p 0.1500 28888.25p 0.1500 28903.25p -0.1500 28950.75p -0.1500 28965.75p 0.0375 29013.25p
-+ 0.0375 29028.25p 0.1500 29075.75p 0.1500 29090.75p -0.1500 29138.25p -0.1500 29153.25p 0.1500
-+ 29200.75p 0.1500 29215.75p -0.1500 29263.25p -0.1500 29278.25p 0.1500 29388.25p 0.1500 29403.25p
-+ -0.1500 29450.75p -0.1500 29465.75p 0.1500 29638.25p 0.1500 29653.25p 0.0375 29700.75p 0.0375
-+ 29715.75p -0.1500 29763.25p -0.1500 29778.25p 0.1500 29825.75p 0.1500 29840.75p 0.0375 29888.25p
-+ 0.0375 29903.25p -0.1500 30013.25p -0.1500 30028.25p -0.0375)
-vdata_n data_source_n data_common pwl(0.00p 0.0000 15985.00p 0.0000 16000.00p -0.1500 16325.75p
-+ -0.1500 16340.75p 0.0375 16575.75p 0.0375 16590.75p 0.1500 16700.75p 0.1500 16715.75p -0.1500
-+ 16763.25p -0.1500 16778.25p 0.1500 17075.75p 0.1500 17090.75p -0.1500 17200.75p -0.1500
-+ 17215.75p 0.1500 17263.25p 0.1500 17278.25p 0.0375 17388.25p 0.0375 17403.25p 0.1500 17450.75p
-+ 0.1500 17465.75p -0.1500 17513.25p -0.1500 17528.25p 0.1500 17575.75p 0.1500 17590.75p -0.1500
-+ 17638.25p -0.1500 17653.25p 0.1500 17763.25p 0.1500 17778.25p 0.0375 17825.75p 0.0375 17840.75p
-+ -0.1500 18013.25p -0.1500 18028.25p -0.0375 18075.75p -0.0375 18090.75p 0.1500 18200.75p 0.1500
-+ 18215.75p -0.0375 18263.25p -0.0375 18278.25p 0.0375 18450.75p 0.0375 18465.75p -0.1500
-+ 18513.25p -0.1500 18528.25p 0.1500 18575.75p 0.1500 18590.75p -0.0375 18638.25p -0.0375
-+ 18653.25p -0.1500 18700.75p -0.1500 18715.75p 0.1500 18825.75p 0.1500 18840.75p -0.1500
-+ 18888.25p -0.1500 18903.25p -0.0375 18950.75p -0.0375 18965.75p -0.1500 19013.25p -0.1500
-+ 19028.25p 0.1500 19075.75p 0.1500 19090.75p -0.1500 19138.25p -0.1500 19153.25p 0.1500 19200.75p
-+ 0.1500 19215.75p -0.1500 19263.25p -0.1500 19278.25p 0.1500 19388.25p 0.1500 19403.25p -0.1500
-+ 19513.25p -0.1500 19528.25p -0.0375 19638.25p -0.0375 19653.25p -0.1500 19700.75p -0.1500
-+ 19715.75p 0.1500 19763.25p 0.1500 19778.25p -0.1500 19825.75p -0.1500 19840.75p 0.1500 19950.75p
-+ 0.1500 19965.75p 0.0375 20013.25p 0.0375 20028.25p 0.1500 20075.75p 0.1500 20090.75p -0.1500
-+ 20263.25p -0.1500 20278.25p 0.1500 20388.25p 0.1500 20403.25p 0.0375 20450.75p 0.0375 20465.75p
-+ -0.1500 20513.25p -0.1500 20528.25p 0.1500 20638.25p 0.1500 20653.25p -0.1500 20700.75p -0.1500
-+ 20715.75p 0.1500 20825.75p 0.1500 20840.75p -0.0375 20950.75p -0.0375 20965.75p 0.1500 21013.25p
-+ 0.1500 21028.25p -0.1500 21138.25p -0.1500 21153.25p 0.1500 21200.75p 0.1500 21215.75p -0.1500
-+ 21263.25p -0.1500 21278.25p 0.1500 21325.75p 0.1500 21340.75p -0.0375 21388.25p -0.0375
-+ 21403.25p -0.1500 21450.75p -0.1500 21465.75p 0.1500 21513.25p 0.1500 21528.25p -0.0375
-+ 21638.25p -0.0375 21653.25p -0.1500 21763.25p -0.1500 21778.25p 0.1500 21825.75p 0.1500
-+ 21840.75p -0.1500 21888.25p -0.1500 21903.25p -0.0375 21950.75p -0.0375 21965.75p 0.0375
-+ 22013.25p 0.0375 22028.25p 0.1500 22138.25p 0.1500 22153.25p -0.1500 22263.25p -0.1500 22278.25p
-+ 0.1500 22325.75p 0.1500 22340.75p -0.1500 22388.25p -0.1500 22403.25p 0.1500 22513.25p 0.1500
-+ 22528.25p -0.1500 22575.75p -0.1500 22590.75p 0.1500 22638.25p 0.1500 22653.25p -0.1500
-+ 22825.75p -0.1500 22840.75p 0.1500 22888.25p 0.1500 22903.25p -0.0375 23013.25p -0.0375
-+ 23028.25p -0.1500 23075.75p -0.1500 23090.75p 0.1500 23138.25p 0.1500 23153.25p 0.0375 23200.75p
-+ 0.0375 23215.75p -0.1500 23325.75p -0.1500 23340.75p 0.1500 23388.25p 0.1500 23403.25p 0.0375
-+ 23450.75p 0.0375 23465.75p -0.0375 23513.25p -0.0375 23528.25p 0.1500 23575.75p 0.1500 23590.75p
-+ -0.1500 23638.25p -0.1500 23653.25p 0.0375 23700.75p 0.0375 23715.75p -0.0375 23763.25p -0.0375
-+ 23778.25p 0.1500 23825.75p 0.1500 23840.75p -0.1500 23888.25p -0.1500 23903.25p -0.0375
-+ 24263.25p -0.0375 24278.25p 0.0375 24325.75p 0.0375 24340.75p 0.1500 24450.75p 0.1500 24465.75p
-+ 0.0375 24638.25p 0.0375 24653.25p -0.1500 24700.75p -0.1500 24715.75p 0.1500 24763.25p 0.1500
-+ 24778.25p 0.0375 24888.25p 0.0375 24903.25p 0.1500 25013.25p 0.1500 25028.25p -0.1500 25075.75p
-+ -0.1500 25090.75p -0.0375 25138.25p -0.0375 25153.25p 0.0375 25263.25p 0.0375 25278.25p 0.1500
-+ 25388.25p 0.1500 25403.25p -0.0375 25450.75p -0.0375 25465.75p 0.1500 25513.25p 0.1500 25528.25p
-+ -0.1500 25575.75p -0.1500 25590.75p 0.1500 25700.75p 0.1500 25715.75p 0.0375 25763.25p 0.0375
-+ 25778.25p -0.1500 26013.25p -0.1500 26028.25p 0.1500 26138.25p 0.1500 26153.25p -0.1500
-+ 26200.75p -0.1500 26215.75p 0.1500 26325.75p 0.1500 26340.75p 0.0375 26388.25p 0.0375 26403.25p
-+ -0.0375 26450.75p -0.0375 26465.75p 0.0375 26513.25p 0.0375 26528.25p -0.1500 26638.25p -0.1500
-+ 26653.25p 0.1500 26763.25p 0.1500 26778.25p -0.1500 26950.75p -0.1500 26965.75p 0.1500 27013.25p
-+ 0.1500 27028.25p -0.1500 27075.75p -0.1500 27090.75p 0.1500 27138.25p 0.1500 27153.25p -0.0375
-+ 27200.75p -0.0375 27215.75p 0.1500 27325.75p 0.1500 27340.75p -0.1500 27638.25p -0.1500
-+ 27653.25p 0.0375 27700.75p 0.0375 27715.75p -0.1500 27763.25p -0.1500 27778.25p 0.1500 27825.75p
-+ 0.1500 27840.75p 0.0375 27950.75p 0.0375 27965.75p 0.1500 28013.25p 0.1500 28028.25p -0.1500
-+ 28200.75p -0.1500 28215.75p 0.0375 28388.25p 0.0375 28403.25p -0.1500 28450.75p -0.1500
-+ 28465.75p 0.1500 28575.75p 0.1500 28590.75p -0.1500 28638.25p -0.1500 28653.25p 0.1500 28763.25p
-+ 0.1500 28778.25p -0.1500 28888.25p -0.1500 28903.25p 0.1500 28950.75p 0.1500 28965.75p -0.0375
-+ 29013.25p -0.0375 29028.25p -0.1500 29075.75p -0.1500 29090.75p 0.1500 29138.25p 0.1500
-+ 29153.25p -0.1500 29200.75p -0.1500 29215.75p 0.1500 29263.25p 0.1500 29278.25p -0.1500
-+ 29388.25p -0.1500 29403.25p 0.1500 29450.75p 0.1500 29465.75p -0.1500 29638.25p -0.1500
-+ 29653.25p -0.0375 29700.75p -0.0375 29715.75p 0.1500 29763.25p 0.1500 29778.25p -0.1500
-+ 29825.75p -0.1500 29840.75p -0.0375 29888.25p -0.0375 29903.25p 0.1500 30013.25p 0.1500
-+ 30028.25p 0.0375)
+vdata_p data_source_p data_common pwl(0.00p 0.0000 17985.00p 0.0000 18000.00p 0.1500 18325.75p
++ 0.1500 18340.75p -0.0375 18575.75p -0.0375 18590.75p -0.1500 18700.75p -0.1500 18715.75p 0.1500
++ 18763.25p 0.1500 18778.25p -0.1500 19075.75p -0.1500 19090.75p 0.1500 19200.75p 0.1500 19215.75p
++ -0.1500 19263.25p -0.1500 19278.25p -0.0375 19388.25p -0.0375 19403.25p -0.1500 19450.75p
++ -0.1500 19465.75p 0.1500 19513.25p 0.1500 19528.25p -0.1500 19575.75p -0.1500 19590.75p 0.1500
++ 19638.25p 0.1500 19653.25p -0.1500 19763.25p -0.1500 19778.25p -0.0375 19825.75p -0.0375
++ 19840.75p 0.1500 20013.25p 0.1500 20028.25p 0.0375 20075.75p 0.0375 20090.75p -0.1500 20200.75p
++ -0.1500 20215.75p 0.0375 20263.25p 0.0375 20278.25p -0.0375 20450.75p -0.0375 20465.75p 0.1500
++ 20513.25p 0.1500 20528.25p -0.1500 20575.75p -0.1500 20590.75p 0.0375 20638.25p 0.0375 20653.25p
++ 0.1500 20700.75p 0.1500 20715.75p -0.1500 20825.75p -0.1500 20840.75p 0.1500 20888.25p 0.1500
++ 20903.25p 0.0375 20950.75p 0.0375 20965.75p 0.1500 21013.25p 0.1500 21028.25p -0.1500 21075.75p
++ -0.1500 21090.75p 0.1500 21138.25p 0.1500 21153.25p -0.1500 21200.75p -0.1500 21215.75p 0.1500
++ 21263.25p 0.1500 21278.25p -0.1500 21388.25p -0.1500 21403.25p 0.1500 21513.25p 0.1500 21528.25p
++ 0.0375 21638.25p 0.0375 21653.25p 0.1500 21700.75p 0.1500 21715.75p -0.1500 21763.25p -0.1500
++ 21778.25p 0.1500 21825.75p 0.1500 21840.75p -0.1500 21950.75p -0.1500 21965.75p -0.0375
++ 22013.25p -0.0375 22028.25p -0.1500 22075.75p -0.1500 22090.75p 0.1500 22263.25p 0.1500
++ 22278.25p -0.1500 22388.25p -0.1500 22403.25p -0.0375 22450.75p -0.0375 22465.75p 0.1500
++ 22513.25p 0.1500 22528.25p -0.1500 22638.25p -0.1500 22653.25p 0.1500 22700.75p 0.1500 22715.75p
++ -0.1500 22825.75p -0.1500 22840.75p 0.0375 22950.75p 0.0375 22965.75p -0.1500 23013.25p -0.1500
++ 23028.25p 0.1500 23138.25p 0.1500 23153.25p -0.1500 23200.75p -0.1500 23215.75p 0.1500 23263.25p
++ 0.1500 23278.25p -0.1500 23325.75p -0.1500 23340.75p 0.0375 23388.25p 0.0375 23403.25p 0.1500
++ 23450.75p 0.1500 23465.75p -0.1500 23513.25p -0.1500 23528.25p 0.0375 23638.25p 0.0375 23653.25p
++ 0.1500 23763.25p 0.1500 23778.25p -0.1500 23825.75p -0.1500 23840.75p 0.1500 23888.25p 0.1500
++ 23903.25p 0.0375 23950.75p 0.0375 23965.75p -0.0375 24013.25p -0.0375 24028.25p -0.1500
++ 24138.25p -0.1500 24153.25p 0.1500 24263.25p 0.1500 24278.25p -0.1500 24325.75p -0.1500
++ 24340.75p 0.1500 24388.25p 0.1500 24403.25p -0.1500 24513.25p -0.1500 24528.25p 0.1500 24575.75p
++ 0.1500 24590.75p -0.1500 24638.25p -0.1500 24653.25p 0.1500 24825.75p 0.1500 24840.75p -0.1500
++ 24888.25p -0.1500 24903.25p 0.0375 25013.25p 0.0375 25028.25p 0.1500 25075.75p 0.1500 25090.75p
++ -0.1500 25138.25p -0.1500 25153.25p -0.0375 25200.75p -0.0375 25215.75p 0.1500 25325.75p 0.1500
++ 25340.75p -0.1500 25388.25p -0.1500 25403.25p -0.0375 25450.75p -0.0375 25465.75p 0.0375
++ 25513.25p 0.0375 25528.25p -0.1500 25575.75p -0.1500 25590.75p 0.1500 25638.25p 0.1500 25653.25p
++ -0.0375 25700.75p -0.0375 25715.75p 0.0375 25763.25p 0.0375 25778.25p -0.1500 25825.75p -0.1500
++ 25840.75p 0.1500 25888.25p 0.1500 25903.25p 0.0375 26263.25p 0.0375 26278.25p -0.0375 26325.75p
++ -0.0375 26340.75p -0.1500 26450.75p -0.1500 26465.75p -0.0375 26638.25p -0.0375 26653.25p 0.1500
++ 26700.75p 0.1500 26715.75p -0.1500 26763.25p -0.1500 26778.25p -0.0375 26888.25p -0.0375
++ 26903.25p -0.1500 27013.25p -0.1500 27028.25p 0.1500 27075.75p 0.1500 27090.75p 0.0375 27138.25p
++ 0.0375 27153.25p -0.0375 27263.25p -0.0375 27278.25p -0.1500 27388.25p -0.1500 27403.25p 0.0375
++ 27450.75p 0.0375 27465.75p -0.1500 27513.25p -0.1500 27528.25p 0.1500 27575.75p 0.1500 27590.75p
++ -0.1500 27700.75p -0.1500 27715.75p -0.0375 27763.25p -0.0375 27778.25p 0.1500 28013.25p 0.1500
++ 28028.25p -0.1500 28138.25p -0.1500 28153.25p 0.1500 28200.75p 0.1500 28215.75p -0.1500
++ 28325.75p -0.1500 28340.75p -0.0375 28388.25p -0.0375 28403.25p 0.0375 28450.75p 0.0375
++ 28465.75p -0.0375 28513.25p -0.0375 28528.25p 0.1500 28638.25p 0.1500 28653.25p -0.1500
++ 28763.25p -0.1500 28778.25p 0.1500 28950.75p 0.1500 28965.75p -0.1500 29013.25p -0.1500
++ 29028.25p 0.1500 29075.75p 0.1500 29090.75p -0.1500 29138.25p -0.1500 29153.25p 0.0375 29200.75p
++ 0.0375 29215.75p -0.1500 29325.75p -0.1500 29340.75p 0.1500 29638.25p 0.1500 29653.25p -0.0375
++ 29700.75p -0.0375 29715.75p 0.1500 29763.25p 0.1500 29778.25p -0.1500 29825.75p -0.1500
++ 29840.75p -0.0375 29950.75p -0.0375 29965.75p -0.1500 30013.25p -0.1500 30028.25p 0.1500
++ 30200.75p 0.1500 30215.75p -0.0375 30388.25p -0.0375 30403.25p 0.1500 30450.75p 0.1500 30465.75p
++ -0.1500 30575.75p -0.1500 30590.75p 0.1500 30638.25p 0.1500 30653.25p -0.1500 30763.25p -0.1500
++ 30778.25p 0.1500 30888.25p 0.1500 30903.25p -0.1500 30950.75p -0.1500 30965.75p 0.0375 31013.25p
++ 0.0375 31028.25p 0.1500 31075.75p 0.1500 31090.75p -0.1500 31138.25p -0.1500 31153.25p 0.1500
++ 31200.75p 0.1500 31215.75p -0.1500 31263.25p -0.1500 31278.25p 0.1500 31388.25p 0.1500 31403.25p
++ -0.1500 31450.75p -0.1500 31465.75p 0.1500 31638.25p 0.1500 31653.25p 0.0375 31700.75p 0.0375
++ 31715.75p -0.1500 31763.25p -0.1500 31778.25p 0.1500 31825.75p 0.1500 31840.75p 0.0375 31888.25p
++ 0.0375 31903.25p -0.1500 32013.25p -0.1500 32028.25p -0.0375)
+vdata_n data_source_n data_common pwl(0.00p 0.0000 17985.00p 0.0000 18000.00p -0.1500 18325.75p
++ -0.1500 18340.75p 0.0375 18575.75p 0.0375 18590.75p 0.1500 18700.75p 0.1500 18715.75p -0.1500
++ 18763.25p -0.1500 18778.25p 0.1500 19075.75p 0.1500 19090.75p -0.1500 19200.75p -0.1500
++ 19215.75p 0.1500 19263.25p 0.1500 19278.25p 0.0375 19388.25p 0.0375 19403.25p 0.1500 19450.75p
++ 0.1500 19465.75p -0.1500 19513.25p -0.1500 19528.25p 0.1500 19575.75p 0.1500 19590.75p -0.1500
++ 19638.25p -0.1500 19653.25p 0.1500 19763.25p 0.1500 19778.25p 0.0375 19825.75p 0.0375 19840.75p
++ -0.1500 20013.25p -0.1500 20028.25p -0.0375 20075.75p -0.0375 20090.75p 0.1500 20200.75p 0.1500
++ 20215.75p -0.0375 20263.25p -0.0375 20278.25p 0.0375 20450.75p 0.0375 20465.75p -0.1500
++ 20513.25p -0.1500 20528.25p 0.1500 20575.75p 0.1500 20590.75p -0.0375 20638.25p -0.0375
++ 20653.25p -0.1500 20700.75p -0.1500 20715.75p 0.1500 20825.75p 0.1500 20840.75p -0.1500
++ 20888.25p -0.1500 20903.25p -0.0375 20950.75p -0.0375 20965.75p -0.1500 21013.25p -0.1500
++ 21028.25p 0.1500 21075.75p 0.1500 21090.75p -0.1500 21138.25p -0.1500 21153.25p 0.1500 21200.75p
++ 0.1500 21215.75p -0.1500 21263.25p -0.1500 21278.25p 0.1500 21388.25p 0.1500 21403.25p -0.1500
++ 21513.25p -0.1500 21528.25p -0.0375 21638.25p -0.0375 21653.25p -0.1500 21700.75p -0.1500
++ 21715.75p 0.1500 21763.25p 0.1500 21778.25p -0.1500 21825.75p -0.1500 21840.75p 0.1500 21950.75p
++ 0.1500 21965.75p 0.0375 22013.25p 0.0375 22028.25p 0.1500 22075.75p 0.1500 22090.75p -0.1500
++ 22263.25p -0.1500 22278.25p 0.1500 22388.25p 0.1500 22403.25p 0.0375 22450.75p 0.0375 22465.75p
++ -0.1500 22513.25p -0.1500 22528.25p 0.1500 22638.25p 0.1500 22653.25p -0.1500 22700.75p -0.1500
++ 22715.75p 0.1500 22825.75p 0.1500 22840.75p -0.0375 22950.75p -0.0375 22965.75p 0.1500 23013.25p
++ 0.1500 23028.25p -0.1500 23138.25p -0.1500 23153.25p 0.1500 23200.75p 0.1500 23215.75p -0.1500
++ 23263.25p -0.1500 23278.25p 0.1500 23325.75p 0.1500 23340.75p -0.0375 23388.25p -0.0375
++ 23403.25p -0.1500 23450.75p -0.1500 23465.75p 0.1500 23513.25p 0.1500 23528.25p -0.0375
++ 23638.25p -0.0375 23653.25p -0.1500 23763.25p -0.1500 23778.25p 0.1500 23825.75p 0.1500
++ 23840.75p -0.1500 23888.25p -0.1500 23903.25p -0.0375 23950.75p -0.0375 23965.75p 0.0375
++ 24013.25p 0.0375 24028.25p 0.1500 24138.25p 0.1500 24153.25p -0.1500 24263.25p -0.1500 24278.25p
++ 0.1500 24325.75p 0.1500 24340.75p -0.1500 24388.25p -0.1500 24403.25p 0.1500 24513.25p 0.1500
++ 24528.25p -0.1500 24575.75p -0.1500 24590.75p 0.1500 24638.25p 0.1500 24653.25p -0.1500
++ 24825.75p -0.1500 24840.75p 0.1500 24888.25p 0.1500 24903.25p -0.0375 25013.25p -0.0375
++ 25028.25p -0.1500 25075.75p -0.1500 25090.75p 0.1500 25138.25p 0.1500 25153.25p 0.0375 25200.75p
++ 0.0375 25215.75p -0.1500 25325.75p -0.1500 25340.75p 0.1500 25388.25p 0.1500 25403.25p 0.0375
++ 25450.75p 0.0375 25465.75p -0.0375 25513.25p -0.0375 25528.25p 0.1500 25575.75p 0.1500 25590.75p
++ -0.1500 25638.25p -0.1500 25653.25p 0.0375 25700.75p 0.0375 25715.75p -0.0375 25763.25p -0.0375
++ 25778.25p 0.1500 25825.75p 0.1500 25840.75p -0.1500 25888.25p -0.1500 25903.25p -0.0375
++ 26263.25p -0.0375 26278.25p 0.0375 26325.75p 0.0375 26340.75p 0.1500 26450.75p 0.1500 26465.75p
++ 0.0375 26638.25p 0.0375 26653.25p -0.1500 26700.75p -0.1500 26715.75p 0.1500 26763.25p 0.1500
++ 26778.25p 0.0375 26888.25p 0.0375 26903.25p 0.1500 27013.25p 0.1500 27028.25p -0.1500 27075.75p
++ -0.1500 27090.75p -0.0375 27138.25p -0.0375 27153.25p 0.0375 27263.25p 0.0375 27278.25p 0.1500
++ 27388.25p 0.1500 27403.25p -0.0375 27450.75p -0.0375 27465.75p 0.1500 27513.25p 0.1500 27528.25p
++ -0.1500 27575.75p -0.1500 27590.75p 0.1500 27700.75p 0.1500 27715.75p 0.0375 27763.25p 0.0375
++ 27778.25p -0.1500 28013.25p -0.1500 28028.25p 0.1500 28138.25p 0.1500 28153.25p -0.1500
++ 28200.75p -0.1500 28215.75p 0.1500 28325.75p 0.1500 28340.75p 0.0375 28388.25p 0.0375 28403.25p
++ -0.0375 28450.75p -0.0375 28465.75p 0.0375 28513.25p 0.0375 28528.25p -0.1500 28638.25p -0.1500
++ 28653.25p 0.1500 28763.25p 0.1500 28778.25p -0.1500 28950.75p -0.1500 28965.75p 0.1500 29013.25p
++ 0.1500 29028.25p -0.1500 29075.75p -0.1500 29090.75p 0.1500 29138.25p 0.1500 29153.25p -0.0375
++ 29200.75p -0.0375 29215.75p 0.1500 29325.75p 0.1500 29340.75p -0.1500 29638.25p -0.1500
++ 29653.25p 0.0375 29700.75p 0.0375 29715.75p -0.1500 29763.25p -0.1500 29778.25p 0.1500 29825.75p
++ 0.1500 29840.75p 0.0375 29950.75p 0.0375 29965.75p 0.1500 30013.25p 0.1500 30028.25p -0.1500
++ 30200.75p -0.1500 30215.75p 0.0375 30388.25p 0.0375 30403.25p -0.1500 30450.75p -0.1500
++ 30465.75p 0.1500 30575.75p 0.1500 30590.75p -0.1500 30638.25p -0.1500 30653.25p 0.1500 30763.25p
++ 0.1500 30778.25p -0.1500 30888.25p -0.1500 30903.25p 0.1500 30950.75p 0.1500 30965.75p -0.0375
++ 31013.25p -0.0375 31028.25p -0.1500 31075.75p -0.1500 31090.75p 0.1500 31138.25p 0.1500
++ 31153.25p -0.1500 31200.75p -0.1500 31215.75p 0.1500 31263.25p 0.1500 31278.25p -0.1500
++ 31388.25p -0.1500 31403.25p 0.1500 31450.75p 0.1500 31465.75p -0.1500 31638.25p -0.1500
++ 31653.25p -0.0375 31700.75p -0.0375 31715.75p 0.1500 31763.25p 0.1500 31778.25p -0.1500
++ 31825.75p -0.1500 31840.75p -0.0375 31888.25p -0.0375 31903.25p 0.1500 32013.25p 0.1500
++ 32028.25p 0.0375)
 rdata_p data_source_p in_p 50
 rdata_n data_source_n in_n 50
 
@@ -456,8 +456,8 @@ cclock1 clk1 0 {69*clock_pin_cap+clock_wire_cap+logic_clock_cap}
 * KLU takes a quarter off the CPU time. With no operating point to find, the HBT
 * operating-point trouble that KLU has elsewhere does not arise. A 5 ps step limit
 * gave the figures of a 2 ps one within 0.002 of a bit.
-* The first clock edges at slow can stop the run with "timestep too small", for a
-* cause not found (doc/design_notes/demux-power-up.rst). A 1 Gohm leak on every node
+* The first clock edges at slow can stop the run with "timestep too small"
+* (doc/design_notes/demux-extracted-slicer-timestep.rst). A 1 Gohm leak on every node
 * (2.6 nA at most) moves no figure and let more clock starts run through.
 .option klu rshunt=1e9
 
@@ -465,13 +465,13 @@ cclock1 clk1 0 {69*clock_pin_cap+clock_wire_cap+logic_clock_cap}
 set wr_vecnames
 set wr_singlescale
 option numdgt=6
-tran 1p 30n 0 5p uic
+tran 1p 32n 0 5p uic
 
 * tree power over the compared part
-meas tran vcc_current avg i(vvcc_tree) from=20.5n to=30n
-meas tran vdd_current avg i(vvdd_tree) from=20.5n to=30n
-meas tran vcc_level avg v(vcc_tree) from=20.5n to=30n
-meas tran vdd_level avg v(vdd_tree) from=20.5n to=30n
+meas tran vcc_current avg i(vvcc_tree) from=22.5n to=32n
+meas tran vdd_current avg i(vvdd_tree) from=22.5n to=32n
+meas tran vcc_level avg v(vcc_tree) from=22.5n to=32n
+meas tran vdd_level avg v(vdd_tree) from=22.5n to=32n
 let power_mw = -1000 * (vcc_current * vcc_level + vdd_current * vdd_level)
 echo "power_mw = $&power_mw"
 
@@ -539,7 +539,7 @@ wrdata demux_waves.txt clock8 clock4 clock2 clock1 in1_even in1_odd in2_even_a i
 + cmos_d10 cmos_d11 cmos_d12 cmos_d13 cmos_d14 cmos_d15 cmos_derr line_tail line_cmos
 
 * stream bits, error stream, timing margins and the bias lines' settling
-shell python3 $ROOT/tools/demux/demux_check.py demux_waves.txt --bit-zero 1.6365e-08 --compare-from 2.0500e-08
+shell python3 $ROOT/tools/demux/demux_check.py demux_waves.txt --bit-zero 1.8364e-08 --compare-from 2.2500e-08
 .endc
 
 .end

@@ -116,8 +116,8 @@ clock input). The flops themselves are left out, because they cost a fifth of th
 
 The tree and its converters find no DC operating point (``design_notes/demux-power-up.rst``),
 so the run starts from a power-up. vcc, vdd, iref and the common modes ramp from 0 V over 1 ns,
-reset is held, and clock and data stand still until 16 ns. Reset is released 1.1 ns after the
-clock starts, and the checker compares from 20.5 ns to the end of the run at 30 ns. It also
+reset is held, and clock and data stand still until 18 ns. Reset is released 1.08 ns after the
+clock starts, and the checker compares from 22.5 ns to the end of the run at 32 ns. It also
 requires both bias lines to lie within 1 % of their level before the compared part begins. The
 transient runs with KLU, a 5 ps step limit and a 1 Gohm leak on every node, for the reasons in
 the same note. A corner takes 6.5 to 8 minutes of one CPU (423, 397 and 473 s at typical, slow
@@ -204,7 +204,9 @@ Known limits
   clk1 crossing. The tspc bench measures the flops' own capture.
 * The slicer input is a clean two-level NRZ source, not the CTLE's output. The lane runs the
   front end.
-* At slow, a clock started into the fully settled slice stops the transient with "timestep
-  too small" (at 24.31 ns for a start at 24 ns, ``build/demux/probe24``), and the cause is not
-  known (``design_notes/demux-power-up.rst``). The start at 16 ns runs through at every corner,
-  but a change elsewhere in the slice can bring the failure back, as a run with no figures.
+* At slow, some clock starts stop the transient with "timestep too small" on the first 5 ps
+  step after a clock edge, with no circuit fault found under it
+  (``design_notes/demux-power-up.rst`` and ``design_notes/demux-extracted-slicer-timestep.rst``).
+  With the extracted slicer bank a start at 16 ns failed and one at 18 ns runs through at every
+  corner, but a change elsewhere in the slice can bring the failure back, as a run with no
+  figures.

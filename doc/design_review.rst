@@ -180,9 +180,9 @@ it). The findings below are D1 to D13.
        streams with capacitors.
      - Margin rows could be judged on the wrong timing
      - The bench drives rank 1 from the real slicer_bank through the real clock_buffer and
-       loads every output with its cml_to_cmos, started by a power-up with the clock at 16 ns.
-       Started at 24 ns or later it stops with "timestep too small" at slow, for a cause not
-       found (``design_notes/demux-power-up.rst``).
+       loads every output with its cml_to_cmos, started by a power-up with the clock at 18 ns.
+       Some other starts stop with "timestep too small" at slow, with no circuit fault found
+       under it (``design_notes/demux-extracted-slicer-timestep.rst``).
      - The demux rows at every corner, and the project's row ``demux_capture`` on the
        converters' outputs.
    * - D7

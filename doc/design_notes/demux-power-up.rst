@@ -95,7 +95,9 @@ and fast by more than 0.1 ps and no margin at all (``demux`` against ``demux_rsh
 moved the slow failure without removing it. The clock start of 16 ns is one at which all three
 corners ran through (``demux_16`` and ``build/demux``), not a cure, so a change anywhere in the
 slice can bring the failure back. It then shows as a run that gives no figures, never as a wrong
-figure.
+figure. The drawn slicer bank did bring it back, and the start is now 18 ns
+(``demux-extracted-slicer-timestep.rst``, which also shows that the device named in the log is
+only the first self-heating HBT that ngspice loads).
 
 The tspc_flop on each converter cost about a fifth of the CPU time, and each is now a 4 fF
 capacitor for its d pin.

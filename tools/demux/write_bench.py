@@ -8,8 +8,11 @@ from sources import pwl_text, slicer_input
 # The tree with its converters has no DC operating point in ngspice, so the run starts with a
 # power-up: supplies, iref and the common modes ramp from 0 V over POWER_RAMP while reset is
 # held and clock and data stand still. Everything else is timed from START, when they begin.
+# With the extracted slicer bank, starts at 16 and 17 ns stopped the slow run with "timestep
+# too small" 1.185 ns after START. 18 ns ran through at every corner, but it only dodges a
+# simulator failure (doc/design_notes/demux-extracted-slicer-timestep.rst).
 POWER_RAMP = 1e-9
-START = 16e-9
+START = 18e-9
 CLOCK_PERIOD = 125e-12
 UNIT = CLOCK_PERIOD / 2
 CLOCK_FIRST_RISE = START + 107.5e-12
@@ -184,8 +187,8 @@ def deck():
     out += ["* KLU takes a quarter off the CPU time. With no operating point to find, the HBT",
             "* operating-point trouble that KLU has elsewhere does not arise. A 5 ps step limit",
             "* gave the figures of a 2 ps one within 0.002 of a bit.",
-            "* The first clock edges at slow can stop the run with \"timestep too small\", for a",
-            "* cause not found (doc/design_notes/demux-power-up.rst). A 1 Gohm leak on every node",
+            "* The first clock edges at slow can stop the run with \"timestep too small\"",
+            "* (doc/design_notes/demux-extracted-slicer-timestep.rst). A 1 Gohm leak on every node",
             "* (2.6 nA at most) moves no figure and let more clock starts run through.",
             ".option klu rshunt=1e9", ""]
 
