@@ -186,44 +186,43 @@ tool.
 Results
 -------
 
-Every leaf block is on transistors in these runs (schematic). The figures come from CI's
-``signoff run`` on a clean clone (run folder ``build/signoff/quillane/spec/lane/<corner>``),
-each corner with the codes that training on the model chose there. The validation runs in
-``build/lane03``, taken before the last change to the dividers' reset path, gave the same
-codes and figures within 0.1 ps, 0.1 mV, 0.05 ns and 0.02 percentage points.
+Every leaf block is on transistors in these runs, the slicer bank from its extraction and the
+rest from the schematic. The figures come from CI's ``signoff run`` on a clean clone of ddc24de
+(run folder ``build/signoff/quillane/spec/lane/<corner>``), each corner with the codes that
+training on the model chose there.
 
 =============================  ===========  ===========  ===========
 Figure                         typical      slow         fast
 =============================  ===========  ===========  ===========
-boost, threshold (trained)     10, 42       11, 35       10, 45
+boost, threshold (trained)     10, 42       9, 36        13, 45
 errors                         0            0            0
 bits_compared                  236          236          236
 errors_tspc                    0            0            0
-eye_height_mv                  455.0        384.3        493.6
-eye_width_ui                   0.742        0.822        0.731
-model_height_error_pct         3.38         3.49         1.60
-model_width_error_pct          1.58         0.53         1.14
-mean_one_mv                    269.5        232.6        274.5
-model_mean_one_mv              260.7        237.5        255.7
-sampling_less_centre_ps        -1.26        -0.48        -0.70
-model_sampling_less_centre_ps  -0.97        -0.50        -0.34
-sampling_error_ps              0.29         0.03         0.36
-energy_pj_per_bit              7.56         6.89         8.22
+eye_height_mv                  425.1        347.7        493.2
+eye_width_ui                   0.738        0.768        0.797
+model_height_error_pct         6.94         8.32         0.46
+model_width_error_pct          1.79         0.84         1.07
+mean_one_mv                    259.9        228.6        262.6
+model_mean_one_mv              257.7        238.6        254.4
+sampling_less_centre_ps        -0.35        0.19         2.03
+model_sampling_less_centre_ps  -0.05        0.00         3.00
+sampling_error_ps              0.30         0.18         0.97
+energy_pj_per_bit              7.83         7.13         8.51
 pad_mean_mv                    1.84         1.91         1.76
-bias_settle_ns                 12.61        15.22        11.69
-cpu_seconds                    2967         3089         3590
+bias_settle_ns                 12.41        14.83        11.64
+cpu_seconds                    3647         3492         4213
 =============================  ===========  ===========  ===========
 
 The bits compared are 224 at the sixteen streams (14 words) and 12 at stream 0's TSPC
 outputs. None of this is an error rate: ngspice's devices add no noise in a transient, and
 236 bits say nothing about rates below about 1e-2. The row ``sampling_match`` is met at every
 corner since the model takes the channel at the pads and the first ctle stage's compression
-ahead of the response (``design_notes/lane-sampling-instant.rst``). The eyes are narrower than
-in the runs before that change (0.813, 0.805 and 0.840 UI at boost 12, 10 and 14), because the
-corrected model trains boost to 10 or 11, near the tallest eye and below the widest
-(``design_notes/logic-boost-settle-point.rst``).
+ahead of the response (``design_notes/lane-sampling-instant.rst``). Training holds boost two to
+four codes below the widest model eye (``design_notes/logic-boost-settle-point.rst``). With the
+schematic slicer bank the same bench gave 455.0, 384.3 and 493.6 mV by 0.742, 0.822 and
+0.731 UI at boost 10, 11 and 10 (CI run of 1b7488b).
 
-The CPU time is the whole bench: the block runs (about 1600 to 2000 CPU s), training, about
+The CPU time is the whole bench: the block runs (about 2000 to 2200 CPU s), training, about
 20 ns of power-up with the clock still, 21.9 ns with the clock running, and the short TSPC
 power deck. The three corners ran side by side on one thread each, with the model benches
 beside them.
@@ -231,7 +230,7 @@ beside them.
 .. image:: plots/eye_typical.png
 
 The plot is the slicer-input eye of ``build/signoff/quillane/spec/lane/typical`` (boost 10
-and threshold 42 from training, clock phase 12.5 ps), every compared UI folded around the best
+and threshold 42 from training, clock phase 10.0 ps), every compared UI folded around the best
 sampling phase, with the open span shaded. The flat tops at about +-270 mV show the CTLE's
 second stage limiting at the lane's levels. ``make plots`` draws it again from ``make lane``'s
 run.

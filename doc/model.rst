@@ -265,34 +265,34 @@ Results
 -------
 
 Every figure here is a model figure from CI's ``signoff run`` (bench ``model``, run folder
-``build/signoff/quillane/spec/model/<corner>``), with seed 1, the clock phase of 12.5 ps in
-``benches/clock_phase.txt`` and the parameters from that run's own block runs (every block on
-transistors, schematic).
+``build/signoff/quillane/spec/model/<corner>``, clean clone of ddc24de), with seed 1, the clock
+phase of 10.0 ps in ``benches/clock_phase.txt`` and the parameters from that run's own block
+runs (every block on transistors, schematic, with the slicer bank's extraction).
 
 =================================  ==============  ==============  ==============
 Figure                             typical         slow            fast
 =================================  ==============  ==============  ==============
-model_offset_mv                    9.4409          11.782          8.0903
-model_noise_mv_rms                 1.4958          1.4049          1.6095
-model_jitter_ps_rms                0.4276          0.4276          0.4277
-model_window_mv                    1.2595          1.2981          1.2401
+model_offset_mv                    15.256          18.771          11.099
+model_noise_mv_rms                 1.2709          1.1991          1.3571
+model_jitter_ps_rms                0.4277          0.4277          0.4279
+model_window_mv                    1.4625          2.5684          1.2506
 ramp_log10_ber                     -300 (floor)    -300 (floor)    -300 (floor)
-ramp_margin_ui                     0.2659          0.2626          0.2886
-ramp_cold_frozen_margin_ui         0.2278          0.2983          0.2883
-ramp_hot_adapting_margin_ui        0.2659          0.2619          0.2884
-ramp_hot_frozen_margin_ui          0.3093          0.2983          0.294
-ramp_cold_dither_cost_ui           -0.0009         0.0293          0.0118
-ramp_hot_dither_cost_ui            0.0434          0               0.011
+ramp_margin_ui                     0.2839          0.2919          0.2741
+ramp_cold_frozen_margin_ui         0.2839          0.2907          0.278
+ramp_hot_adapting_margin_ui        0.284           0.2916          0.2742
+ramp_hot_frozen_margin_ui          0.3034          0.3119          0.278
+ramp_cold_dither_cost_ui           0               0               0.0146
+ramp_hot_dither_cost_ui            0.0243          0.0152          0.0038
 ramp_decision_errors               0 of 2.2e7      0 of 2.2e7      0 of 2.2e7
-boost_from_best_codes              4               2               4
+boost_from_best_codes              4               2               3
 =================================  ==============  ==============  ==============
 
-Every ramp reaches LOCKED and holds it. The dither costs are the least margin with boost frozen
-less the least margin with boost adapting, so the dither of the sign-sign loop costs at most
-0.043 UI. At typical the cold start with boost frozen is 0.038 UI worse than with it adapting,
-since the code trained at -25 C is wrong for the warm board. The estimate stays below the
+Every ramp reaches LOCKED and holds it. The dither costs are the least margin over the first
+1 C after LOCKED with boost frozen less that with boost adapting, so the dither of the
+sign-sign loop costs at most 0.024 UI. With the drawn slicer bank the cold start with boost frozen is no worse than with it
+adapting at typical and slow, and 0.004 UI better at fast. The estimate stays below the
 printed floor of 1e-300 over every ramp. At slow and 85 C, the eye row's own condition, the
-least margin is 0.263 UI against the 0.15 UI row. The settled boost lies two to four codes below
+least margin is 0.292 UI against the 0.15 UI row. The settled boost lies two to four codes below
 the widest model eye, so the project's row ``settled_boost`` is missed
 (``design_notes/logic-boost-settle-point.rst``).
 
@@ -315,7 +315,7 @@ typical, slow and fast (``quillane-model ramps`` on ``build/signoff/quillane/spe
 one thread of an idle 2.0 GHz Xeon, training included). Under CI's load, with every core
 busy and other ngspice runs beside it, the same runs gave 5.2e6 to 1.4e7.
 
-The phase scan that chose 12.5 ps (``make phase`` on the block-run folders of
-``build/phase3``, schematic, taken before the last change to the dividers' reset path) is
-recorded in ``benches/clock_phase.txt``. Its least margin over the three corners is 0.2626 UI
-there, and it stays above 0.15 UI from 2.5 ps to 20 ps.
+The phase scan that chose 10.0 ps (``make phase`` on the block-run folders of ``build/phase``,
+schematic with the slicer bank's extraction, 2 mA data preamplifier) is recorded in
+``benches/clock_phase.txt``. Its least margin over the three corners is 0.2741 UI there, and it
+stays above 0.15 UI from -2.5 ps to 17.5 ps.

@@ -196,35 +196,36 @@ aperture by 0.3 ps each in opposite directions, so that run keeps 2 ps.
 Results
 -------
 
-All figures are from the schematic, from the block runs of CI's model bench, folders
-``build/signoff/quillane/spec/model/<corner>/params``.
+All figures are from the block runs of CI's model bench on a clean clone of ddc24de, folders
+``build/signoff/quillane/spec/model/<corner>/params``, with the slicer bank's extraction and
+every other block's schematic.
 
 ==========================================  =========  =========  =========
 Figure                                      typical    slow       fast
 ==========================================  =========  =========  =========
-offset_v, mV                                9.44       11.78      8.09
-mean of the worse sampler, mV               0.83       0.78       1.18
-sigma of the worse sampler, mV              2.87       3.67       2.30
-noise_v_rms, mV                             1.50       1.40       1.61
-front end's share, at code 15, mV           1.47       1.36       1.59
-data preamplifier's share, mV               0.30       0.35       0.26
-noise band, GHz                             44.9       37.9       53.9
-clock_jitter_added_s_rms, fs                53.2       53.3       54.5
-window_v, mV                                1.26       1.30       1.24
-clock_delay_s at -25 C, ps                  7.54       8.63       6.55
-clock_delay_s at 25 C, ps                   7.85       9.01       6.78
-clock_delay_s at 85 C, ps                   8.23       9.48       7.07
-aperture_s at -25 C, ps                     -3.66      -4.07      -3.35
-aperture_s at 25 C, ps                      -3.45      -3.42      -2.58
-aperture_s at 85 C, ps                      -3.31      -3.39      -1.84
+offset_v, mV                                15.3       18.8       11.1
+mean of the worse sampler, mV               2.11       1.87       2.24
+sigma of the worse sampler, mV              4.38       5.63       2.95
+noise_v_rms, mV                             1.27       1.20       1.36
+front end's share, at code 15, mV           1.3        1.2        1.3
+data preamplifier's share, mV               0.23       0.26       0.20
+noise band, GHz                             41.2       34.7       49.5
+clock_jitter_added_s_rms, fs                54.4       54.2       55.8
+window_v, mV                                1.46       2.57       1.25
+clock_delay_s at -25 C, ps                  7.69       8.77       6.69
+clock_delay_s at 25 C, ps                   8.00       9.15       6.93
+clock_delay_s at 85 C, ps                   8.37       9.61       7.21
+aperture_s at -25 C, ps                     1.38       2.00       -0.32
+aperture_s at 25 C, ps                      2.09       3.13       1.46
+aperture_s at 85 C, ps                      3.25       4.71       3.70
 threshold_v at code 1, mV                   6.2        6.7        5.7
-threshold_v at code 32, mV                  198.8      216.7      183.0
-threshold_v at code 63, mV                  398.2      434.6      366.1
+threshold_v at code 32, mV                  198.4      216.0      182.7
+threshold_v at code 63, mV                  397.4      433.3      365.6
 ==========================================  =========  =========  =========
 
-The clock's rising crossings reach the pins about 1.3 ps later than its falling ones at every
-corner and temperature (8.51 and 7.19 ps at typical and 25 C), and the odd sampler's instant
-lies up to 2.1 ps before the even one's, most at typical and 85 C. Both figures above are the
+The clock's rising crossings reach the pins about 1.4 ps later than its falling ones at every
+corner and temperature (8.67 and 7.32 ps at typical and 25 C), and the odd sampler's instant
+lies up to 3.9 ps before the even one's, most at fast and -25 C. Both figures above are the
 means of the two.
 
 Small-signal gains at 25 C from the pads' voltage to the slicer input (G, ``gain`` in
@@ -237,22 +238,22 @@ Code   G,       G,       G,       G1,      G1,      G1,      End,      End,     
        typical  slow     fast     typical  slow     fast     typical,  slow, mV  fast, mV
                                                              mV
 =====  =======  =======  =======  =======  =======  =======  ========  ========  ========
-0      3.531    3.169    3.829    1.852    1.738    1.939    269       284       251
-1      3.412    3.062    3.702    1.821    1.710    1.907    269       284       251
-2      3.288    2.950    3.569    1.788    1.680    1.873    269       283       251
-3      3.158    2.833    3.430    1.754    1.648    1.837    269       283       251
-4      3.022    2.711    3.285    1.717    1.613    1.798    269       283       251
-5      2.880    2.583    3.132    1.677    1.577    1.756    268       283       250
-6      2.731    2.450    2.973    1.634    1.537    1.712    268       282       250
-7      2.575    2.310    2.805    1.588    1.494    1.663    268       282       250
-8      2.413    2.165    2.630    1.538    1.448    1.611    267       281       250
-9      2.243    2.012    2.446    1.484    1.399    1.555    267       281       249
-10     2.065    1.854    2.254    1.425    1.344    1.493    266       279       248
-11     1.880    1.688    2.054    1.361    1.285    1.426    264       277       247
-12     1.688    1.517    1.845    1.291    1.220    1.352    262       274       246
-13     1.489    1.339    1.628    1.214    1.149    1.271    258       269       243
-14     1.284    1.156    1.404    1.129    1.070    1.181    252       259       238
-15     1.075    0.969    1.174    1.034    0.982    1.082    239       243       229
+0      3.427    3.007    3.769    1.852    1.738    1.939    267       279       250
+1      3.312    2.905    3.644    1.821    1.710    1.907    267       279       250
+2      3.191    2.799    3.513    1.788    1.680    1.873    267       279       250
+3      3.065    2.688    3.376    1.754    1.648    1.837    266       279       250
+4      2.933    2.572    3.233    1.717    1.613    1.798    266       279       249
+5      2.795    2.451    3.083    1.677    1.577    1.756    266       278       249
+6      2.651    2.325    2.926    1.634    1.537    1.712    266       278       249
+7      2.500    2.192    2.761    1.588    1.494    1.663    266       278       249
+8      2.342    2.054    2.589    1.538    1.448    1.611    265       277       248
+9      2.177    1.910    2.408    1.484    1.399    1.555    264       276       248
+10     2.005    1.759    2.219    1.425    1.344    1.493    264       275       247
+11     1.825    1.602    2.022    1.361    1.285    1.426    262       273       246
+12     1.639    1.439    1.816    1.291    1.220    1.352    260       270       245
+13     1.445    1.271    1.602    1.214    1.149    1.271    256       264       242
+14     1.246    1.097    1.382    1.129    1.070    1.181    249       255       237
+15     1.043    0.920    1.156    1.034    0.982    1.082    237       239       227
 =====  =======  =======  =======  =======  =======  =======  ========  ========  ========
 
 The output at the end of the sweep is the limit for the low codes, while at codes 14 and 15 the
@@ -262,7 +263,7 @@ see about half of it.
 The offset exceeds the design target of 8 mV at three sigma at every corner, most at slow
 (``doc/design_notes/model-sampler-offset.rst``).
 
-The block runs took 1581 s of CPU at typical, 1820 s at slow and 2036 s at fast in CI, four to
+The block runs took 2093 s of CPU at typical, 2018 s at slow and 2200 s at fast in CI, five to
 six times the 6 minutes they were given (``doc/design_notes/model-operating-point-cost.rst``).
 The twelve transients of the channel at the pads take 830 to 888 s of that.
 

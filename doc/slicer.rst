@@ -150,8 +150,8 @@ vce_least_v, vce_largest_v  extreme Vce of the active npn13G2 over 20 bits of PR
 ==========================  =========================================================
 
 Both decks hand their waveforms to ``tools/slicer/slicer_check.py``, whose tests are in
-``tests/test_slicer_tools.py``. The Vce check reads the schematic's node names, so it will need
-the extracted netlist's names once the block is drawn.
+``tests/test_slicer_tools.py``. The Vce check reads the node names of both the schematic and
+the extracted netlist.
 
 Layout
 ------
@@ -229,47 +229,54 @@ Results
 
 All figures are from the schematic, run with ``signoff sim signoff/quillane.toml BENCH``.
 
-The offset bench on 16 mismatch samples at typical (the offset row of ``signoff run
-signoff/quillane.toml`` in ``make check``, ``build/signoff/quillane/spec/offset``, schematic)
-gives:
+The offset bench on 16 mismatch samples at typical, with the drawn block's extraction (the
+offset row of ``signoff run signoff/quillane.toml`` in CI's ``make check`` on a clean clone of
+ddc24de, ``build/signoff/quillane/spec/offset``), gives:
 
 =====================  =======  =======  ==================  ===================
 Figure                 Mean     Sigma    Mean +- 3 sigma     Range
 =====================  =======  =======  ==================  ===================
-offset_even_mv         0.45     2.18     -6.09 to 7.00       -3.80 to 5.05
-offset_odd_mv          -0.09    1.95     -5.95 to 5.77       -2.88 to 3.24
-offset_mv (worse)      0.31     2.51     -7.23 to 7.85       -3.80 to 5.05
+offset_even_mv         0.62     3.29     -9.25 to 10.48      -3.55 to 5.67
+offset_odd_mv          0.64     3.36     -9.42 to 10.71      -4.50 to 7.49
+offset_mv (worse)      0.67     3.81     -10.76 to 12.09     -4.50 to 7.49
 =====================  =======  =======  ==================  ===================
 
-The worse sampler was the even one in 9 samples and the odd one in 7. The specification's row
-allows 12.5 mV and is met at 7.85 mV, and our own design target of 8 mV at three sigma is met
-on the worse sampler by 0.15 mV. An earlier run of the same bench, taken before the bias
-generator gained its start-up aids and so with other draws (a design run whose folder is not kept), gave
-9.57 mV on the worse sampler. 16 samples pin sigma down only to about 20 %, so the target
-holds with little margin. Without mismatch ``offset_mv`` is 0.31, 0.19 and 0.31 mV at
-typical, slow and fast, and the hysteresis 1.2 to 1.9 mV (``--samples 0``, a design
-run whose folder is not kept, schematic).
+The worse sampler was the even one in 8 samples and the odd one in 8. The specification's row
+allows 12.5 mV and is met at 12.09 mV, but our own design target of 8 mV at three sigma is
+missed. Before the data preamplifier went to 2 mA into 99 ohm the same bench gave -7.23 to
+7.85 mV on the schematic. The even and odd offsets of a sample move together, so the shared
+preamplifier is the first place to look. The hysteresis is 2.1 to 3.5 mV, against 1.2 to
+1.9 mV in the schematic's runs without mismatch before the change. The target is on ``signoff/pending`` as ``offset_target``. 16 samples pin sigma
+down only to about 20 %.
 
-The slicer bench gives at each corner:
+The slicer bench on the extracted block gives (``signoff sim signoff/quillane.toml slicer``, run
+folders ``build/lead/slicer_typ``, ``slicer_slow`` and ``slicer_fast``):
 
 ==========================  =========  =========  =========
 Figure                      typical    slow       fast
 ==========================  =========  =========  =========
 errors (of 122 compared)    0          0          0
-output_least_mv             255        254        249
-clock_to_output_ps          18.9       23.1       14.9
-power_mw                    18.2       16.6       19.8
-sensitivity_mv              2          2          2
-threshold_code32_mv         199.9      219.3      183.4
-threshold_code63_mv         399.3      438.1      365.1
-dac_nonmonotonic_steps      0          0          0
-dac_least_step_ratio        0.995      0.991      0.998
-vce_least_v                 0.42       0.36       0.48
-vce_largest_v               1.36       1.35       1.38
+output_least_mv             239        227        241
+clock_to_output_ps          31.0       36.1       25.9
+clock_to_output_odd_ps      28.9       33.8       24.1
+power_mw                    22.65      20.68      24.51
+sensitivity_mv              2          5          2
+threshold_code32_mv         197.9      216.8      181.4
+threshold_code63_mv         396.9      435.1      363.3
+dac_nonmonotonic_steps      0          failed     0
+dac_least_step_ratio        0.995      failed     0.998
+vce_least_v                 0.45       0.40       0.50
+vce_largest_v               1.32       1.30       1.33
 ==========================  =========  =========  =========
 
-The slow column was run before the last change to ``bias_generator``, the others after it. The
-sensitivity is the least amplitude tried, and a noiseless transient proves no error rate.
-The least Vce is below the 0.6 V floor of ``doc/levels.rst``, on the pairs of the latches that
-swing 300 mV (``doc/design_notes/slicer-latch-vce.rst``). The DAC figures are taken without
-mismatch.
+At slow the DAC sweep's operating point at code 61 failed. Gmin stepping, source stepping and
+the transient operating point failed in turn, so the DAC figures are missing there. The log
+printed "The temperature limiting function received NaN" once, at the first operating point,
+which converged. The same deck
+without the bench's ``.nodeset`` on iref and bias_tail failed already at its first operating
+point (``build/lead/slicer_slow_nons``). At slow the least amplitude without error was 5 mV,
+where the schematic gave 2 mV. The clock to output is longer than the schematic's 18.9 ps at
+typical, because the drawn masters and slaves drive 21 to 34 fF of wiring. The sensitivity is the least
+amplitude tried, and a noiseless transient proves no error rate. The least Vce is below the
+0.6 V floor of ``doc/levels.rst``, on the pairs of the latches that swing 300 mV
+(``doc/design_notes/slicer-latch-vce.rst``). The DAC figures are taken without mismatch.

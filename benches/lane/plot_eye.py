@@ -15,7 +15,7 @@ import lane  # noqa: E402
 RAW = "lane.raw"
 EYE = "eye.txt"
 CELLS = "cells.spice"
-TITLE = "Slicer input at typical, schematic, every block on transistors"
+TITLE = "Slicer input at typical, schematic with the slicer bank extracted"
 SETTINGS = ("ui", "first_bit_time", "window", "bits")
 
 # The eye measured again from lane.raw must match the lane's own figures

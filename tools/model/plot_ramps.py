@@ -103,7 +103,7 @@ def main(argv):
     if not trace.is_file():
         raise TraceError(f"no ramp trace at {trace}")
     ramps = read_trace(trace.read_text())
-    source = f"parameters from block runs on the schematic, {arguments.run}"
+    source = f"block runs, slicer bank extracted, {arguments.run}"
     draw(ramps, arguments.corner, source, ROOT / arguments.training, ROOT / arguments.margin)
     return 0
 

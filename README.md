@@ -36,41 +36,68 @@ once both bias lines have settled (`doc/lane.rst`).
 ## Results
 
 Every figure below comes from CI's `signoff run` on a clean clone of this tree (`make check`,
-run folder `build/signoff/quillane`, its `spec/table.md` and `spec/values.csv`), unless another
-run is named. No block is drawn yet, so every transistor figure is from the schematic, with
-every leaf block on transistors in the lane. Model figures come from the C++ lane model with
-its parameters from block runs at the same corner, themselves on the schematic. The
+run folders `build/signoff/quillane` and `build/signoff/slicer_bank`, their `spec/table.md` and
+`spec/values.csv`), unless another run is named. The slicer bank is the one block drawn, and
+every bench that holds it simulates its extraction. Every other block is the schematic, and
+every leaf block is on transistors in the lane. Model figures come from the C++ lane model with
+its parameters from block runs at the same corner, on the same netlists. The
 specification's limits are in `signoff/quillane.limits.toml`, and the project's own rows in
 `signoff/quillane.toml`.
 
-### Lane, transistors with trained codes
+### Lane, transistors with trained codes, extracted slicer
 
 The lane bench trains rx_logic on the model at the corner's temperature, runs the whole
 transistor deck with the codes that the logic held in LOCKED (the one with the smallest model
 eye), and compares the bits at the sixteen 1 Gb/s streams and at stream 0's TSPC outputs. The
-clock phase is 12.5 ps at every corner (`benches/clock_phase.txt`, from `make phase`).
+clock phase is 10.0 ps at every corner (`benches/clock_phase.txt`, from `make phase` on the
+drawn slicer bank).
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Trained codes, boost and threshold | 10, 42 | 11, 35 | 10, 45 | |
+| Trained codes, boost and threshold | 10, 42 | 9, 36 | 13, 45 | |
 | Errors, bits compared | 0 in 236 | 0 in 236 | 0 in 236 | 0 in at least 127 |
-| Slicer-input eye height | 455.0 mV | 384.3 mV | 493.6 mV | at least 50 mV at slow |
-| Slicer-input eye width | 0.742 UI | 0.822 UI | 0.731 UI | at least 0.3 UI at slow |
-| Model eye height against transistors | 3.4% | 3.5% | 1.6% | at most 20% |
-| Model eye width against transistors | 1.6% | 0.5% | 1.1% | at most 20% |
-| Mean +1 level, transistors and model | 269.5, 260.7 mV | 232.6, 237.5 mV | 274.5, 255.7 mV | |
-| Sampling instant less eye centre, transistors and model | -1.26, -0.97 ps | -0.48, -0.50 ps | -0.70, -0.34 ps | within 2 ps of each other (project) |
-| Energy per bit | 7.56 pJ/bit | 6.89 pJ/bit | 8.22 pJ/bit | at most 18 pJ/bit at typical (stretch 10) |
+| Slicer-input eye height | 425.1 mV | 347.7 mV | 493.2 mV | at least 50 mV at slow |
+| Slicer-input eye width | 0.738 UI | 0.768 UI | 0.797 UI | at least 0.3 UI at slow |
+| Model eye height against transistors | 6.9% | 8.3% | 0.5% | at most 20% |
+| Model eye width against transistors | 1.8% | 0.8% | 1.1% | at most 20% |
+| Mean +1 level, transistors and model | 259.9, 257.7 mV | 228.6, 238.6 mV | 262.6, 254.4 mV | |
+| Sampling instant less eye centre, transistors and model | -0.35, -0.05 ps | 0.19, 0.00 ps | 2.03, 3.00 ps | within 2 ps of each other (project) |
+| Energy per bit | 7.83 pJ/bit | 7.13 pJ/bit | 8.51 pJ/bit | at most 18 pJ/bit at typical (stretch 10) |
 | Pad mean differential voltage | 1.84 mV | 1.91 mV | 1.76 mV | within ± 5 mV (project) |
-| Bias lines within 1%, from power-up | 12.6 ns | 15.2 ns | 11.7 ns | at most 20 ns (project) |
-| CPU time of the lane bench | 2967 s | 3089 s | 3590 s | block runs, training, 20 ns of power-up and 350 UI |
+| Bias lines within 1%, from power-up | 12.4 ns | 14.8 ns | 11.6 ns | at most 20 ns (project) |
+| CPU time of the lane bench | 3647 s | 3492 s | 4213 s | block runs, training, 20 ns of power-up and 350 UI |
 
 No error rate is claimed from the transistor runs: each compares 236 bits in a noiseless
 transient, and ngspice's devices add no noise. The model takes the channel at the pads with
 the receiver in place and applies the first ctle stage's compression ahead of the front end's
 response, which brought its eye width within 2% of the transistors'
-(`doc/design_notes/lane-sampling-instant.rst`). The trained boost is 10 or 11, below the
-widest eye (see the model's table).
+(`doc/design_notes/lane-sampling-instant.rst`). The trained boost is 10, 9 and 13 at typical,
+slow and fast, below the widest eye (see the model's table). The drawn slicer bank's wiring
+made its samplers slower, and its masters and data preamplifier now draw more current to keep
+the 0.3 UI eye of the slicer_prbs row, which moved the chosen clock phase from 12.5 ps to
+10.0 ps and added about 0.27 pJ/bit against the schematic's lane.
+
+### Drawn slicer bank
+
+`signoff run signoff/slicer_bank.toml` checks the slicer bank alone on its layout
+(`layout/slicer_bank.cpp`, 196.8 by 351.6 um, 69,192 um², `doc/slicer.rst`). The kit's KLayout
+DRC is clean, netgen's LVS matches the schematic, and the planted missing via
+(`tests/faults/missing_via.patch`) fails LVS. The bench drives the extracted block with PRBS7
+at 16 Gb/s through 50 ohm with 15 ps edges, trimmed so that the input pins see the lane's least
+eye, and loads it with demux_rank1 and the error decimator.
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Eye at the input pins | 50.0 mV by 0.300 UI | 49.8 mV by 0.300 UI | 50.3 mV by 0.300 UI | 50 mV by 0.3 UI |
+| Errors, even and odd, bits compared | 0 in 132 | 0 in 132 | 0 in 132 | 0 in at least 127 |
+| Error sampler decisions against the even bit | 0 in 66 | 0 in 66 | 0 in 66 | 0 |
+| Errors with a lone 0.3 UI bit of each sign | 2 in 132 | 2 in 132 | 2 in 132 | 0 (stretch, missed) |
+
+The drawn wiring is several times the schematic's old estimates, so the two data masters now
+run 1.1 mA and the data preamplifier 2 mA. The block draws 22.65 mW at typical in the slicer
+bench, over its 20 mW budget, and its clock followers cut off on each falling edge at slow.
+Both are on `signoff/pending` (`doc/design_notes/layout-slicer-wiring.rst` and
+`doc/design_notes/slicer-clock-follower-slew.rst`).
 
 ### Model, temperature ramps
 
@@ -83,13 +110,13 @@ from the sampling phase to where the estimate crosses 1e-12.
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Worst estimated error rate, cold start, adapting | below 1e-300 | below 1e-300 | below 1e-300 | 1e-12 or better |
-| Least margin, cold start, adapting | 0.266 UI | 0.263 UI | 0.289 UI | at least 0.15 UI |
-| Least margin, cold start, boost frozen | 0.228 UI | 0.298 UI | 0.288 UI | |
-| Least margin, hot start, adapting and frozen | 0.266, 0.309 UI | 0.262, 0.298 UI | 0.288, 0.294 UI | |
-| Offset applied with both signs (abs(mean) + 3 sigma, 16 samples) | 9.44 mV | 11.78 mV | 8.09 mV | |
-| Noise at the slicer input, rms | 1.50 mV | 1.40 mV | 1.61 mV | |
+| Least margin, cold start, adapting | 0.284 UI | 0.292 UI | 0.274 UI | at least 0.15 UI |
+| Least margin, cold start, boost frozen | 0.284 UI | 0.291 UI | 0.278 UI | |
+| Least margin, hot start, adapting and frozen | 0.284, 0.303 UI | 0.292, 0.312 UI | 0.274, 0.278 UI | |
+| Offset applied with both signs (abs(mean) + 3 sigma, 16 samples) | 15.26 mV | 18.77 mV | 11.10 mV | |
+| Noise at the slicer input, rms | 1.27 mV | 1.20 mV | 1.36 mV | |
 | Jitter, rms (transmitter 0.3 ps, clock 0.3 ps, clock buffer) | 0.428 ps | 0.428 ps | 0.428 ps | |
-| Boost held in LOCKED from the widest model eye, -25, 25, 85 °C | 4 codes | 2 codes | 4 codes | at most 1 (project, missed) |
+| Boost held in LOCKED from the widest model eye, -25, 25, 85 °C | 4 codes | 2 codes | 3 codes | at most 1 (project, missed) |
 | Decision errors over the cold-start ramp | 0 in 2.2e7 | 0 in 2.2e7 | 0 in 2.2e7 | |
 
 The estimate sits below the printed floor of 1e-300 because the eye is wide against the stated
@@ -118,17 +145,17 @@ The cases and their checks are in `doc/logic_bench.rst`. The planted inverted bo
 |---|---|---|---|---|
 | Channel loss at 8 GHz | 14.00 dB | 16.01 dB | 12.31 dB | 14 / 16 / 12.3 ± 0.1 dB |
 | Return loss, 10 MHz to 8 GHz | 8.87 dB | 8.33 dB | 9.32 dB | at least 8 dB |
-| CTLE peaking at 8 GHz, top code | 12.77 dB | 15.93 dB | 9.63 dB | at least 12 dB at slow |
-| CTLE peaking at 8 GHz, bottom code | 2.64 dB | 4.54 dB | 1.94 dB | at most 6 dB at fast |
+| CTLE peaking at 8 GHz, top code | 12.48 dB | 15.86 dB | 9.25 dB | at least 12 dB at slow |
+| CTLE peaking at 8 GHz, bottom code | 2.36 dB | 4.49 dB | 1.56 dB | at most 6 dB at fast |
 | CTLE codes rising by at least 0.05 dB in a row | 16 | 16 | 16 | at least 8 |
 | CTLE Vce, least and largest | 0.74, 1.19 V | 0.68, 1.15 V | 0.80, 1.23 V | 0.6 to 1.6 V (project) |
 | CTLE switch overdrive, least | 0.51 V | 0.44 V | 0.59 V | at least 0.3 V at slow (project) |
-| Data sampler offset, worse of the two, mean ± 3 sigma | -7.23 to 7.85 mV | | | within ± 12.5 mV at typical |
+| Data sampler offset, worse of the two, mean ± 3 sigma | -10.76 to 12.09 mV | | | within ± 12.5 mV at typical |
 | TSPC errors, bits | 0 in 72 | 0 in 72 | 0 in 72 | 0, at least 64 bits |
 | TSPC capture margin | 0.401 | 0.330 | 0.435 | at least 0.3 of the bit (project) |
 | Divider HBT reverse Veb, largest | 0.367 V | 0.263 V | 0.433 V | at most 0.5 V (project) |
 | Demux tree errors, bits | 0 in 160 | 0 in 160 | 0 in 160 | 0, at least 127 bits (project) |
-| Rank 1, 2, 3 clock margin | 0.45, 0.50, 0.48 | 0.44, 0.50, 0.48 | 0.46, 0.50, 0.48 | at least 0.3 at slow and fast (project) |
+| Rank 1, 2, 3 clock margin | 0.35, 0.50, 0.48 | 0.34, 0.49, 0.48 | 0.37, 0.50, 0.48 | at least 0.3 at slow and fast (project) |
 | Capture margin at the converters' outputs | 0.42 | 0.38 | 0.39 | at least 0.3 (project) |
 
 The crossed corners (slow at -25 °C, fast at 85 °C with low supplies, and passives against
@@ -169,13 +196,14 @@ DRC, Magic and netgen on the drawn slicer bank. Only `SIGNOFF PASS` on the last
 line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
 `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
-The figures above come from the run of `.ci/run` on a clean clone of commit 15623fe (CI=true
-and an empty HOME, about 90 minutes with other runs beside it). The last whole run, on commit
-1b7488b (about 70 minutes), gave the same lane and model figures. Both exited 0, and
-`signoff run` ended `SIGNOFF OPEN`:
-the lock and the faults check passed (the planted faults `half_width_termination`,
-`dac_reference` and `boost_sign` were all caught), and 43 of 50 spec items passed. Every item
-that failed is on `signoff/pending`. The commits after 1b7488b change only this paragraph.
+The figures above come from the run of `.ci/run` on a clean clone of commit ddc24de (CI=true
+and an empty HOME, about 100 minutes with other runs beside it). It exited 0.
+`signoff run signoff/quillane.toml` ended `SIGNOFF OPEN`: the lock and the faults check passed
+(the planted faults `half_width_termination`, `dac_reference` with the layout rebuilt, and
+`boost_sign` were all caught), and 43 of 50 spec items passed. Every item that failed is on
+`signoff/pending`. `signoff run signoff/slicer_bank.toml` ended `SIGNOFF PASS`. The commits
+after ddc24de change only this file, the documents in `doc/`, the plots, the plot titles and
+rows of `signoff/pending` whose keys have no colon.
 
 ## Layout of the tree
 
