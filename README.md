@@ -52,7 +52,7 @@ eye), and compares the bits at the sixteen 1 Gb/s streams and at stream 0's TSPC
 clock phase is 10.0 ps at every corner (`benches/clock_phase.txt`, from `make phase` on the
 drawn slicer bank).
 
-| Figure | Typical | Slow | Fast | Limit |
+| Figure (transistors, extracted slicer, CI run of ddc24de) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Trained codes, boost and threshold | 10, 42 | 9, 36 | 13, 45 | |
 | Errors, bits compared | 0 in 236 | 0 in 236 | 0 in 236 | 0 in at least 127 |
