@@ -243,8 +243,9 @@ offset_mv (worse)      0.67     3.81     -10.76 to 12.09     -4.50 to 7.49
 
 The worse sampler was the even one in 8 samples and the odd one in 8. The specification's row
 allows 12.5 mV and is met at 12.09 mV, but our own design target of 8 mV at three sigma is
-missed. Before the data preamplifier went to 2 mA into 99 ohm the same bench gave -7.23 to
-7.85 mV on the schematic. The even and odd offsets of a sample move together, so the shared
+missed. Before the data preamplifier went to 2 mA into 99 ohm the same bench gave -6.90 to
+7.73 mV on the drawn block (CI's run of d22c7a5) and -7.23 to 7.85 mV on the schematic
+(``doc/design_notes/slicer-offset-extracted.rst``). The even and odd offsets of a sample move together, so the shared
 preamplifier is the first place to look. The hysteresis is 2.1 to 3.5 mV, against 1.2 to
 1.9 mV in the schematic's runs without mismatch before the change. The target is on ``signoff/pending`` as ``offset_target``. 16 samples pin sigma
 down only to about 20 %.

@@ -7,8 +7,9 @@ What failed
 The offset row on the drawn block's extraction, with the data preamplifier at 2 mA into 99 ohm,
 gave -10.76 to 12.09 mV for the worse data sampler at mean +- 3 sigma over 16 mismatch samples at
 typical (CI's run of ddc24de, ``build/signoff/quillane/spec/offset``). That meets the
-specification's 12.5 mV, but misses the 8 mV design target of ``doc/slicer.rst``. The schematic
-with the preamplifier at 800 uA into 250 ohm gave -7.23 to 7.85 mV on the same bench. The model's
+specification's 12.5 mV, but misses the 8 mV design target of ``doc/slicer.rst``. The earlier
+drawn block, with the preamplifier at 1.1 mA into 177 ohm, gave -6.90 to 7.73 mV on the same bench
+(CI's run of d22c7a5), and the schematic with it at 800 uA gave -7.23 to 7.85 mV. The model's
 block runs moved the same way, from 9.44, 11.78 and 8.09 mV to 15.26, 18.77 and 11.10 mV at
 typical, slow and fast.
 
