@@ -202,8 +202,9 @@ and an empty HOME, about 100 minutes with other runs beside it). It exited 0.
 (the planted faults `half_width_termination`, `dac_reference` with the layout rebuilt, and
 `boost_sign` were all caught), and 43 of 50 spec items passed. Every item that failed is on
 `signoff/pending`. `signoff run signoff/slicer_bank.toml` ended `SIGNOFF PASS`. The commits
-after ddc24de change only this file, the documents in `doc/`, the plots, the plot titles and
-rows of `signoff/pending` whose keys have no colon.
+after ddc24de change only this file, the documents in `doc/`, the plots, the plot titles, the
+description of the slicer_prbs row in `signoff/slicer_bank.toml` and rows of `signoff/pending`
+whose keys have no colon.
 
 ## Layout of the tree
 
