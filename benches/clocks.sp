@@ -117,6 +117,34 @@ cclock_p out_p 0 10f
 cclock_n out_n 0 10f
 .ends clocks_follower_pair
 
+* every vector as before, and the collector currents of the buffer and divider HBTs
+.save all
+.save @q.xbuffer.xpre_p.qnpn13g2[ic] @q.xbuffer.xpre_n.qnpn13g2[ic] @q.xbuffer.xout_p.qnpn13g2[ic]
++ @q.xbuffer.xout_n.qnpn13g2[ic] @q.xrank1.xfollow_p.qnpn13g2[ic] @q.xrank1.xfollow_n.qnpn13g2[ic]
++ @q.xrank1.xlatch_i.xsample_p.qnpn13g2[ic] @q.xrank1.xlatch_i.xsample_n.qnpn13g2[ic]
++ @q.xrank1.xlatch_i.xhold_p.qnpn13g2[ic] @q.xrank1.xlatch_i.xhold_n.qnpn13g2[ic]
++ @q.xrank1.xlatch_i.xclock_p.qnpn13g2[ic] @q.xrank1.xlatch_i.xclock_n.qnpn13g2[ic]
++ @q.xrank1.xlatch_q.xsample_p.qnpn13g2[ic] @q.xrank1.xlatch_q.xsample_n.qnpn13g2[ic]
++ @q.xrank1.xlatch_q.xhold_p.qnpn13g2[ic] @q.xrank1.xlatch_q.xhold_n.qnpn13g2[ic]
++ @q.xrank1.xlatch_q.xclock_p.qnpn13g2[ic] @q.xrank1.xlatch_q.xclock_n.qnpn13g2[ic]
++ @q.xrank1.xsteer.qnpn13g2v[ic] @q.xrank1.xsteer_dummy.qnpn13g2v[ic]
++ @q.xrank2.xfollow_p.qnpn13g2[ic] @q.xrank2.xfollow_n.qnpn13g2[ic]
++ @q.xrank2.xlatch_i.xsample_p.qnpn13g2[ic] @q.xrank2.xlatch_i.xsample_n.qnpn13g2[ic]
++ @q.xrank2.xlatch_i.xhold_p.qnpn13g2[ic] @q.xrank2.xlatch_i.xhold_n.qnpn13g2[ic]
++ @q.xrank2.xlatch_i.xclock_p.qnpn13g2[ic] @q.xrank2.xlatch_i.xclock_n.qnpn13g2[ic]
++ @q.xrank2.xlatch_q.xsample_p.qnpn13g2[ic] @q.xrank2.xlatch_q.xsample_n.qnpn13g2[ic]
++ @q.xrank2.xlatch_q.xhold_p.qnpn13g2[ic] @q.xrank2.xlatch_q.xhold_n.qnpn13g2[ic]
++ @q.xrank2.xlatch_q.xclock_p.qnpn13g2[ic] @q.xrank2.xlatch_q.xclock_n.qnpn13g2[ic]
++ @q.xrank2.xsteer.qnpn13g2v[ic] @q.xrank2.xsteer_dummy.qnpn13g2v[ic]
++ @q.xrank3.xfollow_p.qnpn13g2[ic] @q.xrank3.xfollow_n.qnpn13g2[ic]
++ @q.xrank3.xlatch_i.xsample_p.qnpn13g2[ic] @q.xrank3.xlatch_i.xsample_n.qnpn13g2[ic]
++ @q.xrank3.xlatch_i.xhold_p.qnpn13g2[ic] @q.xrank3.xlatch_i.xhold_n.qnpn13g2[ic]
++ @q.xrank3.xlatch_i.xclock_p.qnpn13g2[ic] @q.xrank3.xlatch_i.xclock_n.qnpn13g2[ic]
++ @q.xrank3.xlatch_q.xsample_p.qnpn13g2[ic] @q.xrank3.xlatch_q.xsample_n.qnpn13g2[ic]
++ @q.xrank3.xlatch_q.xhold_p.qnpn13g2[ic] @q.xrank3.xlatch_q.xhold_n.qnpn13g2[ic]
++ @q.xrank3.xlatch_q.xclock_p.qnpn13g2[ic] @q.xrank3.xlatch_q.xclock_n.qnpn13g2[ic]
++ @q.xrank3.xsteer.qnpn13g2v[ic] @q.xrank3.xsteer_dummy.qnpn13g2v[ic]
+
 .control
 tran 0.5p 12.5n 0
 wrdata clocks.txt v(clk_p)-v(clk_n) v(i1_p)-v(i1_n) v(q1_p)-v(q1_n) v(i2_p)-v(i2_n) v(q2_p)-v(q2_n) v(i3_p)-v(i3_n) v(q3_p)-v(q3_n) v(reset) v(clk_p) v(i1_p) v(q1_p) v(i2_p) v(q2_p) v(i3_p) v(q3_p) v(vcc) v(vdd_rank1) i(vvcc_buffer) i(vvcc_rank1) i(vvcc_rank2) i(vvcc_rank3) i(vvdd_rank1) i(vvdd_rank2) i(vvdd_rank3)
@@ -127,6 +155,46 @@ set wr_vecnames
 set wr_singlescale
 wrdata clocks_veb.txt v(clk_p) v(clk_n) v(vdd_rank1) v(vdd_rank2) v(vdd_rank3) v(i1_p) v(i1_n) v(q1_p) v(q1_n) v(i2_p) v(i2_n) v(q2_p) v(q2_n) v(i3_p) v(i3_n) v(q3_p) v(q3_n) v(xrank1.clock_p) v(xrank1.clock_n) v(xrank1.tail_i) v(xrank1.tail_q) v(xrank1.reset_high) v(xrank1.steer_emitter) v(xrank1.xlatch_i.sample) v(xrank1.xlatch_i.hold) v(xrank1.xlatch_q.sample) v(xrank1.xlatch_q.hold) v(xrank2.clock_p) v(xrank2.clock_n) v(xrank2.tail_i) v(xrank2.tail_q) v(xrank2.reset_high) v(xrank2.steer_emitter) v(xrank2.xlatch_i.sample) v(xrank2.xlatch_i.hold) v(xrank2.xlatch_q.sample) v(xrank2.xlatch_q.hold) v(xrank3.clock_p) v(xrank3.clock_n) v(xrank3.tail_i) v(xrank3.tail_q) v(xrank3.reset_high) v(xrank3.steer_emitter) v(xrank3.xlatch_i.sample) v(xrank3.xlatch_i.hold) v(xrank3.xlatch_q.sample) v(xrank3.xlatch_q.hold)
 shell python3 $ROOT/tools/clocking/emitter_base.py clocks_veb.txt $ROOT/spice/divider_rank1.spice $ROOT/spice/divider_rank2.spice $ROOT/spice/divider_rank3.spice
+
+* forward Vbc of the conducting buffer and divider HBTs over the whole run
+write clocks_vbc.raw v(clk_n) v(clk_p) v(i1_n) v(i1_p) v(i2_n) v(i2_p) v(i3_n) v(i3_p) v(in_n)
++ v(in_p) v(q1_n) v(q1_p) v(q2_n) v(q2_p) v(q3_n) v(q3_p) v(vcc_rank1) v(vcc_rank2) v(vcc_rank3)
++ v(vdd_rank1) v(vdd_rank2) v(vdd_rank3) v(xbuffer.pre_n) v(xbuffer.pre_p) v(xrank1.clock_n)
++ v(xrank1.clock_p) v(xrank1.reset_high) v(xrank1.xlatch_i.hold) v(xrank1.xlatch_i.sample)
++ v(xrank1.xlatch_q.hold) v(xrank1.xlatch_q.sample) v(xrank2.clock_n) v(xrank2.clock_p)
++ v(xrank2.reset_high) v(xrank2.xlatch_i.hold) v(xrank2.xlatch_i.sample) v(xrank2.xlatch_q.hold)
++ v(xrank2.xlatch_q.sample) v(xrank3.clock_n) v(xrank3.clock_p) v(xrank3.reset_high)
++ v(xrank3.xlatch_i.hold) v(xrank3.xlatch_i.sample) v(xrank3.xlatch_q.hold)
++ v(xrank3.xlatch_q.sample) @q.xbuffer.xpre_p.qnpn13g2[ic] @q.xbuffer.xpre_n.qnpn13g2[ic]
++ @q.xbuffer.xout_p.qnpn13g2[ic] @q.xbuffer.xout_n.qnpn13g2[ic] @q.xrank1.xfollow_p.qnpn13g2[ic]
++ @q.xrank1.xfollow_n.qnpn13g2[ic] @q.xrank1.xlatch_i.xsample_p.qnpn13g2[ic]
++ @q.xrank1.xlatch_i.xsample_n.qnpn13g2[ic] @q.xrank1.xlatch_i.xhold_p.qnpn13g2[ic]
++ @q.xrank1.xlatch_i.xhold_n.qnpn13g2[ic] @q.xrank1.xlatch_i.xclock_p.qnpn13g2[ic]
++ @q.xrank1.xlatch_i.xclock_n.qnpn13g2[ic] @q.xrank1.xlatch_q.xsample_p.qnpn13g2[ic]
++ @q.xrank1.xlatch_q.xsample_n.qnpn13g2[ic] @q.xrank1.xlatch_q.xhold_p.qnpn13g2[ic]
++ @q.xrank1.xlatch_q.xhold_n.qnpn13g2[ic] @q.xrank1.xlatch_q.xclock_p.qnpn13g2[ic]
++ @q.xrank1.xlatch_q.xclock_n.qnpn13g2[ic] @q.xrank1.xsteer.qnpn13g2v[ic]
++ @q.xrank1.xsteer_dummy.qnpn13g2v[ic] @q.xrank2.xfollow_p.qnpn13g2[ic]
++ @q.xrank2.xfollow_n.qnpn13g2[ic] @q.xrank2.xlatch_i.xsample_p.qnpn13g2[ic]
++ @q.xrank2.xlatch_i.xsample_n.qnpn13g2[ic] @q.xrank2.xlatch_i.xhold_p.qnpn13g2[ic]
++ @q.xrank2.xlatch_i.xhold_n.qnpn13g2[ic] @q.xrank2.xlatch_i.xclock_p.qnpn13g2[ic]
++ @q.xrank2.xlatch_i.xclock_n.qnpn13g2[ic] @q.xrank2.xlatch_q.xsample_p.qnpn13g2[ic]
++ @q.xrank2.xlatch_q.xsample_n.qnpn13g2[ic] @q.xrank2.xlatch_q.xhold_p.qnpn13g2[ic]
++ @q.xrank2.xlatch_q.xhold_n.qnpn13g2[ic] @q.xrank2.xlatch_q.xclock_p.qnpn13g2[ic]
++ @q.xrank2.xlatch_q.xclock_n.qnpn13g2[ic] @q.xrank2.xsteer.qnpn13g2v[ic]
++ @q.xrank2.xsteer_dummy.qnpn13g2v[ic] @q.xrank3.xfollow_p.qnpn13g2[ic]
++ @q.xrank3.xfollow_n.qnpn13g2[ic] @q.xrank3.xlatch_i.xsample_p.qnpn13g2[ic]
++ @q.xrank3.xlatch_i.xsample_n.qnpn13g2[ic] @q.xrank3.xlatch_i.xhold_p.qnpn13g2[ic]
++ @q.xrank3.xlatch_i.xhold_n.qnpn13g2[ic] @q.xrank3.xlatch_i.xclock_p.qnpn13g2[ic]
++ @q.xrank3.xlatch_i.xclock_n.qnpn13g2[ic] @q.xrank3.xlatch_q.xsample_p.qnpn13g2[ic]
++ @q.xrank3.xlatch_q.xsample_n.qnpn13g2[ic] @q.xrank3.xlatch_q.xhold_p.qnpn13g2[ic]
++ @q.xrank3.xlatch_q.xhold_n.qnpn13g2[ic] @q.xrank3.xlatch_q.xclock_p.qnpn13g2[ic]
++ @q.xrank3.xlatch_q.xclock_n.qnpn13g2[ic] @q.xrank3.xsteer.qnpn13g2v[ic]
++ @q.xrank3.xsteer_dummy.qnpn13g2v[ic]
+shell python3 $ROOT/tools/clocking/base_collector.py check clocks_vbc.raw --deck
++ $ROOT/benches/clocks.sp --instance xbuffer --instance xrank1 --instance xrank2 --instance xrank3
++ $ROOT/spice/clock_buffer.spice $ROOT/spice/divider_rank1.spice $ROOT/spice/divider_rank2.spice
++ $ROOT/spice/divider_rank3.spice
 .endc
 
 .end

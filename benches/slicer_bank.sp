@@ -148,7 +148,12 @@ cwire_e_n e_n 0 6f
 .control
 set wr_singlescale
 set wr_vecnames
-save clk_p clk_n even_p even_n odd_p odd_n error_p error_n in_p in_n
+* ck lines and latch tails, from the expanded netlist. ngspice warns of each model card
+* over 4096 characters in the listing, and the tool reads no model card.
+listing e > bank_listing.txt
+shell python3 $ROOT/tools/slicer/bank_headroom.py probes bank_listing.txt --script bank_probes.txt
+source bank_probes.txt
+save clk_p clk_n even_p even_n odd_p odd_n error_p error_n in_p in_n $bank_probes
 tran 1p 9.9500n 0 2p
 let clock = v(clk_p) - v(clk_n)
 let even = v(even_p) - v(even_n)
@@ -157,6 +162,8 @@ let error = v(error_p) - v(error_n)
 let input = v(in_p) - v(in_n)
 wrdata bank_eye.txt clock even odd error input
 shell python3 $ROOT/tools/slicer/bank_eye.py check bank_eye.txt --bits 140 --start 1e-09 --skip 8
+wrdata bank_headroom.txt $bank_probes
+shell python3 $ROOT/tools/slicer/bank_headroom.py check bank_headroom.txt bank_listing.txt --after 1.5000e-09
 .endc
 
 .end

@@ -129,8 +129,12 @@ The deck writes ``clocks.txt`` and calls ``tools/clocking/clock_chain.py``, whic
 figures below. It also writes every divider node that an HBT base or emitter sits on into
 ``clocks_veb.txt``, and ``tools/clocking/emitter_base.py`` reads the three divider netlists to
 find every HBT and prints the largest reverse base-emitter voltage over the whole run, with the
-worst devices listed above it. A vector it needs and does not find fails the figure. The tests
-of both tools are in ``tests/test_clocking_tools.py``.
+worst devices listed above it. A vector it needs and does not find fails the figure. The deck
+also saves the collector current of every buffer and divider HBT and writes them, with the HBTs'
+bases and collectors, into ``clocks_vbc.raw``. ``tools/clocking/base_collector.py`` reads the
+same netlists and prints the largest forward base-collector voltage of a conducting HBT, with the
+worst device of each block listed above it. The tests of all three tools are in
+``tests/test_clocking_tools.py``.
 
 =====================  ==================================================================
 Figure                 Meaning
@@ -144,6 +148,10 @@ reset_state_ok         1 when every rank rests at i = 0, q = 1 under reset, fall
 power_mw_BLOCK         mean vcc and vdd power of the block
 veb_reverse_max_v      largest emitter-above-base voltage of the 48 divider HBTs, from the
                        operating point under reset to the end of the run
+vbc_forward_max_v      largest base-above-collector voltage of the 52 buffer and divider HBTs
+                       over the whole run, taken only while a device's collector current is
+                       above 10 % of its own largest in the run, so that the off side of a
+                       pair does not count
 =====================  ==================================================================
 
 Run it with ``signoff sim signoff/quillane.toml clocks --corner typical`` (or slow, fast).

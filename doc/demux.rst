@@ -147,6 +147,8 @@ first_word          the word alignment found
 bias_settle_ns      when the later bias line came within 1 % of its level (mean over the last
                     nanosecond), from the start of the power-up
 power_mw            the tree's own vcc and vdd power (cells, dividers, decimator)
+vbc_forward_max_v   largest base-above-collector voltage of a conducting HBT in the tree, from
+                    the clock start to the end of the run
 ==================  ===========================================================================
 
 The read instant is the rising clk1 edge of the run itself, where the TSPC flops take their
@@ -158,6 +160,11 @@ The word alignment is searched, but the order of the streams is not. PRBS7 repea
 bits, one less than eight words, so streams renumbered by one would match again eight words
 later except where they wrap from s15 to s0. The search counts e as well, whose ones follow
 PRBS9, which rules those alignments out, so a misnumbered tree shows errors either way.
+
+``vbc_forward_max_v`` comes from ``tools/clocking/base_collector.py``, which reads the base,
+collector and collector current of all 538 HBTs in the tree from ``demux_vbc.raw`` and counts a
+device as conducting as the clocks bench does (``doc/clocking.rst``). It lists the worst device
+of each cell type above the figure.
 
 Results
 -------

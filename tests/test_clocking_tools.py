@@ -324,3 +324,202 @@ def test_missing_files_print_no_figure(tmp_path, capsys):
     assert junction.main([str(tmp_path / "absent.txt")] + netlists) == 1
     assert junction.main([str(tmp_path / "absent.txt"), str(tmp_path / "absent.spice")]) == 1
     assert "veb_reverse_max_v" not in capsys.readouterr().out
+
+
+# base_collector
+
+import numpy as np  # noqa: E402
+
+import base_collector as forward  # noqa: E402
+
+STEERED_BENCH = os.path.join(CASES, "steered_bench.sp")
+CLOCK_CELLS = ["clock_buffer", "divider_rank1", "divider_rank2", "divider_rank3"]
+
+
+def write_raw(path, time, columns):
+    """An ngspice binary raw file of real vectors; columns maps each saved name to its values."""
+    names = ["time"] + list(columns)
+    lines = ["Title: test bench", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    table = np.column_stack([time] + [np.asarray(columns[name], dtype=float) for name in columns])
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(table.astype(np.float64).tobytes())
+    return path
+
+
+def steered_devices():
+    return forward.bench_hbts(read(STEERED_BENCH), [read(os.path.join(CASES, "steered_pair.spice"))],
+                              ["xdut"])
+
+
+def test_instances_of_the_deck_only():
+    placed = forward.deck_instances(read(STEERED_BENCH))
+    assert sorted(placed) == ["xdut", "xother"]
+    assert placed["xdut"] == (["out_p", "out_n", "in_p", "in_n", "steer", "vcc", "0"], "steered_pair")
+
+
+def test_hbts_with_collector_base_and_cells():
+    found = {device: (model, collector, base, cells)
+             for device, model, collector, base, cells in steered_devices()}
+    assert found == {
+        "xdut.xpair.xleft": ("npn13g2", "out_n", "in_p", ["steered_pair", "steered_pair_core"]),
+        "xdut.xpair.xright": ("npn13g2", "out_p", "in_n", ["steered_pair", "steered_pair_core"]),
+        "xdut.xsteer": ("npn13g2v", "out_n", "steer", ["steered_pair"]),
+    }
+
+
+def test_vectors_name_the_kit_device_inside():
+    names = forward.vectors(steered_devices())
+    assert names[:5] == ["v(in_n)", "v(in_p)", "v(out_n)", "v(out_p)", "v(steer)"]
+    assert "@q.xdut.xsteer.qnpn13g2v[ic]" in names
+    assert "@q.xdut.xpair.xleft.qnpn13g2[ic]" in names
+
+
+def test_missing_instance_or_cell_fails():
+    with pytest.raises(forward.MeasureError):
+        forward.bench_hbts(read(STEERED_BENCH), [read(os.path.join(CASES, "steered_pair.spice"))],
+                           ["xnone"])
+    with pytest.raises(forward.MeasureError):
+        forward.bench_hbts(read(STEERED_BENCH), [], ["xdut"])
+
+
+def pair_values(time, on, vbc):
+    """Vectors of one HBT named q1 on nodes b and c: collector current and Vbc per instant."""
+    return {"v(b)": [2.0 + value for value in vbc], "v(c)": [2.0] * len(time),
+            "i(@q.q1.qnpn13g2[ic])": on}
+
+
+ONE = [("q1", "npn13g2", "c", "b", ["cell"])]
+
+
+def test_off_side_does_not_count():
+    time = np.arange(6) * 1e-10
+    values = {key: np.array(value) for key, value in
+              pair_values(time, [1e-3, 1e-3, 1e-3, 0.0, 0.0, 0.0], [0.2, 0.25, 0.1, 0.6, 0.7, 0.6]).items()}
+    worst = forward.forward_vbc(time, values, ONE, 0.0)
+    assert worst["q1"] == (pytest.approx(0.25), pytest.approx(1e-10))
+
+
+def test_conducting_threshold_is_a_tenth_of_the_device_largest():
+    time = np.arange(4) * 1e-10
+    values = {key: np.array(value) for key, value in
+              pair_values(time, [1e-3, 0.2e-3, 0.05e-3, 1e-3], [0.1, 0.3, 0.5, 0.1]).items()}
+    assert forward.forward_vbc(time, values, ONE, 0.0)["q1"][0] == pytest.approx(0.3)
+
+
+def test_device_that_only_leaks_is_left_out():
+    time = np.arange(4) * 1e-10
+    values = {"v(b)": np.full(4, 2.5), "v(c)": np.full(4, 2.0), "v(b2)": np.full(4, 2.1),
+              "i(@q.q1.qnpn13g2[ic])": np.full(4, 1e-9), "i(@q.q2.qnpn13g2[ic])": np.full(4, 1e-3)}
+    devices = ONE + [("q2", "npn13g2", "c", "b2", ["cell"])]
+    worst = forward.forward_vbc(time, values, devices, 0.0)
+    assert list(worst) == ["q2"] and worst["q2"][0] == pytest.approx(0.1)
+    with pytest.raises(forward.MeasureError):
+        forward.forward_vbc(time, values, ONE, 0.0)
+
+
+def test_forward_is_base_above_collector():
+    time = np.arange(3) * 1e-10
+    values = {"v(b)": np.array([2.2, 2.2, 2.2]), "v(c)": np.array([2.5, 1.9, 2.4]),
+              "i(@q.q1.qnpn13g2[ic])": np.full(3, 1e-3)}
+    worst = forward.forward_vbc(time, values, ONE, 0.0)
+    assert worst["q1"][0] == pytest.approx(0.3) and worst["q1"][1] == pytest.approx(1e-10)
+
+
+def test_start_leaves_out_the_power_up():
+    time = np.arange(4) * 1e-9
+    values = {"v(b)": np.array([2.5, 2.1, 2.1, 2.1]), "v(c)": np.full(4, 2.0),
+              "i(@q.q1.qnpn13g2[ic])": np.full(4, 1e-3)}
+    assert forward.forward_vbc(time, values, ONE, 1e-9)["q1"][0] == pytest.approx(0.1)
+
+
+def test_missing_current_fails():
+    time = np.arange(3) * 1e-10
+    values = {"v(b)": np.full(3, 2.0), "v(c)": np.full(3, 2.0)}
+    with pytest.raises(forward.MeasureError):
+        forward.forward_vbc(time, values, ONE, 0.0)
+
+
+def test_raw_round_trip_and_damage(tmp_path):
+    time = np.arange(5) * 1e-10
+    path = write_raw(tmp_path / "good.raw", time, {"v(a)": np.arange(5.0), "i(@q.q1.qnpn13g2[ic])": np.ones(5)})
+    read_time, values = forward.read_raw(str(path))
+    assert read_time == pytest.approx(time)
+    assert values["v(a)"][3] == 3.0 and values["i(@q.q1.qnpn13g2[ic])"][0] == 1.0
+    short = tmp_path / "short.raw"
+    short.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(forward.MeasureError):
+        forward.read_raw(str(short))
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+                    "\t1\tv(a)\tvoltage\nValues:\n0 0 1\n1 1 2\n")
+    with pytest.raises(forward.MeasureError):
+        forward.read_raw(str(text))
+    nan = write_raw(tmp_path / "nan.raw", time, {"v(a)": [0, 1, float("nan"), 3, 4]})
+    with pytest.raises(forward.MeasureError):
+        forward.read_raw(str(nan))
+    with pytest.raises(forward.MeasureError):
+        forward.read_raw(str(tmp_path / "absent.raw"))
+
+
+def clock_bench_args(raw):
+    netlists = [os.path.join(SPICE, f"{cell}.spice") for cell in CLOCK_CELLS]
+    deck = os.path.join(os.path.dirname(__file__), "..", "benches", "clocks.sp")
+    return (["check", str(raw), "--deck", deck] + [item for rank in ("xbuffer", "xrank1", "xrank2", "xrank3")
+                                                   for item in ("--instance", rank)] + netlists)
+
+
+def clock_bench_devices():
+    deck = read(os.path.join(os.path.dirname(__file__), "..", "benches", "clocks.sp"))
+    netlists = [read(os.path.join(SPICE, f"{cell}.spice")) for cell in CLOCK_CELLS]
+    return forward.bench_hbts(deck, netlists, ["xbuffer", "xrank1", "xrank2", "xrank3"])
+
+
+def test_clocks_deck_saves_and_writes_every_vector():
+    deck = read(os.path.join(os.path.dirname(__file__), "..", "benches", "clocks.sp")).lower()
+    joined = deck.replace("\n+", "")
+    saved = " ".join(line for line in joined.splitlines() if line.startswith(".save"))
+    written = next(line for line in joined.splitlines() if line.startswith("write clocks_vbc.raw"))
+    names = forward.vectors(clock_bench_devices())
+    assert len([name for name in names if name.startswith("@q")]) == 4 + 48
+    for name in names:
+        assert f" {name}" in written
+        if name.startswith("@q"):
+            assert f" {name}" in saved
+
+
+def test_known_answer_through_the_clock_chain(tmp_path, capsys):
+    devices = clock_bench_devices()
+    time = np.arange(20) * 1e-10
+    columns = {name: np.full(20, 2.0) for name in forward.vectors(devices) if name.startswith("v(")}
+    for name in forward.vectors(devices):
+        if name.startswith("@q"):
+            columns[f"i({name})"] = np.full(20, 1e-3)
+    # rank 2's i latch hold device conducts at 0.35 V forward, then goes off at 0.6 V
+    hold = next(device for device in devices if device[0] == "xrank2.xlatch_i.xhold_p")
+    columns[f"v({hold[3]})"] = np.array([2.35] * 10 + [2.6] * 10)
+    columns["i(@q.xrank2.xlatch_i.xhold_p.qnpn13g2[ic])"] = np.array([1e-3] * 10 + [0.0] * 10)
+    # every other device on that base carries nothing, so only the hold device counts
+    for device in devices:
+        if device[0] != hold[0] and device[3] == hold[3]:
+            columns[f"i(@q.{device[0]}.q{device[1]}[ic])"] = np.full(20, 0.0)
+    path = write_raw(tmp_path / "clocks_vbc.raw", time, columns)
+    assert forward.main(clock_bench_args(path)) == 0
+    out = capsys.readouterr().out
+    assert "vbc_forward_max_v = 0.35\n" in out
+    assert "largest on xrank2.xlatch_i.xhold_p" in out
+    lines = [line.split() for line in out.splitlines() if line.startswith("  ")]
+    assert [line[0] for line in lines] == CLOCK_CELLS
+    assert lines[2][1:3] == ["xrank2.xlatch_i.xhold_p", "0.350"]
+
+
+def test_clock_chain_with_a_missing_vector_prints_no_figure(tmp_path, capsys):
+    devices = clock_bench_devices()
+    time = np.arange(4) * 1e-10
+    columns = {name: np.full(4, 2.0) for name in forward.vectors(devices) if name.startswith("v(")}
+    path = write_raw(tmp_path / "clocks_vbc.raw", time, columns)
+    assert forward.main(clock_bench_args(path)) == 1
+    assert forward.main(clock_bench_args(tmp_path / "absent.raw")) == 1
+    assert "vbc_forward_max_v" not in capsys.readouterr().out

@@ -171,6 +171,90 @@ def test_bench_deck_is_current():
     assert (ROOT / "benches" / "demux.sp").read_text() == write_bench.deck()
 
 
+# forward Vbc of the tree's HBTs
+
+import base_collector  # noqa: E402  (on the path through write_bench)
+
+
+def tree_devices():
+    deck = (ROOT / "benches" / "demux.sp").read_text()
+    netlists = [(ROOT / "spice" / f"{cell}.spice").read_text() for cell in write_bench.TREE_CELLS]
+    return base_collector.bench_hbts(deck, netlists, ["xtree"])
+
+
+def test_deck_saves_every_tree_vector():
+    deck = (ROOT / "benches" / "demux.sp").read_text().lower().replace("\n+", "")
+    saved = " ".join(line for line in deck.splitlines() if line.startswith(".save")).split()
+    names = base_collector.vectors(tree_devices())
+    assert len([name for name in names if name.startswith("@q")]) > 500
+    assert not set(names) - set(saved)
+    check = next(line for line in deck.splitlines() if "base_collector.py check" in line)
+    assert f"--start {write_bench.START:.4e}" in check and "--depth 2" in check
+    assert all(f"$root/spice/{cell}.spice" in check for cell in write_bench.TREE_CELLS)
+
+
+def write_raw(path, time, columns):
+    names = ["time"] + list(columns)
+    lines = ["Title: demux", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    table = np.column_stack([time] + [columns[name] for name in columns]).astype(np.float64)
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+    return path
+
+
+def tree_check(path, start=1e-9):
+    args = ["check", str(path), "--start", str(start), "--depth", "2", "--deck",
+            str(ROOT / "benches" / "demux.sp"), "--instance", "xtree"]
+    return base_collector.main(args + [str(ROOT / "spice" / f"{cell}.spice")
+                                       for cell in write_bench.TREE_CELLS])
+
+
+@pytest.mark.parametrize("tall_one", [0, 1])
+def test_forward_vbc_per_block_known_answer(tmp_path, capsys, tall_one):
+    devices = tree_devices()
+    time = np.arange(10) * 0.5e-9
+    columns = {name: np.full(10, 2.0) for name in base_collector.vectors(devices) if name.startswith("v(")}
+    for device, model, *_ in devices:
+        columns[f"i(@q.{device}.q{model}[ic])"] = np.full(10, 0.4e-3)
+    # two holding devices forward at unequal levels, each alone on its base, and one that is off
+    named = {device[0]: device for device in devices}
+    marked = ["xtree.xdecimator.xlatch4_master.xqhold_p", "xtree.xrank1_even.xlatch_a1.xqhold_p"]
+    levels = [0.362, 0.355] if tall_one else [0.355, 0.362]
+    for device, level in zip(marked, levels):
+        base = named[device][3]
+        for other in devices:
+            if other[3] == base and other[0] != device:
+                columns[f"i(@q.{other[0]}.q{other[1]}[ic])"] = np.zeros(10)
+        columns[f"v({base})"] = np.full(10, 2.0 + level)
+    off = named["xtree.xdivider2.xlatch_q.xhold_n"]
+    for other in devices:
+        if other[3] == off[3]:
+            columns[f"i(@q.{other[0]}.q{other[1]}[ic])"] = np.zeros(10)
+    columns[f"v({off[3]})"] = np.full(10, 2.6)
+    # a power-up level before the start that must not count
+    columns["v(xtree.xdivider1.clock_p)"] = np.array([3.0] + [2.0] * 9)
+
+    assert tree_check(write_raw(tmp_path / "demux_vbc.raw", time, columns)) == 0
+    out = capsys.readouterr().out
+    assert "vbc_forward_max_v = 0.362\n" in out
+    assert f"largest on {marked[levels.index(0.362)]}" in out
+    blocks = {line.split()[0]: line.split()[1:3] for line in out.splitlines() if line.startswith("  ")}
+    assert sorted(blocks) == sorted(set(write_bench.TREE_CELLS) - {"demux_tree"})
+    assert blocks["error_decimator"] == [marked[0], f"{levels[0]:.3f}"]
+    assert blocks["demux_rank1"] == [marked[1], f"{levels[1]:.3f}"]
+    assert float(blocks["divider_rank2"][1]) == pytest.approx(0.0)
+
+
+def test_forward_vbc_without_currents_prints_no_figure(tmp_path, capsys):
+    time = np.arange(4) * 1e-9
+    columns = {name: np.full(4, 2.0) for name in base_collector.vectors(tree_devices())
+               if name.startswith("v(")}
+    assert tree_check(write_raw(tmp_path / "demux_vbc.raw", time, columns)) == 1
+    assert tree_check(tmp_path / "absent.raw") == 1
+    assert "vbc_forward_max_v" not in capsys.readouterr().out
+
+
 # crossings and margins
 
 def test_crossings_of_a_sine():

@@ -367,3 +367,167 @@ def test_vce_missing_node():
     raw = vce_raw({"v(xdut.xeven_track)": 1.5})
     with pytest.raises(MeasureError):
         slicer_check.collector_emitter(raw, terminals, 0)
+
+
+# clock at the latches and tail headroom of the drawn bank
+
+import bank_headroom  # noqa: E402
+
+BANK_CASES = ROOT / "tests" / "cases" / "slicer_bank"
+LISTING = BANK_CASES / "listing_extracted.txt"
+BANK_TAILS = {"xdut.x10": "xdut.xamp_tail", "xdut.x66": "xdut.xeven_master_tail",
+              "xdut.x74": "xdut.xodd_slave_tail", "xdut.x131": "xdut.xpreamp_emit_p"}
+
+
+def trapezoid(time, amplitude, rise, fall, first_rise=100e-12):
+    """A clock between -amplitude and +amplitude with linear edges of the given slopes in V/s,
+    rising through zero at first_rise and every period after it, falling half a period later."""
+    up, down = amplitude / rise, amplitude / fall
+    return np.interp((time - first_rise) % PERIOD,
+                     [0, up, PERIOD / 2 - down, PERIOD / 2 + down, PERIOD - up, PERIOD],
+                     [0, amplitude, amplitude, -amplitude, -amplitude, 0])
+
+
+def bank_waves(rise=11e9, fall=3e9, amplitude=0.08, tails=None, swap=False):
+    time = np.arange(0, 3e-9, 0.1e-12)
+    clock = trapezoid(time, amplitude, rise, fall)
+    if swap:
+        clock = -clock
+    columns = {"time": time, "xdut.ck_p": 2.0 + clock / 2, "xdut.ck_n": 2.0 - clock / 2}
+    for node, volts in (tails or {node: 0.5 for node in BANK_TAILS.values()}).items():
+        columns[node] = np.full_like(time, volts) if np.isscalar(volts) else volts
+    return columns
+
+
+def test_tails_by_model_gate_and_emitter():
+    found = bank_headroom.tails(bank_headroom.listing_devices(LISTING), "xdut", "bias_tail")
+    assert found == BANK_TAILS
+
+
+def test_no_tail_fails():
+    devices = bank_headroom.listing_devices(BANK_CASES / "listing_no_tail.txt")
+    with pytest.raises(MeasureError):
+        bank_headroom.tails(devices, "xdut", "bias_tail")
+
+
+def test_tails_of_another_bias_line_fail():
+    with pytest.raises(MeasureError):
+        bank_headroom.tails(bank_headroom.listing_devices(LISTING), "xdut", "bias_cmos")
+
+
+def test_listing_without_devices_fails(tmp_path):
+    path = tmp_path / "listing.txt"
+    path.write_text("\t* title\n\n  1000 : .model cmim_core c (tc1=3.6e-6)\n")
+    with pytest.raises(MeasureError):
+        bank_headroom.listing_devices(path)
+    with pytest.raises(MeasureError):
+        bank_headroom.listing_devices(tmp_path / "absent.txt")
+
+
+def test_probe_script_names_the_ck_lines_and_tails(tmp_path):
+    script = tmp_path / "probes.txt"
+    nodes = bank_headroom.probe_script(script, LISTING, "xdut", "bias_tail", "bank_probes")
+    assert nodes[:2] == ["xdut.ck_p", "xdut.ck_n"]
+    assert sorted(nodes[2:]) == sorted(BANK_TAILS.values())
+    lines = script.read_text().splitlines()
+    assert lines[0] == "*ng_script"
+    assert lines[1] == "set bank_probes = ( )"
+    assert " ".join(lines[2:]).count("$bank_probes") == len(lines) - 2
+    assert all(node in script.read_text() for node in nodes)
+
+
+def test_probe_script_needs_the_ck_lines(tmp_path):
+    text = LISTING.read_text().replace("xdut.ck_n", "xdut.clock_n")
+    path = tmp_path / "listing.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        bank_headroom.probe_script(tmp_path / "probes.txt", path, "xdut", "bias_tail", "bank_probes")
+
+
+def test_clock_known_answer():
+    figures, _, _, sides = bank_headroom.measure(bank_waves(), "xdut", BANK_TAILS, 1e-9)
+    assert figures["clock_swing_latch_mv"] == pytest.approx(160.0, abs=0.1)
+    assert figures["clock_fall_slope_mv_ps"] == pytest.approx(3.0, abs=0.02)
+    assert figures["clock_rise_slope_mv_ps"] == pytest.approx(11.0, abs=0.1)
+    assert sides["fall"] == pytest.approx([1.5e9, 1.5e9], rel=0.01)
+
+
+def test_swapped_clock_swaps_the_slopes():
+    figures, _, _, _ = bank_headroom.measure(bank_waves(swap=True), "xdut", BANK_TAILS, 1e-9)
+    assert figures["clock_fall_slope_mv_ps"] == pytest.approx(11.0, abs=0.1)
+    assert figures["clock_rise_slope_mv_ps"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_least_falling_slope_of_unequal_edges():
+    data = bank_waves(fall=6e9)
+    time = data["time"]
+    slow = bank_waves(fall=2e9)
+    late = time > 2.0e-9
+    for side in ("xdut.ck_p", "xdut.ck_n"):
+        data[side] = np.where(late, slow[side], data[side])
+    figures, _, _, _ = bank_headroom.measure(data, "xdut", BANK_TAILS, 1e-9)
+    assert figures["clock_fall_slope_mv_ps"] == pytest.approx(2.0, abs=0.02)
+    data = bank_waves(fall=2e9)
+    for side in ("xdut.ck_p", "xdut.ck_n"):
+        data[side] = np.where(late, bank_waves(fall=6e9)[side], data[side])
+    figures, _, _, _ = bank_headroom.measure(data, "xdut", BANK_TAILS, 1e-9)
+    assert figures["clock_fall_slope_mv_ps"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_tail_in_either_order(order):
+    volts = [0.42, 0.38] if order else [0.38, 0.42]
+    nodes = ["xdut.xamp_tail", "xdut.xeven_master_tail"]
+    tails = {node: 0.5 for node in BANK_TAILS.values()}
+    tails.update(zip(nodes, volts))
+    figures, device, node, _ = bank_headroom.measure(bank_waves(tails=tails), "xdut", BANK_TAILS, 1e-9)
+    assert figures["tail_vds_min_v"] == pytest.approx(0.38)
+    assert node == nodes[volts.index(0.38)]
+    assert BANK_TAILS[device] == node
+
+
+def test_tail_dip_before_the_compared_bits_is_left_out():
+    time = np.arange(0, 3e-9, 0.1e-12)
+    dip = np.where(time < 0.9e-9, 0.1, 0.45)
+    tails = {node: 0.5 for node in BANK_TAILS.values()}
+    tails["xdut.xodd_slave_tail"] = dip
+    figures, device, _, _ = bank_headroom.measure(bank_waves(tails=tails), "xdut", BANK_TAILS, 1e-9)
+    assert figures["tail_vds_min_v"] == pytest.approx(0.45)
+    assert device == "xdut.x74"
+
+
+def test_missing_tail_column_fails():
+    data = bank_waves()
+    del data["xdut.xpreamp_emit_p"]
+    with pytest.raises(MeasureError):
+        bank_headroom.measure(data, "xdut", BANK_TAILS, 1e-9)
+
+
+def test_too_few_clock_edges_fail():
+    with pytest.raises(MeasureError):
+        bank_headroom.measure(bank_waves(), "xdut", BANK_TAILS, 2.7e-9)
+
+
+def test_command_line_known_answer(tmp_path, capsys):
+    path = write(tmp_path / "bank_headroom.txt", bank_waves(tails={
+        node: 0.3 if node == "xdut.xeven_master_tail" else 0.5 for node in BANK_TAILS.values()}))
+    assert bank_headroom.main(["check", str(path), str(LISTING), "--after", "1e-9"]) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["clock_swing_latch_mv"]) == pytest.approx(160.0, abs=0.1)
+    assert float(printed["clock_fall_slope_mv_ps"]) == pytest.approx(3.0, abs=0.02)
+    assert float(printed["tail_vds_min_v"]) == pytest.approx(0.3)
+    assert "least tail Vds on xdut.x66 (xdut.xeven_master_tail), of 4 tails" in out
+
+
+def test_command_line_garbled_and_missing_input(tmp_path, capsys):
+    path = write(tmp_path / "bank_headroom.txt", bank_waves())
+    lines = path.read_text().split("\n")
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    assert bank_headroom.main(["check", str(path), str(LISTING), "--after", "1e-9"]) == 1
+    assert bank_headroom.main(["check", str(tmp_path / "absent.txt"), str(LISTING), "--after", "1e-9"]) == 1
+    good = write(tmp_path / "good.txt", bank_waves())
+    assert bank_headroom.main(["check", str(good), str(tmp_path / "absent.txt"), "--after", "1e-9"]) == 1
+    out = capsys.readouterr().out
+    assert out.count("Error: bank_headroom") == 3 and " = " not in out

@@ -2,8 +2,14 @@
 
 import argparse
 import pathlib
+import sys
 
 from sources import pwl_text, slicer_input
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "clocking"))
+from base_collector import hbts, read_subcircuits, vectors  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # The tree with its converters has no DC operating point in ngspice, so the run starts with a
 # power-up: supplies, iref and the common modes ramp from 0 V over POWER_RAMP while reset is
@@ -52,6 +58,10 @@ D_PIN = "4f"
 
 STREAMS = range(16)
 
+# The tree's own cells, whose HBTs the forward Vbc check reads
+TREE_CELLS = ["demux_tree", "divider_rank1", "divider_rank2", "divider_rank3", "demux_rank1",
+              "demux_rank2", "demux_rank3", "error_decimator"]
+
 
 def wrap(line, width=98):
     words = line.split()
@@ -91,6 +101,20 @@ def data_source():
     return [wrap(f"vdata_p data_source_p data_common pwl({pwl_text(points, 0.5)})"),
             wrap(f"vdata_n data_source_n data_common pwl({pwl_text(points, -0.5)})"),
             "rdata_p data_source_p in_p 50", "rdata_n data_source_n in_n 50"]
+
+
+def tree_nets():
+    streams = [f"s{j}_{side}" for j in STREAMS for side in "pn"]
+    return (["even_p", "even_n", "odd_p", "odd_n", "error_p", "error_n", "clk_p", "clk_n", "reset"]
+            + streams + ["e_p", "e_n", "c1_p", "c1_n", "vcc_tree", "vdd_tree", "0", "bias_tail"])
+
+
+def tree_vectors():
+    """Nodes and collector currents of every HBT in the tree, as the checker reads them."""
+    subcircuits = {}
+    for cell in TREE_CELLS:
+        subcircuits.update(read_subcircuits((ROOT / "spice" / f"{cell}.spice").read_text()))
+    return vectors(hbts(subcircuits, "xtree", "demux_tree", tree_nets()))
 
 
 def deck():
@@ -138,10 +162,7 @@ def deck():
     for name in ("even", "odd", "error"):
         out += [f"cwire_{name}_p {name}_p 0 8f", f"cwire_{name}_n {name}_n 0 8f"]
 
-    stream_ports = " ".join(f"s{j}_p s{j}_n" for j in STREAMS)
-    out += ["", "* tree",
-            wrap(f"xtree even_p even_n odd_p odd_n error_p error_n clk_p clk_n reset {stream_ports} "
-                 "e_p e_n c1_p c1_n vcc_tree vdd_tree 0 bias_tail demux_tree"), ""]
+    out += ["", "* tree", wrap("xtree " + " ".join(tree_nets()) + " demux_tree"), ""]
 
     out += ["* converters, 30 um from the tree, each loaded by 40 um and a TSPC flop's d pin"]
     for name, cmos in [(f"s{j}", f"d{j}") for j in STREAMS] + [("e", "derr")]:
@@ -182,7 +203,10 @@ def deck():
                    + [f"s{j}_{side}" for j in STREAMS for side in "pn"] + ["e_p", "e_n"]
                    + cmos + ["vdd", "vcc_tree", "vdd_tree", "bias_tail", "bias_cmos"])
     out += [wrap(".save " + " ".join(f"v({node})" for node in saved_nodes)
-                 + " i(vvcc_tree) i(vvdd_tree)"), ""]
+                 + " i(vvcc_tree) i(vvdd_tree)")]
+    written = {f"v({node})" for node in saved_nodes}
+    out += ["* base, collector and collector current of every HBT in the tree",
+            wrap(".save " + " ".join(name for name in tree_vectors() if name not in written)), ""]
 
     out += ["* KLU takes a quarter off the CPU time. With no operating point to find, the HBT",
             "* operating-point trouble that KLU has elsewhere does not arise. A 5 ps step limit",
@@ -209,6 +233,11 @@ def deck():
             "* stream bits, error stream, timing margins and the bias lines' settling",
             f"shell python3 $ROOT/tools/demux/demux_check.py demux_waves.txt "
             f"--bit-zero {BIT_ZERO:.4e} --compare-from {COMPARE_FROM:.4e}",
+            "", "* forward Vbc of the conducting tree HBTs from the clock start",
+            "write demux_vbc.raw",
+            wrap(f"shell python3 $ROOT/tools/clocking/base_collector.py check demux_vbc.raw "
+                 f"--start {START:.4e} --depth 2 --deck $ROOT/benches/demux.sp --instance xtree "
+                 + " ".join(f"$ROOT/spice/{cell}.spice" for cell in TREE_CELLS)),
             ".endc", "", ".end"]
     return "\n".join(out) + "\n"
 

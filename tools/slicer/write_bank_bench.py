@@ -74,6 +74,21 @@ def deck(pulses=False):
     ramp = f"{CLOCK_RAMP * 1e12:g}p"
     clock = f"{delay * 1e12:.2f}p {ramp} {ramp} {half * 1e12:g}p {CLOCK_PERIOD * 1e12:g}p"
     code_bits = [(THRESHOLD_CODE >> bit) & 1 for bit in range(6)]
+    saved = "clk_p clk_n even_p even_n odd_p odd_n error_p error_n in_p in_n"
+    # The ck lines and latch tails are found in the netlist as ngspice expanded it, schematic or
+    # extraction, so no drawn instance name is written here.
+    probes = [] if pulses else [
+        "* ck lines and latch tails, from the expanded netlist. ngspice warns of each model card",
+        "* over 4096 characters in the listing, and the tool reads no model card.",
+        "listing e > bank_listing.txt",
+        "shell python3 $ROOT/tools/slicer/bank_headroom.py probes bank_listing.txt --script bank_probes.txt",
+        "source bank_probes.txt",
+    ]
+    headroom = [] if pulses else [
+        "wrdata bank_headroom.txt $bank_probes",
+        f"shell python3 $ROOT/tools/slicer/bank_headroom.py check bank_headroom.txt bank_listing.txt"
+        f" --after {START + SKIP * UI:.4e}",
+    ]
     lines = [
         "slicer_bank: PRBS7 at 16 Gb/s into the lane's least eye, 50 mV by 0.3 UI"
         + (", with a 0.3 UI bit of each sign" if pulses else ""),
@@ -161,7 +176,8 @@ def deck(pulses=False):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save clk_p clk_n even_p even_n odd_p odd_n error_p error_n in_p in_n",
+        *probes,
+        f"save {saved}" + ("" if pulses else " $bank_probes"),
         f"tran 1p {STOP * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
         "let clock = v(clk_p) - v(clk_n)",
         "let even = v(even_p) - v(even_n)",
@@ -171,6 +187,7 @@ def deck(pulses=False):
         "wrdata bank_eye.txt clock even odd error input",
         f"shell python3 $ROOT/tools/slicer/bank_eye.py check bank_eye.txt --bits {BITS} --start {START:g} --skip {SKIP}"
         + (f" --pulses --bound {bound:g}" if pulses else ""),
+        *headroom,
         ".endc",
         "",
         ".end",
