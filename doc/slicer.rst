@@ -40,11 +40,14 @@ the error master run at 600 uA into 333 ohm for a 200 mV swing, which keeps thei
 the data preamplifier at 2 mA into 99 ohm, because they drive the drawn block's wiring
 (``doc/design_notes/layout-slicer-wiring.rst``).
 
-Every latch carries a pair of neutralizing junctions (an npn13G2 with its emitter on its base)
-from each input to its own side of the output. They cancel the Cbc of the track pair, which
-otherwise kicks the stage in front back towards its last decision just as it starts to
-regenerate. Without them the data samplers showed 3.6 mV of hysteresis
-(``doc/design_notes/slicer-hysteresis.rst``).
+Every latch carries a neutralizing capacitor from each input to its own side of the output,
+one for each track device. They cancel the Cbc of the track pair, which otherwise kicks the
+stage in front back towards its last decision just as it starts to regenerate. Without them the
+data samplers showed 3.6 mV of hysteresis (``doc/design_notes/slicer-hysteresis.rst``). Each is
+the kit's smallest cap_cmim, 1.14 by 1.145 um, about 2.14 fF at typical against the track
+device's 1.80 fF Cbc. They replaced npn13G2 devices with their emitters on their bases, which
+did the same job, but which the kit's model cannot settle without gmin stepping
+(``doc/design_notes/slicer-neutralization-convergence.rst``).
 
 Clock levels
 ------------
@@ -85,10 +88,15 @@ unit. A fixed group of 63 units always pulls on ``a_p``, and bit k adds 2^k unit
 to ``a_n``. At code 0 both sides carry 63 units and the threshold is zero. Each code step moves
 2.2 uA from one side to the other, which the degenerated pair balances with an input of about
 6.3 mV. Two npn13G2V cascodes keep the units' drain capacitance off the preamplifier outputs.
-Every unit stands on an lv NMOS switch of width proportional to its current, the reference bank
-included, so all units see the same small drop. The switches sit at the bottom of the stack,
-below 0.5 V, so the codes drive them at vdd levels without a level shifter, and an lv inverter
-makes each bit's complement.
+Every unit stands on a hv NMOS switch of width proportional to its current (2 um by 0.45 um a
+unit), the reference bank included, so all units see the same small drop, about 5 mV at typical
+and 8 mV at slow. The switches sit at the bottom of the stack, below 0.5 V in operation, so the
+codes drive them at vdd levels without a level shifter, and an lv inverter on vdd makes each
+bit's complement. The switches are hv because the two supplies may come up in either order.
+With vcc up and vdd still at 0 V the gate line rises towards vcc and the units' sources float
+up to about 1.5 V, which lv switches would have across drain and source. The code inverters are
+then the only lv devices in the block, and they never see more than vdd
+(``doc/design_notes/slicer-dac-supply-order.rst``).
 
 Note that the threshold scales with the rppd sheet resistance, about 10 % at the slow and fast
 corners. The threshold loop in rx_logic takes that out.
@@ -153,6 +161,26 @@ Both decks hand their waveforms to ``tools/slicer/slicer_check.py``, whose tests
 ``tests/test_slicer_tools.py``. The Vce check reads the node names of both the schematic and
 the extracted netlist.
 
+The bank bench of ``signoff/slicer_bank.toml`` (``benches/slicer_bank.sp``, written by
+``tools/slicer/write_bank_bench.py``) also prints the clock that the latches see and the headroom
+of their tails, over the compared bits. ``tools/slicer/bank_headroom.py`` finds the tails in
+ngspice's expanded listing of the netlist as simulated, schematic or extraction, as every
+sg13_hv_nmos with its gate on ``bias_tail``, its source on ground and its drain on an HBT
+emitter, which leaves out the clock followers' sinks and the DAC reference.
+
+======================  ==============================================================
+Figure                  Meaning
+======================  ==============================================================
+clock_swing_latch_mv    peak to peak of ``ck_p - ck_n``
+clock_fall_slope_mv_ps  least slope of ``ck_p - ck_n`` over its falling crossings, from
+                        +10 mV to -10 mV
+clock_rise_slope_mv_ps  the same over its rising crossings
+tail_vds_min_v          least Vds of any tail
+======================  ==============================================================
+
+The lines after the figures name the tail with the least Vds and give each side's least slope
+across the differential edges (``ck_p`` falling and ``ck_n`` rising at a falling crossing).
+
 Layout
 ------
 
@@ -161,15 +189,18 @@ device on gdstk's C++ library, with the device cells in ``layout/devices.hpp``, 
 layout`` writes ``build/layout/slicer_bank.gds``. The npn13G2 and npn13G2V are the kit's fixed
 cells from ``sg13g2_pr.gds``. MOS, rppd and cap_cmim cells are drawn by the program with the
 kit's layers and rules. Every finger of a MOS with ``m`` or ``ng`` is drawn, and LVS merges
-them back.
+them back. A cap_cmim too small for the usual array of Vmim gets a single Vmim in its middle, and
+the stack of its bottom plate then stands beside the plate, clear of the top plate's stack.
 
 .. image:: plots/slicer_layout.png
    :width: 360
 
-The block is 196.8 um wide and 352.5 um tall, 69,192 um2 (signoff's ``slicer_bank.area_um2``,
-``build/layoutfix/final_v12``). From the bottom up it holds:
+The block is 188.7 um wide and 351.8 um tall (the layout program's output), and signoff's
+``slicer_bank.area_um2`` gives 66,191 um2 (``build/runs/slicer_bank_signoff_cmim``). The kit's
+KLayout DRC is clean there, netgen's LVS matches the schematic, and the planted missing via
+fails LVS. From the bottom up the block holds:
 
-==========  ==============================================================================
+==========  ==========================================================================
 Band        Contents
 ==========  ==========================================================================
 Lower       odd_slave, odd_master, data preamplifier, even_master, even_slave, side by side,
@@ -186,9 +217,10 @@ Top         the threshold DAC, folded into seven rows, with the code inverters a
 Each row of devices has a channel of Metal3 tracks above it, one track per net with a terminal
 in the row. A terminal leaves its cell as a Metal2 stub that runs straight up to its net's
 track. Nets that span rows have a Metal4 trunk of their own, and ck_p and ck_n run on Metal5
-across the seven latches. Both halves of every pair are mirrored about the pair's centre, the
-data preamplifier's 6 + 6 input devices are common-centroid (pnnp, nppn, pnnp), and the two
-sides of a differential net never take neighbouring tracks. d_p and d_n, which load the
+across the seven latches. Both halves of every pair are mirrored about the pair's centre, and
+the neutralizing capacitors stand in the track rows beside the track devices, mirrored with
+them. The data preamplifier's 6 + 6 input devices are common-centroid (pnnp, nppn, pnnp), and
+the two sides of a differential net never take neighbouring tracks. d_p and d_n, which load the
 preamplifier more than any other wiring, take the lowest lines of each channel, 2.4 um apart
 and 1.2 um from every other line, and the in_p and in_n trunks run 2.5 um apart. vcc and vss
 run as 4.5 um Metal4 trunks at both edges and 2.5 um tracks, so each edge trunk alone carries
@@ -210,11 +242,11 @@ total capacitance per net, coupling counted on both nets):
 =================  =============  ===================================
 Net                Extracted      Schematic estimate it replaced
 =================  =============  ===================================
-ck_p, ck_n         44.6, 44.7 fF  16 fF
-d_p, d_n           48.3, 49.2 fF  8 fF
-me, mo, so, mr     21 to 34 fF    5 fF
-in_p, in_n         33.9, 35.2 fF  8 fF
-a_p, a_n           18.2, 20.1 fF  5 fF
+ck_p, ck_n         44.4, 44.2 fF  16 fF
+d_p, d_n           49.2, 50.3 fF  8 fF
+me, mo, so, mr     22 to 36 fF    5 fF
+in_p, in_n         33.9, 34.8 fF  8 fF
+a_p, a_n           16.5, 17.0 fF  5 fF
 =================  =============  ===================================
 
 The drawn wiring is several times the estimates, and the masters could no longer forget their
@@ -249,6 +281,11 @@ missed. Before the data preamplifier went to 2 mA into 99 ohm the same bench gav
 preamplifier is the first place to look. The hysteresis is 2.1 to 3.5 mV, against 1.2 to
 1.9 mV in the schematic's runs without mismatch before the change. The target is on ``signoff/pending`` as ``offset_target``. 16 samples pin sigma
 down only to about 20 %.
+
+These figures are from the block with npn13G2 neutralizers. With the cap_cmim neutralizers the
+same bench by hand (``build/runs/offset_typical_cmim``, extracted block) gives -9.08 to
+11.05 mV for ``offset_mv`` (mean +- 3 sigma) and 1.7 to 3.7 mV of hysteresis
+(``doc/design_notes/slicer-neutralization-convergence.rst``).
 
 The slicer bench on the extracted block gives (``signoff sim signoff/quillane.toml slicer``, run
 folders ``build/lead/slicer_typ``, ``slicer_slow`` and ``slicer_fast``):

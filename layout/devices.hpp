@@ -344,22 +344,40 @@ inline Device cmim(double w, double l) {
     std::string name = "cmim_w" + number(w) + "_l" + number(l);
     auto& cells = made();
     if (cells.count(name)) return cells[name];
+    if (w < 1.14 || l < 1.14 || w * l < 1.3) throw std::runtime_error(name + " is smaller than the kit allows");
 
     // Metal5 keeps 0.3 um inside the edges, half its 0.6 um space to a wide plate, so that two
     // cells abut
     const double x0 = 0.9, y0 = 0.9;
     double x1 = snap(x0 + w), y1 = snap(y0 + l);
-    double landing = y1 + 1.2, width = snap(x1 + 0.9), height = snap(landing + 1.78 + 0.82);
-    double top = x0 - 0.04 + 1.05, bottom = x1 + 0.6 - 0.73;
+
+    // Vmim on a 1.26 um pitch from 0.38 um inside the plate. A plate too small for that gets one
+    // via in its middle, 0.36 um inside the edges, and TopMetal1 then reaches 0.06 um past the
+    // plate to keep its 0.42 um around the via.
+    auto vias = [](double low, double high) {
+        std::vector<double> at;
+        for (double v = low + 0.38; v + 0.42 <= high - 0.38 + 1e-6; v += 1.26) at.push_back(v);
+        if (at.empty()) at.push_back(snap((low + high - 0.42) / 2));
+        return at;
+    };
+    std::vector<double> xs = vias(x0, x1), ys = vias(y0, y1);
+    double left = xs.front() - 0.42, lower = ys.front() - 0.42;
+
+    // The two stacks keep 0.6 um apart. Beside a small plate this puts the bottom plate's stack
+    // past the plate's edge, and the Metal5 plate runs out to it.
+    double landing = y1 + 1.2;
+    double top = left + 1.05, bottom = std::max(x1 + 0.6 - 0.73, top + 1.46 + 0.6);
+    double width = snap(std::max(x1, bottom + 0.73 - 0.6) + 0.9), height = snap(landing + 1.78 + 0.82);
     gdstk::Cell* cell = new_cell(name);
 
     box(cell, layers::mim, x0, y0, x1, y1);
-    box(cell, layers::metal5, x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6);
-    box(cell, layers::topmetal1, x0 - 0.04, y0 - 0.04, x1 + 0.04, y1 + 0.04);
-    for (double x = x0 + 0.38; x + 0.42 <= x1 - 0.38 + 1e-6; x += 1.26)
-        for (double y = y0 + 0.38; y + 0.42 <= y1 - 0.38 + 1e-6; y += 1.26) box(cell, layers::vmim, x, y, x + 0.42, y + 0.42);
+    box(cell, layers::metal5, x0 - 0.6, y0 - 0.6, std::max(x1 + 0.6, bottom + 0.73), y1 + 0.6);
+    for (double x : xs)
+        for (double y : ys) box(cell, layers::vmim, x, y, x + 0.42, y + 0.42);
 
-    // top plate: TopMetal1 up to a TopVia1 landing, then down to Metal2
+    // top plate: TopMetal1, never narrower than its 2.1 um run up to a TopVia1 landing, then
+    // down to Metal2
+    box(cell, layers::topmetal1, left, lower, std::max(x1 + 0.04, top + 1.05), y1 + 0.04);
     box(cell, layers::topmetal1, top - 1.05, y1, top + 1.05, landing + 1.78);
     via_stack(cell, 2, 6, top - 0.73, landing, top + 0.73, landing + 1.46);
 

@@ -194,12 +194,13 @@ constexpr double clock_lift = 4.0;
 constexpr double input_offset = 10.6;
 constexpr double input_pitch = 2.9;
 constexpr double bias_offset = 31.0;
+constexpr double neutral_width = 1.14, neutral_length = 1.145;
 using Column = std::vector<Group>;
 
 // A latch: clock pair and hold pair in one row under the ck lines, the clock pair at the left end so
-// that it faces the clock spine, then the track and neutralizing pairs, and the loads in a row of
-// their own, or beside the hold pair where the band has room. Each pair is mirrored about its own
-// centre.
+// that it faces the clock spine, then the track pair between its two neutralizing capacitors, and
+// the loads in a row of their own, or beside the hold pair where the band has room. Each pair is
+// mirrored about its own centre.
 static Column latch(const std::string& x, const std::string& d_p, const std::string& d_n, const std::string& ck_on,
                     const std::string& ck_off, const std::string& q_p, const std::string& q_n, double width,
                     double length, int units, bool wide = false) {
@@ -210,9 +211,10 @@ static Column latch(const std::string& x, const std::string& d_p, const std::str
                            npn(x + ".xqclock_off", local("hold"), ck_off, local("tail"), true),
                            npn(x + ".xqhold_p", q_n, q_p, local("hold")),
                            npn(x + ".xqhold_n", q_p, q_n, local("hold"), true)});
-    column[pairs] = tied({npn(x + ".xqneutral_p", q_p, d_p, d_p), npn(x + ".xqtrack_p", q_n, d_p, local("track")),
+    column[pairs] = tied({capacitor(x + ".xcneutral_p", d_p, q_p, neutral_width, neutral_length),
+                          npn(x + ".xqtrack_p", q_n, d_p, local("track")),
                           npn(x + ".xqtrack_n", q_p, d_n, local("track"), true),
-                          npn(x + ".xqneutral_n", q_n, d_n, d_n, true)});
+                          capacitor(x + ".xcneutral_n", d_n, q_n, neutral_width, neutral_length, true)});
     column[pairs_upper] = {resistor(x + ".xrload_p", "vcc", q_p, width, length),
                            resistor(x + ".xrload_n", "vcc", q_n, width, length, true)};
     if (wide) {
@@ -239,7 +241,7 @@ static Column front(const std::string& x, const std::string& d_p, const std::str
         return npn(x + ".xqtrack_" + side + index, q_other(side), d(side), local("track"), mirrored);
     };
     auto neutral = [&](const std::string& side, const char* index, bool mirrored) {
-        return npn(x + ".xqneutral_" + side + index, q(side), d(side), d(side), mirrored);
+        return capacitor(x + ".xcneutral_" + side + index, d(side), q(side), neutral_width, neutral_length, mirrored);
     };
     auto hold = [&](const std::string& side, bool mirrored) {
         return npn(x + ".xqhold_" + side, q_other(side), q(side), local("hold"), mirrored);
@@ -352,36 +354,37 @@ static Column error_amplifier() {
 static double width_of(const Group& group);
 
 // Threshold DAC rows above the bands, folded to the given width: the hv units into sum_p, those into
-// sum_n with the reference diode, then the lv switches and code inverters, then the reference
+// sum_n with the reference diode, then the hv switches and the lv code inverters, then the reference
 // mirror. Long devices are split into parallel parts of at most 16 fingers.
 static std::vector<Group> dac(double width) {
     const std::string x = "xpreamp.";
     std::vector<Group> sets(4);
-    auto split = [&](Group& set, const std::string& name, Oxide oxide, const std::string& d, const std::string& g,
-                     const std::string& source, double l, int fingers) {
+    auto split = [&](Group& set, const std::string& name, const std::string& d, const std::string& g,
+                     const std::string& source, double w_finger, double l, int fingers) {
         int parts = (fingers + 15) / 16;
         for (int part = 0; part < parts; part++) {
             int count = fingers / parts + (part < fingers % parts ? 1 : 0);
             std::string suffix = parts > 1 ? "_" + std::to_string(part) : "";
-            set.push_back(transistor(name + suffix, oxide, Channel::n, d, g, source, "vss", 1.0, l, count));
+            set.push_back(transistor(name + suffix, Oxide::hv, Channel::n, d, g, source, "vss", w_finger, l, count));
         }
     };
+    auto unit = [&](Group& set, const std::string& name, const std::string& d, const std::string& g,
+                    const std::string& source, int fingers) { split(set, name, d, g, source, 1.0, 2.0, fingers); };
+    auto switches = [&](const std::string& name, const std::string& d, const std::string& g, int fingers) {
+        split(sets[2], name, d, g, "vss", 2.0, 0.45, fingers);
+    };
     for (int bit = 5; bit >= 0; bit--) {
-        std::string unit = x + "xbit" + std::to_string(bit) + ".";
+        std::string bits = x + "xbit" + std::to_string(bit) + ".";
         int count = 1 << bit;
-        split(sets[0], unit + "xmunit_p", Oxide::hv, x + "sum_p", x + "dac_gate", unit + "src_p", 2.0, count);
-        split(sets[1], unit + "xmunit_n", Oxide::hv, x + "sum_n", x + "dac_gate", unit + "src_n", 2.0, count);
-        sets[2].push_back(transistor(unit + "xswitch_p", Oxide::lv, Channel::n, unit + "src_p",
-                                     "threshold" + std::to_string(bit), "vss", "vss", 1.0, 0.13, count));
-        sets[2].push_back(transistor(unit + "xswitch_n", Oxide::lv, Channel::n, unit + "src_n",
-                                     x + "code_n" + std::to_string(bit), "vss", "vss", 1.0, 0.13, count));
+        unit(sets[0], bits + "xmunit_p", x + "sum_p", x + "dac_gate", bits + "src_p", count);
+        unit(sets[1], bits + "xmunit_n", x + "sum_n", x + "dac_gate", bits + "src_n", count);
+        switches(bits + "xswitch_p", bits + "src_p", "threshold" + std::to_string(bit), count);
+        switches(bits + "xswitch_n", bits + "src_n", x + "code_n" + std::to_string(bit), count);
     }
-    split(sets[0], x + "xmfixed", Oxide::hv, x + "sum_p", x + "dac_gate", x + "src_fixed", 2.0, 63);
-    split(sets[1], x + "xmdac_diode", Oxide::hv, x + "dac_gate", x + "dac_gate", x + "src_ref", 2.0, 46);
-    sets[2].push_back(transistor(x + "xswfixed", Oxide::lv, Channel::n, x + "src_fixed", "vdd", "vss", "vss", 1.0,
-                                 0.13, 63));
-    sets[2].push_back(transistor(x + "xswref", Oxide::lv, Channel::n, x + "src_ref", "vdd", "vss", "vss", 1.0, 0.13,
-                                 46));
+    unit(sets[0], x + "xmfixed", x + "sum_p", x + "dac_gate", x + "src_fixed", 63);
+    unit(sets[1], x + "xmdac_diode", x + "dac_gate", x + "dac_gate", x + "src_ref", 46);
+    switches(x + "xswfixed", x + "src_fixed", "vdd", 63);
+    switches(x + "xswref", x + "src_ref", "vdd", 46);
     for (int bit = 0; bit < 6; bit++) {
         std::string inverter = x + "xinv" + std::to_string(bit) + ".";
         std::string in = "threshold" + std::to_string(bit), out = x + "code_n" + std::to_string(bit);

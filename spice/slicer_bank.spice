@@ -13,11 +13,15 @@ xrload_n vcc q_n vss rppd w={width} l={length}
 xqtrack_p q_n d_p track vss npn13G2 Nx=1
 xqtrack_n q_p d_n track vss npn13G2 Nx=1
 
-* A base-collector junction from each input to its own side cancels the track pair's Cbc.
-* Without it the latch, opening on its last state, kicked the master still deciding and gave
-* 3.6 mV of hysteresis. These devices carry no current (emitter tied to base).
-xqneutral_p q_p d_p d_p vss npn13G2 Nx=1
-xqneutral_n q_n d_n d_n vss npn13G2 Nx=1
+* A capacitor from each input to the output of its own side cancels the Cbc of that input's
+* track device, which couples it to the other side. Without them the latch, opening on its last
+* state, kicks the latch in front of it while that one is still deciding, which gave 3.6 mV of
+* hysteresis. The kit's rules allow no cap_cmim under 1.14 um a side or 1.3 um2, and the
+* smallest, 1.14 by 1.145 um, gives 2.14 fF at typical against the track device's 1.80 fF. An
+* npn13G2 with its emitter on its base did the same job, but the kit's model of such a device
+* finds no operating point without gmin stepping.
+xcneutral_p d_p q_p cap_cmim w=1.14u l=1.145u
+xcneutral_n d_n q_n cap_cmim w=1.14u l=1.145u
 
 * hold pair
 xqhold_p q_n q_p hold vss npn13G2 Nx=1
@@ -46,11 +50,11 @@ xqtrack_p2 q_n d_p track vss npn13G2 Nx=1
 xqtrack_n1 q_p d_n track vss npn13G2 Nx=1
 xqtrack_n2 q_p d_n track vss npn13G2 Nx=1
 
-* neutralizing junctions, as in slicer_bank_latch
-xqneutral_p1 q_p d_p d_p vss npn13G2 Nx=1
-xqneutral_p2 q_p d_p d_p vss npn13G2 Nx=1
-xqneutral_n1 q_n d_n d_n vss npn13G2 Nx=1
-xqneutral_n2 q_n d_n d_n vss npn13G2 Nx=1
+* neutralizing capacitors, one for each track device, as in slicer_bank_latch
+xcneutral_p1 d_p q_p cap_cmim w=1.14u l=1.145u
+xcneutral_p2 d_p q_p cap_cmim w=1.14u l=1.145u
+xcneutral_n1 d_n q_n cap_cmim w=1.14u l=1.145u
+xcneutral_n2 d_n q_n cap_cmim w=1.14u l=1.145u
 
 * hold pair
 xqhold_p q_n q_p hold vss npn13G2 Nx=1
@@ -134,16 +138,19 @@ xcdac_gate dac_gate vss cap_cmim w=10u l=10u
 xqcasc_p a_p dac_pmos sum_p vss npn13G2v Nx=1 le=1u
 xqcasc_n a_n dac_pmos sum_n vss npn13G2v Nx=1 le=1u
 
-* Each unit sits on an lv switch of proportional width, so every unit sees the same small drop,
-* the reference bank included. The switches stay below 0.5 V, so the codes need no level shift.
-xswref src_ref vdd vss vss sg13_lv_nmos w=1u l=0.13u m=46
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Each unit sits on a switch of proportional width, so every unit sees the same small drop, the
+* reference bank included. The switches are hv because, with vcc up before vdd, the units'
+* sources float up to about 1.5 V (1.7 V in the reference bank). With only vdd on their gates
+* they need 2 um a unit to keep the drop near 8 mV at the slow corner (5 mV at typical). They
+* stay below 0.5 V in operation, so the codes need no level shift.
+xswref src_ref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=46
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * fixed 63 units into a_p, so that code 0 is a 0 mV threshold
 xmfixed sum_p dac_gate src_fixed vss sg13_hv_nmos w=1u l=2u m=63
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswfixed src_fixed vdd vss vss sg13_lv_nmos w=1u l=0.13u m=63
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswfixed src_fixed vdd vss vss sg13_hv_nmos w=2u l=0.45u m=63
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * code inverters
 xinv0 threshold0 code_n0 vdd vss slicer_bank_inverter
@@ -166,12 +173,12 @@ xbit5 sum_p sum_n threshold5 code_n5 dac_gate vss slicer_bank_dac_unit count=32
 .subckt slicer_bank_dac_unit sum_p sum_n code code_n dac_gate vss count=1
 xmunit_p sum_p dac_gate src_p vss sg13_hv_nmos w=1u l=2u m={count}
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswitch_p src_p code vss vss sg13_lv_nmos w=1u l=0.13u m={count}
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitch_p src_p code vss vss sg13_hv_nmos w=2u l=0.45u m={count}
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmunit_n sum_n dac_gate src_n vss sg13_hv_nmos w=1u l=2u m={count}
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswitch_n src_n code_n vss vss sg13_lv_nmos w=1u l=0.13u m={count}
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitch_n src_n code_n vss vss sg13_hv_nmos w=2u l=0.45u m={count}
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends slicer_bank_dac_unit
 
 .subckt slicer_bank_inverter in out vdd vss

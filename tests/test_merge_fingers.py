@@ -77,3 +77,36 @@ def test_command_line(tmp_path, capsys):
     assert "4 MOS fingers into 3 devices" in capsys.readouterr().out
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "x.spice"),
                                "--cell", "block"]) == 1
+
+
+# The threshold DAC's hv switches and the latches' neutralizing MIM capacitors, as Magic writes them
+DAC = """* DAC switch and neutralizing capacitors, extracted by Magic
+.subckt corner src code vss d q
+X10 src code vss vss sg13_hv_nmos ad=0.38p pd=2.38u as=0.53p ps=3.53u w=2u l=0.45u pre_layout=0
+X11 vss code src vss sg13_hv_nmos ad=0.53p pd=3.53u as=0.38p ps=2.38u w=2u l=0.45u pre_layout=0
+X12 src code vss vss sg13_hv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.45u pre_layout=0
+X13 src code vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.45u pre_layout=0
+X14 d q cap_cmim l=1.145u w=1.14u
+X15 d q cap_cmim l=1.145u w=1.14u
+.ends corner
+"""
+
+
+def test_hv_switch_fingers_merge():
+    text, fingers, count = merge_fingers.merge(DAC, "corner")
+    found = devices(text)
+    assert (fingers, count) == (4, 2)
+    words = found["X10"].split()
+    assert words[1:6] == ["src", "code", "vss", "vss", "sg13_hv_nmos"]
+    assert "m=3" in words and "l=0.45u" in words and "w=2u" in words
+    # X11 is drawn the other way round, so its 0.53p side is the source in X10's orientation
+    assert "ad=0.38p" in words and "as=0.48p" in words
+    assert "ps=3.14667u" in words and "pd=2.38u" in words
+    assert "m=" not in found["X13"]
+
+
+def test_neutralizing_capacitors_copied():
+    text = merge_fingers.merge(DAC, "corner")[0]
+    assert text.count("cap_cmim") == 2
+    assert "X14 d q cap_cmim l=1.145u w=1.14u" in text
+    assert "X15 d q cap_cmim l=1.145u w=1.14u" in text

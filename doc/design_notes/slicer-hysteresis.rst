@@ -32,3 +32,9 @@ thermal part is left.
 The offset bench ramps up and back down and reports, for each data sampler, the mean of the
 two trip points as its offset and their difference as its hysteresis (``offset_even_mv`` and
 ``hysteresis_even_mv``, and the same for odd), so that neither effect can pass for the other.
+
+The neutralizing junctions are now cap_cmim of 1.14 by 1.145 um between the same nodes, because
+the kit's model of an npn13G2 with its emitter on its base needs gmin stepping in every operating
+point. On the drawn block the mean hysteresis over 16 mismatch samples at typical went from 2.81
+to 2.46 mV for the even sampler and from 2.97 to 2.88 mV for the odd one
+(``slicer-neutralization-convergence.rst``).
