@@ -37,7 +37,7 @@ PLOT_PACKAGES := matplotlib>=3.7
 # bench is `python3 benches/lane/lane.py`, so signoff's runs must find the venv's python3 too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps model test lane check signoff pending tables phase crossed layout layout-gds plot-layout plots plot-loss plot-peaking plot-eye plot-ramps clean
+.PHONY: all deps model test lane check signoff pending tables phase crossed channel-check layout layout-gds plot-layout plots plot-loss plot-peaking plot-eye plot-ramps clean
 
 all: model
 
@@ -113,6 +113,10 @@ phase: model layout
 # Crossed corners, kept out of CI; results in doc/crossed_corners.rst
 crossed: $(DEPS_STAMP)
 	SIGNOFF=$(SIGNOFF) tools/crossed/run.sh
+
+# Channel pulse at the pads, the block runs' AC sweep against a transient at typical, kept out of CI
+channel-check: $(DEPS_STAMP) layout
+	python3 tools/channel/compare_pad_pulse.py --corner typical --out $(BUILD)/channel_check/typical
 
 # Generated views, kept in the tree
 tables: $(DEPS_STAMP)

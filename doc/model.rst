@@ -25,9 +25,9 @@ The channel is held as FIR states at -25, -15 ... 85 C, one pulse response per s
 ``channel.txt``: the differential voltage at the pads for a 1 V EMF pulse one UI long, sent
 from 50 ohm per side through the trace and the board coupling into the receiver (termination,
 CTLE at code 8 and the slicer bank), sampled at UI/32 from the start of its leading ramp. The
-block run sends 50 mV and scales the result, so the pads stay linear. The pads' impedance moves
-by under 1.5 ohm over the boost codes, so one code serves every code. At a temperature T
-between states T_i and T_(i+1) the pulse is
+block runs take it from an AC sweep of that circuit times the pulse's own spectrum. The pads'
+impedance moves by under 1.5 ohm over the boost codes, so one code serves every code. At a
+temperature T between states T_i and T_(i+1) the pulse is
 
     c(T) = (1 - w) c_i + w c_(i+1),  w = (T - T_i) / (T_(i+1) - T_i)
 

@@ -13,7 +13,19 @@ Either way the folder is ``OUT/params``, the decks and their logs are under ``OU
 ``OUT/runs/cpu.txt`` lists the CPU time of every run. Every file is written into a fresh folder
 beside ``params`` first, which is renamed into place once complete, so a reader sees the old
 folder or the new one and never a part of either. The script prints a few figures as
-``name = value`` and exits non-zero if any run fails or any figure can't be read.
+``name = value`` and exits non-zero if any run fails or any figure can't be read. Among them
+is the ngspice CPU time, in all and per kind of run:
+
+=============================  ================================================================
+Figure                         Runs
+=============================  ================================================================
+block_runs_cpu_channel_s       channel at the pads, 12 temperatures, and the open far end
+block_runs_cpu_front_end_s     front-end seeds and front end, 3 temperatures
+block_runs_cpu_offset_s        16 offset samples
+block_runs_cpu_timing_s        clock delay and aperture, 3 temperatures
+block_runs_cpu_other_s         thermal rises, noise, clock noise, threshold
+block_runs_cpu_seconds         the sum of the five
+=============================  ================================================================
 
 Every run below is on the schematic netlists at the corner's process, supplies and passive
 corners. Only the temperature changes between the runs at -25, 25 and 85 C. Up to three
@@ -25,9 +37,9 @@ Runs
 ====================  ===============================  =========================  ============================
 File                  Run                              Source                     Load
 ====================  ===============================  =========================  ============================
-channel.txt           transient of the board trace     50 mV EMF pulse, 50 ohm    input_termination, ctle at
-                      into the receiver, 12            per side, 100 nF coupling  code 8, slicer_bank
-                      temperatures
+channel.txt           AC of the board trace into the   1 V AC EMF, 50 ohm per     input_termination, ctle at
+                      receiver, 12 temperatures,       side, 100 nF coupling      code 8, slicer_bank
+                      times the pulse's spectrum
 frontend_<T>.txt      AC, every boost code, from the   floating 1 V EMF, 50 ohm   slicer_bank, clock standing
                       pads' voltage                    per side
 compression_<T>.txt   DC sweep, every boost code,      as the AC                  as the AC
@@ -52,13 +64,26 @@ Channel
 place. Each side of the pair is one ``channel_trace`` from ``benches/parts/channel.spice``,
 driven with half of the EMF through 50 ohm and coupled into the pads through 100 nF, and the
 pads carry ``input_termination``, the ctle at code 8 and ``slicer_bank`` with its bias, as in the
-lane. The pulse is 50 mV, so the pads and the first stage stay linear, and the file is scaled to
-1 V. It is one UI long with the lane's 25 ps linear ramps (15 ps from 20 to 80 %): it rises from
-0 at t = 0, so sample 0 is the start of the leading ramp and the ramp's centre is 12.5 ps later.
-One deck a temperature runs from -25 to 85 C in 10 K steps, so the trace's own coefficients
-act. The transient is linearized on the UI/32 grid over 4096 samples (8 ns), which holds the
-1.78 ns flight time and the tail. The pads' impedance moves by under 1.5 ohm over the boost
-codes, so one code serves every code.
+lane. The pulse is one UI long with the lane's 25 ps linear ramps (15 ps from 20 to 80 %): it
+rises from 0 at t = 0, so sample 0 is the start of the leading ramp and the ramp's centre is
+12.5 ps later. The file holds it from -25 to 85 C in 10 K steps, so the trace's own
+coefficients act, on the UI/32 grid over 4096 samples (8 ns), which holds the 1.78 ns flight
+time and the tail. The pads' impedance moves by under 1.5 ohm over the boost codes, so one code
+serves every code.
+
+The pads and the first stage are linear for this pulse, so one AC sweep a temperature gives
+it. The sweep takes H, the pads' differential voltage over the differential EMF, at k times
+62.5 MHz for k = 1 to 2048 (up to 128 GHz), and once more at 1 MHz. The pulse is the inverse
+real DFT, over one period of 16 ns, of H times the trapezoid's own spectrum
+
+    P(f) = UI sinc(f UI) sinc(f t_r) exp(-j pi f (UI + t_r)),  t_r = 25 ps
+
+with the bins above 128 GHz left empty, and its first 4096 samples are kept. The 100 nF
+coupling opens the circuit at DC, while an 8 ns record sees it as a short, so the DC bin takes
+the real part of H at 1 MHz. The period must exceed the record, or the tail folds back onto the
+start. The AC pulse agrees with the transient that it replaced within 3.4e-5 per volt of EMF
+at -25, 25 and 85 C at typical (``doc/design_notes/model-channel-ac.rst``). ``make
+channel-check`` repeats that comparison at 25 and 85 C.
 
 The pads are far from 100 ohm differential above a few GHz (64 - 49j ohm at 8 GHz at typical),
 and their reflection returns from the trace's lumped sections. A pulse into 50 ohm per side,
@@ -110,6 +135,12 @@ at 1 kHz, ``x`` is G times the middle node over G1 (the linear prediction at the
 and ``y`` the slicer input. Each run fails unless the DC sweep's slope through zero agrees with
 its AC gain within 3 %, and unless ``bias_tail`` stays between 0.8 and 1.4 V at every point, which
 rules out the false operating point that the ctle bench met.
+
+The sweep moves a source of its own in series with the AC source, along a path that rises from
+zero to +0.6 V, comes back to zero in four steps and falls to -0.6 V. So it starts where the
+seed holds (see Solver) and takes one operating point for both signs. The points are put back
+in order, and where the path comes back to zero every column must agree with its start within
+1 uV (1e-6 of the value above 1 V).
 
 Sampler
 -------
@@ -184,14 +215,35 @@ is not included. The slicer bench's transient trip points (199.9 and 399.3 mV at
 Solver
 ------
 
-No operating point of these decks converges by plain Newton iterations, even from its own
-solution, so each takes gmin stepping, 1.3 to 4.4 s of CPU, and more at -25 C, where the
-dynamic kind fails for every code and the true kind takes over. A transient whose step
-collapses at a clock edge, as at a few seeds and corners, is run once more with a tighter step
-limit, 2 ps in place of 10 ps for the offsets and 1 ps in place of 2 ps for the clock delay. A
-10 ps limit gave the same decisions as 1 ps in one offset sample at typical. In the clock
-delay run a 5 ps limit flattened the clock pins' edges by 12 % and moved the delay and the
-aperture by 0.3 ps each in opposite directions, so that run keeps 2 ps.
+From the bias hints alone no operating point of these decks converges by plain Newton
+iterations, and each takes gmin stepping, 1.3 to 4.4 s of CPU, more at -25 C, where the dynamic
+kind fails for every code and the true kind takes over. The front end's decks therefore share a
+seed. At each of -25, 25 and 85 C one operating point of the front-end circuit at code 8, with
+the thermal holds, is solved first (``runs/seed_<T>/nodes.txt``). The front-end, noise and
+channel decks then start every operating point with a ``.nodeset`` of every named node at that
+solution. The held thermal nodes, the boost pins and the CTLE's code level shifters are left
+out, since the shifters have their own start per code, and so are the floating source's nodes.
+The channel decks between those temperatures take the seeds interpolated linearly. With the
+clock standing, each of the slicer bank's latches has a balanced solution beside its two
+settled ones, and the seed may hold any of them. From a seed whose data latches had settled,
+no start converged at 55 to 85 C on one extraction of the drawn block, and from the same seed
+with every latch pair at its mean the front end at 85 C converged directly, so the start takes
+the means. At typical, with the slicer
+bank's neutralizing capacitors as cap_cmim, every seeded operating point then converged by
+Newton iterations alone. With npn13G2 as the neutralizing devices none did, and each fell back
+to gmin stepping as before (``doc/design_notes/model-operating-point-cost.rst``). A start that
+does not hold costs time only. The latches' state moves the front end's responses by under
+1e-4 of their peak. A failed operating point runs the deck once more without any ``.nodeset``
+line.
+
+A DC sweep started at -0.6 V, far from the seed, fell back to gmin stepping at 12 to 13 of the
+16 codes at -25 and 85 C, which is why the sweep starts at zero.
+
+A transient whose step collapses at a clock edge, as at a few seeds and corners, is run once
+more with a tighter step limit, 2 ps in place of 10 ps for the offsets and 1 ps in place of
+2 ps for the clock delay. A 10 ps limit gave the same decisions as 1 ps in one offset sample at
+typical. In the clock delay run a 5 ps limit flattened the clock pins' edges by 12 % and moved
+the delay and the aperture by 0.3 ps each in opposite directions, so that run keeps 2 ps.
 
 Results
 -------
@@ -264,8 +316,29 @@ The offset exceeds the design target of 8 mV at three sigma at every corner, mos
 (``doc/design_notes/model-sampler-offset.rst``).
 
 The block runs took 2093 s of CPU at typical, 2018 s at slow and 2200 s at fast in CI, five to
-six times the 6 minutes they were given (``doc/design_notes/model-operating-point-cost.rst``).
-The twelve transients of the channel at the pads take 830 to 888 s of that.
+six times the 6 minutes they were given (``doc/design_notes/model-operating-point-cost.rst``),
+with the channel at the pads by transient and every operating point by gmin stepping. Two hand
+runs at typical, on the extracted slicer bank with its 18 neutralizing npn13G2 replaced by
+cap_cmim and every other block's schematic, show the split before and after the channel's AC
+sweep and the seeded operating points (folders ``build/runs/blockruns_before_typical`` and
+``build/runs/blockruns_after_typical``, ``runs/cpu.txt`` in each):
+
+==========================  ======  =====
+CPU seconds, typical        Before  After
+==========================  ======  =====
+channel                     975.2   54.4
+front end                   487.9   111.1
+offsets                     177.3   157.8
+clock delay and aperture    89.1    80.3
+other                       33.5    27.0
+total                       1763.0  430.6
+==========================  ======  =====
+
+The offset and clock-delay decks did not change, and their CPU moves by up to 25 % with the
+machine's load. Every parameter file but ``channel.txt`` agrees between before and after
+within 2.2e-4 (``frontend_m25.txt``, 4.1e-5 of the response's peak), and the compression tables
+within 2.5e-8 V. An interim extraction of the drawn block with the cap_cmim neutralization
+gave 402.7 s (``build/runs/blockruns_after_drawn0931_typical``).
 
 Tests
 -----
@@ -276,4 +349,9 @@ refusal of overlapping or unpassed decisions, the bandwidth of a pole and of a p
 compression's gain check, white-noise integration, the preamplifier's own noise, the worse
 offset with the samplers in either order and with both signs, trip points from a synthetic
 ramp, the threshold inversion, the thermal rises, the file formats, the folder swap, and
-ngspice logs that must fail. Garbled, ragged and missing inputs must raise.
+ngspice logs that must fail. The channel's pulse from a response must give back the trapezoid
+for a flat response, shift it by exactly a whole-sample delay, halve it for a gain of 0.5 and
+follow the causal step response of one pole, and must refuse a period shorter than the record.
+The seeds' listing, the nodes they leave out, their interpolation, the sweep's path and its
+return to zero, and the CPU split have their own cases, as have the peak and post-cursors that the
+channel check compares. Garbled, ragged and missing inputs must raise.

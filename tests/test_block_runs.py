@@ -226,21 +226,51 @@ def write_ac(path, frequency, gain, phase_slope=0.0):
             handle.write(f" {f:.8e} {gain:.6e} {-f * phase_slope:.6e}\n")
 
 
+def write_sweep(folder, code, names, columns):
+    """A DC sweep along sweep_path from -0.6 to 0.6 V in 25 mV steps, columns a function of the EMF."""
+    length = block_runs.sweep_length()
+    swept = 0.025 * np.arange(length)
+    emf = np.where(swept <= 0.6 + 1e-9, swept, np.where(swept <= 0.7 + 1e-9, 0.6 - (swept - 0.6) * 6, 0.7 - swept))
+    with open(folder / f"dc_code{code}", "w") as handle:
+        handle.write(" v-sweep " + " ".join(names) + "\n")
+        for x, e in zip(swept, emf):
+            handle.write(" " + " ".join(f"{value:.8e}" for value in [x, *columns(e)]) + "\n")
+
+
+def test_sweep_path_goes_up_back_and_down():
+    expression = block_runs.sweep_path("s")
+    assert expression == "(s <= 0.6 ? s : (s <= 0.7 ? 0.6 - (s - 0.6) * 6 : 0.7 - s))"
+    assert block_runs.sweep_length() == 53
+    assert "vdrive drive_p drive_m dc 0 ac 1" in block_runs.floating_source()
+
+
+def test_sweep_is_read_in_order_from_the_bottom():
+    emf = np.linspace(-0.6, 0.6, 49)
+    joined = block_runs.read_sweep(CASES / "sweep", 0, ["emf", "y"])
+    assert joined["emf"] == pytest.approx(emf)
+    assert joined["y"] == pytest.approx(0.3 * np.tanh(emf), abs=1e-8)
+    with pytest.raises(BlockRunError, match="comes back"):
+        block_runs.read_sweep(CASES / "sweep_return", 0, ["emf", "y"])
+    with pytest.raises(BlockRunError, match="53-point path"):
+        block_runs.read_sweep(CASES / "sweep_short", 0, ["emf", "y"])
+    with pytest.raises(BlockRunError, match="dc_code1"):
+        block_runs.read_sweep(CASES / "sweep", 1, ["emf", "y"])
+
+
 def test_front_end_files_on_the_grid(tmp_path):
     points = 5
     frequency = ac_grid(points)
-    emf = np.linspace(-0.6, 0.6, 49)
     for code in range(block_runs.BOOST_CODES):
         write_ac(tmp_path / f"ac_code{code}", frequency, 1.0 + code, 1e-12)
-        with open(tmp_path / f"dc_code{code}", "w") as handle:
-            handle.write(" v-sweep emf y tail\n")
-            for e in emf:
-                handle.write(f" {e:.8e} {e:.8e} {0.3 * math.tanh(e):.8e} 1.06\n")
+        write_sweep(tmp_path, code, ["emf", "y", "tail"], lambda e: (e, 0.3 * math.tanh(e), 1.06))
     responses, sweeps = block_runs.parse_front_end(tmp_path, points=points)
     assert responses[3][1] == pytest.approx(4.0 - 0.00025j)
+    assert sweeps[0][0] == pytest.approx(np.linspace(-0.6, 0.6, 49))
     assert sweeps[0][1][-1] == pytest.approx(0.3 * math.tanh(0.6))
-    text = (tmp_path / "dc_code7").read_text().replace(" 1.06\n", " 0.2\n", 1)
-    (tmp_path / "dc_code7").write_text(text)
+    assert sweeps[0][1][0] == pytest.approx(-0.3 * math.tanh(0.6))
+    text = (tmp_path / "dc_code7").read_text()
+    end = text.rindex(" 1.06000000e+00\n")
+    (tmp_path / "dc_code7").write_text(text[:end] + " 2.00000000e-01\n")
     with pytest.raises(BlockRunError, match="false solution"):
         block_runs.parse_front_end(tmp_path, points=points)
     with pytest.raises(BlockRunError, match="off the grid"):
@@ -534,14 +564,11 @@ def test_receiver_channel_on_the_grid(tmp_path):
 def test_pad_front_end_files(tmp_path):
     points = 5
     frequency = ac_grid(points)
-    pad = np.linspace(-0.3, 0.3, 25)
     for code in range(block_runs.BOOST_CODES):
         for name, gain in (("pad", 3.0 + code), ("middle", 1.5)):
             write_ac(tmp_path / f"{name}_code{code}", frequency, gain)
-        with open(tmp_path / f"dc_code{code}", "w") as handle:
-            handle.write(" v-sweep emf y tail pad middle\n")
-            for p in pad:
-                handle.write(f" {2 * p:.8e} {2 * p:.8e} {0.27 * math.tanh(p):.8e} 1.06 {p:.8e} {0.26 * math.tanh(p):.8e}\n")
+        write_sweep(tmp_path, code, ["emf", "y", "tail", "pad", "middle"],
+                    lambda e: (e, 0.27 * math.tanh(e / 2), 1.06, e / 2, 0.26 * math.tanh(e / 2)))
     responses, middles, sweeps = block_runs.parse_pad_front_end(tmp_path, points=points)
     assert responses[4][0] == pytest.approx(7.0)
     assert middles[4][0] == pytest.approx(1.5)
@@ -585,3 +612,236 @@ def test_hand_cells_need_the_drawn_slicer(tmp_path, monkeypatch):
     monkeypatch.setattr(block_runs, "DRAWN", {"slicer_bank": tmp_path / "none.spice"})
     with pytest.raises(block_runs.BlockRunError, match="make layout"):
         block_runs.hand_cells()
+
+
+# Channel at the pads from its small-signal response
+
+def channel_bins(df=block_runs.CHANNEL_DF, top=block_runs.CHANNEL_TOP):
+    return df * np.arange(1, int(round(top / df)) + 1)
+
+
+def trapezoid(points=block_runs.CHANNEL_POINTS):
+    time = np.arange(points) * block_runs.STEP
+    return np.interp(time, *zip(*block_runs.pulse_points()), right=0.0)
+
+
+def test_flat_response_gives_back_the_pulse():
+    frequency = channel_bins()
+    pulse = block_runs.pulse_from_response(frequency, np.ones_like(frequency), 1.0)
+    assert len(pulse) == block_runs.CHANNEL_POINTS
+    # The bins stop at 128 GHz, so the ramps' corners ring by up to 0.02
+    assert pulse == pytest.approx(trapezoid(), abs=0.02)
+    assert pulse[16:30] == pytest.approx(np.ones(14), abs=5e-3)
+    assert np.sum(pulse) * block_runs.STEP == pytest.approx(block_runs.UI, rel=1e-3)
+
+
+def test_whole_sample_delay_shifts_the_pulse_exactly():
+    frequency = channel_bins()
+    flat = block_runs.pulse_from_response(frequency, np.ones_like(frequency), 1.0)
+    delayed = block_runs.pulse_from_response(frequency, np.exp(-2j * np.pi * frequency * 40 * block_runs.STEP), 1.0)
+    assert delayed[40:] == pytest.approx(flat[:-40], abs=1e-12)
+    assert np.argmax(delayed) - np.argmax(flat) == 40
+
+
+def test_half_gain_halves_the_pulse():
+    frequency = channel_bins()
+    flat = block_runs.pulse_from_response(frequency, np.ones_like(frequency), 1.0)
+    half = block_runs.pulse_from_response(frequency, np.full(len(frequency), 0.5 + 0j), 0.5)
+    assert half == pytest.approx(flat / 2, abs=1e-12)
+
+
+def test_one_pole_gives_the_causal_response():
+    tau = 10e-12
+    frequency = channel_bins()
+    pulse = block_runs.pulse_from_response(frequency, 1 / (1 + 2j * np.pi * frequency * tau), 1.0)
+    time = np.arange(block_runs.CHANNEL_POINTS) * block_runs.STEP
+    ramp, ui = block_runs.TX_RAMP, block_runs.UI
+
+    def ramp_response(t):
+        t = np.maximum(t, 0.0)
+        return (t - tau * (1 - np.exp(-t / tau))) / ramp
+
+    expected = ramp_response(time) - ramp_response(time - ramp) - ramp_response(time - ui) + ramp_response(
+        time - ui - ramp)
+    assert pulse == pytest.approx(expected, abs=2e-3)
+    assert np.argmax(pulse) == np.argmax(expected)
+    assert pulse[:8] == pytest.approx(expected[:8], abs=1e-3)
+
+
+def test_pulse_refuses_short_periods_and_other_grids():
+    frequency = channel_bins(df=125e6)
+    with pytest.raises(BlockRunError, match="does not exceed"):
+        block_runs.pulse_from_response(frequency, np.ones_like(frequency), 1.0)
+    frequency = channel_bins()
+    with pytest.raises(BlockRunError, match="bins"):
+        block_runs.pulse_from_response(frequency + 1e6, np.ones_like(frequency), 1.0)
+    with pytest.raises(BlockRunError, match="whole number"):
+        block_runs.pulse_from_response(channel_bins(df=60e6), np.ones(2133), 1.0)
+    with pytest.raises(BlockRunError, match="half the sampling rate"):
+        block_runs.pulse_from_response(channel_bins(top=300e9), np.ones(4800), 1.0)
+    with pytest.raises(BlockRunError, match="finite"):
+        block_runs.pulse_from_response(frequency, np.full(len(frequency), np.nan), 1.0)
+    with pytest.raises(BlockRunError):
+        block_runs.pulse_from_response(frequency, np.ones(10), 1.0)
+
+
+def write_channel_ac(folder, gain, delay_samples, midband_frequency=block_runs.CHANNEL_MIDBAND, bins=None):
+    folder.mkdir()
+    frequency = channel_bins()[:bins]
+    response = gain * np.exp(-2j * np.pi * frequency * delay_samples * block_runs.STEP)
+    with open(folder / "channel_midband", "w") as handle:
+        handle.write(f" frequency hre him\n {midband_frequency:.8e} {gain:.6e} {-1e-3 * gain:.6e}\n")
+    with open(folder / "channel_ac", "w") as handle:
+        handle.write(" frequency hre him\n")
+        for f, h in zip(frequency, response):
+            handle.write(f" {f:.8e} {h.real:.9e} {h.imag:.9e}\n")
+    return folder
+
+
+def test_pad_pulse_from_the_ac_files(tmp_path):
+    frequency = channel_bins()
+    flat = block_runs.pulse_from_response(frequency, np.ones_like(frequency), 1.0)
+    pulse = block_runs.parse_receiver_channel_ac(write_channel_ac(tmp_path / "good", 0.5, 12))
+    assert pulse[12:] == pytest.approx(flat[:-12] / 2, abs=1e-6)
+    with pytest.raises(BlockRunError, match="mid-band"):
+        block_runs.parse_receiver_channel_ac(write_channel_ac(tmp_path / "low", 0.5, 12, midband_frequency=1e3))
+    with pytest.raises(BlockRunError, match="bins"):
+        block_runs.parse_receiver_channel_ac(write_channel_ac(tmp_path / "short", 0.5, 12, bins=1024))
+
+
+def test_pad_pulse_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(BlockRunError, match="could not convert"):
+        block_runs.parse_receiver_channel_ac(CASES / "channel_garbled")
+    with pytest.raises(BlockRunError, match="no ngspice output"):
+        block_runs.parse_receiver_channel_ac(tmp_path)
+    folder = write_channel_ac(tmp_path / "nomidband", 0.5, 12)
+    (folder / "channel_midband").unlink()
+    with pytest.raises(BlockRunError, match="channel_midband"):
+        block_runs.parse_receiver_channel_ac(folder)
+
+
+def test_receiver_channel_ac_deck_sweeps_the_bins():
+    deck = block_runs.receiver_channel_ac_deck(Path("h.spice"), Path("c.spice"), -15, [("xq.t", 1.5)],
+                                               [".nodeset v(bias_tail)=1.06"])
+    assert "vsource_p emf_p 0 dc 0 ac 0.5\n" in deck and "vsource_n emf_n 0 dc 0 ac 0.5 180\n" in deck
+    assert "ccouple_p board_p pad_p 100n" in deck and "pwl" not in deck
+    assert "ac lin 2048 6.250000000e+07 1.280000000e+11" in deck
+    assert "ac lin 1 1e+06 1e+06" in deck
+    assert deck.index("wrdata channel_midband") < deck.index("ac lin 2048")
+    assert ".nodeset v(bias_tail)=1.06" in deck and "{vcc-0.5}" not in deck.split(".control")[0].split("xslicer")[1]
+    assert "vthermal0 xq.t 0 dc 1.5" in deck and ".param code=8" in deck
+    assert "\nop\n" not in deck
+
+
+# Seeded operating points
+
+def test_nodes_of_a_listing():
+    nodes = block_runs.parse_nodes(CASES / "nodes.txt")
+    assert nodes["bias_tail"] == pytest.approx(1.056998)
+    assert nodes["xslicer.net_3_12_5_7"] == pytest.approx(2.104)
+    assert "vvcc#branch" not in nodes and not any("#" in name for name in nodes)
+    for name in ("nodes_garbled.txt", "nodes_nan.txt", "empty.txt", "missing.txt"):
+        with pytest.raises(BlockRunError):
+            block_runs.parse_nodes(CASES / name)
+
+
+def test_seeded_start_leaves_the_code_nodes_alone():
+    lines = block_runs.seeded_start(block_runs.parse_nodes(CASES / "nodes.txt"))
+    assert lines == [".nodeset v(bias_tail)=1.056998", ".nodeset v(pad_p)=1.985071",
+                     ".nodeset v(xctle.xstage1.middle_p)=1.5125", ".nodeset v(xslicer.net_3_12_5_7)=2.104",
+                     ".nodeset v(even_p)=2.353333", ".nodeset v(even_n)=2.353333"]
+    with pytest.raises(BlockRunError, match="bias_tail"):
+        block_runs.seeded_start({"pad_p": 1.9})
+    # a pair's mean, whichever side is high, and a lone side left as it is
+    for high, low in (("odd_p", "odd_n"), ("odd_n", "odd_p")):
+        lines = block_runs.seeded_start({"bias_tail": 1.06, high: 2.5, low: 2.2, "error_p": 2.4})
+        assert f".nodeset v({high})=2.35" in lines and f".nodeset v({low})=2.35" in lines
+        assert ".nodeset v(error_p)=2.4" in lines
+
+
+def test_interpolated_nodes_between_seeds():
+    seeds = {-25: {"a": 1.0, "b": 0.0}, 25: {"a": 2.0, "b": 1.0}, 85: {"a": 5.0}}
+    assert block_runs.interpolated_nodes(seeds, 55) == {"a": pytest.approx(3.5)}
+    assert block_runs.interpolated_nodes(seeds, 5) == {"a": pytest.approx(1.6), "b": pytest.approx(0.6)}
+    assert block_runs.interpolated_nodes(seeds, 25) == {"a": 2.0, "b": 1.0}
+    with pytest.raises(BlockRunError):
+        block_runs.interpolated_nodes(seeds, 95)
+    with pytest.raises(BlockRunError):
+        block_runs.interpolated_nodes({}, 25)
+
+
+def test_front_end_deck_takes_the_seed_in_place_of_the_hints():
+    start = [".nodeset v(bias_tail)=1.05", ".nodeset v(pad_p)=1.99"]
+    deck = block_runs.front_end_deck(Path("h.spice"), Path("c.spice"), 25, [("xq.t", 1.0)], start)
+    assert ".nodeset v(bias_tail)=1.05\n.nodeset v(pad_p)=1.99\n" in deck
+    assert "v(bias_tail)=1.1" not in deck and "v(xtermination.vtcm)" not in deck
+    assert deck.count(".nodeset v(xctle.xstage1.gate0)") == 1
+    plain = block_runs.front_end_deck(Path("h.spice"), Path("c.spice"), 25, [("xq.t", 1.0)])
+    assert "v(bias_tail)=1.1" in plain
+
+
+def test_seed_deck_lists_every_node():
+    deck = block_runs.seed_deck(Path("h.spice"), Path("c.spice"), 85, [("xq.t", 1.0)])
+    assert ".param code=8" in deck and "vthermal0 xq.t 0 dc 1" in deck
+    assert deck.split(".control")[1].split("\n")[3:5] == ["op", "print all > nodes.txt"]
+
+
+# Printed CPU
+
+def test_cpu_by_kind_sums_to_the_total():
+    cpu = {("thermal",): 3.0, ("seed", 25): 4.0, ("front_end", 25): 20.0, ("front_end", -25): 22.0,
+           ("receiver_channel", 35): 10.0, ("channel",): 15.0, ("offset", 1): 9.0, ("offset", 2): 30.0,
+           ("timing", 85): 40.0, ("noise",): 12.0, ("threshold",): 2.0, ("clock_noise",): 1.5}
+    totals = block_runs.cpu_by_kind(cpu)
+    assert totals == {"channel": 25.0, "front_end": 46.0, "offset": 39.0, "timing": 40.0, "other": 18.5}
+    assert sum(totals.values()) == pytest.approx(sum(cpu.values()))
+    with pytest.raises(BlockRunError, match="walk"):
+        block_runs.cpu_by_kind({("walk", 1): 1.0})
+
+
+# Channel check against the transient
+
+compare_spec = importlib.util.spec_from_file_location("compare_pad_pulse", ROOT / "tools" / "channel" / "compare_pad_pulse.py")
+compare_pad_pulse = importlib.util.module_from_spec(compare_spec)
+compare_spec.loader.exec_module(compare_pad_pulse)
+
+
+def smooth_pulse(centre, height=0.2, width=20e-12, points=400):
+    time = np.arange(points) * block_runs.STEP
+    return height * np.exp(-((time - centre) / width) ** 2) + 1e-3 * np.sin(time / 30e-12) * (time > centre + 60e-12)
+
+
+def test_peak_between_samples():
+    time, value = compare_pad_pulse.peak(smooth_pulse(100.3e-12, width=30e-12))
+    assert time == pytest.approx(100.3e-12, abs=0.05e-12)
+    assert value == pytest.approx(0.2, abs=2e-4)
+    with pytest.raises(compare_pad_pulse.BlockRunError, match="edge"):
+        compare_pad_pulse.peak(np.linspace(0, 1, 50))
+    with pytest.raises(compare_pad_pulse.BlockRunError):
+        compare_pad_pulse.peak(np.array([0.0, 0.5, np.nan, 0.5, 0.0]))
+
+
+def test_post_cursors_are_one_ui_apart():
+    pulse = np.arange(400, dtype=float)
+    assert compare_pad_pulse.cursors(pulse, 51) == pytest.approx(51 + 32 * np.arange(1, 11))
+    with pytest.raises(compare_pad_pulse.BlockRunError, match="record"):
+        compare_pad_pulse.cursors(pulse, 80)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compare_finds_a_moved_peak_and_a_changed_cursor(order):
+    reference = smooth_pulse(100e-12)
+    moved = smooth_pulse(100e-12 + order * 0.8e-12)
+    rows = compare_pad_pulse.compare(reference, moved)
+    assert rows[0][3] == pytest.approx(order * 0.8, abs=0.05)
+    assert [row[0] for row in compare_pad_pulse.misses(rows)][0] == "peak time, ps"
+    other = reference.copy()
+    index = int(np.argmax(reference))
+    other[index + 3 * 32] += order * 3e-4
+    other[index + 5 * 32] += order * 1e-4
+    rows = compare_pad_pulse.compare(reference, other)
+    assert rows[4][3] == pytest.approx(order * 3e-4) and rows[6][3] == pytest.approx(order * 1e-4)
+    assert [row[0] for row in compare_pad_pulse.misses(rows)] == ["post-cursor 3"]
+    assert compare_pad_pulse.misses(compare_pad_pulse.compare(reference, reference)) == []
+    with pytest.raises(compare_pad_pulse.BlockRunError, match="samples"):
+        compare_pad_pulse.compare(reference, reference[:-1])

@@ -41,14 +41,20 @@ CHANNEL_POINTS = 4096
 TX_RAMP = 25e-12           # linear, 15 ps from 20 % to 80 %, as the lane's PWL
 RECEIVER_PULSE_EMF = 0.05  # V, small enough for the pads and the ctle input to stay linear
 RECEIVER_LOAD_CODE = 8     # the pads' impedance moves by under 1 ohm over the codes
+CHANNEL_DF = 62.5e6        # period 16 ns, twice the record, so the tail does not fold back
+CHANNEL_TOP = 128e9
+CHANNEL_MIDBAND = 1e6      # stands for DC, where the 100 nF coupling is open
 
 # Front end
 FRONT_END_TEMPS = {-25: "m25", 25: "25", 85: "85"}
+SEED_CODE = 8
 BOOST_CODES = 16
 FRONT_END_POINTS = 257
 COMPRESSION_LIMIT = 0.6
 COMPRESSION_STEP = 0.025
 GAIN_AGREEMENT = 0.03
+SWEEP_JOIN = 1e-6          # V, or relative above 1 V
+RETURN_STEPS = 4
 BIAS_TAIL_RANGE = (0.8, 1.4)
 
 # Noise
@@ -246,6 +252,44 @@ def pulse_points(ui=UI, ramp=TX_RAMP, emf=1.0):
     return [(0.0, 0.0), (ramp, emf), (ui, emf), (ui + ramp, 0.0)]
 
 
+def pulse_spectrum(frequency, ui=UI, ramp=TX_RAMP):
+    """Fourier transform of pulse_points at 1 V, in V s."""
+    frequency = np.asarray(frequency, dtype=float)
+    return ui * np.sinc(frequency * ui) * np.sinc(frequency * ramp) * np.exp(-1j * np.pi * frequency * (ui + ramp))
+
+
+def pulse_from_response(frequency, response, midband, points=CHANNEL_POINTS, step=STEP):
+    """Pulse response on the time grid from a response on the bins k df, k = 1 to K.
+
+    The response is taken times the pulse's own spectrum and inverse-transformed over one period
+    1/df, which must exceed the record, and bins above K are left empty. The DC bin takes the
+    real part of the response at mid band, because the board coupling opens the circuit at DC
+    while the record sees it as a short.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) < 2 or len(response) != len(frequency):
+        raise BlockRunError("the response needs one value at each of at least two frequencies")
+    if not np.all(np.isfinite(response)) or not math.isfinite(midband):
+        raise BlockRunError("the response is not finite")
+    df = frequency[0]
+    if not df > 0 or not np.allclose(frequency, df * np.arange(1, len(frequency) + 1), rtol=1e-9, atol=0):
+        raise BlockRunError("the response is not on the bins k df from k = 1")
+    period = 1 / df
+    if period <= points * step * (1 + 1e-9):
+        raise BlockRunError(f"the grid's period {period * 1e9:.4g} ns does not exceed the "
+                            f"{points * step * 1e9:.4g} ns record")
+    length = int(round(period / step))
+    if abs(length * step - period) > 1e-6 * step:
+        raise BlockRunError("the grid's period is not a whole number of time steps")
+    if len(frequency) > length // 2:
+        raise BlockRunError("the response reaches past half the sampling rate")
+    spectrum = np.zeros(length // 2 + 1, dtype=complex)
+    spectrum[0] = midband * pulse_spectrum(0.0)
+    spectrum[1:len(frequency) + 1] = response * pulse_spectrum(frequency)
+    return np.fft.irfft(spectrum, length)[:points] / step
+
+
 def channel_deck(temps=CHANNEL_TEMPS, points=CHANNEL_POINTS, step=STEP):
     """The pulse at each temperature, at the open far end and, for comparison, into 50 ohm."""
     pwl_p = " ".join(f"{t:.6e} {v / 2:g}" for t, v in pulse_points())
@@ -296,9 +340,25 @@ def boost_code(code):
 
 
 def floating_source():
+    # The DC sweep moves a source of its own in series with vdrive along sweep_path, so that it
+    # starts at zero, where the seed holds, and needs one operating point for both signs.
     return ["* source, floating at 50 ohm per side as the AC-coupled channel",
-            "vdrive drive_p drive_n dc 0 ac 1",
+            "vdrive drive_p drive_m dc 0 ac 1",
+            "vsweep drive_sweep 0 0", f"bsweep drive_m drive_n v={sweep_path('v(drive_sweep)')}",
             "rsource_p drive_p pad_p 50", "rsource_n drive_n pad_n 50"]
+
+
+def sweep_path(swept, limit=COMPRESSION_LIMIT, step=COMPRESSION_STEP, returns=RETURN_STEPS):
+    """EMF against the swept value: up from 0 to limit, back to 0 in returns steps of the sweep,
+    then down to -limit, one step of the EMF for each step of the sweep but on the way back."""
+    turn = limit + returns * step
+    return (f"({swept} <= {limit:g} ? {swept} : ({swept} <= {turn:g} ? "
+            f"{limit:g} - ({swept} - {limit:g}) * {limit / (returns * step):g} : {turn:g} - {swept}))")
+
+
+def sweep_length(limit=COMPRESSION_LIMIT, step=COMPRESSION_STEP, returns=RETURN_STEPS):
+    """Points of the swept path, from 0 to its end."""
+    return 2 * int(round(limit / step)) + returns + 1
 
 
 def channel_source(emf=RECEIVER_PULSE_EMF):
@@ -307,13 +367,22 @@ def channel_source(emf=RECEIVER_PULSE_EMF):
     pwl_n = " ".join(f"{t:.6e} {-v / 2:g}" for t, v in pulse_points(emf=emf))
     return [f'.include "{CHANNEL}"',
             f"* {emf * 1e3:g} mV differential EMF pulse, 50 ohm per side, through the trace",
-            f"vsource_p emf_p 0 pwl({pwl_p})", f"vsource_n emf_n 0 pwl({pwl_n})",
-            "rsource_p emf_p near_p 50", "rsource_n emf_n near_n 50",
+            f"vsource_p emf_p 0 pwl({pwl_p})", f"vsource_n emf_n 0 pwl({pwl_n})", *channel_path()]
+
+
+def channel_ac_source():
+    """The same path with a 1 V differential AC EMF."""
+    return [f'.include "{CHANNEL}"', "* 1 V differential AC EMF, 50 ohm per side, through the trace",
+            "vsource_p emf_p 0 dc 0 ac 0.5", "vsource_n emf_n 0 dc 0 ac 0.5 180", *channel_path()]
+
+
+def channel_path():
+    return ["rsource_p emf_p near_p 50", "rsource_n emf_n near_n 50",
             "xtrace_p near_p board_p channel_trace", "xtrace_n near_n board_n channel_trace",
             "ccouple_p board_p pad_p 100n", "ccouple_n board_n pad_n 100n"]
 
 
-def front_end_circuit(header, netlist, code=0, source=None):
+def front_end_circuit(header, netlist, code=0, source=None, start=None):
     lines = includes(header, netlist, ctle=True)
     lines += ["", *supplies()]
     lines += ["", *(floating_source() if source is None else source),
@@ -323,8 +392,87 @@ def front_end_circuit(header, netlist, code=0, source=None):
     # The slicer outputs stay unloaded: with the clock standing still they do not reach the
     # input, and a load on them triples the operating point's cost.
     lines += ["", "* slicer bank as the load", *static_clock(), *zero_threshold(), *slicer("slin_p", "slin_n")]
-    lines += ["", *start_hints(pads=True)]
+    lines += ["", *(start_hints(pads=True) if start is None else start)]
     return lines
+
+
+# Seeded operating points
+#
+# From the bias hints alone every front-end operating point takes gmin stepping, 1.3 to 4.4 s
+# of CPU each. Started from every named node of one solution at the same temperature, all 16
+# codes converge by Newton iterations alone, once the slicer bank neutralizes with cap_cmim.
+
+# Held thermal nodes, code pins and code level shifters keep their own starts, and the floating
+# source's nodes are left out because the channel decks have none.
+SEED_SKIP = re.compile(r"\.t$|^boost\d$|\.gate\d$|\.xshift\d\.(other|code_b)$|^drive_\w+$")
+
+
+def seed_deck(header, netlist, temp, rises, code=SEED_CODE):
+    lines = [f"* front end operating point at {temp} C and code {code}, the start for every code"]
+    lines += front_end_circuit(header, netlist, code) + thermal_hold(rises)
+    return "\n".join(lines + control(["op", "print all > nodes.txt"])) + "\n"
+
+
+def parse_nodes(path):
+    """Node voltages of an ngspice 'print all' listing, by node name; branch currents and
+    device-internal nodes, whose names hold '#', are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockRunError(f"no operating point listing {path}")
+    nodes = {}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+        if not match:
+            raise BlockRunError(f"{path}:{number}: unreadable line")
+        name, text = match.groups()
+        if "#" in name or "(" in name:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise BlockRunError(f"{path}:{number}: unreadable value {text}") from None
+        if not math.isfinite(value):
+            raise BlockRunError(f"{path}:{number}: {name} is {text}")
+        nodes[name] = value
+    if not nodes:
+        raise BlockRunError(f"{path}: no node voltage")
+    return nodes
+
+
+# Latch outputs of the slicer bank. With the clock standing, each latch has a balanced solution
+# beside its two settled ones. From a seed whose data latches had settled, Newton failed at every
+# start from 55 to 85 C on one extraction, and from the same seed with every latch pair at its
+# mean it converged, so the start takes each pair's mean.
+LATCH_PAIRS = ("even", "odd", "error", "xslicer.me", "xslicer.mo", "xslicer.so", "xslicer.mr")
+
+
+def seeded_start(nodes):
+    """.nodeset lines that start every node of a solution at its value, but those of SEED_SKIP,
+    with the slicer's latch pairs at their means."""
+    nodes = dict(nodes)
+    for pair in LATCH_PAIRS:
+        if f"{pair}_p" in nodes and f"{pair}_n" in nodes:
+            nodes[f"{pair}_p"] = nodes[f"{pair}_n"] = (nodes[f"{pair}_p"] + nodes[f"{pair}_n"]) / 2
+    kept = [(name, value) for name, value in nodes.items() if not SEED_SKIP.search(name)]
+    if not any(name == "bias_tail" for name, _ in kept):
+        raise BlockRunError("the start holds no bias_tail")
+    return [f".nodeset v({name})={value:.9g}" for name, value in kept]
+
+
+def interpolated_nodes(seeds, temp):
+    """Node voltages at temp, linear between the two nearest seed temperatures."""
+    temps = sorted(seeds)
+    if not temps or temp < temps[0] or temp > temps[-1]:
+        raise BlockRunError(f"no seed on either side of {temp} C")
+    if temp in seeds:
+        return dict(seeds[temp])
+    upper = next(t for t in temps if t > temp)
+    lower = max(t for t in temps if t < temp)
+    weight = (temp - lower) / (upper - lower)
+    common = [name for name in seeds[lower] if name in seeds[upper]]
+    return {name: (1 - weight) * seeds[lower][name] + weight * seeds[upper][name] for name in common}
 
 
 def thermal_hold(rises):
@@ -345,7 +493,7 @@ def thermal_deck(lines):
     return "\n".join(["* operating point for the thermal rises"] + lines + control(["op", "print all > rises.txt"])) + "\n"
 
 
-def front_end_deck(header, netlist, temp, rises, points=FRONT_END_POINTS):
+def front_end_deck(header, netlist, temp, rises, start=None, points=FRONT_END_POINTS):
     top = (points - 1) * DF
     body = []
     for code in range(BOOST_CODES):
@@ -359,18 +507,19 @@ def front_end_deck(header, netlist, temp, rises, points=FRONT_END_POINTS):
                  f"wrdata pad_code{code} hre him",
                  "let hmiddle = (v(xctle.middle_p) - v(xctle.middle_n)) / (v(pad_p) - v(pad_n))",
                  "let hre = real(hmiddle)", "let him = imag(hmiddle)",
-                 f"wrdata middle_code{code} hre him",
-                 f"dc vdrive {-COMPRESSION_LIMIT:g} {COMPRESSION_LIMIT * 1.0001:g} {COMPRESSION_STEP:g}",
+                 f"wrdata middle_code{code} hre him"]
+        end = (sweep_length() - 1) * COMPRESSION_STEP
+        body += [f"dc vsweep 0 {end + COMPRESSION_STEP / 4:g} {COMPRESSION_STEP:g}",
                  "let y = v(slin_p) - v(slin_n)", "let emf = v(drive_p) - v(drive_n)",
                  "let pad = v(pad_p) - v(pad_n)", "let tail = v(bias_tail)",
                  "let middle = v(xctle.middle_p) - v(xctle.middle_n)",
                  f"wrdata dc_code{code} emf y tail pad middle"]
     lines = [f"* front end at {temp} C: AC from the pads and DC sweep per boost code"]
-    lines += front_end_circuit(header, netlist) + thermal_hold(rises) + control(body)
+    lines += front_end_circuit(header, netlist, start=start) + thermal_hold(rises) + control(body)
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(header, netlist, rises, codes=NOISE_CODES):
+def noise_deck(header, netlist, rises, start=None, codes=NOISE_CODES):
     # KLU gives wrong .noise results, so this deck uses the sparse solver.
     grid = f"dec 20 {NOISE_LOW:g} {NOISE_HIGH:g}"
     body = []
@@ -384,16 +533,19 @@ def noise_deck(header, netlist, rises, codes=NOISE_CODES):
              f"ac {grid}",
              "let gain = mag((v(xslicer.d_p) - v(xslicer.d_n)) / (v(slin_p) - v(slin_n)))",
              "wrdata preamp_gain gain"]
-    lines = ["* front end and data preamplifier noise"] + front_end_circuit(header, netlist) + thermal_hold(rises)
+    lines = ["* front end and data preamplifier noise"] + front_end_circuit(header, netlist, start=start)
+    lines += thermal_hold(rises)
     return "\n".join(lines + control(body, sparse=True)) + "\n"
 
 
 def receiver_channel_deck(header, netlist, temp, rises, points=CHANNEL_POINTS, step=STEP, limit=STEP / 2):
-    """The channel's pulse at the pads with the receiver as its load.
+    """The channel's pulse at the pads with the receiver as its load, by transient.
 
     The pads are far from 100 ohm differential above a few GHz (about 64 - 49j ohm at 8 GHz at
     typical), and their reflection returns from the trace's lumped sections, so the pulse into
-    50 ohm per side does not give the pads' voltage.
+    50 ohm per side does not give the pads' voltage. The block runs take the same pulse from
+    receiver_channel_ac_deck at a tenth of the CPU, and this deck is kept as the reference for
+    tools/channel/compare_pad_pulse.py.
     """
     lines = [f"* channel pulse at the pads at {temp} C, receiver at code {RECEIVER_LOAD_CODE}"]
     lines += front_end_circuit(header, netlist, RECEIVER_LOAD_CODE, channel_source())
@@ -403,6 +555,20 @@ def receiver_channel_deck(header, netlist, temp, rises, points=CHANNEL_POINTS, s
             "let pad = v(pad_p) - v(pad_n)",
             f"let pulse = (pad - pad[0]) / {RECEIVER_PULSE_EMF:g}",
             "wrdata receiver_channel pulse"]
+    return "\n".join(lines + control(body)) + "\n"
+
+
+def receiver_channel_ac_deck(header, netlist, temp, rises, start=None, df=CHANNEL_DF, top=CHANNEL_TOP):
+    """The response from the EMF to the pads on the bins k df up to top, and at mid band."""
+    bins = int(round(top / df))
+    lines = [f"* channel at the pads at {temp} C, receiver at code {RECEIVER_LOAD_CODE}, small signal"]
+    lines += front_end_circuit(header, netlist, RECEIVER_LOAD_CODE, channel_ac_source(), start)
+    lines += thermal_hold(rises)
+    body = []
+    for name, sweep in (("channel_midband", f"ac lin 1 {CHANNEL_MIDBAND:g} {CHANNEL_MIDBAND:g}"),
+                        ("channel_ac", f"ac lin {bins} {df:.9e} {bins * df:.9e}")):
+        body += [sweep, "let h = (v(pad_p) - v(pad_n)) / (v(emf_p) - v(emf_n))",
+                 "let hre = real(h)", "let him = imag(h)", f"wrdata {name} hre him"]
     return "\n".join(lines + control(body)) + "\n"
 
 
@@ -868,11 +1034,42 @@ def parse_channel(folder, temps=CHANNEL_TEMPS):
     return pulses, matched
 
 
+def parse_receiver_channel_ac(folder, df=CHANNEL_DF, top=CHANNEL_TOP, points=CHANNEL_POINTS):
+    """Pulse at the pads per volt of EMF from the small-signal response."""
+    folder = Path(folder)
+    midband = read_table(folder / "channel_midband", ["hre", "him"])
+    if len(midband["scale"]) != 1 or abs(midband["scale"][0] / CHANNEL_MIDBAND - 1) > 1e-6:
+        raise BlockRunError(f"{folder}: the mid-band response is not one point at {CHANNEL_MIDBAND:g} Hz")
+    ac = read_table(folder / "channel_ac", ["hre", "him"])
+    bins = int(round(top / df))
+    if len(ac["scale"]) != bins or not np.allclose(ac["scale"], df * np.arange(1, bins + 1), rtol=1e-7, atol=0):
+        raise BlockRunError(f"{folder}: the response is not on the {bins} bins of {df / 1e6:g} MHz")
+    return pulse_from_response(ac["scale"], ac["hre"] + 1j * ac["him"], float(midband["hre"][0]), points)
+
+
 def parse_receiver_channel(folder, points=CHANNEL_POINTS):
     table = read_table(folder / "receiver_channel", ["pulse"])
     if len(table["scale"]) != points or not np.allclose(table["scale"], np.arange(points) * STEP, rtol=1e-6, atol=1e-15):
         raise BlockRunError(f"{folder}: the pulse at the pads is not on the {points}-point grid")
     return table["pulse"]
+
+
+def read_sweep(folder, code, names, limit=COMPRESSION_LIMIT, step=COMPRESSION_STEP, returns=RETURN_STEPS):
+    """Columns of one code's DC sweep from -limit to +limit, in order, from its path along
+    sweep_path. The path's two points at zero must agree, so a sweep that comes back to another
+    solution fails."""
+    table = read_table(Path(folder) / f"dc_code{code}", names)
+    length = sweep_length(limit, step, returns)
+    if len(table["scale"]) != length or not np.allclose(table["scale"], step * np.arange(length), rtol=0, atol=1e-6):
+        raise BlockRunError(f"{folder}: code {code}'s sweep is not the {length}-point path")
+    top = int(round(limit / step))
+    back = top + returns
+    for name in names:
+        first, again = table[name][0], table[name][back]
+        if abs(again - first) > SWEEP_JOIN * max(1.0, abs(first)):
+            raise BlockRunError(f"{folder}: code {code}'s sweep comes back to {name} = {again:.6g} at zero, "
+                                f"not {first:.6g}")
+    return {name: np.concatenate([table[name][:back:-1], table[name][:top + 1]]) for name in names}
 
 
 def parse_front_end(folder, points=FRONT_END_POINTS):
@@ -885,7 +1082,7 @@ def parse_front_end(folder, points=FRONT_END_POINTS):
         if len(ac["scale"]) != points or not np.allclose(ac["scale"], grid, rtol=1e-7, atol=1.0):
             raise BlockRunError(f"{folder}: code {code} AC points off the grid")
         responses[code] = ac["hre"] + 1j * ac["him"]
-        dc = read_table(folder / f"dc_code{code}", ["emf", "y", "tail"])
+        dc = read_sweep(folder, code, ["emf", "y", "tail"])
         low, high = BIAS_TAIL_RANGE
         if np.any(dc["tail"] < low) or np.any(dc["tail"] > high):
             raise BlockRunError(f"{folder}: bias_tail left {low} to {high} V at code {code}, a false solution")
@@ -905,7 +1102,7 @@ def parse_pad_front_end(folder, points=FRONT_END_POINTS):
             if len(ac["scale"]) != points or not np.allclose(ac["scale"], grid, rtol=1e-7, atol=1.0):
                 raise BlockRunError(f"{folder}: code {code} AC points from the pads off the grid")
             table[code] = ac["hre"] + 1j * ac["him"]
-        dc = read_table(folder / f"dc_code{code}", ["pad", "middle", "y"])
+        dc = read_sweep(folder, code, ["pad", "middle", "y"])
         sweeps[code] = (dc["pad"], dc["middle"], dc["y"])
     return responses, middles, sweeps
 
@@ -1165,6 +1362,27 @@ def jobs_for():
     return jobs
 
 
+# Printed CPU figures, by the runs that each one holds
+CPU_KINDS = {
+    "channel": ("channel", "receiver_channel"),
+    "front_end": ("seed", "front_end"),
+    "offset": ("offset",),
+    "timing": ("timing",),
+    "other": ("thermal", "noise", "threshold", "clock_noise"),
+}
+
+
+def cpu_by_kind(cpu):
+    """CPU seconds per printed kind from the CPU seconds per run."""
+    totals = {kind: 0.0 for kind in CPU_KINDS}
+    for job, seconds in cpu.items():
+        kind = next((kind for kind, runs in CPU_KINDS.items() if job[0] in runs), None)
+        if kind is None:
+            raise BlockRunError(f"run {job[0]} belongs to no CPU figure")
+        totals[kind] += seconds
+    return totals
+
+
 def thermal_rises(work, netlist, environment, init):
     """Thermal rises of the front end and of the clock path at the corner's own temperature.
 
@@ -1186,7 +1404,24 @@ def thermal_rises(work, netlist, environment, init):
     return {name: rises for name, (rises, _) in results.items()}, sum(cpu for _, cpu in results.values())
 
 
-def run_job(job, work, netlist, environment, init, rises):
+def front_end_seeds(work, netlist, environment, init, rises, temps=tuple(FRONT_END_TEMPS)):
+    """Front-end node voltages at SEED_CODE at each temperature, and their CPU by run. Each
+    temperature needs its header_<label>.spice in work."""
+    def one(temp):
+        label = FRONT_END_TEMPS[temp]
+        folder = work / f"seed_{label}"
+        deck = seed_deck(work / f"header_{label}.spice", netlist, temp, rises)
+        cpu = run_started(folder, "seed", deck, environment, init)
+        return parse_nodes(folder / "nodes.txt"), cpu
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        done = {temp: pool.submit(one, temp) for temp in temps}
+        results = {temp: future.result() for temp, future in done.items()}
+    return ({temp: nodes for temp, (nodes, _) in results.items()},
+            {("seed", temp): cpu for temp, (_, cpu) in results.items()})
+
+
+def run_job(job, work, netlist, environment, init, rises, seeds, corner_temp):
     """Run one job and read its figures; returns (figures, CPU seconds)."""
     kind = job[0]
     folder = work / "_".join(str(part).replace("-", "m") for part in job)
@@ -1196,17 +1431,22 @@ def run_job(job, work, netlist, environment, init, rises):
         return parse_channel(folder), cpu
     if kind == "receiver_channel":
         path = work / f"header_channel_{str(job[1]).replace('-', 'm')}.spice"
-        cpu = run_started(folder, kind, receiver_channel_deck(path, netlist, job[1], rises["front_end"]), environment, init)
-        return parse_receiver_channel(folder), cpu
-    if kind in ("front_end", "noise", "clock_noise"):
-        path = work / f"header_{FRONT_END_TEMPS[job[1]]}.spice" if kind == "front_end" else header
-        if kind == "front_end":
-            cpu = run_started(folder, kind, front_end_deck(path, netlist, job[1], rises["front_end"]), environment, init)
-            return (*parse_front_end(folder), *parse_pad_front_end(folder)), cpu
-        maker, parser = (noise_deck, parse_noise) if kind == "noise" else (clock_noise_deck, parse_clock_noise)
-        cpu = run_started(folder, kind, maker(path, netlist, rises["front_end" if kind == "noise" else "clock"]),
-                       environment, init)
-        return parser(folder), cpu
+        start = seeded_start(interpolated_nodes(seeds, job[1]))
+        deck = receiver_channel_ac_deck(path, netlist, job[1], rises["front_end"], start)
+        cpu = run_started(folder, kind, deck, environment, init)
+        return parse_receiver_channel_ac(folder), cpu
+    if kind == "front_end":
+        path = work / f"header_{FRONT_END_TEMPS[job[1]]}.spice"
+        deck = front_end_deck(path, netlist, job[1], rises["front_end"], seeded_start(seeds[job[1]]))
+        cpu = run_started(folder, kind, deck, environment, init)
+        return (*parse_front_end(folder), *parse_pad_front_end(folder)), cpu
+    if kind == "noise":
+        deck = noise_deck(header, netlist, rises["front_end"], seeded_start(seeds[corner_temp]))
+        cpu = run_started(folder, kind, deck, environment, init)
+        return parse_noise(folder), cpu
+    if kind == "clock_noise":
+        cpu = run_started(folder, kind, clock_noise_deck(header, netlist, rises["clock"]), environment, init)
+        return parse_clock_noise(folder), cpu
     if kind == "timing":
         path = work / f"header_{FRONT_END_TEMPS[job[1]]}.spice"
         # A 5 ps limit flattened the clock pins' edges by 12 % and moved the clock delay and
@@ -1224,7 +1464,7 @@ def run_job(job, work, netlist, environment, init, rises):
     return parse_threshold(folder), cpu
 
 
-def run_all(work, header_text, netlist, environment, init):
+def run_all(work, header_text, netlist, environment, init, corner_temp):
     (work / "header.spice").write_text(header_text)
     for temp, label in FRONT_END_TEMPS.items():
         (work / f"header_{label}.spice").write_text(with_temperature(header_text, temp))
@@ -1233,9 +1473,10 @@ def run_all(work, header_text, netlist, environment, init):
     for seed in range(1, OFFSET_SAMPLES + 1):
         (work / f"header_sample{seed}.spice").write_text(with_mismatch(header_text, seed))
     rises, thermal_cpu = thermal_rises(work, netlist, environment, init)
-    results, cpu, failures = {}, {("thermal",): thermal_cpu}, []
+    seeds, seed_cpu = front_end_seeds(work, netlist, environment, init, rises["front_end"])
+    results, cpu, failures = {}, {("thermal",): thermal_cpu, **seed_cpu}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {pool.submit(run_job, job, work, netlist, environment, init, rises): job
+        futures = {pool.submit(run_job, job, work, netlist, environment, init, rises, seeds, corner_temp): job
                    for job in jobs_for()}
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
@@ -1313,6 +1554,21 @@ def build_parameters(results, corner, corner_temp, vcc, vdd):
     return files, extras, summary
 
 
+def hand_setup(corner, out, environment):
+    """Header text, cells and ngspice start file for a run outside signoff; sets environment."""
+    if corner not in HAND_CORNERS:
+        raise BlockRunError(f"unknown corner {corner}")
+    out.mkdir(parents=True, exist_ok=True)
+    netlist = out / "cells.spice"
+    netlist.write_text(hand_cells())
+    init = out / ".spiceinit"
+    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init.write_text(source.read_text() + "\nset num_threads=1\n")
+    environment["PDK"] = "ihp-sg13g2"
+    environment.pop("SPICE_USERINIT_DIR", None)
+    return hand_header(corner), netlist, init
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="hand runs only: typical, slow or fast")
@@ -1335,19 +1591,9 @@ def main(argv):
         vdd, vcc = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VCC"])
     else:
         corner = arguments.corner or "typical"
-        if corner not in HAND_CORNERS:
-            raise BlockRunError(f"unknown corner {corner}")
         out = Path(arguments.out or ROOT / "build" / "blockruns" / corner).resolve()
-        out.mkdir(parents=True, exist_ok=True)
-        header_text = hand_header(corner)
-        netlist = out / "cells.spice"
-        netlist.write_text(hand_cells())
+        header_text, netlist, init = hand_setup(corner, out, environment)
         _, _, corner_temp, vdd, vcc = HAND_CORNERS[corner]
-        init = out / ".spiceinit"
-        source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        init.write_text(source.read_text() + "\nset num_threads=1\n")
-        environment["PDK"] = "ihp-sg13g2"
-        environment.pop("SPICE_USERINIT_DIR", None)
     if corner_temp not in FRONT_END_TEMPS:
         raise BlockRunError(f"the corner's temperature {corner_temp:g} C is not one of the front end runs")
     corner_temp = int(corner_temp)
@@ -1355,10 +1601,11 @@ def main(argv):
     work = out / "runs"
     work.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    results, cpu = run_all(work, header_text, netlist, environment, init)
+    results, cpu = run_all(work, header_text, netlist, environment, init, corner_temp)
     spent = {}
     for job, seconds in cpu.items():
         spent[job[0]] = spent.get(job[0], 0.0) + seconds
+    by_kind = {kind: round(seconds, 1) for kind, seconds in cpu_by_kind(cpu).items()}
     (work / "cpu.txt").write_text("".join(f"{' '.join(map(str, job))} {seconds:.1f}\n" for job, seconds in sorted(
         cpu.items(), key=lambda item: -item[1])))
     print("# ngspice CPU seconds: " + ", ".join(f"{kind} {seconds:.0f}" for kind, seconds in spent.items()),
@@ -1370,7 +1617,9 @@ def main(argv):
     print(f"# block runs at {corner}: {target}, {time.time() - started:.0f} s", file=sys.stderr)
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")
-    print(f"block_runs_cpu_seconds = {sum(cpu.values()):.1f}")
+    for kind, seconds in by_kind.items():
+        print(f"block_runs_cpu_{kind}_s = {seconds:.1f}")
+    print(f"block_runs_cpu_seconds = {sum(by_kind.values()):.1f}")
     return 0
 
 
