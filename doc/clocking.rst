@@ -99,14 +99,12 @@ follows q2 in the same way. The order of the streams therefore depends only on w
 starts rank 1.
 
 A release only has to come before the falling 8 GHz edge that should start q1, less the time
-the steering device takes to let go. With the release 40 ps and 20 ps before a rising edge, q1
-first fell no more than 3.1 ps from where it fell with the earlier level shifter at every corner,
-and i1 first rose within 0.3 ps (hand runs of the clocks deck on both netlists, 1.4 ns each,
-schematic, ``build/h_clocks/hand/e_*``). We swept the release over one 8 GHz period in eight
-steps 16 ps apart at each corner (hand runs of the clocks deck, 2.4 ns each, schematic,
-``build/h_clocks/hand/sw_*``), and the chain started cleanly at every step, with each first edge
-on time and on a rising 8 GHz edge. The bench releases reset 40 ps before a rising edge, and
-rank 1's i first rises on the second rising 8 GHz edge after reset at every corner.
+the steering device takes to let go. With the release swept over one 8 GHz period at each
+corner, the chain started cleanly at every step, with each first edge on time and on a rising
+8 GHz edge. Those hand runs of the clocks deck, and their comparison with the earlier level
+shifter, are recorded in ``doc/design_notes/clocking-steering-reverse-veb.rst``. The bench releases
+reset 40 ps before a rising edge, and rank 1's i first rises on the second rising 8 GHz edge after
+reset at every corner.
 
 Note that the 1 GHz clock, and with it the CMOS clocks, stops while reset is high. Reset must
 therefore come from a source that does not need those clocks.
@@ -200,12 +198,11 @@ because the tails come from the fixed 100 uA reference.
 
 The largest reverse base-emitter voltage comes on the dummy about 1 ns after reset is asserted
 from the running state. The rising latch node then lifts the steering base above vcc through the
-cap, and the tail follows. At the first release the figure is lower, 0.28 V at fast (run
-``build/h_clocks/final``, made before the bench asserted reset a second time), and over the
-release sweep above it stayed at or under 0.284 V. While reset is held after running, every rank
-again rests at i = 0 and q = 1, and after the second release i1 first rises on the same edge as
-after the first one (read from the run's ``clocks.txt``). The lifted base lets go later, though.
-At slow, q1 first fell 157 ps after the second release against 130 ps after the first.
+cap, and the tail follows. At the first release the figure is lower, as the hand runs recorded
+in ``doc/design_notes/clocking-steering-reverse-veb.rst`` show. While reset is held after running,
+every rank again rests at i = 0 and q = 1, and after the second release i1 first rises on the same
+edge as after the first one (read from the run's ``clocks.txt``). The lifted base lets go later,
+though. At slow, q1 first fell 157 ps after the second release against 130 ps after the first.
 
 Limits
 ------

@@ -10,8 +10,8 @@ serves the whole slice, the CML blocks through bias_tail and the converters thro
 
 All figures below come from schematic runs. The tspc bench figures are from benches/tspc.sp at
 each corner, run as ``signoff sim signoff/quillane.toml tspc --corner typical,slow,fast --out
-build/h_cmos/final`` unless another run is named. The others come from small decks run by hand
-in build/, as stated beside each table.
+build/runs/tspc`` unless another run is named. Figures from hand decks that the tree does not
+keep are recorded in the design notes named below.
 
 Blocks
 ------
@@ -44,30 +44,18 @@ converter tail switches at 1 GHz. The bias_cmos diodes never see more than their
 voltage (0.51 to 0.61 V), so they are safe although their current comes from vcc.
 
 Each line has a start-up aid that is off at DC, so that the slice biases up in about 12 ns
-after power-up instead of about 0.1 us (``design_notes/lane-bias-startup.rst``). At DC the
-generator draws 0.93 mA from vcc at typical, iref apart, and bias_tail sits 2.9, -0.3 and
-5.5 mV from the reference diode at typical, slow and fast (operating point of the generator
-alone, schematic).
+after power-up instead of about 0.1 us (``design_notes/lane-bias-startup.rst``). The same note
+records the generator's draw and its line levels at DC, from an operating point of the
+generator alone on a hand deck that the tree does not keep.
 
-The unit currents below are from a hand deck with one unit on each line, its drain held by a
-voltage source. They were taken with the first generator, whose line levels lie within 6 mV
-of the present ones.
-
-========  ===========  =====================  =====================  ===========  ======================
-Corner    bias_tail    tail unit, Vds 0.4 V   tail unit, Vds 1.0 V   bias_cmos    cmos unit, 0.25 / 0.6 V
-========  ===========  =====================  =====================  ===========  ======================
-typical   1.054 V      92.8 uA                99.7 uA                0.555 V      89.7 / 103.0 uA
-slow      1.114 V      91.3 uA                99.4 uA                0.607 V      86.1 / 100.1 uA
-fast      0.995 V      93.9 uA                100.0 uA               0.508 V      92.7 / 106.2 uA
-========  ===========  =====================  =====================  ===========  ======================
-
-A unit copies the reference best near the diode's own drain voltage (about 1.05 V for bias_tail
-and 0.55 V for bias_cmos). Away from it the unit's output conductance moves the current by up to
-10 %, as the table shows. A block that needs a tail current to better than that should keep its
-tail near those drain voltages.
+A unit copies the reference best near the diode's own drain voltage, and away from it the
+unit's output conductance moves the current. ``design_notes/cmos-bias-strap.rst`` records the
+unit currents of a hand deck with one unit on each line, over the corners and at two drain
+voltages. A block that needs a tail current to better than the spread recorded there should
+keep its tail near the diode's drain voltage.
 
 Note that at the slow corner ngspice finds the operating point of bias_generator only after gmin
-stepping, and in the tspc bench only after source stepping. Both converge to the values above.
+stepping, and in the tspc bench only after source stepping.
 
 cml_to_cmos
 -----------
@@ -172,37 +160,19 @@ offers phases a quarter period apart, and the nearest other one is about 90 ps. 
 =========  ==============  ================  ================  ==============
 Corner     capture_margin  capture_setup_ps  capture_hold_ps   run
 =========  ==============  ================  ================  ==============
-typical    0.401           571               401               build/h_cmos/final
-slow       0.330           590               330               build/h_cmos/final
-fast       0.435           517               435               build/h_cmos/final
+typical    0.401           571               401               build/runs/tspc
+slow       0.330           590               330               build/runs/tspc
+fast       0.435           517               435               build/runs/tspc
 =========  ==============  ================  ================  ==============
 
 These are ``signoff sim`` runs of benches/tspc.sp at clock_delay_ps = 355 (schematic). The slow
 corner is the tightest, because its clock path is the slowest and the capture sits late in the
-bit. Before the clock nets carried the slice's whole measured load (0.42 pF, runs tspc_typical,
-tspc_slow and tspc_fast), the margins were 0.409, 0.339 and 0.449. The demux bench's own values
-(``build/demux/slow`` and ``fast``, schematic) at slow (334 ps) and fast (390 ps, 407 ps at
-most for e) move the edge by less than 55 ps. Hand runs of
-the earlier deck (0.42 pF, schematic) at slow with 328 ps and at fast with 393 ps gave
-capture_margin 0.366 and 0.411, both with no errors. They were not repeated with the full load.
-
-We also ran the earlier bench by hand at other values of clock_delay_ps (0.42 pF, before the
-keeper and the divider's new reset, schematic), and these runs were not repeated either. The
-table gives the errors, with a dash where no run was made.
-
-=======  ===  ===  ===  ===  ===  ===  ===
-Corner   100  200  300  500  700  800  900
-=======  ===  ===  ===  ===  ===  ===  ===
-typical  0    0    0    0    0    18   0
-slow     0    0    0    0    18   18   0
-fast     0    \-   \-   0    0    0    0
-=======  ===  ===  ===  ===  ===  ===  ===
-
-The errors appear where clk1 rises within about 100 ps after the data at d changes. Any value
-from 100 to 500 passes at all three corners. At 900 the flops take the next bit, so the word
-starts one bit later (first_bit goes from 14 to 15). first_bit also moves by four when the phase
-moves the first compared clk250 edge across 20 ns, as at 100 and 200 at typical. In those runs
-the divider's phase after release was not fixed yet.
+bit. Before the clock nets carried the slice's whole measured load (0.42 pF, the same command
+on the tree of 1b59d56), the margins were 0.409, 0.339 and 0.449. The demux bench's own values
+(``signoff sim signoff/quillane.toml demux --corner C --out build/runs/demux_C`` at slow and fast
+on the tree of 5b11c8b, schematic) at slow (334 ps) and fast (390 ps, 407 ps at most for e) move
+the edge by less than 55 ps. Hand runs of the earlier deck at other values of clock_delay_ps, which
+the tree does not keep, are recorded in ``design_notes/timing-tspc-phase.rst``.
 
 Testbench
 ---------
@@ -322,7 +292,7 @@ slow       2                   5.66           4.67               14.32          
 fast       2                   6.34           5.16               15.87                 0.36                0.016
 =========  ==================  =============  =================  ====================  ==================  ===================
 
-These runs (``build/h_cmos/final``) use clock_delay_ps = 355. The divider now starts in the same
+These runs (``build/runs/tspc``) use clock_delay_ps = 355. The divider now starts in the same
 phase at every corner, so the first compared word starts at the same bit everywhere.
 
 The checks have known-answer tests in ``tests/test_cmos_tools.py``, run with

@@ -47,10 +47,10 @@ elsewhere, because its operating point fell back to true gmin stepping at every 
 Results
 -------
 
-Every figure is from the schematic (run before the slicer bank was drawn), from the run folders
-``build/crossed/slow_cold``, ``build/crossed/fast_hot``, ``build/crossed/slow_bcs``,
-``build/crossed/fast_wcs`` and ``build/crossed/offset``. A row's own corners, where it names
-any, are in parentheses.
+Every figure is from the schematic (run before the slicer bank was drawn), from ``make
+crossed`` on the tree of 3fa70aa, whose run folders are ``build/crossed/slow_cold``,
+``build/crossed/fast_hot``, ``build/crossed/slow_bcs``, ``build/crossed/fast_wcs`` and
+``build/crossed/offset``. A row's own corners, where it names any, are in parentheses.
 
 ========================  ===============  ===========  ============  ============  ===========
 Row                       Limit            slow_cold    fast_hot      slow_bcs      fast_wcs
@@ -115,29 +115,28 @@ TSPC bench at slow_cold
 
 ngspice found no operating point. Dynamic gmin stepping, true gmin stepping, source stepping
 and the transient start all failed, and every node of ``bias_generator`` ended as nan, so none
-of the six TSPC rows has a value (``build/crossed/slow_cold/spec/tspc/slow_cold/run.log``).
+of the six TSPC rows has a value (``build/crossed/slow_cold/spec/tspc/slow_cold/run.log`` of
+``make crossed``).
 
 The likely cause is the operating-point search through ``bias_generator``'s gate lines, which
 has failed before at other corners (``doc/design_notes/cmos-bias-strap.rst``). The ctle and rl
 benches start those lines with ``.nodeset v(bias_tail)=1.1 v(iref)=1.1
 v(xbias.mirror_pmos)={vcc-1.2} v(bias_cmos)=0.6`` and solved at every crossing. The tspc bench
-has no such start. The same deck that signoff wrote, with that one line added, solved at once
-and gave the following by hand (``build/crossed/diag/tspc_slow_cold_nodeset``, schematic, not
-judged by signoff): 0 errors in 72 bits, capture margin 0.342, 2 clock edges to the first
-250 MHz edge, clock pin spare 1.08 fF and hold level 0.04 mV. Every TSPC row would be met.
+has no such start. The same deck that signoff wrote, with that one line added by hand, solved
+at once, and every TSPC row would be met (not judged by signoff). That hand run, which the tree
+does not keep, and its figures are recorded in ``doc/design_notes/cmos-bias-strap.rst``.
 
 Slicer bench at slow_cold and slow_bcs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow_cold the operating point of the code-32 threshold run failed, so
-``threshold_code32_mv`` has no value. At slow_bcs the DAC operating point at code 6 failed, so
-the DAC figures have none. Both failures end with nan on every ``bias_generator`` node, in a
-deck that starts only ``iref`` and ``bias_tail``. Each was repeated from a fresh start by
-hand and failed again, and each solved with the two further nodesets of the ctle bench
-(``build/crossed/diag/slicer_slow_cold_code32``, ``build/crossed/diag/slicer_slow_bcs_dac6``,
-schematic). The threshold at code 32 is then 201.9 mV at slow_cold, half the 400.4 mV of code
-63, and the preamplifier output at code 6 is -14.07 mV at slow_bcs, between the -11.73 and
--16.42 mV of codes 5 and 7.
+At slow_cold the operating point of the code-32 threshold run failed, so ``threshold_code32_mv``
+has no value. At slow_bcs the DAC operating point at code 6 failed, so the DAC figures have none.
+Both failures end with nan on every ``bias_generator`` node, in a deck that starts only ``iref``
+and ``bias_tail``. Each was repeated from a fresh start by hand and failed again, and each solved
+with the two further nodesets of the ctle bench added by hand. The threshold at code 32 then lies
+at half that of code 63 at slow_cold, and the preamplifier output at code 6 lies between those of
+codes 5 and 7 at slow_bcs. Those hand runs, which the tree does not keep, and their figures are
+recorded in ``doc/design_notes/cmos-bias-strap.rst``.
 
 Slicer offset at 85 C
 ~~~~~~~~~~~~~~~~~~~~~
@@ -159,8 +158,9 @@ fast_hot     -3.88      6.42       5.17       1.81       -11.4 to 16.2
 slow_bcs     -4.50      6.42       5.42       1.81       -12.5 to 17.1
 ===========  =========  =========  =========  =========  ===================
 
-The rows of the locked corners come from ``build/crossed/offset_locked``, the same four draws
-run with ``signoff sim`` at typical, slow and fast (schematic). Every draw's offset grows with
+The rows of the locked corners come from the same four draws run at typical, slow and fast
+(``signoff sim signoff/quillane.toml offset --corner typical,slow,fast --samples 4 --out
+build/runs/offset_locked`` on the tree of 3fa70aa, schematic). Every draw's offset grows with
 temperature, by 1.25 to 2.0 times from 25 C to 85 C, and the process and passives matter
 less. That is more than the 20 % rise of kT/q. The likely cause is the data preamplifier's
 gain, which falls when hot (gm = Ic/VT at a fixed tail) and with bcs load resistors, so more
@@ -168,10 +168,10 @@ of the masters' own offset reaches the input. slow_bcs, hot with bcs resistors, 
 
 These four draws are also wider than the 16 of CI's typical run (11.6 against 7.85 mV at
 three sigma, ``doc/slicer.rst``), so we ran the offset bench with all 16 draws at slow_bcs
-(``signoff sim tools/crossed/crossed.toml offset --corner slow_bcs --samples 16``, folder
-``build/crossed/offset_slow_bcs_16``, schematic). signoff judges the row met there, at -10.59
-to 11.00 mV (sigma 3.6 mV, samples from -5.54 to 6.42 mV). The row holds at the worst hot
-crossing with 1.5 mV to spare, but the slicer's own design target of 8 mV at three sigma
+(``signoff sim tools/crossed/crossed.toml offset --corner slow_bcs --samples 16 --out
+build/runs/offset_slow_bcs_16`` on the tree of 3fa70aa, schematic). signoff judges the row met
+there, at -10.59 to 11.00 mV (sigma 3.6 mV, samples from -5.54 to 6.42 mV). The row holds at the
+worst hot crossing with 1.5 mV to spare, but the slicer's own design target of 8 mV at three sigma
 (``doc/slicer.rst``) does not.
 
 Open points

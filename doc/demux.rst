@@ -170,7 +170,8 @@ Results
 -------
 
 ``benches/demux.sp`` at each corner, schematic, one run a corner (``signoff sim
-signoff/quillane.toml demux --corner C --out build/demux/C`` with C typical, slow and fast):
+signoff/quillane.toml demux --corner C --out build/runs/demux_C`` with C typical, slow and fast,
+on the tree of 5b11c8b, whose bench started the clock at 16 ns):
 
 ===================  ========  ========  ========
 Figure               typical   slow      fast
@@ -196,11 +197,11 @@ power_mw             56.9      52.1      61.5
 
 All six project rows on this bench are met at every corner. The least rank margin is 0.443, at
 rank 1 at slow. The earlier bench, whose data timing was typed in, gave 0.426 to 0.491 at rank 1
-(runs demux_q3_typical, demux_q3_slow and demux_q3_fast). In this bench's waveforms the sixteen
-streams change within 4 ps of each other, and e changes 17 to 26 ps earlier than they do, which
-gives ``clock_delay_max_ps``. The capture margin at the converter outputs is 0.38 of a bit or
-more. The tspc bench's setting of 355 ps for ``clock_delay_ps`` lies between this bench's slow
-and fast values (334 and 390 ps).
+(the same command on the tree of 1b59d56). In this bench's waveforms the sixteen streams change
+within 4 ps of each other, and e changes 17 to 26 ps earlier than they do, which gives
+``clock_delay_max_ps``. The capture margin at the converter outputs is 0.38 of a bit or more. The
+tspc bench's setting of 355 ps for ``clock_delay_ps`` lies between this bench's slow and fast
+values (334 and 390 ps).
 
 Known limits
 ------------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked
 concrete cases through it. A second review of the plan and the specification added four cases
 (S1 to S4). Later reviews of release 0.1 (D1 to D13) and of the plan of release 0.2 (M1 to M6)
-follow in tables of their own. Each finding below held for the plan as written. The table gives the failing case,
+follow in tables of their own, and so do the reviews of releases 0.2 and 0.3 (V1 to V9) and of
+the plan of release 1.0 (P1 to P5). Each finding below held for the plan as written. The table gives the failing case,
 how bad it is, what we changed, and the test or run that now covers it. Where the covering part
 is not built yet, the row says so and the part is on ``signoff/pending``.
 
@@ -316,3 +317,171 @@ specification and release 0.1 before it was built.
        codes below the widest, the opposite of the drift feared here. The row is missed and
        stands on the pending list with its attempts
        (``design_notes/logic-boost-settle-point.rst``).
+
+Review of releases 0.2 and 0.3
+------------------------------
+
+The landed tree of release 0.3 was read in three views side by side: the circuits and benches
+with short block runs, the model, logic and their benches with a synthesis of rx_logic, and a
+whole ``.ci/run`` on a clean clone. Rows V1 to V3 belong to the logic repairs of release 1.0,
+and V4 and V7 to its AMI model and datasheet. Where the covering part is not built yet, the
+row says which part will cover it, and that part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - LOCKED is left only on a stuck threshold or 64 words without a transition. On a part
+       whose sampler offset is small, noise on a dead line makes transitions, so a link lost
+       after lock stayed LOCKED for 200,000 words with every word errored.
+     - High, the status register lies on a real failure
+     - LOCKED fails with a cause of its own when errored words reach 32 in any 64.
+     - Not built yet. The logic bench's quiet cases (silent from the start, quiet after
+       DETECT, lost after lock) with the part's offset stepped from 0 to 5 noise sigma of each
+       sign, each naming its expected state and cause, come with the logic repairs of
+       release 1.0 (``flow`` and the logic rows stay on ``signoff/pending`` until then).
+   * - V2
+     - The boost vote keeps counting while the code sits at 0 or 15, so BOOST is left and
+       nothing tells the host that the channel is beyond the CTLE's reach.
+     - Medium
+     - A status flag, boost at its end, after a stated number of pushes against an end code.
+       It is a flag and not a failure, because a link may still be open at code 15.
+     - Not built yet. A logic bench case on a channel beyond the CTLE's reach that expects the
+       flag, and the normal cases that expect it clear, come with the logic repairs.
+   * - V3
+     - The logic bench's parameter sets carry no compression of the first ctle stage, so the
+       bench passes a loop that the model bench on real block runs puts 2 to 4 codes from the
+       widest eye, and settled_boost judges against the widest zero-crossing eye rather than
+       the 1e-12 margin that the ramp rows judge.
+     - Medium
+     - Compressed parameter sets beside the existing ones, judged by margin (P3), and a project
+       row ``settled_margin`` on the model bench beside ``settled_boost``.
+     - Not built yet. The compressed logic bench cases and the row come with the logic
+       repairs. ``settled_boost`` stays printed and on ``signoff/pending``.
+   * - V4
+     - On the specified trace freezing boost costs almost nothing (0.284 against 0.284 UI at
+       typical), because rsil's temperature coefficient tracks the trace's loss. A synthetic
+       trace 1.5 times as long showed the difference (0.219 against 0.059 UI).
+     - High for the product's claim, none for a row
+     - A reach scan on the model over traces scaled in length, with boost adapting and
+       frozen, plotted in the datasheet as margin against loss at 8 GHz.
+     - Not built yet. ``make reach`` and its recorded run and plot come with the datasheet
+       (``datasheet`` on ``signoff/pending``).
+   * - V5
+     - CI took about 100 of its 120 minutes, most of it the model's block runs at 2,000 to
+       2,200 CPU s a corner, made nine times a run, so the flow and the AMI bench could not be
+       added.
+     - High
+     - The channel at the pads by an AC sweep per temperature and an inverse FFT in place of
+       twelve transients. The slicer bank's neutralizing npn13G2 with base tied to emitter,
+       which kept every front-end operating point from converging by Newton's method, are
+       replaced by cap_cmim, so one seeded start per temperature serves all 16 codes.
+     - The model bench prints ``block_runs_cpu_seconds`` and its split by run kind at every
+       corner, ``make channel-check`` compares the AC pulse with a transient
+       (``design_notes/model-channel-ac.rst``), and the README records the clean-clone CI time
+       (``design_notes/slicer-neutralization-convergence.rst``).
+   * - V6
+     - The slicer bank's clock level shift leaves the latches 158 mV of the buffer's 358 mV at
+       slow, falling at 3 mV/ps, and the latch tails at 0.38 to 0.43 V Vds at slow (0.21 to
+       0.25 V at slow process and -25 C), at the bias unit's compliance.
+     - High for robustness, no row fails
+     - Drive the slicer's clock pairs at the level they need from the clock buffer instead of
+       followers and a 1 kohm shift, then choose the phase again. This comes after
+       release 1.0.
+     - The slicer_bank configuration prints ``clock_swing_latch_mv``,
+       ``clock_fall_slope_mv_ps`` and ``tail_vds_min_v`` at every corner, and the pending
+       row ``slicer_clock_follower`` names the tail headroom.
+   * - V7
+     - With vcc up and vdd down, the threshold DAC's lv switches saw about 1.5 V drain-source
+       (dac_gate at vcc, the hv units' sources floating up to about 1.6 V).
+     - Medium, a reliability risk under an unstated supply order
+     - Every DAC switch is an sg13_hv_nmos, drawn so in the slicer bank's layout.
+     - A power-up run in each supply order printing the largest voltage across any sg13_lv
+       device (``design_notes/slicer-dac-supply-order.rst`` records the hand run).
+       The recorded runs and the datasheet's statement of the supply order come with the
+       datasheet.
+   * - V8
+     - Forward base-collector bias above 0.3 V is wider than the pending row stated: the error
+       decimator's 4 GHz latches 0.362 V, rank 1's demux 0.355 V and divider_rank2 0.348 V at
+       slow, divider_rank1's i latch 0.357 V at fast.
+     - Low to medium
+     - The pending row names every block and corner over 0.3 V. A swing set by a replica bias
+       or a 250 mV tree follows later, which also saves power.
+     - The clocks and demux benches print ``vbc_forward_max_v`` of a conducting HBT at every
+       corner, and the pending row ``latch_vbc`` lists each block and corner over 0.3 V.
+   * - V9
+     - Documents, design notes and a deck writer cited hand-run folders named after a role.
+     - Cosmetic, against the project's own rules
+     - Hand-run folders are named after what they hold, and every figure in a document
+       comes from a bench or a make target, or is dropped.
+     - The tree cites no such folder, and each remaining hand-run figure names the command
+       that repeats it.
+
+Review of the release 1.0 plan
+------------------------------
+
+The new parts of the plan (the lock-loss rule, the boost-end flag and the quiet cases,
+settled_margin, the CI budget, the IBIS-AMI model and IBIS file, and the logic flow) were read
+against the specification, with cases worked by hand and nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An AMI library that samples at the bench's phase plus the clock path's delay sits on
+       the crossing for a board channel half a UI longer than the project's trace, so CHECK
+       fails on an open channel. A 2 mm package path alone uses more than 0.15 UI.
+     - High
+     - The library finds the eye centre over a first span with the loops held, samples there
+       plus an In parameter's offset in UI, and reports the instant in params_out.
+     - Not built yet. The ami bench's second case, the pad wave delayed by half a UI, must
+       still lock (``ami`` on ``signoff/pending``).
+   * - P2
+     - A library carrying committed block-run results keeps old responses after a circuit
+       change, slow and fast are checked by nothing, and C_comp at slow can be the largest, so
+       slow-as-min would put min above typ.
+     - High
+     - Nothing generated is committed. ``make ami`` builds the library, its .ami and the IBIS
+       file from block runs at the three corners. C_comp's min and max are the extremes over
+       the corners, and the I-V tables' min and max columns the slow and fast corners.
+     - Not built yet. The IBIS test reads the file with pyibis-ami's parser and checks
+       min <= typ <= max for C_comp and the clamp tables' slope near vtcm, and a test loads
+       the library at each corner and expects LOCKED (``ami`` and ``ibis`` on
+       ``signoff/pending``).
+   * - P3
+     - settled_margin as first planned compared code numbers on a flat figure and judged the
+       window's width, while the ramp rows judge the distance from the fixed instant to the
+       nearer 1e-12 crossing, which moves with the CTLE's delay.
+     - Medium to high
+     - Every code visited in LOCKED over the stated span must give a margin at the fixed
+       instant within 0.02 UI of the best of the 16 codes.
+     - Not built yet. The project row ``settled_margin`` and the logic bench's compressed
+       cases come with the logic repairs.
+   * - P4
+     - Quiet cases at zero offset and at three-sigma mismatch miss a part whose offset sits a
+       few noise sigma from zero, where ones arrive about once in four words.
+     - Medium
+     - The quiet cases step the part's offset from 0 to 5 noise sigma of each sign.
+     - Not built yet. Those cases come with the logic repairs (V1).
+   * - P5
+     - The CI budget did not add up: the lane's transient costs 1,600 to 2,000 CPU s, so one
+       lane bench takes 35 to 40 minutes on its own core, the ami bench adds a tenth set of
+       block runs and its own transistor run, and 30 minutes can't be reached while one bench
+       takes 40.
+     - Medium
+     - The budget counts ten block-run sets plus the fault's three at about 500 CPU s each,
+       the ami bench uses the lane deck cut after the slicer bank, CI aims at 45 minutes, and
+       the lane transient's cost is recorded against the specification's 30 minutes.
+     - The CI time and the lane's CPU recorded in the README with the run that made them.

@@ -87,8 +87,8 @@ Results
 -------
 
 Every figure in this section is schematic, from one run of both benches at the three corners,
-``signoff sim signoff/quillane.toml rl ctle --corner typical,slow,fast`` into
-``build/h_front/final3``. The CTLE is loaded by the slicer bank, bias_generator is fed 100 uA, and
+``signoff sim signoff/quillane.toml rl ctle --corner typical,slow,fast --out build/runs/rl_ctle``,
+on the tree of 896307e. The CTLE is loaded by the slicer bank, bias_generator is fed 100 uA, and
 both benches include input_termination. Peaking is the gain at 8 GHz over the gain at 1 MHz,
 from the pads to the CTLE output. Vce covers all four pair transistors over every code and a
 DC input from -300 to +300 mV differential at the pads.
@@ -215,7 +215,7 @@ Planted fault
 -------------
 
 ``tests/faults/half_width_termination.patch`` draws the pad_p termination at 5 um, so that
-side has about 100 ohm. Applied to a copy of the project, it drops the rl figure to
-6.87 dB at typical, 6.35 dB at slow and 7.47 dB at fast, below 8 dB at
-every corner (schematic, ``signoff sim`` into ``build/h_front/fault_rl``, with the pad wire in
-input_termination).
+side has about 100 ohm. Applied to a copy of the project, it drops the rl figure to 6.87 dB at
+typical, 6.35 dB at slow and 7.47 dB at fast, below 8 dB at every corner (schematic, ``signoff sim
+signoff/quillane.toml rl --corner typical,slow,fast --out build/runs/rl_half_width_termination`` in
+that copy, with the pad wire in input_termination).

@@ -241,8 +241,8 @@ Stand-ins and hand runs
 ``benches/lane/standins/`` holds one behavioural stand-in for every leaf block, with the same
 subcircuit name and ports. They are used only in hand runs, for example::
 
-    python3 benches/lane/lane.py --standins ctle_stage,slicer_bank --dir build/lane/try1
-    python3 benches/lane/lane.py --standins all --dir build/lane/standins
+    python3 benches/lane/lane.py --standins ctle_stage,slicer_bank --dir build/runs/lane_ctle_slicer_standins
+    python3 benches/lane/lane.py --standins all --dir build/runs/lane_standins
 
 Under signoff the option is refused. A hand run writes its own header for the corner
 (``--corner``), copies the PDK's ``.spiceinit`` beside the deck with one thread, and leaves the

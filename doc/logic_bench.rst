@@ -27,7 +27,7 @@ check lines make the command exit non-zero without figures. The bench's whole pr
 reset test's logs stay in the run folder. By hand::
 
     cmake -S model -B build/model && cmake --build build/model -j 2
-    python3 benches/logic/logic.py --out build/logic/bench
+    python3 benches/logic/logic.py --out build/runs/logic
 
 Model parameters
 ----------------

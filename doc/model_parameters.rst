@@ -164,7 +164,7 @@ sampler with the larger magnitude is taken with its sign, and ``offset_v`` is th
 their mean plus three times their sample standard deviation.
 
 The offset bench ramps ten times slower. Two samples at typical were run both ways
-(``build/blockruns/checks``, schematic). Sample 12 gave the same offsets within 0.2 mV, but
+(a hand edit of the offset deck that the tree does not keep, schematic). Sample 12 gave the same offsets within 0.2 mV, but
 sample 2 gave 0.9 mV (even) and 1.6 mV (odd) more on the fast ramp, with both trips raised,
 which is more than the step explains. A likely reason is the self-heating, whose 5 ns time
 constant is 40 clock periods: on the slow ramp the latches' temperatures follow the long runs

@@ -116,8 +116,9 @@ error preamplifier                 0.4 mA
 DAC and its reference              0.48 mA
 =================================  ===========
 
-The codes draw only leakage from vdd. The slicer bench measures 22.65 mW at typical on the
-extracted block (``build/lead/slicer_typ``), over the architecture's budget of 20 mW. The
+The codes draw only leakage from vdd. The slicer bench measures 22.66 mW at typical on the
+extracted block (``signoff sim signoff/quillane.toml slicer --corner typical --out
+build/runs/slicer_typical``), over the architecture's budget of 20 mW. The
 faster masters and data preamplifier that the drawn wiring needs added about 4.5 mW
 (``doc/design_notes/layout-slicer-wiring.rst``).
 
@@ -287,32 +288,29 @@ same bench by hand (``build/runs/offset_typical_cmim``, extracted block) gives -
 11.05 mV for ``offset_mv`` (mean +- 3 sigma) and 1.7 to 3.7 mV of hysteresis
 (``doc/design_notes/slicer-neutralization-convergence.rst``).
 
-The slicer bench on the extracted block gives (``signoff sim signoff/quillane.toml slicer``, run
-folders ``build/lead/slicer_typ``, ``slicer_slow`` and ``slicer_fast``):
+The slicer bench on the extracted block with cap_cmim neutralizers and hv DAC switches gives
+(``signoff sim signoff/quillane.toml slicer --corner CORNER --out build/runs/slicer_CORNER``):
 
 ==========================  =========  =========  =========
 Figure                      typical    slow       fast
 ==========================  =========  =========  =========
 errors (of 122 compared)    0          0          0
-output_least_mv             239        227        241
-clock_to_output_ps          31.0       36.1       25.9
-clock_to_output_odd_ps      28.9       33.8       24.1
-power_mw                    22.65      20.68      24.51
+output_least_mv             239.7      226.6      240.5
+clock_to_output_ps          31.0       36.0       26.0
+clock_to_output_odd_ps      29.3       34.3       24.3
+power_mw                    22.66      20.68      24.52
 sensitivity_mv              2          5          2
-threshold_code32_mv         197.9      216.8      181.4
-threshold_code63_mv         396.9      435.1      363.3
-dac_nonmonotonic_steps      0          failed     0
-dac_least_step_ratio        0.995      failed     0.998
+threshold_code32_mv         196.9      214.8      179.9
+threshold_code63_mv         396.3      434.0      362.1
+dac_nonmonotonic_steps      0          0          0
+dac_least_step_ratio        0.995      0.991      0.998
 vce_least_v                 0.45       0.40       0.50
 vce_largest_v               1.32       1.30       1.33
 ==========================  =========  =========  =========
 
-At slow the DAC sweep's operating point at code 61 failed. Gmin stepping, source stepping and
-the transient operating point failed in turn, so the DAC figures are missing there. The log
-printed "The temperature limiting function received NaN" once, at the first operating point,
-which converged. The same deck
-without the bench's ``.nodeset`` on iref and bias_tail failed already at its first operating
-point (``build/lead/slicer_slow_nons``). At slow the least amplitude without error was 5 mV,
+With the npn13G2 neutralizers the DAC sweep's operating point at code 61 failed at slow
+(``doc/design_notes/slicer-bench-slow-dac-operating-point.rst``). With the cap_cmim neutralizers
+the whole sweep runs at every corner. At slow the least amplitude without error was 5 mV,
 where the schematic gave 2 mV. The clock to output is longer than the schematic's 18.9 ps at
 typical, because the drawn masters and slaves drive 21 to 34 fF of wiring. The sensitivity is the least
 amplitude tried, and a noiseless transient proves no error rate. The least Vce is below the

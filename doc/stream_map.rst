@@ -60,8 +60,9 @@ Latency
 -------
 
 The latency from the slicer's sampling edge of b(16n + 14) to the change of s14 at the tree's
-output is given below (``benches/demux.sp`` with the real slicer bank and clock buffer, runs
-``build/demux/typical``, ``slow`` and ``fast``, schematic). The earliest bit of the same group,
+output is given below (``benches/demux.sp`` with the real slicer bank and clock buffer,
+``signoff sim signoff/quillane.toml demux --corner C --out build/runs/demux_C`` with C typical,
+slow and fast, on the tree of 5b11c8b, schematic). The earliest bit of the same group,
 b(16n - 1) on s15, was sampled 15 serial bits (937.5 ps) earlier, so its latency is longer by
 that amount.
 

@@ -9,8 +9,8 @@ Each divider shifts its reset from vdd to vcc levels in a latch of two ``sg13_hv
 ``in`` and ``xpull_p`` on ``latch`` gated by ``in_bar``. At release ``latch_bar`` dipped to about
 -0.5 V and forward-biased the drain junction of ``xpull_n`` by as much. When reset came from the
 running state, ``latch`` dipped below vss the same way, and ``latch_bar`` rose nearly 0.3 V above
-vcc. Hand runs of the clocks deck with the shifter nodes written out (schematic, 12.5 ns,
-``build/dividers/hand/orig12_*``) gave, as the worst of the three ranks:
+vcc. Hand runs of the clocks deck with the shifter nodes written out, an edit that the tree
+does not keep (schematic, 12.5 ns), gave, as the worst of the three ranks:
 
 =========================================  =======  =======  =======
 Figure, V                                  typical  slow     fast
@@ -54,7 +54,7 @@ Three parts, in every divider:
   kicks of ``in_bar`` on ``latch``. In rank 1 it is large enough that the falling ``in`` gives the
   latch a head start, which wins back the release time that the first two parts cost.
 
-The final netlists give, from the same hand runs (``build/dividers/hand/final_*``):
+The final netlists give, from the same hand edit of the deck:
 
 =========================================  =======  =======  =======
 Figure, V                                  typical  slow     fast
@@ -71,30 +71,32 @@ steering base, up to 0.21 V above vcc at fast about 1 ns after reset is asserted
 state (the lift through ``xcouple`` described in ``clocking-steering-reverse-veb.rst``), against
 0.28 V with the old netlists.
 
-In the clocks bench (schematic, runs ``build/dividers/before`` and ``build/dividers/after3``,
-each at typical, slow and fast) every figure of rank 1 stayed within 0.2 mV and 0.01 ps, and
-``reset_state_ok`` stayed 1. After both releases i1 first rose on the same 8 GHz edge as before,
-and after the second release at slow q1 first fell 138 ps after it, against 157 ps.
-``veb_reverse_max_v`` went from 0.389, 0.316 and 0.444 V to 0.367, 0.263 and 0.433 V. The moves
-of q2 and q3 come from the larger steering devices of ``clocking-steer-current.rst``. The demux
-and tspc benches at slow met every row, with the rank margins within 0.004 of their earlier
-values (runs ``build/dividers/after3_demux`` and ``after3_tspc``).
+In the clocks bench (schematic, ``signoff sim signoff/quillane.toml clocks --corner
+typical,slow,fast --out build/runs/clocks`` on the trees before and of 754ca69) every figure of
+rank 1 stayed within 0.2 mV and 0.01 ps, and ``reset_state_ok`` stayed 1. After both releases i1
+first rose on the same 8 GHz edge as before, and after the second release at slow q1 first fell
+138 ps after it, against 157 ps. ``veb_reverse_max_v`` went from 0.389, 0.316 and 0.444 V to 0.367,
+0.263 and 0.433 V. The moves of q2 and q3 come from the larger steering devices of
+``clocking-steer-current.rst``. The demux and tspc benches at slow met every row, with the rank
+margins within 0.004 of their earlier values (``signoff sim signoff/quillane.toml demux tspc
+--corner slow --out build/runs/demux_tspc_slow`` on the tree of 754ca69).
 
 Reset now takes longer to take hold, because the latch node carries the cancelling cap and
 rises through its 0.3 um pull-up. The latch crossed vcc/2 0.92 to 1.20 ns, 1.34 to 1.72 ns and
 0.64 to 0.86 ns after reset rose at typical, slow and fast, against 0.54 to 0.60, 0.83 to 0.93
-and 0.37 to 0.43 ns before (hand runs ``final_*`` and ``orig12_*``). Every rank still rests at
+and 0.37 to 0.43 ns before (the hand runs above, on both netlists). Every rank still rests at
 i = 0 and q = 1 before the bench's second release, 2 ns after reset is asserted.
 
 Attempts
 --------
 
-The gate resistor alone (``r8_slow``) left -0.41 V at slow, and ``xrelease`` alone (``l2_slow``)
--0.35 V, because each removes only one of the two couplings. A 2.2 kohm gate resistor with
-``xrelease`` (``r4l2_slow``) left -0.16 V, and a 1 um ``xrelease`` with the 4.3 kohm resistor
-(``r8l1_slow``) -0.11 V. With the 10 fF cap of ranks 2 and 3, q1 first fell 134.5 ps after
-release at slow against 130.5 ps before (``short_A2_slow``), hence the larger cap in rank 1.
-A 0.5 um cross-coupled pull-up, tried for a faster assertion, fought the pull-down at release,
-and after a 2 ns reset from the running state q1 first fell 252 ps after the release, one
-8 GHz period late (``short_A1_slow``, against 157 ps in ``short_orig_slow``). The ``short_*``
-runs assert reset at 4 ns and release it at 6.1 ns.
+Each attempt below is a hand edit of the netlists and the clocks deck that the tree does not
+keep. The names in parentheses only label the runs. The gate resistor alone (``r8_slow``) left
+-0.41 V at slow, and ``xrelease`` alone (``l2_slow``) -0.35 V, because each removes only one of the
+two couplings. A 2.2 kohm gate resistor with ``xrelease`` (``r4l2_slow``) left -0.16 V, and a 1 um
+``xrelease`` with the 4.3 kohm resistor (``r8l1_slow``) -0.11 V. With the 10 fF cap of ranks 2 and
+3, q1 first fell 134.5 ps after release at slow against 130.5 ps before (``short_A2_slow``), hence
+the larger cap in rank 1. A 0.5 um cross-coupled pull-up, tried for a faster assertion, fought the
+pull-down at release, and after a 2 ns reset from the running state q1 first fell 252 ps after the
+release, one 8 GHz period late (``short_A1_slow``, against 157 ps in ``short_orig_slow``). The
+``short_*`` runs assert reset at 4 ns and release it at 6.1 ns.

@@ -37,16 +37,18 @@ logic's input taken as an sg13g2_buf_16 A pin (18.4 fF, the largest of the three
 Liberty files) each net now carries about 0.55 pF.
 
 With that load and the old clock_driver, the slow corner's clk1 edges grew from 82 and 80 ps to
-97 and 94 ps and the capture margin fell from 0.339 to 0.331. The first figures are from run
-tspc_slow with the old load, the second from ``signoff sim`` run ``build/h_cmos/t1_slow`` with
-the keeper and the new divider already in, both slow and schematic.
-Our first resize scaled every stage after the first by about 1.3. Its edges were back at 83 ps,
-but the larger second stage slowed the first, the clock path grew by 8 ps, and the slow margin
-fell to 0.323 (run ``build/h_cmos/t2``, slow, schematic).
+97 and 94 ps and the capture margin fell from 0.339 to 0.331. The first figures are from
+``signoff sim signoff/quillane.toml tspc --corner slow --out build/runs/tspc_slow`` on the tree of
+1b59d56, with the old load. The second are from the same command on a working state of the netlists
+with the keeper and the new divider already in, which the tree does not keep. Both are slow and
+schematic. Our first resize scaled every stage after the first by about 1.3. Its edges were back at
+83 ps, but the larger second stage slowed the first, the clock path grew by 8 ps, and the slow
+margin fell to 0.323 (the tspc bench at slow on that resize, a hand edit of clock_driver that the
+tree does not keep, schematic).
 
 The final clock_driver widens the first stage too and keeps a fan-out near three throughout. In
-a hand deck with the converter, the driver and 0.56 pF (``build/h_cmos/hand/clockpath_CORNER.sp``,
-``before`` and ``after``, schematic) it gives the figures below.
+a hand deck with the converter, the driver and 0.56 pF, run with the old and with the new
+driver (schematic, a deck that the tree does not keep), it gives the figures below.
 
 =======  ========================  ========================  ====================
 Corner   Delay, old / new driver   Edges, old / new driver   Power, old / new
@@ -58,6 +60,7 @@ fast     312 / 315 ps              53 / 42 ps                1.48 / 1.72 mW
 
 Delay is from the CML zero crossing to the driver's output at vdd/2, on a rising edge, and the
 edge is the rising 10 to 90 % time. The tspc bench with the full load gives a slow capture
-margin of 0.330 and clk1 edges of 76 and 72 ps (run ``build/h_cmos/final``, slow, schematic).
-The driver now draws 1.51 mW at 1 GHz at typical, above its 1 mW budget. About 0.8 mW of that
-charges the 0.55 pF net itself, so no driver of this net meets that budget.
+margin of 0.330 and clk1 edges of 76 and 72 ps (``signoff sim signoff/quillane.toml tspc --corner
+typical,slow,fast --out build/runs/tspc``, slow, schematic). The driver now draws 1.51 mW at 1 GHz
+at typical, above its 1 mW budget. About 0.8 mW of that charges the 0.55 pF net itself, so no
+driver of this net meets that budget.

@@ -9,10 +9,10 @@ the reset was synchronous and needed two rising clk edges while asserted. In the
 reset holds divider_rank3, so clk1 stands at 0 V for the whole reset and the reset never acted.
 The 250 MHz phase after release was then whichever state the counter happened to hold.
 
-A power-up run with the clock held low through reset (hand deck
-``build/h_cmos/hand/powerup_before_typical.sp``, typical, schematic) left first_z and second_z
-at 0.62 V and first_q and second_q at 0.57 V. After the release, out rose after the first
-rising clk edge. Had the reset worked, it would have risen after the fourth.
+A power-up run with the clock held low through reset (a hand deck that the tree does not keep,
+typical, schematic) left first_z and second_z at 0.62 V and first_q and second_q at 0.57 V. After
+the release, out rose after the first rising clk edge. Had the reset worked, it would have risen
+after the fourth.
 
 The tspc bench did not show it, because its 1 GHz source ran through reset.
 
@@ -37,9 +37,9 @@ whose clock stands high holds first and second dynamically instead.
 After release the counter goes through 00, 10, 11, 01, so out rises one divider delay after the
 second rising clk1 edge. The tspc bench now holds its CML clock still until 30 ps after reset
 falls, and prints ``release_clk1_edges``, the rising clk1 edges from the release up to the first
-rising clk250 edge. It reads 2 at every corner (``signoff sim`` run ``build/h_cmos/final``,
-schematic), and the same power-up as above with the new divider
-(``powerup_after_typical.sp``) holds every node at a rail and gives the same count.
+rising clk250 edge. It reads 2 at every corner (``signoff sim signoff/quillane.toml tspc --corner
+typical,slow,fast --out build/runs/tspc``, schematic), and the same hand power-up deck as above
+with the new divider holds every node at a rail and gives the same count.
 
 Note that the reset is designed for a clock stopped low, as in the slice. With clk stopped high
 the z nodes' clocked pull-downs can fight the reset PMOS.

@@ -10,11 +10,10 @@ gate is second, which the precharge device holds high, and the pull-down goes th
 device. third then floats on leakage, and q sits wherever the output inverter puts it.
 
 A power-up run of one tspc_flop and the old tspc_divider, with vdd ramped from 0 V over 1 ns,
-reset high and the clock held low (hand deck ``build/h_cmos/hand/powerup_before_typical.sp``,
-typical, schematic, uic), left third at 0.63 V and q at 0.41 V after 12 ns, whatever d held. The
-DC operating point of the same circuit put third at 0.96 V, a level set by gmin. With q in the
-middle of the rail, the next stage draws crowbar current, and the lane's operating point has
-one more undefined node.
+reset high and the clock held low (a hand deck that the tree does not keep, typical, schematic,
+uic), left third at 0.63 V and q at 0.41 V after 12 ns, whatever d held. The DC operating point of
+the same circuit put third at 0.96 V, a level set by gmin. With q in the middle of the rail, the
+next stage draws crowbar current, and the lane's operating point has one more undefined node.
 
 Cause
 -----
@@ -35,10 +34,9 @@ slowed the falling q by 20 ps at typical, because the NMOS held third down while
 still falling. The return through latch_pull_down cut that to 11 ps.
 
 The capture aperture was swept in 10 ps steps with 61 flops at 1 GHz, each with its own data
-phase, 12 fF on q and the clock through 20 ohm with 60 ps edges (hand decks
-``build/h_cmos/hand/aperture_nokeeper_CORNER.sp`` and ``aperture_keeper_CORNER.sp``,
-schematic). The failing window is the range of data edges, relative to the clock edge, that
-gave a wrong bit.
+phase, 12 fF on q and the clock through 20 ohm with 60 ps edges (hand decks without and with
+the keeper at each corner, which the tree does not keep, schematic). The failing window is the
+range of data edges, relative to the clock edge, that gave a wrong bit.
 
 =======  ===================  ===================  ======================  ======================
 Corner   Window, no keeper    Window, keeper       Clock to q, no keeper   Clock to q, keeper
@@ -52,6 +50,7 @@ Clock to q is given for a rising and a falling q. The window moves by at most on
 against a capture margin of at least 300 ps. The extra clock-to-q delay shows up in the tspc
 bench's q_delay figures, which rx_logic's input constraints take.
 
-The same power-up with the keeper (``powerup_after_typical.sp``) brings third to 1.2 V and q to
-0 V. In the tspc bench every node that drives a gate sits within 0.05 mV of a rail just before
-the release (``hold_level_worst_mv``, run ``build/h_cmos/final``, all three corners, schematic).
+The same hand power-up deck with the keeper brings third to 1.2 V and q to 0 V. In the tspc bench
+every node that drives a gate sits within 0.05 mV of a rail just before the release
+(``hold_level_worst_mv``, ``signoff sim signoff/quillane.toml tspc --corner typical,slow,fast --out
+build/runs/tspc``, schematic).

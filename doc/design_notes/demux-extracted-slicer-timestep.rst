@@ -17,10 +17,11 @@ typical and fast with the extracted one.
 How it was looked into
 ----------------------
 
-The failing slow deck and its cells (``build/design/demux_slow``, extracted, ``cells.spice`` with
-md5 b007b5d6) were copied, and each run below changes one thing in that copy. Every run is at slow,
-with KLU and the 5 ps step limit as in the bench, and stops at 17.3 ns unless the table says
-otherwise. Folders are under ``build/demuxfix``.
+The failing slow deck and its cells (extracted, ``cells.spice`` with md5 b007b5d6) were copied,
+and each run below changes one thing in that copy. Every run is at slow, with KLU and the 5 ps
+step limit as in the bench, and stops at 17.3 ns unless the table says otherwise. The runs are
+hand edits of that copy, which the tree does not keep, and the names in the first column only
+label them.
 
 ====================  ===========  ====================================  =========================
 Run                   Slicer bank  Change                                Result
@@ -92,8 +93,8 @@ base-emitter voltage 0.905 V, on the clock buffer's output device at 3.7 mA, and
 drain-source voltage 2.43 V, on the hv PMOS of the level shifters. The hottest thermal node was
 12.4 K, also on the clock buffer's output device. The decimator's input, the slicer bank's error
 outputs, swung between -0.30 and +0.25 V differential through the release, as before it, and no
-decimator latch output rose more than 10 mV above vcc (``build/design/demux_diag``, saved from
-16.6 ns).
+decimator latch output rose more than 10 mV above vcc (a hand run of the copy with its nodes
+saved from 16.6 ns).
 
 The runs point away from the named block and from each block that changed with the extraction:
 
@@ -157,10 +158,11 @@ never as a wrong figure. A 2 ps step limit also went past the failing edge but c
 twice the CPU time, and it has not been run over a whole bench.
 
 Runs of the bench with the 18 ns start, each at one corner. The ``signoff18`` runs are
-``signoff sim signoff/quillane.toml demux --corner C``, which read the slicer bank from
-``build/layout/slicer_bank.spice`` (md5 50c3e67e, a later extraction than the failing one). The
-``start18_full`` runs are the whole bench by hand on the failing run's copied cells (md5 b007b5d6),
-the extraction that stopped at 16 and 17 ns. Both are extracted.
+``signoff sim signoff/quillane.toml demux --corner C --out build/runs/demux_C`` on the tree of
+ddc24de, which read the slicer bank from ``build/layout/slicer_bank.spice`` (md5 50c3e67e, a later
+extraction than the failing one). The ``start18_full`` runs are the whole bench by hand on the
+failing run's copied cells (md5 b007b5d6), the extraction that stopped at 16 and 17 ns. Both are
+extracted.
 
 ====================  =======  ======  ====  ========  =====  =====  =====  =======  =====
 Run                   Corner   Errors  Bits  Errors e  Rank1  Rank2  Rank3  Capture  CPU s

@@ -11,7 +11,8 @@ which also carried a tspc_flop on each data converter, and with the old bench's 
 typical, as the first converter on the tree had done (``demux-operating-point.rst``). Before
 any stepping ngspice printed "The temperature limiting function received NaN", then gmin
 stepping, source stepping and the transient operating point failed in turn after about two
-minutes of CPU, with every node of the tree at NaN (run demux_dc1, typical, schematic).
+minutes of CPU, with every node of the tree at NaN (the first version of the bench, which the
+tree does not keep, typical, schematic).
 
 The power-up transient that replaced it then stopped now and then with "timestep too small",
 at the end of the supply ramp or at the first clock edges after the quiet part of the power-up.
@@ -33,16 +34,15 @@ demux_rshunt      all         12 ns     5 ps   rshunt             runs through
 demux_10p26       typ., slow  26 ns     10 ps  rshunt             both fail at 26.1 ns
 demux_24          slow, fast  24 ns     5 ps   rshunt             slow fails at 24.31 ns
 demux_25          all         25 ns     5 ps   rshunt             slow fails at 25.31 ns
-probe_late_data   slow        24 ns     5 ps   data from 26 ns    fails at 24.19 ns
+late data         slow        24 ns     5 ps   data from 26 ns    fails at 24.19 ns
 demux_16          all         16 ns     5 ps   rshunt             runs through
 ================  ==========  ========  =====  =================  ======================
 
-In ``probe_diag`` (slow, clock at 12 ns with a softened first nanosecond, which failed at
+In a hand run at slow (clock at 12 ns with a softened first nanosecond, which failed at
 12.935 ns) the named transistor was off and quiet up to the failure: Vbe 0.431 V, Vbc -0.493 V,
 6 nW and 2.6 mK of self-heating. With itl4 at 100, gmin at 1e-9 or rshunt at 1e7 the run
 failed at the same instant, Gear integration failed earlier, and the sparse solver failed where
-KLU did (``probe_itl4``, ``probe_soft_gmin``, ``probe_soft_r7``, ``probe_gear`` and
-``probe_sparse``).
+KLU did (hand edits of the same deck, which the tree does not keep).
 
 Cause
 -----
@@ -60,13 +60,13 @@ Runs in this tree
 -----------------
 
 The bench as it stands (``benches/demux.sp``, clock at 16 ns) was run at each corner with
-``signoff sim signoff/quillane.toml demux --corner C --out build/demux/C``, schematic. It ran
-through at typical, slow and fast, met every demux row, and printed the figures recorded for
-demux_16 (``doc/demux.rst`` has them). It took 423, 397 and 473 s of CPU.
+``signoff sim signoff/quillane.toml demux --corner C --out build/runs/demux_C`` on the tree of
+5b11c8b, schematic. It ran through at typical, slow and fast, met every demux row, and printed the
+figures recorded for demux_16 (``doc/demux.rst`` has them). It took 423, 397 and 473 s of CPU.
 
-The slow failure was made again by hand in ``build/demux/probe24``, schematic. Its deck is the
-one that ``tools/demux/write_bench.py`` writes with ``START`` at 24 ns (and the times that
-follow from it), under the header of signoff's slow deck. It stopped with "timestep too small"
+The slow failure was made again by hand, schematic, in a deck that the tree does not keep. That
+deck is the one that ``tools/demux/write_bench.py`` writes with ``START`` at 24 ns (and the times
+that follow from it), under the header of signoff's slow deck. It stopped with "timestep too small"
 at 24.31 ns after 200 s of CPU, as demux_24 did, with the NaN message first and the same
 decimator transistor named. Between the two the log has six "singular matrix" warnings for the
 internal node of an rppd load in the slicer bank's amplifier (``xslicer.xamp.xrload_n``).
@@ -93,9 +93,9 @@ of 924 s for the same 19 ns (``ex_2p`` and ``ex_klu_5p``, typical, bias lines fr
 1 Gohm leak on every node (``rshunt``) stays in the deck. It moved no timing figure at typical
 and fast by more than 0.1 ps and no margin at all (``demux`` against ``demux_rshunt``), and it
 moved the slow failure without removing it. The clock start of 16 ns is one at which all three
-corners ran through (``demux_16`` and ``build/demux``), not a cure, so a change anywhere in the
-slice can bring the failure back. It then shows as a run that gives no figures, never as a wrong
-figure. The drawn slicer bank did bring it back, and the start is now 18 ns
+corners ran through (``demux_16`` and the runs on the tree of 5b11c8b), not a cure, so a change
+anywhere in the slice can bring the failure back. It then shows as a run that gives no figures,
+never as a wrong figure. The drawn slicer bank did bring it back, and the start is now 18 ns
 (``demux-extracted-slicer-timestep.rst``, which also shows that the device named in the log is
 only the first self-heating HBT that ngspice loads).
 

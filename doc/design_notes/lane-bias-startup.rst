@@ -7,10 +7,10 @@ What failed
 The whole lane has no DC operating point in ngspice, so its deck starts from a power-up: vcc,
 vdd, iref and the bench clock's common mode ramp from 0 V over 1 ns with reset held and the
 clock still. With the first bias_generator, bias_tail rose by only 12 mV/ns and was at 0.46 V
-24 ns after power-up, and bias_cmos reached 1% of its level only after about 24 ns
-(``build/powerup/base``, typical, schematic). The slice would have needed about 0.1 us to
-bias up, which is too slow for silicon that must start within a few nanoseconds and far too
-slow for a lane run at about 10 CPU seconds a nanosecond.
+24 ns after power-up, and bias_cmos reached 1% of its level only after about 24 ns (a power-up run
+of the whole lane with the first generator, which the tree does not keep, typical, schematic). The
+slice would have needed about 0.1 us to bias up, which is too slow for silicon that must start
+within a few nanoseconds and far too slow for a lane run at about 10 CPU seconds a nanosecond.
 
 Cause
 -----
@@ -21,7 +21,8 @@ into one diode unit. Near its level the line settles with C/gm = 15 pF / 0.47 mS
 (gm/ID 4.7 from the l=1u table). A plain start-up aid does not help the last few percent: a
 sense device against a fixed pull-up only trips where the square law puts it, 4 to 10% low,
 and the rest still takes tens of nanoseconds. A follower driven straight from a comparator
-overshot by 4% at the fast corner and was too weak at slow (``aid3``).
+overshot by 4% at the fast corner and was too weak at slow (a hand edit of the generator that
+the tree does not keep).
 
 Fix
 ---
@@ -38,19 +39,20 @@ Fix
   is within a few percent of its level. The follower runs from vdd, so it can never lift the
   line past vdd less a threshold. A wide hv cascode protects the lv sense device from vcc. The
   first cut had a narrow cascode, which starved the sense current at slow and left the aid on,
-  holding bias_cmos at 0.72 V instead of about 0.61 V (``aid2_slow``).
+  holding bias_cmos at 0.72 V instead of about 0.61 V (a hand edit of the generator that the
+  tree does not keep, slow).
 
 The generator draws 0.93 mA from vcc at typical (2.3 mW), against its 2.5 mW budget. At DC the
 aids are off and bias_tail sits 2.9, -0.3 and 5.5 mV from iref at typical, slow and fast
-(``build/powerup/op``, operating point of the generator alone, schematic).
+(operating point of the generator alone in a hand deck that the tree does not keep, schematic).
 
-Power-up decks of the whole lane with the clock still (``build/powerup/aid7_*``, schematic,
-runs outside the tree, read every nanosecond) put both lines within 1% of their level at
-about 12.5 ns at typical, 12 ns at fast and 17 ns at slow, bias_cmos being the later one at
-typical. The lane bench measures the same figure on every run as ``bias_settle_ns``: 12.57,
-15.22 and 11.67 ns at typical, slow and fast (``build/lane/typical``, ``slow`` and ``fast``,
-schematic). The clock starts 20 ns after power-up. That is still longer than the few
-nanoseconds we aim at, so the target stays on the pending list.
+Power-up decks of the whole lane with the clock still (schematic, hand decks that the tree
+does not keep, read every nanosecond) put both lines within 1% of their level at about 12.5 ns at
+typical, 12 ns at fast and 17 ns at slow, bias_cmos being the later one at typical. The lane bench
+measures the same figure on every run as ``bias_settle_ns``: 12.57, 15.22 and 11.67 ns at typical,
+slow and fast (``signoff sim signoff/quillane.toml lane --corner typical,slow,fast --out
+build/runs/lane`` on the tree of 1c2909a, schematic). The clock starts 20 ns after power-up. That
+is still longer than the few nanoseconds we aim at, so the target stays on the pending list.
 
 Start-up within a few nanoseconds: not reached
 ----------------------------------------------
@@ -60,12 +62,12 @@ We tried to bring bias_tail, bias_cmos and the slicer bank's DAC gate line (``da
 corner, with every aid off at DC, no overshoot beyond 1 % and the generator inside its 2.5 mW. No
 version met that, so bias_generator and the DAC stay as described above.
 
-The runs use a reduced power-up deck, ``build/bias/powerup.py``: rx_analog alone with the lane's
-ramps (vcc, vdd, iref and the clock's common mode from 0 V over 1 ns), the clock still, reset
-held, the lane's codes, and the pads behind the charged coupling, on the schematic. A settling
-time is the lane's measure, the last time the 1 ns trailing mean lies more than 1 % from the
-line's level, taken from a 40 ns run of the present circuit at the same corner. On the present
-circuit the deck gives the lane's ``bias_settle_ns`` within 0.05 ns:
+The runs use a reduced power-up deck, written by a script that the tree does not keep: rx_analog
+alone with the lane's ramps (vcc, vdd, iref and the clock's common mode from 0 V over 1 ns), the
+clock still, reset held, the lane's codes, and the pads behind the charged coupling, on the
+schematic. A settling time is the lane's measure, the last time the 1 ns trailing mean lies more
+than 1 % from the line's level, taken from a 40 ns run of the present circuit at the same corner.
+On the present circuit the deck gives the lane's ``bias_settle_ns`` within 0.05 ns:
 
 =======  =========  =========  =========  ========
 Corner   bias_tail  bias_cmos  dac_gate   iref
@@ -75,12 +77,13 @@ slow     14.8 ns    15.2 ns    28.3 ns    4.0 ns
 fast     8.3 ns     11.7 ns    20.4 ns    3.5 ns
 =======  =========  =========  =========  ========
 
-(``build/bias/runs/base_typical``, ``base_slow`` and ``base_fast``, schematic.) The reference
-itself needs 3.5 to 4 ns, so each line has to follow it within about a nanosecond.
+(The reduced deck on the present circuit at each corner, schematic.) The reference itself needs 3.5
+to 4 ns, so each line has to follow it within about a nanosecond.
 
-Each row below is one run of 20 ns in ``build/bias/runs``, schematic. Times are in nanoseconds
-from power-up, and an overshoot is given where the line passed its level by more than 1 %. A
-line that was not within 1 % at 20 ns reads ">20".
+Each row below is one run of 20 ns of the reduced deck on a hand edit of the circuit that the
+tree does not keep, schematic. The names in the first column only label the runs. Times are in
+nanoseconds from power-up, and an overshoot is given where the line passed its level by more than
+1 %. A line that was not within 1 % at 20 ns reads ">20".
 
 ==========  =======  ==================================  ===========  ===========  ============
 Run         Corner   Change                              bias_tail    bias_cmos    dac_gate
@@ -114,11 +117,11 @@ What limits each line:
 
 - The PMOS gate lines (``mirror_pmos``, the comparator's ``pair_mirror`` and the DAC's
   ``dac_pmos``) have their capacitance to vcc, so they follow vcc up during the ramp and every
-  mirror is off until its reference current pulls the line down, about 0.2 V/ns on
-  ``mirror_pmos``. A clamped pull-down (v4) brought ``mirror_pmos`` within 1 % at 5.3, 7.5 and
-  6.4 ns at typical, slow and fast, against 10.1, 11.4 and 9.1 ns, and bias_cmos with it. At
-  fast, though, both pull-downs stayed partly on at DC (0.7 uA and 2.7 uA), which moved dac_gate
-  by 0.6 % (``build/bias/runs/dc_v4_fast``, operating point of bias_generator and slicer_bank).
+  mirror is off until its reference current pulls the line down, about 0.2 V/ns on ``mirror_pmos``.
+  A clamped pull-down (v4) brought ``mirror_pmos`` within 1 % at 5.3, 7.5 and 6.4 ns at typical,
+  slow and fast, against 10.1, 11.4 and 9.1 ns, and bias_cmos with it. At fast, though, both
+  pull-downs stayed partly on at DC (0.7 uA and 2.7 uA), which moved dac_gate by 0.6 % (operating
+  point of bias_generator and slicer_bank on the v4 edit, a hand deck that the tree does not keep).
 - bias_tail needs about 16 pC. Its aid is twenty times the comparator's current, and the line
   rose at 0.16 to 0.2 V/ns (about 3 mA) in every version inside the budget. More follower (v2,
   v3) or a larger comparator (v8) gave overshoot of 1.4 to 3.7 % that took over 10 ns to decay,
@@ -130,9 +133,10 @@ What limits each line:
   2.3 pC. With comparators of 10 to 20 uA, kept small so that the slicer bank's power moves by
   less than 0.3 %, a follower large enough for 1 mA has its gate charged at only 0.1 to 0.4 V/ns,
   and an aid without a clamp overshoots by 6 to 13 %.
-- The generator draws 0.93 mA from vcc at typical (2.32 mW, ``dc_base_typical``), so about
-  70 uA is left for new comparators. The v4 additions took it to 0.98 mA (2.45 mW) at typical
-  and 1.01 mA at fast (``dc_v4_typical``, ``dc_v4_fast``).
+- The generator draws 0.93 mA from vcc at typical (2.32 mW, operating point of the present
+  generator in a hand deck), so about 70 uA is left for new comparators. The v4 additions took it
+  to 0.98 mA (2.45 mW) at typical and 1.01 mA at fast (operating points of the v4 edit in a hand
+  deck).
 
 A pull-down on ``mirror_pmos`` like v4's, with more margin at fast, belongs in any later fix.
 For bias_tail, an aid at one point would have to put 6 to 8 mA into the line from about 1.5 ns

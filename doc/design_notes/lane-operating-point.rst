@@ -140,6 +140,7 @@ Three faults of the slice itself sat under the failure, and each is fixed in the
 The lane deck no longer asks for an operating point. It starts from a power-up with ``uic``,
 every supply ramped from 0 V, reset held, the clock still and the coupling given its settled
 charge by a source in series with each capacitor on the board side (``doc/lane.rst``). With
-every block on transistors it carried PRBS7 with no error at typical, slow and fast
-(``build/lane/typical``, ``slow`` and ``fast``, schematic, 236 bits compared at each). The block benches keep their
-operating points, since each of them solves.
+every block on transistors it carried PRBS7 with no error at typical, slow and fast (``signoff sim
+signoff/quillane.toml lane --corner typical,slow,fast --out build/runs/lane`` on the tree of
+1c2909a, schematic, 236 bits compared at each). The block benches keep their operating points,
+since each of them solves.

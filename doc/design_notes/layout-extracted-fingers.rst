@@ -6,8 +6,9 @@ What failed
 
 The first extracted slicer bank made every bench that holds it two to three times slower. The
 slicer_bank bench took 345 to 447 CPU seconds a corner against 126 to 139 on the schematic,
-and an offset sample of the offset bench took over 13 CPU minutes against 2.4 (typical,
-``build/bench/ext1_*``, ``build/design/ext_offset``, machine shared by other runs).
+and an offset sample of the offset bench took over 13 CPU minutes against 2.4 (typical, on
+the first extraction with every finger a device of its own, which the tree does not keep,
+machine shared by other runs).
 
 Cause
 -----
@@ -26,4 +27,6 @@ share model, size, gate, bulk and diffusion nets into one device with ``m``
 ``m`` times the result is the drawn total. The wiring capacitors are Magic's own. Both
 configurations name this netlist as ``extracted``, and signoff's pex check holds it to the
 schematic and to Magic's capacitance. The merged netlist ran the slicer_bank bench in 199 CPU
-seconds at typical where the finger-level one took 345 (``build/design/merge``).
+seconds at typical where the finger-level one took 345 (``signoff sim signoff/slicer_bank.toml
+bank --corner typical --out build/runs/slicer_bank_typical`` after ``make layout`` on the tree of
+cf711ea).

@@ -22,7 +22,7 @@ After attempt 3 we measured where each sampler takes its bit. A hand deck made f
 slow run sends alternating bits at the bench's level whose crossings drift 0.15 ps later every
 bit, so that each sampler's leading crossing walks through its sampling instant, and reads the
 input crossing at the pins against the clock edge at the latches where the decision flips
-(``build/layoutfix/drift_*``, slow, one run for each polarity). The results:
+(slow, one run for each polarity, hand decks that the tree does not keep). The results:
 
 ==========================================  ===============  ===============
 Figure, slow                                Schematic        Extracted
@@ -42,7 +42,7 @@ to 1.7 ps, in the schematic as in the extraction, and the odd one is the earlier
 even/odd skew behind the errors. They fall on the even sampler because the bench's pattern
 (seed 2718) gives all eight of its latest leading crossings, +0.26 to +0.35 UI, to even bits.
 
-Hand runs of the slow bench on edited extracted netlists (``build/layoutfix/hand_*``) agree.
+Hand runs of the slow bench on edited extracted netlists, which the tree does not keep, agree.
 With the wiring capacitors on d_p and d_n removed the block made no error, with 60 % of them
 one, and with 60 % on d, the masters' outputs and the tails also one. A clock 4 ps later left
 two errors and 8 ps later also two, one of them now on an early trailing crossing. The last
@@ -80,30 +80,31 @@ Attempt                                             Errors, typical  Slow, fast
    the spine (d 48.3 and 49.2 fF)
 ==================================================  ===============  ======================
 
-Runs: attempt 1 in ``build/bench/ext1_typical``, ``ext1_slow`` and ``ext2_fast``, attempt 2
-in ``build/design/bank_v2_typ``, attempt 3 in ``build/design/bank_v3_*`` (extracted netlists, the
-clock placed from the schematic's clock delay and aperture, about 47.7 mV at the pins).
-Attempt 3 is kept. It adds about 0.9 mA from vcc, or 0.14 pJ/bit.
+Attempts 1 to 3 are runs of the slicer_bank bench on working states of the layout and the bench
+that the tree does not keep (extracted netlists, the clock placed from the schematic's clock
+delay and aperture, about 47.7 mV at the pins). Attempt 3 is kept. It adds about 0.9 mA from vcc,
+or 0.14 pJ/bit.
 
 At slow the three errors are again even bits. The input had crossed 12 ps before the clock
 edge at the pins, and the even sampler still gave the bit before. The odd sampler made no
 error in any of these runs. A clock placed 5 ps later left one even error, and 10 ps later
 three even and one odd, so no single clock phase clears the even sampler at slow. Faster
 masters (1.4 mA into 138 ohm), with and without a faster preamplifier, left two and three
-errors (``build/design/ex2``, ``ex3``, ``ex4``, hand runs on edited extracted netlists). The
-even and odd masters are drawn alike but not as mirror images, and the even master's output
-couples 4.3 fF into d_n against 2.3 fF into d_p. That asymmetry is the next thing to take
-out of the layout, along with the wiring on the tail nodes (31 fF).
+errors (hand runs on edited extracted netlists that the tree does not keep). The even and odd
+masters are drawn alike but not as mirror images, and the even master's output couples 4.3 fF into
+d_n against 2.3 fF into d_p. That asymmetry is the next thing to take out of the layout, along with
+the wiring on the tail nodes (31 fF).
 
 With the bench's level raised so that the drawn block's pins see 50.0 mV by 0.300 UI, and the
 clock placed from the drawn block's own clock delay and aperture (``make phase``), attempt 3
-makes 1, 3 and 0 errors at typical, slow and fast, all on the even sampler
-(``build/design/bank_v4_*``).
+makes 1, 3 and 0 errors at typical, slow and fast, all on the even sampler (``signoff sim
+signoff/slicer_bank.toml bank --corner typical,slow,fast --out build/runs/slicer_bank`` on the
+tree of d22c7a5).
 
-Attempts 4 to 7 ran at slow only, as hand runs of the bench's slow deck on the extracted
-netlists, in ``build/layoutfix/hand_v5s``, ``hand_c1``, ``hand_c2`` and ``hand_v8s`` (also one
-error with the level taken again, ``hand_v8L``). Attempt 8 is signoff's run of the
-configuration, ``build/layoutfix/final_v12``.
+Attempts 4 to 7 ran at slow only, as hand runs of the bench's slow deck on extracted netlists
+that the tree does not keep (also one error with the level taken again). Attempt 8 is signoff's
+run of the configuration (``signoff run signoff/slicer_bank.toml``) with the bench's clock still
+placed from attempt 3, a state of the bench that the tree does not keep.
 
 Fix
 ---
@@ -125,9 +126,9 @@ bench's level and pin lag were taken again from the typical run of the drawn blo
 (``tools/slicer/write_bank_bench.py``). With the drifting deck at slow, the extracted even
 master now needs the input 12.5 and 13.9 ps before its clock edge and the odd master 13.5 and
 16.0 ps, d crosses 10.6 ps after the pins, and both take their bit within about 1 ps of where
-the schematic's samplers took it before the change (``build/layoutfix/fdrift_*``). The change
-adds 0.9 mA from vcc, or 0.14 pJ/bit, and makes the block 196.8 by 352.5 um, 69,192 um2 against
-63,002.
+the schematic's samplers took it before the change (the drifting hand deck, which the tree does
+not keep). The change adds 0.9 mA from vcc, or 0.14 pJ/bit, and makes the block 196.8 by 352.5 um,
+69,192 um2 against 63,002.
 
 Attempt 8 makes no error in 132 bits at typical, slow or fast, and the error sampler none in
 66, with 50.0, 49.8 and 50.4 mV by 0.300 UI at the pins. That run still placed the clock from
@@ -135,8 +136,9 @@ the 8.00 ps delay and -1.03 ps aperture of ``make phase`` on attempt 3. ``make p
 attempt 8 (``build/phase``) gives 8.00 ps and 2.09 ps at typical and moves the lane's clock
 phase from 12.5 ps to 10.0 ps, with a least model margin of 0.2741 UI. With the bench's clock
 placed from those figures, 3.1 ps earlier, attempt 8 again makes no error in 132 bits at any
-corner, and the error sampler none in 66 (``build/lead/ap_typical``, ``ap_slow`` and
-``ap_fast``, extracted). The stretch row's deck had its level trimmed on the schematic's pins
+corner, and the error sampler none in 66 (``signoff run signoff/slicer_bank.toml``, bench
+``bank`` at each corner, extracted). The stretch row's deck had its level trimmed on the schematic's pins
 and gave 42.1 to 43.4 mV by 0.296 to 0.299 UI at the drawn block's, with 2, 2 and 1 errors at
 typical, slow and fast. Trimmed again on the drawn block, it gives 50.6 mV by 0.301 UI and still
-2 errors at typical (``build/lead/pulses_t2``, with the earlier clock placement).
+2 errors at typical (``signoff sim signoff/slicer_bank.toml pulses --corner typical``,
+extracted).

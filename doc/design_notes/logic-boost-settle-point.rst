@@ -8,9 +8,9 @@ The row ``settled_boost`` holds the boost that training keeps longest in LOCKED 
 of the widest model eye at -25, 25 and 85 C. Since the model applies the first CTLE stage's
 compression ahead of the front end's response (design note lane-sampling-instant), the loop
 settles one to four codes low. Training and the eye sweep as ``benches/model/model.py`` runs
-them, at the clock phase of 12.5 ps, on the block-run folders that ``make phase`` wrote
-(``build/phase3/<corner>/params``, schematic), gave with the RTL as it stands (model, run folder
-``build/boost_settle/head``):
+them, at the clock phase of 12.5 ps, on the block-run folders that ``make phase`` wrote on the
+tree of 6fe27f5 (schematic), gave with the RTL as it stands (model, ``build/model/quillane-model``
+run by hand on those folders as model.py calls it):
 
 =========  ===========  ===========  ===========
 Corner     -25 C        25 C         85 C
@@ -54,9 +54,9 @@ synthetic one.
 To choose the attempts we estimated the settle point without training. From the model's
 noiseless windows at the sampling instant (``Lane::window_at``), with the model's noise and
 jitter taken as a Gaussian spread, a script finds the threshold at which the +1 votes cancel
-and then the boost code at which the boost votes cancel (``build/boost_settle/probe``, model).
-For the present vote it gives 9.9, 10.3 and 10.8 at typical, 9.0, 9.4 and 10.1 at slow, 11.0,
-11.5 and 11.9 at fast, and 3.9, 6.3 and 8.4 on the synthetic corner, within one code of the
+and then the boost code at which the boost votes cancel (model, a script that the tree does not
+keep). For the present vote it gives 9.9, 10.3 and 10.8 at typical, 9.0, 9.4 and 10.1 at slow,
+11.0, 11.5 and 11.9 at fast, and 3.9, 6.3 and 8.4 on the synthetic corner, within one code of the
 trained codes above and of the logic bench's.
 
 Attempts
@@ -64,13 +64,15 @@ Attempts
 
 Each attempt was judged on the table above, the four ramps per corner, the logic bench, and the
 Icarus and Yosys tests (``tests/test_rtl_units.py``, ``tests/test_rtl_synth.py``). Every figure
-is from the model on the same folders and phase. Cells are settled over widest code.
+is from the model on the same folders and phase. Attempts 1 and 2 are hand edits of the RTL, and
+attempt 3 a hand edit of the CTLE, none of which the tree keeps. Cells are settled over widest
+code.
 
 **1. The tail in the vote.** A single-zero CTLE shapes the whole tail, and the eye width is set
 by transitions after long runs. So each voting sample weighed sign(e[k]) by d[k-1] + d[k-2] +
 d[k-3] + d[k-4], taken from streams 13 to 10 of the same slot, which forces a +1 after four -1
 bits to the level of the fourth +1 of a run. The step limit was scaled by the weight sum, so a
-loop whose votes all agree steps at the old rate (``build/boost_settle/attempt1``):
+loop whose votes all agree steps at the old rate:
 
 =========  ===========  ===========  ===========  ===================================
 Corner     -25 C        25 C         85 C         Ramp margins (UI), order as above
@@ -87,7 +89,7 @@ function's syntax, so no timing was taken.
 
 **2. The tail weighted three times.** In the estimate, d[k-1] + 3 (d[k-2] + d[k-3] + d[k-4])
 was the lightest weighting of these four bits that met the row at every corner case, so we
-tried it with the weights written inline (``build/boost_settle/attempt2``):
+tried it with the weights written inline:
 
 =========  ===========  ===========  ===========  ===================================
 Corner     -25 C        25 C         85 C         Ramp margins (UI), order as above
@@ -119,8 +121,7 @@ once its input reaches 1.8 mA times its degeneration, 166 mV at the top code and
 codes, while the pads swing about +-200 mV. Stage 2 then limits near 262 mV at the slicer
 input, just above the +1 level. We kept every current, so each stage still draws 3.8 mA by
 design (not measured), inside the architecture's 10 mW per stage, and sized the two stages
-apart through parameters of ``ctle_stage`` that ``ctle`` sets for stage 1
-(``build/fe3/attempt3.patch``):
+apart through parameters of ``ctle_stage`` that ``ctle`` sets for stage 1:
 
 =========================  ===============  ===============  ===============
 Part                       Before, both     Stage 1          Stage 2
@@ -139,18 +140,18 @@ so that the +1 level stays inside the threshold DAC's 400 mV. The common-mode dr
 collector at vcc - 0.35 V. The lengths come from an operating point of the kit's rppd and rsil
 at typical, which was not kept.
 
-A first sizing, 3a, had 70 ohm loads and 57 ohm of common-mode drop in stage 1. Its
-small-signal gain stayed within 1.2 dB of the sizing before, but without the compression the
-output for 200 mV at the pads rose by up to 40% (table below). Training at 25 C on its typical
-block runs (``build/fe3/brA_typical``, model) left the threshold at code 56 of 63, and at -25 C
-the threshold ran into the top of the DAC (failure cause 4), so the lane never locked and every
-ramp failed. The cells at 25 and 85 C were 10 / 12 and 10 / 11. We then lowered the stage 1
-loads to 52 ohm and ran everything below on that sizing.
+A first sizing, 3a, had 70 ohm loads and 57 ohm of common-mode drop in stage 1. Its small-signal
+gain stayed within 1.2 dB of the sizing before, but without the compression the output for 200 mV
+at the pads rose by up to 40% (table below). Training at 25 C on its typical block runs (model)
+left the threshold at code 56 of 63, and at -25 C the threshold ran into the top of the DAC
+(failure cause 4), so the lane never locked and every ramp failed. The cells at 25 and 85 C were
+10 / 12 and 10 / 11. We then lowered the stage 1 loads to 52 ohm and ran everything below on that
+sizing.
 
-A DC sweep of the pads at typical, with the slicer bank as load (``build/fe3/quick``,
-schematic), gives the small-signal gain, the output for 200 mV at the pads as a share of that
-gain, the same share at the middle node, and the largest output in the sweep to about 350 mV at
-the pads. Cells are before / 3a / 3:
+A DC sweep of the pads at typical, with the slicer bank as load (a hand deck that the tree does
+not keep, schematic), gives the small-signal gain, the output for 200 mV at the pads as a share of
+that gain, the same share at the middle node, and the largest output in the sweep to about 350 mV
+at the pads. Cells are before / 3a / 3:
 
 =====  ==================  ==================  ==================  ==================
 Code   Small-signal gain   Share at 200 mV     Stage 1 share       Largest output
@@ -165,9 +166,9 @@ With 3 the output at 265 mV lies 7% under the small-signal gain at codes 0 to 13
 limit below 265 mV before. At codes 10 and below the pads' 200 mV still drives the output past
 the +1 level, so the long runs stay compressed there.
 
-The ctle bench (``signoff sim signoff/quillane.toml ctle``, schematic) before
-(``build/fe3/ctle_head``) and with 3 (``build/fe3/ctle_1`` for typical, ``build/fe3/ctle_1sf``
-for slow and fast). Cells are before / 3:
+The ctle bench (``signoff sim signoff/quillane.toml ctle --corner typical,slow,fast --out
+build/runs/ctle``, schematic) before, on the tree of c478399, and with 3, on the same tree with
+the attempt's edit. Cells are before / 3:
 
 ======================  ================  ================  ================  ====================
 Figure                  typical           slow              fast              Limit
@@ -189,9 +190,9 @@ is met as well, with the bottom-code peaking at 1.19 dB, and the DC gain falls b
 dB. Run by hand over the three corners, signoff also reports the top-code peaking at fast
 (11.31 dB) and before (9.63 dB) against 12 dB, which the row sets at slow only.
 
-Block runs of attempt 3 at each corner (``benches/model/block_runs.py``,
-``build/fe3/br_<corner>``, schematic), then training and the eye sweep as in the table at the
-top, at the clock phase of 12.5 ps, which was not chosen again for this front end (model):
+Block runs of attempt 3 at each corner (``benches/model/block_runs.py`` with the attempt's
+edit, schematic), then training and the eye sweep as in the table at the top, at the clock phase of
+12.5 ps, which was not chosen again for this front end (model):
 
 =========  ===========  ===========  ===========  ===================================
 Corner     -25 C        25 C         85 C         Ramp margins (UI), order as above
@@ -209,7 +210,7 @@ to 0.2741 UI. The trained threshold at -25 C was code 58 of 63 at typical and fa
 level sits close to the top of the DAC there.
 
 Attempt 3 does not meet the row. Typical misses by 2 codes at -25 and 25 C, and fast by 2 at
-every temperature. The patch is kept as a record and not applied. Lowering the stage 1 loads
+every temperature. The edit is recorded in this note and not applied. Lowering the stage 1 loads
 further would give the threshold more room at -25 C, but at codes 10 and below the long runs
 would still compress at the pads' 200 mV unless the DC gain there falls as well, and that moves
 the code at which the loop and the widest eye meet. Nothing of this was simulated.
@@ -218,20 +219,20 @@ Fix
 ---
 
 None kept after three attempts. The RTL and the front end are as before, and the row stays
-missed by up to 4 codes. The loop only sees
-the compressed levels at the sampling instant, and on the model's corners these do not tell
-where the widest eye is. The real fix lies in the front end, as the first option of design
-review item M6 says. As a what-if we replaced the first stage's compression files with y = x
-on the same folders, leaving the compression after the response in place
-(``build/boost_settle/linear_stage1``, model, not a circuit). The present loop then came within
-one code at seven cases. At fast it settled on 12 at 25 and 85 C, with the widest eye at 14.
-So a linear first stage alone is not enough at fast, and the second stage would probably have
-to stay linear up to the +1 level as well. Moving the error sampler to the bit edge and
-correlating the sign of the crossing with d[k-2] is estimated within one code at the nine
+missed by up to 4 codes. The loop only sees the compressed levels at the sampling instant, and on
+the model's corners these do not tell where the widest eye is. The real fix lies in the front end,
+as the first option of design review item M6 says. As a what-if we replaced the first stage's
+compression files with y = x on the same folders, leaving the compression after the response in
+place (model, a hand edit of those folders that the tree does not keep, not a circuit). The present
+loop then came within one code at seven cases. At fast it settled on 12 at 25 and 85 C, with the
+widest eye at 14. So a linear first stage alone is not enough at fast, and the second stage would
+probably have to stay linear up to the +1 level as well. Moving the error sampler to the bit edge
+and correlating the sign of the crossing with d[k-2] is estimated within one code at the nine
 corner cases, but three to four codes low on the synthetic corner. That estimate comes from the
 model's windows half a UI before the sampling instant and has not been simulated.
 
 The logic bench's corner had no first-stage compression files, which the model now reads, so
 the bench stopped before its first case. ``make_cases.py`` now writes them as y = x at every
 code. With the RTL as before the bench gives 0 failures in 11 cases, and 11 failures with
-``tests/faults/boost_sign.patch`` applied (``build/boost_settle/final`` and ``boost_sign``).
+``tests/faults/boost_sign.patch`` applied (``python3 benches/logic/logic.py --out
+build/runs/logic``, and the same in a patched copy as ``doc/logic_bench.rst`` describes).

@@ -39,15 +39,16 @@ We also tried narrowing the swing by dropping the votes of five words after ever
 move, without and with the new window. The threshold then dithered over two codes and slow
 locked at 12.5 to 22.5 ps, but the boost loop settled elsewhere. At typical, -19 C and 7.5 ps it
 sat mostly on code 10 (0.872 UI model eye) instead of 12 (0.924 UI), and the scan's best least
-margin fell from 0.3165 to 0.3077 and 0.3091 UI (model, scan_hold_only.txt and
-scan_hold.txt). The wide threshold swing probably makes the boost's sign votes average over the
-spread of the +1 levels. So the loops' dynamics stay as they were.
+margin fell from 0.3165 to 0.3077 and 0.3091 UI (model, phase scans on hand edits of the RTL
+that the tree does not keep). The wide threshold swing probably makes the boost's sign votes
+average over the spread of the +1 levels. So the loops' dynamics stay as they were.
 
 Results
 -------
 
 Phase scan of the cold-start ramp with boost adapting, least margin in UI over the ramp (model,
-run folder build/settle, files scan_before.txt and scan_final.txt):
+``python3 benches/model/choose_phase.py --reuse`` on the block-run folders of ``build/phase``,
+with the RTL before and after the change):
 
 ========  =====================  =====================  =====================
 Phase     Typical before, after  Slow before, after     Fast before, after
@@ -69,7 +70,8 @@ in 11 cases, and the word clock's longest internal path arrives at 4.8 ns at the
 as before.
 
 With the boost window changed in the same way, the phase scan on the same block-run folders
-(model, build/phase of each corner, ``choose_phase.py --reuse``) still chose 10 ps with a least
-margin of 0.3175 UI. Most phases moved by under 0.001 UI and the largest change was 0.027 UI
-(slow at 15 ps, up). The settled boost lay within one code of the widest model eye at -25, 25
-and 85 C at every corner, and the logic bench gave 0 failures in 11 cases.
+(model, ``python3 benches/model/choose_phase.py --reuse`` on the block-run folders of
+``build/phase``) still chose 10 ps with a least margin of 0.3175 UI. Most phases moved by under
+0.001 UI and the largest change was 0.027 UI (slow at 15 ps, up). The settled boost lay within one
+code of the widest model eye at -25, 25 and 85 C at every corner, and the logic bench gave 0
+failures in 11 cases.

@@ -34,8 +34,8 @@ The model's product of the open-circuit pulse and the front end's response from 
 exact only when the channel's output impedance is 50 ohm, which this netlist does not have at
 its echo frequencies. The difference is large. The model's noiseless eye at typical, 25 C,
 boost 13 and threshold 41 is 96 mV by 0.24 UI from ``channel.txt`` and 454 mV by 0.91 UI from
-``channel_matched.txt`` in its place (``quillane-model eye``, model on these block runs,
-``build/blockruns/checks``). The transistor lane at the same corner and codes gives 438.9 mV
+``channel_matched.txt`` in its place (``quillane-model eye``, model on block runs of that
+tree, a hand run that the tree does not keep). The transistor lane at the same corner and codes gives 438.9 mV
 by 0.842 UI (``doc/lane.rst``, schematic).
 
 Fix

@@ -7,7 +7,7 @@ What failed
 The block runs hold the front end's AC gain at 1 kHz and the slope of its DC sweep through zero
 to within 3 % of each other. In the first run at typical they disagreed at every code and
 temperature, by 16 to 31 %. At 25 C and boost code 0 the AC gave 1.578 and the DC sweep 1.986
-(schematic, ``build/blockruns/scratch/gain``).
+(schematic, a hand comparison of the block runs' AC and DC decks that the tree does not keep).
 
 Cause
 -----

@@ -5,8 +5,8 @@ What failed
 -----------
 
 The slicer design bench (``benches/slicer.sp``, no row) was run at each corner on the drawn
-block's extraction with the 2 mA data preamplifier (``signoff sim signoff/quillane.toml slicer``,
-``build/lead/slicer_typ``, ``slicer_slow`` and ``slicer_fast``). At slow the PRBS run, the
+block's extraction with the 2 mA data preamplifier (``signoff sim signoff/quillane.toml slicer
+--corner slow --out build/runs/slicer_slow``, and the same at typical and fast). At slow the PRBS run, the
 sensitivity steps and the two threshold trips ran through, but the DAC sweep's operating point at
 code 61 failed gmin stepping, source stepping and the transient operating point, so the bench
 printed no DAC linearity figures there. The log printed "The temperature limiting function
@@ -14,7 +14,7 @@ received NaN" once, at the bench's first operating point, which converged. Typic
 through.
 
 The same slow deck without its ``.nodeset`` on iref and bias_tail failed already at its first
-operating point (``build/lead/slicer_slow_nons``).
+operating point, in a hand edit of that deck that the tree does not keep.
 
 Cause
 -----
@@ -27,7 +27,9 @@ start an npn13G2 self-heating node at a NaN (``model-operating-point-hints.rst``
 Fix
 ---
 
-None yet. The bench has no row, so no figure of the specification waits on it. The item stays on
-``signoff/pending`` as ``slicer_bench_slow``. A sweep that carries each code's operating point over
-from the code before, as a transient with the code stepped, would avoid a fresh operating point
-for every code.
+The slicer bank's neutralizing npn13G2, base tied to emitter, were replaced by cap_cmim, because
+that connection keeps the kit's VBIC device from converging by Newton's method
+(``slicer-neutralization-convergence.rst``). With that block the slicer bench at slow runs its
+whole DAC sweep (``signoff sim signoff/quillane.toml slicer --corner slow --out
+build/runs/slicer_slow``, extracted): no nonmonotonic step, least step ratio 0.991, thresholds
+214.8 and 434.0 mV at codes 32 and 63.

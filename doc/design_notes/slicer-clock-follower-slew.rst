@@ -10,8 +10,10 @@ the ck lines carry about 44 fF of wiring and the bases of seven clock transistor
 corner the followers cut off on every falling half-period, carrying 2 to 8 uA where they should
 carry 300 uA, and turn back on to about 1.5 mA on the next rising edge.
 
-A hand run of the slicer_bank bench at slow on the extracted netlist, with the ck lines and the
-follower's emitter current saved (``build/lead/fbase``, 0 errors in 132 bits), gave:
+The slicer_bank configuration's bank bench at slow on the extracted netlist
+(``signoff sim signoff/slicer_bank.toml bank --corner slow``, 0 errors in 132 bits) prints the
+clock at the latches, and a hand edit of its deck that also saved the follower's emitter current
+gave:
 
 ==========================================  ==============
 Figure, slow, extracted                     Value
@@ -33,8 +35,8 @@ on (``demux-extracted-slicer-timestep.rst``), although an extra sink did not cur
 Attempt
 -------
 
-The sink was raised to 1.5 mA in the extracted netlist (``build/lead/f15``, slow). It made
-about 30 errors on each sampler, because the 1 kohm rppd then drops 1.5 V instead of 0.3 V and
+The sink was raised to 1.5 mA in a hand edit of the extracted netlist at slow, which the tree
+does not keep. Both samplers then failed slicer_prbs, because the 1 kohm rppd then drops 1.5 V instead of 0.3 V and
 leaves the clock pairs far below the track pairs. A larger sink needs the rppd scaled down with
 it, so that the shift stays at 0.3 V, and the cap_cmim and the layout follow.
 

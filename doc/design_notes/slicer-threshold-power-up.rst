@@ -42,8 +42,8 @@ The item stands on ``signoff/pending`` as ``dac_startup``.
 
 In the whole slice the line is later still, since bias_tail, which sets the DAC's reference, is
 slower there. A power-up of rx_analog with the clock still and reset held puts ``dac_gate`` within
-1 % at 23.6, 28.3 and 20.4 ns at typical, slow and fast (``build/bias/runs/base_typical``,
-``base_slow`` and ``base_fast``, schematic). Pull-downs on ``dac_pmos`` and aids on ``dac_gate``
+1 % at 23.6, 28.3 and 20.4 ns at typical, slow and fast (schematic, a reduced power-up deck of
+rx_analog recorded in ``lane-bias-startup.rst`` that the tree does not keep). Pull-downs on ``dac_pmos`` and aids on ``dac_gate``
 were tried together with aids on the bias lines, and none brought the line within 1 % by 20 ns
 without overshoot. ``lane-bias-startup.rst`` lists those runs and why they fell short, so the DAC
 is unchanged.

@@ -38,13 +38,11 @@ THRESHOLD_CODE = 0
 # see the lane's least eye.
 LEVEL = 0.025 * 50 / 42.4 * 50 / 47.77 * 50 / 48.95
 
-# With a 0.3 UI bit of each sign the schematic's pins saw 47.9 mV by 0.288 UI at the
-# schematic's level, since the RC also cuts the short bits' peaks and moves their crossings.
-# That deck gets its own level and bound, trimmed in two runs to 49.8 mV by 0.300 UI at the
-# schematic's pins (typical, build/bench/pulses4_typical). The drawn block with the 2 mA data
-# preamplifier saw 42.78 mV by 0.2975 UI there (typical, extracted, build/layoutfix/final_v12),
-# so the level is raised by 50 / 42.78. That level and a bound of 0.3475 gave 49.41 mV by
-# 0.2922 UI (build/lead/pulses_t1), and the bound is taken down by half the missing width.
+# With a 0.3 UI bit of each sign the RC also cuts the short bits' peaks and moves their
+# crossings, so that deck gets its own level and bound. The level is the PRBS deck's raised by
+# 50 / 42.78, the eye that the drawn block with the 2 mA data preamplifier saw at its pins at the
+# first trim, and the bound was taken down until the pins saw 0.3 UI. The pulses bench prints
+# the eye at the pins that this gives (signoff sim signoff/slicer_bank.toml pulses).
 PULSE_LEVEL = 0.0300 * 50 / 42.78
 PULSE_BOUND = 0.3435
 
