@@ -21,8 +21,8 @@ cwire_bias_tail bias_tail 0 120f
 
 * bench clock as in the lane, 1.2 Vppd EMF at vcc - 0.5 V, 50 ohm per side, 25 ps ramps
 vclk_cm clk_cm 0 {vcc-0.5}
-vclk_p clk_emf_p clk_cm pulse(-0.3 0.3 12.86p 25p 25p 37.5p 125p)
-vclk_n clk_emf_n clk_cm pulse(0.3 -0.3 12.86p 25p 25p 37.5p 125p)
+vclk_p clk_emf_p clk_cm pulse(-0.3 0.3 13.91p 25p 25p 37.5p 125p)
+vclk_n clk_emf_n clk_cm pulse(0.3 -0.3 13.91p 25p 25p 37.5p 125p)
 rclk_p clk_emf_p clk8_p 50
 rclk_n clk_emf_n clk8_n 50
 xbuffer clk8_p clk8_n clk_p clk_n vcc 0 bias_tail clock_buffer

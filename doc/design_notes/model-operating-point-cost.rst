@@ -108,3 +108,12 @@ With npn13G2 as the neutralizing devices no seeded start converged, and the fron
 25 C took 302.6 s with the two halves, all 48 of its operating points by dynamic gmin stepping
 (``build/runs/frontend_seeded_npn_typical``, extraction with npn13G2). The path needs one
 operating point fewer a code than the halves, as many as the earlier deck.
+
+On the drawn block at all three corners (``make phase``, ``build/phase/CORNER/runs/cpu.txt``,
+extracted slicer bank) the block runs took 476, 509 and 923 CPU s at typical, slow and fast.
+At fast the front end at 85 C still took 268 s, all 32 of its operating points by dynamic gmin
+stepping. Its seed converged only by true gmin stepping, and a hand copy of that deck
+(``build/runs/frontend_fast_85``) needs gmin stepping from the seed even at the seed's own
+code 8, with or without the latch pairs at their means, so the start does not settle there.
+At fast 5 of the 16 offset transients also ran again with a 2 ps step limit after their step
+collapsed in a latch hold pair. Both stay open on ``signoff/pending`` as ``block_runs_cpu``.

@@ -17,13 +17,13 @@ MAX_STEP = 2e-12
 
 # Clock phase. The samplers take their bit one aperture after the clock's crossings at their
 # pins, and those come one buffer delay after the bench clock's. The model's block runs on the
-# drawn slicer with the 2 mA data preamplifier give 8.00 ps and 2.09 ps at typical (make phase,
+# drawn slicer with cap_cmim neutralizers give 8.00 ps and 1.04 ps at typical (make phase,
 # build/phase/typical), and the pins' own eye lags the source's by 4.20 ps through the input's
-# RC (typical, extracted, build/layoutfix/v10_typical), so the bench clock rises
-# PIN_LAG - delay - aperture after the eye's centre at the source. It is one phase for every
-# corner, as in the lane.
+# RC (typical, extracted, from a hand run of this deck with the pins saved), so the bench clock
+# rises PIN_LAG - delay - aperture after the eye's centre at the source. It is one phase for
+# every corner, as in the lane.
 BUFFER_DELAY = 8.00e-12
-APERTURE = 2.09e-12
+APERTURE = 1.04e-12
 PIN_LAG = 4.20e-12
 SOURCE_CENTRE = UI / 2
 CLOCK_CROSSING = SOURCE_CENTRE + PIN_LAG - BUFFER_DELAY - APERTURE
