@@ -845,3 +845,59 @@ def test_compare_finds_a_moved_peak_and_a_changed_cursor(order):
     assert compare_pad_pulse.misses(compare_pad_pulse.compare(reference, reference)) == []
     with pytest.raises(compare_pad_pulse.BlockRunError, match="samples"):
         compare_pad_pulse.compare(reference, reference[:-1])
+
+
+# Thermal rises with the thermal nodes held
+
+def test_thermal_names_of_a_vector_listing():
+    names = block_runs.parse_thermal_names(CASES / "held" / "vectors.txt")
+    assert names == ["xbuffer.xout_n.t", "xslicer.xqshift_p.t"]
+
+
+def test_thermal_names_need_a_listing_with_thermal_nodes(tmp_path):
+    with pytest.raises(BlockRunError):
+        block_runs.parse_thermal_names(tmp_path / "vectors.txt")
+    (tmp_path / "vectors.txt").write_text("    bias_tail           : voltage, real, 21 long\n")
+    with pytest.raises(BlockRunError):
+        block_runs.parse_thermal_names(tmp_path / "vectors.txt")
+
+
+def test_hold_currents_in_source_order():
+    currents = block_runs.hold_currents(CASES / "held" / "held.txt", 2)
+    assert currents == [1.214599e-03, -2.5e-04]
+    with pytest.raises(BlockRunError):
+        block_runs.hold_currents(CASES / "held" / "held.txt", 3)
+    with pytest.raises(BlockRunError):
+        block_runs.hold_currents(CASES / "held" / "held_garbled.txt", 2)
+
+
+def test_node_listing_keeps_branches_only_when_asked():
+    plain = block_runs.parse_nodes(CASES / "held" / "held.txt")
+    assert "vthermal0#branch" not in plain and "bias_tail" in plain
+    assert "q.xbuffer.xout_n.qnpn13g2#collCI" not in block_runs.parse_nodes(CASES / "held" / "held.txt", branches=True)
+
+
+def test_secant_rise_of_a_linear_thermal_node():
+    # 2 mW into 5000 K/W: the hold current is r / 5000 - 2e-3, zero at 10 K
+    def current(rise, power, resistance):
+        return rise / resistance - power
+
+    names = ["a.t", "b.t"]
+    low = [current(5, 2e-3, 5000), current(5, 1e-3, 2000)]
+    high = [current(10, 2e-3, 5000), current(10, 1e-3, 2000)]
+    rises = block_runs.secant_rises(names, 5.0, 10.0, low, high)
+    assert [name for name, _ in rises] == names
+    assert rises[0][1] == pytest.approx(10.0, abs=1e-9)
+    assert rises[1][1] == pytest.approx(2.0, abs=1e-9)
+    # the same runs given high before low must not pass as a rise
+    with pytest.raises(BlockRunError):
+        block_runs.secant_rises(names, 10.0, 5.0, high, low)
+
+
+def test_secant_rise_refuses_a_flat_or_wild_node():
+    with pytest.raises(BlockRunError):
+        block_runs.secant_rises(["a.t"], 5.0, 10.0, [1e-3], [1e-3])
+    with pytest.raises(BlockRunError):
+        block_runs.secant_rises(["a.t"], 5.0, 10.0, [1e-3], [0.99e-3])
+    with pytest.raises(BlockRunError):
+        block_runs.secant_rises(["a.t", "b.t"], 5.0, 10.0, [1e-3], [0.5e-3])

@@ -413,9 +413,10 @@ def seed_deck(header, netlist, temp, rises, code=SEED_CODE):
     return "\n".join(lines + control(["op", "print all > nodes.txt"])) + "\n"
 
 
-def parse_nodes(path):
+def parse_nodes(path, branches=False):
     """Node voltages of an ngspice 'print all' listing, by node name; branch currents and
-    device-internal nodes, whose names hold '#', are left out."""
+    device-internal nodes, whose names hold '#', are left out, but with branches the source
+    currents (NAME#branch) are kept too."""
     path = Path(path)
     if not path.is_file():
         raise BlockRunError(f"no operating point listing {path}")
@@ -427,7 +428,7 @@ def parse_nodes(path):
         if not match:
             raise BlockRunError(f"{path}:{number}: unreadable line")
         name, text = match.groups()
-        if "#" in name or "(" in name:
+        if "(" in name or ("#" in name and not (branches and name.endswith("#branch"))):
             continue
         try:
             value = float(text)
@@ -1383,6 +1384,79 @@ def cpu_by_kind(cpu):
     return totals
 
 
+# Thermal nodes held at these two rises, K, when the free operating point fails
+HELD_RISES = (5.0, 10.0)
+
+
+def vector_names_deck(lines):
+    """A transient of one femtosecond from zero, which needs no operating point, to list the
+    circuit's vectors."""
+    body = ["tran 1e-15 1e-15 0 1e-15 uic", "display > vectors.txt"]
+    # A .nodeset with uic stops the transient at its first time point
+    return without_hints("\n".join(["* vectors of the circuit"] + lines + control(body)) + "\n")
+
+
+def parse_thermal_names(path):
+    """HBT thermal nodes of an ngspice 'display' listing, in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockRunError(f"no vector listing {path}")
+    names = re.findall(r"(?m)^\s*(\S+\.t)\s*:\s*voltage\b", path.read_text())
+    if not names:
+        raise BlockRunError(f"{path}: no thermal node")
+    return names
+
+
+def held_deck(lines, rises, listing):
+    lines = ["* operating point with every thermal node held"] + lines + thermal_hold(rises)
+    return "\n".join(lines + control(["op", f"print all > {listing}"])) + "\n"
+
+
+def hold_currents(path, count):
+    """Currents of the thermal hold sources vthermal0 to vthermal<count - 1>."""
+    values = parse_nodes(path, branches=True)
+    missing = [k for k in range(count) if f"vthermal{k}#branch" not in values]
+    if missing:
+        raise BlockRunError(f"{path}: no current of vthermal{missing[0]}")
+    return [values[f"vthermal{k}#branch"] for k in range(count)]
+
+
+def secant_rises(names, low, high, currents_low, currents_high):
+    """Rise of each thermal node where its hold source would carry no current, on the line
+    through the two held runs. The node sees its device's power against a linear thermal
+    resistance, so the current is nearly linear in the held rise."""
+    if not high > low:
+        raise BlockRunError("the held rises must rise")
+    if not len(names) == len(currents_low) == len(currents_high):
+        raise BlockRunError("held runs of different circuits")
+    rises = []
+    for name, at_low, at_high in zip(names, currents_low, currents_high):
+        if at_high == at_low:
+            raise BlockRunError(f"{name}: its hold current does not move with the rise")
+        rise = low - at_low * (high - low) / (at_high - at_low)
+        if not math.isfinite(rise) or not -1 < rise < 100:
+            raise BlockRunError(f"{name}: thermal rise {rise} K")
+        rises.append((name, rise))
+    return rises
+
+
+def held_rises(folder, lines, environment, init):
+    """Thermal rises from two runs with every thermal node held, for a circuit whose free
+    operating point fails.
+
+    The kit's npn13G2 can take its self-heating node to NaN in the first Newton iterations, and
+    then gmin stepping, source stepping and the transient operating point all fail, while the
+    same circuit with its thermal nodes held converges."""
+    cpu = run_deck(folder / "vectors", "vectors", vector_names_deck(lines), environment, init)
+    names = parse_thermal_names(folder / "vectors" / "vectors.txt")
+    currents = []
+    for rise in HELD_RISES:
+        run = folder / f"held_{rise:g}"
+        cpu += run_deck(run, "held", held_deck(lines, [(name, rise) for name in names], "held.txt"), environment, init)
+        currents.append(hold_currents(run / "held.txt", len(names)))
+    return secant_rises(names, *HELD_RISES, *currents), cpu
+
+
 def thermal_rises(work, netlist, environment, init):
     """Thermal rises of the front end and of the clock path at the corner's own temperature.
 
@@ -1395,7 +1469,12 @@ def thermal_rises(work, netlist, environment, init):
 
     def one(name):
         folder = work / f"thermal_{name}"
-        cpu = run_started(folder, "thermal", thermal_deck(circuits[name]), environment, init)
+        try:
+            cpu = run_started(folder, "thermal", thermal_deck(circuits[name]), environment, init)
+        except OperatingPointError as error:
+            print(f"# {error}; rises from two runs with the thermal nodes held", file=sys.stderr)
+            rises, cpu = held_rises(work / f"thermal_{name}_held", circuits[name], environment, init)
+            return rises, error.cpu + cpu
         return parse_rises(folder / "rises.txt"), cpu
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
