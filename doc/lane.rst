@@ -187,30 +187,30 @@ Results
 -------
 
 Every leaf block is on transistors in these runs, the slicer bank from its extraction and the
-rest from the schematic. The figures come from CI's ``signoff run`` on a clean clone of ddc24de
+rest from the schematic. The figures come from CI's ``signoff run`` on a clean clone of 7d7c5a0
 (run folder ``build/signoff/quillane/spec/lane/<corner>``), each corner with the codes that
 training on the model chose there.
 
 =============================  ===========  ===========  ===========
 Figure                         typical      slow         fast
 =============================  ===========  ===========  ===========
-boost, threshold (trained)     10, 42       9, 36        13, 45
+boost, threshold (trained)     10, 42       10, 35       13, 45
 errors                         0            0            0
 bits_compared                  236          236          236
 errors_tspc                    0            0            0
-eye_height_mv                  425.1        347.7        493.2
-eye_width_ui                   0.738        0.768        0.797
-model_height_error_pct         6.94         8.32         0.46
-model_width_error_pct          1.79         0.84         1.07
-mean_one_mv                    259.9        228.6        262.6
-model_mean_one_mv              257.7        238.6        254.4
-sampling_less_centre_ps        -0.35        0.19         2.03
-model_sampling_less_centre_ps  -0.05        0.00         3.00
-sampling_error_ps              0.30         0.18         0.97
+eye_height_mv                  426.1        370.8        494.3
+eye_width_ui                   0.738        0.802        0.796
+model_height_error_pct         6.88         7.86         0.29
+model_width_error_pct          1.86         0.93         1.15
+mean_one_mv                    259.9        226.1        262.9
+model_mean_one_mv              257.7        237.4        254.4
+sampling_less_centre_ps        -1.34        0.06         2.02
+model_sampling_less_centre_ps  -1.05        -0.13        2.99
+sampling_error_ps              0.29         0.19         0.97
 energy_pj_per_bit              7.83         7.13         8.51
 pad_mean_mv                    1.84         1.91         1.76
-bias_settle_ns                 12.41        14.83        11.64
-cpu_seconds                    3647         3492         4213
+bias_settle_ns                 12.42        14.85        11.64
+cpu_seconds                    1981         1968         2803
 =============================  ===========  ===========  ===========
 
 The bits compared are 224 at the sixteen streams (14 words) and 12 at stream 0's TSPC
@@ -222,7 +222,7 @@ four codes below the widest model eye (``design_notes/logic-boost-settle-point.r
 schematic slicer bank the same bench gave 455.0, 384.3 and 493.6 mV by 0.742, 0.822 and
 0.731 UI at boost 10, 11 and 10 (CI run of 1b7488b).
 
-The CPU time is the whole bench: the block runs (about 2000 to 2200 CPU s), training, about
+The CPU time is the whole bench: the block runs (567, 603 and 1103 CPU s), training, about
 20 ns of power-up with the clock still, 21.9 ns with the clock running, and the short TSPC
 power deck. The three corners ran side by side on one thread each, with the model benches
 beside them.

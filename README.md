@@ -8,10 +8,16 @@ It is rated from -25 to 85 °C. Its CTLE boost adapts all the time, so a link tr
 stays open as the board warms. Release 0.2 added to the transistor lane of release 0.1 the
 training logic rx_logic in SystemVerilog, the C++ lane model around the Verilated logic with
 its temperature ramps, the logic's self-checking bench, and the lane at every corner with the
-codes that the logic found on the model. Release 0.3, this tree, draws the slicer bank with a
-C++ program on gdstk, checks it with the kit's DRC, Magic's extraction and netgen's LVS, and
-puts its extraction back into the lane, the model and every bench. The IBIS-AMI model, the flow
-for rx_logic and the datasheet come in release 1.0.
+codes that the logic found on the model. Release 0.3 drew the slicer bank with a C++ program
+on gdstk, checked it with the kit's DRC, Magic's extraction and netgen's LVS, and put its
+extraction back into the lane, the model and every bench. This tree is the first part of
+release 1.0. The model's block runs cost about a quarter of what they did, because the channel
+at the pads is now an AC sweep with an inverse FFT and the front end's operating points start
+from one solution per temperature. That start converges only since the slicer bank neutralizes
+its latches with cap_cmim instead of npn13G2 with base tied to emitter, which Newton's method
+could not settle. The slicer bank was drawn again with those capacitors and with hv switches in
+its threshold DAC, so no lv device sees more than 1.32 V in either supply order. The IBIS-AMI
+model, the flow for rx_logic and the datasheet come later in release 1.0.
 
 ## Block diagram
 
@@ -35,7 +41,7 @@ once both bias lines have settled (`doc/lane.rst`).
 
 ## Results
 
-Every figure below comes from CI's `signoff run` on a clean clone of this tree (`make check`,
+Every figure below comes from CI's `signoff run` on a clean clone of commit 7d7c5a0 (`make check`,
 run folders `build/signoff/quillane` and `build/signoff/slicer_bank`, their `spec/table.md` and
 `spec/values.csv`), unless another run is named. The slicer bank is the one block drawn, and
 every bench that holds it simulates its extraction. Every other block is the schematic, and
@@ -52,52 +58,65 @@ eye), and compares the bits at the sixteen 1 Gb/s streams and at stream 0's TSPC
 clock phase is 10.0 ps at every corner (`benches/clock_phase.txt`, from `make phase` on the
 drawn slicer bank).
 
-| Figure (transistors, extracted slicer, CI run of ddc24de) | Typical | Slow | Fast | Limit |
+| Figure (transistors, extracted slicer, CI run of 7d7c5a0) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Trained codes, boost and threshold | 10, 42 | 9, 36 | 13, 45 | |
+| Trained codes, boost and threshold | 10, 42 | 10, 35 | 13, 45 | |
 | Errors, bits compared | 0 in 236 | 0 in 236 | 0 in 236 | 0 in at least 127 |
-| Slicer-input eye height | 425.1 mV | 347.7 mV | 493.2 mV | at least 50 mV at slow |
-| Slicer-input eye width | 0.738 UI | 0.768 UI | 0.797 UI | at least 0.3 UI at slow |
-| Model eye height against transistors | 6.9% | 8.3% | 0.5% | at most 20% |
-| Model eye width against transistors | 1.8% | 0.8% | 1.1% | at most 20% |
-| Mean +1 level, transistors and model | 259.9, 257.7 mV | 228.6, 238.6 mV | 262.6, 254.4 mV | |
-| Sampling instant less eye centre, transistors and model | -0.35, -0.05 ps | 0.19, 0.00 ps | 2.03, 3.00 ps | within 2 ps of each other (project) |
+| Slicer-input eye height | 426.1 mV | 370.8 mV | 494.3 mV | at least 50 mV at slow |
+| Slicer-input eye width | 0.738 UI | 0.802 UI | 0.796 UI | at least 0.3 UI at slow |
+| Model eye height against transistors | 6.9% | 7.9% | 0.3% | at most 20% |
+| Model eye width against transistors | 1.9% | 0.9% | 1.1% | at most 20% |
+| Mean +1 level, transistors and model | 259.9, 257.7 mV | 226.1, 237.4 mV | 262.9, 254.4 mV | |
+| Sampling instant less eye centre, transistors and model | -1.34, -1.05 ps | 0.06, -0.13 ps | 2.02, 2.99 ps | within 2 ps of each other (project) |
 | Energy per bit | 7.83 pJ/bit | 7.13 pJ/bit | 8.51 pJ/bit | at most 18 pJ/bit at typical (stretch 10) |
 | Pad mean differential voltage | 1.84 mV | 1.91 mV | 1.76 mV | within ± 5 mV (project) |
-| Bias lines within 1%, from power-up | 12.4 ns | 14.8 ns | 11.6 ns | at most 20 ns (project) |
-| CPU time of the lane bench | 3647 s | 3492 s | 4213 s | block runs, training, 20 ns of power-up and 350 UI |
+| Bias lines within 1%, from power-up | 12.4 ns | 14.9 ns | 11.6 ns | at most 20 ns (project) |
+| CPU time of the lane bench | 1981 s | 1968 s | 2803 s | block runs, training, 20 ns of power-up and 350 UI |
+| of which the block runs | 567 s | 603 s | 1103 s | |
 
 No error rate is claimed from the transistor runs: each compares 236 bits in a noiseless
 transient, and ngspice's devices add no noise. The model takes the channel at the pads with
 the receiver in place and applies the first ctle stage's compression ahead of the front end's
 response, which brought its eye width within 2% of the transistors'
-(`doc/design_notes/lane-sampling-instant.rst`). The trained boost is 10, 9 and 13 at typical,
+(`doc/design_notes/lane-sampling-instant.rst`). The trained boost is 10, 10 and 13 at typical,
 slow and fast, below the widest eye (see the model's table). The drawn slicer bank's wiring
 made its samplers slower, and its masters and data preamplifier now draw more current to keep
 the 0.3 UI eye of the slicer_prbs row, which moved the chosen clock phase from 12.5 ps to
-10.0 ps and added about 0.27 pJ/bit against the schematic's lane.
+10.0 ps and added about 0.27 pJ/bit against the schematic's lane. `make phase` on the block
+drawn again with cap_cmim neutralizers kept the phase at 10.0 ps, with a least model margin of
+0.282 UI over the three corners (`benches/clock_phase.txt`).
 
 ### Drawn slicer bank
 
 `signoff run signoff/slicer_bank.toml` checks the slicer bank alone on its layout
-(`layout/slicer_bank.cpp`, 196.8 by 351.6 um, 69,192 um², `doc/slicer.rst`). The kit's KLayout
+(`layout/slicer_bank.cpp`, 188.7 by 351.8 um, 66,191 um², `doc/slicer.rst`). Its latches are
+neutralized by cap_cmim of 1.14 by 1.145 um and its threshold DAC switches are sg13_hv_nmos. The kit's KLayout
 DRC is clean, netgen's LVS matches the schematic, and the planted missing via
 (`tests/faults/missing_via.patch`) fails LVS. The bench drives the extracted block with PRBS7
 at 16 Gb/s through 50 ohm with 15 ps edges, trimmed so that the input pins see the lane's least
 eye, and loads it with demux_rank1 and the error decimator.
 
-| Figure | Typical | Slow | Fast | Limit |
+| Figure (extracted, CI run of 7d7c5a0) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Eye at the input pins | 50.0 mV by 0.300 UI | 49.8 mV by 0.300 UI | 50.3 mV by 0.300 UI | 50 mV by 0.3 UI |
+| Eye at the input pins | 50.0 mV by 0.300 UI | 49.7 mV by 0.300 UI | 50.2 mV by 0.300 UI | 50 mV by 0.3 UI |
 | Errors, even and odd, bits compared | 0 in 132 | 0 in 132 | 0 in 132 | 0 in at least 127 |
 | Error sampler decisions against the even bit | 0 in 66 | 0 in 66 | 0 in 66 | 0 |
 | Errors with a lone 0.3 UI bit of each sign | 2 in 132 | 2 in 132 | 2 in 132 | 0 (stretch, missed) |
+| Clock at the latches, differential peak to peak | 335 mV | 311 mV | 363 mV | |
+| Clock slope at the latches, falling and rising | 7.31, 7.30 mV/ps | 6.85, 7.15 mV/ps | 7.52, 7.48 mV/ps | |
+| Least latch tail Vds | 0.445 V | 0.367 V | 0.534 V | |
 
 The drawn wiring is several times the schematic's old estimates, so the two data masters now
-run 1.1 mA and the data preamplifier 2 mA. The block draws 22.65 mW at typical in the slicer
-bench, over its 20 mW budget, and its clock followers cut off on each falling edge at slow.
-Both are on `signoff/pending` (`doc/design_notes/layout-slicer-wiring.rst` and
-`doc/design_notes/slicer-clock-follower-slew.rst`).
+run 1.1 mA and the data preamplifier 2 mA. The block draws 22.66 mW at typical in the slicer
+bench (`signoff sim signoff/quillane.toml slicer --corner typical --out build/runs/slicer_typical`,
+extracted), over its 20 mW budget. Its clock followers cut off on each falling half-period, so
+ck_p alone falls at about 2 mV/ps, and at slow every latch tail sits below the bias unit's
+0.4 V compliance. Both are on `signoff/pending` (`doc/design_notes/layout-slicer-wiring.rst`,
+`doc/design_notes/slicer-clock-follower-slew.rst` and `doc/design_notes/slicer-tail-headroom.rst`).
+The hand offset run on the new block (`signoff sim signoff/quillane.toml offset --corner typical
+--out build/runs/offset_typical_cmim`) kept the hysteresis at 2.5 and 2.9 mV on average for the
+even and odd samplers, against 2.8 and 3.0 mV with the npn13G2 neutralizers
+(`doc/design_notes/slicer-neutralization-convergence.rst`).
 
 ### Model, temperature ramps
 
@@ -107,17 +126,20 @@ frozen. The rows judge the cold start with boost adapting. The error rate is an 
 the model, at the noise, jitter and offset that it prints, and the margin is the least distance
 from the sampling phase to where the estimate crosses 1e-12.
 
-| Figure | Typical | Slow | Fast | Limit |
+| Figure (model, CI run of 7d7c5a0) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Worst estimated error rate, cold start, adapting | below 1e-300 | below 1e-300 | below 1e-300 | 1e-12 or better |
-| Least margin, cold start, adapting | 0.284 UI | 0.292 UI | 0.274 UI | at least 0.15 UI |
-| Least margin, cold start, boost frozen | 0.284 UI | 0.291 UI | 0.278 UI | |
-| Least margin, hot start, adapting and frozen | 0.284, 0.303 UI | 0.292, 0.312 UI | 0.274, 0.278 UI | |
-| Offset applied with both signs (abs(mean) + 3 sigma, 16 samples) | 15.26 mV | 18.77 mV | 11.10 mV | |
-| Noise at the slicer input, rms | 1.27 mV | 1.20 mV | 1.36 mV | |
+| Least margin, cold start, adapting | 0.282 UI | 0.284 UI | 0.285 UI | at least 0.15 UI |
+| Least margin, cold start, boost frozen | 0.245 UI | 0.312 UI | 0.289 UI | |
+| Least margin, hot start, adapting and frozen | 0.282, 0.310 UI | 0.280, 0.312 UI | 0.286, 0.289 UI | |
+| Offset applied with both signs (abs(mean) + 3 sigma, 16 samples) | 14.11 mV | 19.08 mV | 9.76 mV | |
+| Noise at the slicer input, rms | 1.28 mV | 1.20 mV | 1.36 mV | |
 | Jitter, rms (transmitter 0.3 ps, clock 0.3 ps, clock buffer) | 0.428 ps | 0.428 ps | 0.428 ps | |
 | Boost held in LOCKED from the widest model eye, -25, 25, 85 °C | 4 codes | 2 codes | 3 codes | at most 1 (project, missed) |
 | Decision errors over the cold-start ramp | 0 in 2.2e7 | 0 in 2.2e7 | 0 in 2.2e7 | |
+| Block runs, ngspice CPU | 464 s | 517 s | 997 s | about 500 s (aim) |
+| of which channel at the pads, front end | 57, 130 s | 59, 117 s | 89, 404 s | |
+| of which offsets, clock delay and aperture, the rest | 143, 98, 36 s | 185, 117, 40 s | 331, 102, 70 s | |
 
 The estimate sits below the printed floor of 1e-300 because the eye is wide against the stated
 noise and jitter. The boost loop settles at the tallest eye, two to four codes below the widest,
@@ -127,6 +149,15 @@ at 1.58e7, 1.57e7 and 1.73e7 bits per second with the logic in the loop (`quilla
 on CI's parameter folders, one thread of an idle 2.0 GHz Xeon, including training). That is a
 benchmark, not a test, and under CI's load it ran at 5.2e6 to 1.4e7. `doc/plots/training_slow.png` and `doc/plots/margin_slow.png` show the cold start's codes
 and the margins along all four ramps at slow (`make plots`).
+
+The block runs took 2,018 to 2,200 CPU s a corner before, nearly all in twelve channel
+transients and in front-end operating points that each fell back to gmin stepping. The channel
+at the pads is now one AC sweep per temperature and an inverse FFT, which `make channel-check`
+compares with the transient (within 3.4e-5 per volt of EMF at -25, 25 and 85 °C,
+`doc/design_notes/model-channel-ac.rst`). The front end starts every code from one solution per
+temperature (`doc/design_notes/slicer-neutralization-convergence.rst`). At fast the 85 °C front
+end still falls back to gmin stepping, and five offset samples run again with a finer step, so
+that corner stays near 1,000 s and on `signoff/pending` as `block_runs_cpu`.
 
 ### Logic
 
@@ -141,27 +172,31 @@ The cases and their checks are in `doc/logic_bench.rst`. The planted inverted bo
 
 ### Blocks
 
-| Figure | Typical | Slow | Fast | Limit |
+| Figure (schematic blocks, extracted slicer, CI run of 7d7c5a0) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Channel loss at 8 GHz | 14.00 dB | 16.01 dB | 12.31 dB | 14 / 16 / 12.3 ± 0.1 dB |
 | Return loss, 10 MHz to 8 GHz | 8.87 dB | 8.33 dB | 9.32 dB | at least 8 dB |
-| CTLE peaking at 8 GHz, top code | 12.48 dB | 15.86 dB | 9.25 dB | at least 12 dB at slow |
-| CTLE peaking at 8 GHz, bottom code | 2.36 dB | 4.49 dB | 1.56 dB | at most 6 dB at fast |
+| CTLE peaking at 8 GHz, top code | 12.49 dB | 15.88 dB | 9.26 dB | at least 12 dB at slow |
+| CTLE peaking at 8 GHz, bottom code | 2.37 dB | 4.51 dB | 1.58 dB | at most 6 dB at fast |
 | CTLE codes rising by at least 0.05 dB in a row | 16 | 16 | 16 | at least 8 |
 | CTLE Vce, least and largest | 0.74, 1.19 V | 0.68, 1.15 V | 0.80, 1.23 V | 0.6 to 1.6 V (project) |
 | CTLE switch overdrive, least | 0.51 V | 0.44 V | 0.59 V | at least 0.3 V at slow (project) |
-| Data sampler offset, worse of the two, mean ± 3 sigma | -10.76 to 12.09 mV | | | within ± 12.5 mV at typical |
+| Data sampler offset, worse of the two, mean ± 3 sigma | -9.08 to 11.05 mV | | | within ± 12.5 mV at typical |
 | TSPC errors, bits | 0 in 72 | 0 in 72 | 0 in 72 | 0, at least 64 bits |
 | TSPC capture margin | 0.401 | 0.330 | 0.435 | at least 0.3 of the bit (project) |
 | Divider HBT reverse Veb, largest | 0.367 V | 0.263 V | 0.433 V | at most 0.5 V (project) |
 | Demux tree errors, bits | 0 in 160 | 0 in 160 | 0 in 160 | 0, at least 127 bits (project) |
 | Rank 1, 2, 3 clock margin | 0.35, 0.50, 0.48 | 0.34, 0.49, 0.48 | 0.37, 0.50, 0.48 | at least 0.3 at slow and fast (project) |
 | Capture margin at the converters' outputs | 0.42 | 0.38 | 0.39 | at least 0.3 (project) |
+| Forward Vbc of a conducting HBT, demux bench | 0.353 V | 0.367 V | 0.350 V | 0.3 V (design floor, on `signoff/pending`) |
+| Forward Vbc of a conducting HBT, clocks bench | 0.510 V | 0.408 V | 0.506 V | 0.3 V (design floor, on `signoff/pending`) |
 
 The crossed corners (slow at -25 °C, fast at 85 °C with low supplies, and passives against
 transistors) are run outside CI by `make crossed`, and `doc/crossed_corners.rst` records what
 held and what failed. The slicer bench (`benches/slicer.sp`) is a design bench with no row, run
-by hand with `signoff sim signoff/quillane.toml slicer`.
+by hand with `signoff sim signoff/quillane.toml slicer`. The clocks bench's forward Vbc comes
+from the dividers' steering npn13G2V under reset, and the demux bench's from latch pairs of
+every rank, the dividers and the error decimator (`doc/design_notes/demux-forward-vbc.rst`).
 
 Every row that is not met, and every part of the specification not built yet, is listed in
 `signoff/pending` with its reason. CI prints that list at the end of every run.
@@ -186,7 +221,9 @@ targets whose results are recorded in `doc/`: `make phase` chooses the fixed clo
 the model's ramps at the three corners (`benches/clock_phase.txt`), `make crossed` runs the
 short benches at the crossed corners (`doc/crossed_corners.rst`), `make plots` redraws the
 committed plots (it installs matplotlib into the virtual environment and runs what it draws
-from if its run is missing), and `make tables` sweeps the device tables again.
+from if its run is missing), `make tables` sweeps the device tables again, and
+`make channel-check` compares the channel's pulse at the pads from the AC sweep with a
+transient at typical.
 
 ## Tools
 
