@@ -187,7 +187,7 @@ Results
 -------
 
 Every leaf block is on transistors in these runs, the slicer bank from its extraction and the
-rest from the schematic. The figures come from CI's ``signoff run`` on a clean clone of 7d7c5a0
+rest from the schematic. The figures come from CI's ``signoff run`` on a clean clone of 8dd336d
 (run folder ``build/signoff/quillane/spec/lane/<corner>``), each corner with the codes that
 training on the model chose there.
 
@@ -210,7 +210,7 @@ sampling_error_ps              0.29         0.19         0.97
 energy_pj_per_bit              7.83         7.13         8.51
 pad_mean_mv                    1.84         1.91         1.76
 bias_settle_ns                 12.42        14.85        11.64
-cpu_seconds                    1981         1968         2803
+cpu_seconds                    1858         1874         2730
 =============================  ===========  ===========  ===========
 
 The bits compared are 224 at the sixteen streams (14 words) and 12 at stream 0's TSPC
@@ -222,7 +222,7 @@ four codes below the widest model eye (``design_notes/logic-boost-settle-point.r
 schematic slicer bank the same bench gave 455.0, 384.3 and 493.6 mV by 0.742, 0.822 and
 0.731 UI at boost 10, 11 and 10 (CI run of 1b7488b).
 
-The CPU time is the whole bench: the block runs (567, 603 and 1103 CPU s), training, about
+The CPU time is the whole bench: the block runs (479, 523 and 972 CPU s), training, about
 20 ns of power-up with the clock still, 21.9 ns with the clock running, and the short TSPC
 power deck. The three corners ran side by side on one thread each, with the model benches
 beside them.

@@ -41,7 +41,7 @@ once both bias lines have settled (`doc/lane.rst`).
 
 ## Results
 
-Every figure below comes from CI's `signoff run` on a clean clone of commit 7d7c5a0 (`make check`,
+Every figure below comes from CI's `signoff run` on a clean clone of commit 8dd336d (`make check`,
 run folders `build/signoff/quillane` and `build/signoff/slicer_bank`, their `spec/table.md` and
 `spec/values.csv`), unless another run is named. The slicer bank is the one block drawn, and
 every bench that holds it simulates its extraction. Every other block is the schematic, and
@@ -58,7 +58,7 @@ eye), and compares the bits at the sixteen 1 Gb/s streams and at stream 0's TSPC
 clock phase is 10.0 ps at every corner (`benches/clock_phase.txt`, from `make phase` on the
 drawn slicer bank).
 
-| Figure (transistors, extracted slicer, CI run of 7d7c5a0) | Typical | Slow | Fast | Limit |
+| Figure (transistors, extracted slicer, CI run of 8dd336d) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Trained codes, boost and threshold | 10, 42 | 10, 35 | 13, 45 | |
 | Errors, bits compared | 0 in 236 | 0 in 236 | 0 in 236 | 0 in at least 127 |
@@ -71,8 +71,8 @@ drawn slicer bank).
 | Energy per bit | 7.83 pJ/bit | 7.13 pJ/bit | 8.51 pJ/bit | at most 18 pJ/bit at typical (stretch 10) |
 | Pad mean differential voltage | 1.84 mV | 1.91 mV | 1.76 mV | within ± 5 mV (project) |
 | Bias lines within 1%, from power-up | 12.4 ns | 14.9 ns | 11.6 ns | at most 20 ns (project) |
-| CPU time of the lane bench | 1981 s | 1968 s | 2803 s | block runs, training, 20 ns of power-up and 350 UI |
-| of which the block runs | 567 s | 603 s | 1103 s | |
+| CPU time of the lane bench | 1858 s | 1874 s | 2730 s | block runs, training, 20 ns of power-up and 350 UI |
+| of which the block runs | 479 s | 523 s | 972 s | |
 
 No error rate is claimed from the transistor runs: each compares 236 bits in a noiseless
 transient, and ngspice's devices add no noise. The model takes the channel at the pads with
@@ -96,7 +96,7 @@ DRC is clean, netgen's LVS matches the schematic, and the planted missing via
 at 16 Gb/s through 50 ohm with 15 ps edges, trimmed so that the input pins see the lane's least
 eye, and loads it with demux_rank1 and the error decimator.
 
-| Figure (extracted, CI run of 7d7c5a0) | Typical | Slow | Fast | Limit |
+| Figure (extracted, CI run of 8dd336d) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Eye at the input pins | 50.0 mV by 0.300 UI | 49.7 mV by 0.300 UI | 50.2 mV by 0.300 UI | 50 mV by 0.3 UI |
 | Errors, even and odd, bits compared | 0 in 132 | 0 in 132 | 0 in 132 | 0 in at least 127 |
@@ -126,7 +126,7 @@ frozen. The rows judge the cold start with boost adapting. The error rate is an 
 the model, at the noise, jitter and offset that it prints, and the margin is the least distance
 from the sampling phase to where the estimate crosses 1e-12.
 
-| Figure (model, CI run of 7d7c5a0) | Typical | Slow | Fast | Limit |
+| Figure (model, CI run of 8dd336d) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Worst estimated error rate, cold start, adapting | below 1e-300 | below 1e-300 | below 1e-300 | 1e-12 or better |
 | Least margin, cold start, adapting | 0.282 UI | 0.284 UI | 0.285 UI | at least 0.15 UI |
@@ -137,9 +137,9 @@ from the sampling phase to where the estimate crosses 1e-12.
 | Jitter, rms (transmitter 0.3 ps, clock 0.3 ps, clock buffer) | 0.428 ps | 0.428 ps | 0.428 ps | |
 | Boost held in LOCKED from the widest model eye, -25, 25, 85 °C | 4 codes | 2 codes | 3 codes | at most 1 (project, missed) |
 | Decision errors over the cold-start ramp | 0 in 2.2e7 | 0 in 2.2e7 | 0 in 2.2e7 | |
-| Block runs, ngspice CPU | 464 s | 517 s | 997 s | about 500 s (aim) |
-| of which channel at the pads, front end | 57, 130 s | 59, 117 s | 89, 404 s | |
-| of which offsets, clock delay and aperture, the rest | 143, 98, 36 s | 185, 117, 40 s | 331, 102, 70 s | |
+| Block runs, ngspice CPU | 500 s | 510 s | 922 s | about 500 s (aim) |
+| of which channel at the pads, front end | 52, 133 s | 47, 129 s | 95, 363 s | |
+| of which offsets, clock delay and aperture, the rest | 171, 109, 35 s | 180, 107, 46 s | 304, 94, 65 s | |
 
 The estimate sits below the printed floor of 1e-300 because the eye is wide against the stated
 noise and jitter. The boost loop settles at the tallest eye, two to four codes below the widest,
@@ -157,7 +157,7 @@ compares with the transient (within 3.4e-5 per volt of EMF at -25, 25 and 85 °C
 `doc/design_notes/model-channel-ac.rst`). The front end starts every code from one solution per
 temperature (`doc/design_notes/slicer-neutralization-convergence.rst`). At fast the 85 °C front
 end still falls back to gmin stepping, and five offset samples run again with a finer step, so
-that corner stays near 1,000 s and on `signoff/pending` as `block_runs_cpu`.
+that corner stays near 900 s and on `signoff/pending` as `block_runs_cpu`.
 
 ### Logic
 
@@ -172,7 +172,7 @@ The cases and their checks are in `doc/logic_bench.rst`. The planted inverted bo
 
 ### Blocks
 
-| Figure (schematic blocks, extracted slicer, CI run of 7d7c5a0) | Typical | Slow | Fast | Limit |
+| Figure (schematic blocks, extracted slicer, CI run of 8dd336d) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Channel loss at 8 GHz | 14.00 dB | 16.01 dB | 12.31 dB | 14 / 16 / 12.3 ± 0.1 dB |
 | Return loss, 10 MHz to 8 GHz | 8.87 dB | 8.33 dB | 9.32 dB | at least 8 dB |
@@ -233,15 +233,25 @@ DRC, Magic and netgen on the drawn slicer bank. Only `SIGNOFF PASS` on the last
 line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
 `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
-The figures above come from the run of `.ci/run` on a clean clone of commit ddc24de (CI=true
-and an empty HOME, about 100 minutes with other runs beside it). It exited 0.
-`signoff run signoff/quillane.toml` ended `SIGNOFF OPEN`: the lock and the faults check passed
-(the planted faults `half_width_termination`, `dac_reference` with the layout rebuilt, and
-`boost_sign` were all caught), and 43 of 50 spec items passed. Every item that failed is on
-`signoff/pending`. `signoff run signoff/slicer_bank.toml` ended `SIGNOFF PASS`. The commits
-after ddc24de change only this file, the documents in `doc/`, the plots, the plot titles, the
-description of the slicer_prbs row in `signoff/slicer_bank.toml` and rows of `signoff/pending`
-whose keys have no colon.
+The figures above come from the run of `.ci/run` on a clean clone of commit 8dd336d (CI=true,
+an empty HOME and ../shared beside it, 8 cores, with one hand run of block runs beside it for
+its first ten minutes). It took 58 minutes and exited 0. `signoff run signoff/quillane.toml`
+ended `SIGNOFF OPEN`: the lock passed, 43 of 50 spec items passed in 2,475 s, and every item that failed is on
+`signoff/pending` (settled_boost, and the ami and flow rows whose parts are not built yet). The
+faults check passed in 598 s: the planted faults `half_width_termination`, `dac_reference` with
+the layout rebuilt, and `boost_sign` were all caught. `signoff run signoff/slicer_bank.toml`
+ended `SIGNOFF PASS`, with `missing_via` caught by LVS. The run before it, on 7d7c5a0, gave the
+same figures but missed the `dac_reference` fault, because the fault's copy found no operating
+point for its thermal rises at slow (`doc/design_notes/model-held-thermal-rises.rst`).
+
+CI's time is set by the lane benches. The three lanes run side by side, each on one core, and
+the fast one took 2,730 CPU s (45 minutes), of which its block runs took 972 s and the
+transient itself, 20 ns of power-up and 350 UI, about 1,700 s. The lane transient alone is
+about 1,350 to 1,750 CPU s a corner, so the specification's aim of 30 minutes is not reached
+while one lane bench runs on one core: it needs a cheaper lane transient (a shorter power-up
+once the bias lines settle in a few nanoseconds, and a looser time step where the waveform
+allows). The release 0.3 tree took about 104 minutes in the same way. The commits after 8dd336d
+change only this file, `doc/lane.rst` and the reasons of rows in `signoff/pending`.
 
 ## Layout of the tree
 
