@@ -169,9 +169,9 @@ of each cell type above the figure.
 Results
 -------
 
-``benches/demux.sp`` at each corner, schematic, one run a corner (``signoff sim
-signoff/quillane.toml demux --corner C --out build/runs/demux_C`` with C typical, slow and fast,
-on the tree of 5b11c8b, whose bench started the clock at 16 ns):
+``benches/demux.sp`` at each corner, schematic tree with the extracted slicer bank, from CI's
+``signoff run`` on a clean clone of 8dd336d (run folders
+``build/signoff/quillane/spec/demux/<corner>``):
 
 ===================  ========  ========  ========
 Figure               typical   slow      fast
@@ -180,23 +180,24 @@ errors               0         0         0
 bits_compared        160       160       160
 errors_e             0         0         0
 bits_compared_e      10        10        10
-margin_rank1         0.452     0.443     0.458
-margin_rank2         0.496     0.492     0.498
-margin_rank3         0.481     0.482     0.481
+margin_rank1         0.353     0.341     0.365
+margin_rank2         0.498     0.493     0.497
+margin_rank3         0.480     0.481     0.480
 clock_delay_ps       364.6     334.2     390.1
-clock_delay_min_ps   363.3     331.6     389.4
-clock_delay_max_ps   385.8     360.5     407.2
-clock_path_ps        381.5     466.4     326.9
-converter_delay_ps   197.5     245.9     166.5
-capture_margin       0.423     0.380     0.389
-latency_ps           683.4     735.8     639.1
+clock_delay_min_ps   363.4     331.6     389.5
+clock_delay_max_ps   385.9     360.5     407.2
+clock_path_ps        383.2     468.5     328.2
+converter_delay_ps   198.8     245.2     167.4
+capture_margin       0.420     0.384     0.385
+latency_ps           684.7     737.6     640.3
 first_word           2         2         2
-bias_settle_ns       12.14     14.49     11.43
+bias_settle_ns       12.13     14.48     11.42
 power_mw             56.9      52.1      61.5
+vbc_forward_max_v    0.353     0.367     0.350
 ===================  ========  ========  ========
 
-All six project rows on this bench are met at every corner. The least rank margin is 0.443, at
-rank 1 at slow. The earlier bench, whose data timing was typed in, gave 0.426 to 0.491 at rank 1
+All six project rows on this bench are met at every corner. The least rank margin is 0.341, at
+rank 1 at slow, where the same bench on the tree of 5b11c8b gave 0.443. The earlier bench, whose data timing was typed in, gave 0.426 to 0.491 at rank 1
 (the same command on the tree of 1b59d56). In this bench's waveforms the sixteen streams change
 within 4 ps of each other, and e changes 17 to 26 ps earlier than they do, which gives
 ``clock_delay_max_ps``. The capture margin at the converter outputs is 0.38 of a bit or more. The

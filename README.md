@@ -251,7 +251,8 @@ about 1,350 to 1,750 CPU s a corner, so the specification's aim of 30 minutes is
 while one lane bench runs on one core: it needs a cheaper lane transient (a shorter power-up
 once the bias lines settle in a few nanoseconds, and a looser time step where the waveform
 allows). The release 0.3 tree took about 104 minutes in the same way. The commits after 8dd336d
-change only this file, `doc/lane.rst` and the reasons of rows in `signoff/pending`.
+change only this file, `doc/lane.rst`, `doc/demux.rst` and the reasons of rows in
+`signoff/pending`.
 
 ## Layout of the tree
 
