@@ -41,8 +41,8 @@ period (a quarter of the output period). The outputs are the latch nodes themsel
 Each divider is clocked from the q of the rank above, as in ``demux_tree``, and the reset below
 relies on that. Every edge in the chain still goes back to an edge of the 8 GHz clock. For
 example, q1 moves on falling 8 GHz edges, i2 on rising edges of q1 and q2 on falling edges of q1.
-So at typical i2 and q2 move 107 and 108 ps after a rising 8 GHz edge, one 8 GHz period apart
-from each other in the 2 GHz cycle.
+So at typical i2 and q2 move 107 and 109 ps after a rising 8 GHz edge, one 8 GHz period apart
+from each other in the 2 GHz cycle (CI run of 8dd336d, clocks bench).
 
 ==============  ===========  ==========  ===========  ======  =========================================
 Block           Input        Latch tail  Load         Budget  Output drives
@@ -157,7 +157,7 @@ Run it with ``signoff sim signoff/quillane.toml clocks --corner typical`` (or sl
 Results
 -------
 
-Schematic, clocks bench, from CI's ``signoff run`` (run folder
+Schematic blocks, CI run of 8dd336d, clocks bench (``signoff run`` on a clean clone, run folder
 ``build/signoff/quillane/spec/clocks/<corner>``).
 
 ======================  =======  =====  =====
@@ -189,9 +189,10 @@ power_mw_divider_rank1  7.5      7.0    8.1
 power_mw_divider_rank2  4.5      4.2    4.9
 power_mw_divider_rank3  3.5      3.3    3.8
 veb_reverse_max_v       0.367    0.263  0.433
+vbc_forward_max_v       0.510    0.408  0.506
 ======================  =======  =====  =====
 
-The q outputs match the i outputs within 4 mV of swing, and their edges are up to 7.3 ps slower
+The q outputs match the i outputs within 5 mV of swing, and their edges are up to 7.3 ps slower
 (rank 2 at slow) because they also carry the steering device and its dummy, which ranks 2 and 3
 size for the tail current under reset (design note clocking-steer-current). The swings follow the rppd corner,
 because the tails come from the fixed 100 uA reference.
@@ -201,8 +202,17 @@ from the running state. The rising latch node then lifts the steering base above
 cap, and the tail follows. At the first release the figure is lower, as the hand runs recorded
 in ``doc/design_notes/clocking-steering-reverse-veb.rst`` show. While reset is held after running,
 every rank again rests at i = 0 and q = 1, and after the second release i1 first rises on the same
-edge as after the first one (read from the run's ``clocks.txt``). The lifted base lets go later,
-though. At slow, q1 first fell 157 ps after the second release against 130 ps after the first.
+edge as after the first one. The lifted base lets go later, though. The bench prints no figure for
+the second release, so these come from the same run's ``clocks.txt``, read by hand from reset
+crossing vdd/2 to the first zero crossing of the differential output. At slow q1 first fell 138
+ps after the second release against 130 ps after the first, and i1 first rose 188 ps after each.
+
+The largest forward base-collector voltage of a conducting HBT is on a steering ``npn13G2v``
+under the second reset at every corner, rank 3's at typical and slow and rank 2's at fast. These
+steering figures are on the pending list under latch_vbc. The run lists only the worst device of
+each block. A latch pair is that device only in rank 1 at typical and slow, where
+``xrank1.xlatch_i.xsample_n`` reaches 0.375 and 0.388 V within the first 35 ps of the run, under
+reset. The run does not print the latch pairs' figures in the other blocks and corners.
 
 Limits
 ------

@@ -342,18 +342,21 @@ row says which part will cover it, and that part stands on ``signoff/pending``.
        after lock stayed LOCKED for 200,000 words with every word errored.
      - High, the status register lies on a real failure
      - LOCKED fails with a cause of its own when errored words reach 32 in any 64.
-     - Not built yet. The logic bench's quiet cases (silent from the start, quiet after
-       DETECT, lost after lock) with the part's offset stepped from 0 to 5 noise sigma of each
-       sign, each naming its expected state and cause, come with the logic repairs of
-       release 1.0 (``flow`` and the logic rows stay on ``signoff/pending`` until then).
+     - The logic bench's quiet cases (quiet_link, quiet_after_detect, link_lost), each run at
+       the part's offset stepped from 0 to 5 noise sigma of each sign with its expected state
+       and cause (spec row logic_failures), and the sequencer's unit test of the 64-word window
+       in ``tests/test_rtl_units.py``. A lost link now fails LOCKED with cause 7 about 36 words
+       after the line goes quiet at every offset (``doc/logic_bench.rst``).
    * - V2
      - The boost vote keeps counting while the code sits at 0 or 15, so BOOST is left and
        nothing tells the host that the channel is beyond the CTLE's reach.
      - Medium
      - A status flag, boost at its end, after a stated number of pushes against an end code.
        It is a flag and not a failure, because a link may still be open at code 15.
-     - Not built yet. A logic bench case on a channel beyond the CTLE's reach that expects the
-       flag, and the normal cases that expect it clear, come with the logic repairs.
+     - The flag sets after 16 pushes (STATUS bit 8). The logic bench's beyond_reach case (the
+       trace's loss doubled) expects it set, and the adapting cases expect it clear in LOCKED
+       (spec row logic_failures). ``tests/test_rtl_units.py`` drives the adaptation alone
+       through 15 and 16 pushes at each end.
    * - V3
      - The logic bench's parameter sets carry no compression of the first ctle stage, so the
        bench passes a loop that the model bench on real block runs puts 2 to 4 codes from the
@@ -362,8 +365,11 @@ row says which part will cover it, and that part stands on ``signoff/pending``.
      - Medium
      - Compressed parameter sets beside the existing ones, judged by margin (P3), and a project
        row ``settled_margin`` on the model bench beside ``settled_boost``.
-     - Not built yet. The compressed logic bench cases and the row come with the logic
-       repairs. ``settled_boost`` stays printed and on ``signoff/pending``.
+     - The logic bench's cases on the compressed sets (compressed_typical, compressed_slow),
+       printed as compressed_failures and listed on ``signoff/pending`` while they miss, and
+       the project row ``settled_margin`` on the model bench. Both miss at present, and
+       ``settled_boost`` stays printed and on ``signoff/pending``
+       (``doc/design_notes/logic-boost-dither-margin.rst``).
    * - V4
      - On the specified trace freezing boost costs almost nothing (0.284 against 0.284 UI at
        typical), because rsil's temperature coefficient tracks the trace's loss. A synthetic
@@ -467,14 +473,16 @@ against the specification, with cases worked by hand and nothing simulated.
      - Medium to high
      - Every code visited in LOCKED over the stated span must give a margin at the fixed
        instant within 0.02 UI of the best of the 16 codes.
-     - Not built yet. The project row ``settled_margin`` and the logic bench's compressed
-       cases come with the logic repairs.
+     - The project row ``settled_margin`` (model bench at -25, 25 and 85 C) and the logic
+       bench's compressed cases, which judge every visited code by its margin at the fixed
+       instant. Both are on ``signoff/pending`` while they miss.
    * - P4
      - Quiet cases at zero offset and at three-sigma mismatch miss a part whose offset sits a
        few noise sigma from zero, where ones arrive about once in four words.
      - Medium
      - The quiet cases step the part's offset from 0 to 5 noise sigma of each sign.
-     - Not built yet. Those cases come with the logic repairs (V1).
+     - The quiet cases of V1, at offsets 0 and 1 to 5 noise sigma of each sign, whose
+       expected outcomes follow from the chance of a one per bit (``doc/logic_bench.rst``).
    * - P5
      - The CI budget did not add up: the lane's transient costs 1,600 to 2,000 CPU s, so one
        lane bench takes 35 to 40 minutes on its own core, the ami bench adds a tenth set of

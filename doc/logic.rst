@@ -16,8 +16,8 @@ rx_clocks.sv       word clock divider, reset synchronisers for clk250 and word_c
 rx_capture.sv      falling-edge capture of two consecutive 250 MHz cycles
 rx_word.sv         pair register and word assembly
 rx_prbs_check.sv   self-synchronising PRBS7 checker, transition detection, saturating counts
-rx_adapt.sv        threshold and boost loops, dither windows, threshold end detection
-rx_sequencer.sv    training states, time-outs and failure causes
+rx_adapt.sv        threshold and boost loops, dither windows, end detection of both codes
+rx_sequencer.sv    training states, time-outs, errored-word window and failure causes
 rx_registers.sv    APB register file
 =================  ==========================================================================
 
@@ -85,7 +85,8 @@ DETECT     1     16 words in a row carry a transition             4,096 to NO_SI
 THRESHOLD  2     the threshold has settled (below)                65,536 to FAILED
 BOOST      3     boost has settled (below)                        262,144 to FAILED
 CHECK      4     4,096 words in a row without a PRBS7 error       3 failed tries to FAILED
-LOCKED     5     64 words in a row without a transition: FAILED
+LOCKED     5     32 errored words in any 64, or 64 words in a row
+                 without a transition: FAILED
 FAILED     6     reset, restart or enable cleared
 NO_SIGNAL  7     reset, restart or enable cleared
 =========  ====  ===============================================  ======================
@@ -105,7 +106,7 @@ threshold and 4,096 votes (about 1,024 words) for boost. We count votes, not ste
 loop can settle without moving. With a clean PRBS7 pattern and a large post-cursor, the
 threshold sits between the two groups of +1 levels, where the votes of a pattern period cancel
 exactly and the accumulator never reaches a step. A boost pushed against code 0 or 15 also
-settles, since an end code can be the best one.
+settles, since an end code can be the best one, and raises the end flag described below.
 
 The bands are not tied to a centre because about four words of votes are in flight when the
 code steps. Where the front end compresses every +1 bit to nearly one level, all threshold votes
@@ -118,6 +119,28 @@ In CHECK an errored word restarts the 4,096-word window. It costs a try only if 
 try was at least four words earlier, because a bit error in the last seven bits of a word marks
 two words and the flag pipeline is two words deep.
 
+In LOCKED the sequencer keeps the checker's errored flags of the last 64 words in a shift
+register with a running count. Each word the newest flag is added and the flag of the word 64
+before is dropped, so the count always covers the last 64 words, whatever their alignment. When
+it reaches 32, LOCKED fails with cause 7. The window is empty on entering LOCKED and counts
+words in LOCKED only. The rule is there for a dead or lost line on a part whose sampler offset is
+small. The sampler then decides the line's noise, the words keep showing transitions, and nearly
+every one of them is errored. A word without a transition is always errored as well, since an
+all-zero word counts as errored and an all-one word breaks the recurrence. So a line that stops
+switching fails LOCKED at its 32nd errored word, before the 64-word run without transitions
+ends, and with the present checker cause 5 never comes first.
+
+Boost is pushed against an end when its accumulator asks for a step beyond code 0 or 15. Sixteen
+such pushes without a step back set the flag boost_at_end in the status register, counted as
+the threshold's end detection counts them. We chose sixteen because a best code inside the range
+turns the loop back off the end within a few steps, while a channel beyond the CTLE's reach
+pushes on nearly every step. Where every vote agrees, the flag rises 16 steps' worth of votes
+after boost reaches the end, about 256 words at the reset shift. The flag is only status.
+Training and LOCKED go on, because a link beyond the CTLE's reach may still be open at code 15.
+The flag clears when boost steps off the end, on reset, and in RESET, so a restart or a cleared
+enable clears it. It holds through FAILED and a frozen boost, and it may rise in CHECK or LOCKED
+as well as in BOOST.
+
 =====  ===========================================================================
 Cause  Meaning
 =====  ===========================================================================
@@ -129,6 +152,7 @@ Cause  Meaning
        in any state where the threshold loop runs
 5      no transition in 64 words in a row while LOCKED
 6      no signal, DETECT timed out
+7      32 errored words in the last 64 while LOCKED
 =====  ===========================================================================
 
 A threshold stuck at an end means the +1 level is outside the DAC's range. The boost vote then
@@ -166,6 +190,7 @@ Address  Name     Bits    Reset  Field
                   12      0      restart training (write 1, reads 0)
 0x04     status   2:0     0      state
                   6:4     0      failure cause
+                  8       0      boost_at_end, boost pushed against code 0 or 15
 0x08     codes    3:0     8      boost (read only)
                   13:8    32     threshold (read only)
 0x0C     start    3:0     8      boost start code
@@ -194,12 +219,13 @@ falling edge, half a cycle (2 ns) later. The word clock is a flop output and mus
 a clock generated from clk250, divided by 2. Its rising edge follows a rising edge of clk250,
 so the capture flops, which change on falling edges, give the word clock domain 2 ns of setup
 and 2 ns of hold. The word clock tree's insertion delay must therefore stay well under 2 ns
-beyond clk250's. word_reset drives nearly 800 flops and must be buffered by the flow.
+beyond clk250's. word_reset drives nearly 900 flops and must be buffered by the flow.
 
 The pre-layout check in ``tests/test_rtl_synth.py`` maps the RTL with Yosys onto the slow
 Liberty (1.08 V, 125 C), with ABC's delay target at 8 ns, and runs OpenSTA with ideal clocks, no
 wires and a 5% derate. It does not check reset recovery, because the reset nets are not buffered
-before the flow.
+before the flow. The figures below were printed by ``build/venv/bin/python3 -m pytest -q -s
+tests/test_rtl_synth.py --basetemp build/runs/rx_logic_synth/after`` (pre-layout netlist).
 
 =============  =====  ==========  =============================================================
 Clock group    Check  Slack (ns)  Worst path
@@ -210,8 +236,10 @@ word_clk       setup  1.55        capture flop to pair register, 2 ns window
 word_clk       hold   0.11
 =============  =====  ==========  =============================================================
 
-The longest path inside the word clock domain, from the boost vote through the accumulator to
-the step decision, arrives at 4.8 ns of the 8 ns period.
+The longest path inside the word clock domain runs from the threshold code through its dither
+window to the window's vote count and arrives at 5.57 ns of the 8 ns period. The errored-word
+window's path, from its count through the next-state logic to the state register, arrives at
+3.69 ns.
 
 Verification
 ------------
@@ -221,20 +249,43 @@ These runs were made on the RTL as it stands, with Icarus Verilog 13.0, Verilato
 
 * ``verilator --lint-only -Wall`` and ``iverilog -g2012 -Wall`` on rtl/ give no warning.
 * ``tests/test_rtl_synth.py`` maps onto the typical Liberty (1.20 V, 25 C) with no latch, no
-  unmapped cell and no undriven output: 3,784 cells, 794 of them flip-flops. A deliberately
-  flawed top with a latch and an undriven output is refused.
+  unmapped cell and no undriven output: 4,099 cells, 875 of them flip-flops, in the run named
+  under Timing. A deliberately flawed top with a latch and an undriven output is refused.
 * ``benches/logic/reset_test.py`` holds reset for 58 ns with unknown data inputs, releases it
-  and runs to 12 us with bus traffic, sampling every output each 0.5 ns. It prints ``reset_unknown_outputs = 0``. A copy with the
-  threshold left out of its reset gives 1.
+  and runs to 12 us with bus traffic, sampling every output each 0.5 ns. It prints
+  ``reset_unknown_outputs = 0``. A copy with the threshold left out of its reset gives 1.
 * ``tests/test_rtl_units.py`` checks the word against the serial bits (random bits, and a
   pattern on stream 15 alone that a copy taking stream 15 in its own slot fails), the checker
   (one flipped bit in mid-word gives one errored word, in a word's last bits two, all-zero
   words all count), and training on a toy channel in ``benches/logic/training_test.sv``. From
   boost 0 and from boost 15 the first four steps go towards the toy's best boost (10.5) and
-  LOCKED holds 10 or 11. The toy also gives failure causes 3, 4, 5 and 6.
+  LOCKED holds 10 or 11 with boost_at_end clear. With the toy's best boost at 25 or at -12,
+  LOCKED holds code 15 or 0 with the flag set, and a restart clears it. The toy also gives
+  failure causes 3, 4, 6 and 7, and a line that goes quiet in LOCKED fails with cause 7 after
+  36 words.
+* The same file drives ``rx_sequencer`` alone with forced flags in LOCKED
+  (``benches/logic/sequencer_test.sv``). 31 errored words in 64 hold LOCKED and 32 fail it at
+  the 32nd. 32 errored words across a 64-word boundary fail it, and 124 errored words in 256
+  with no more than 31 in any 64 do not. Random flags fail it at the word that a sliding
+  reference in the test gives, errored words in THRESHOLD and BOOST or before a restart do not
+  count, and 64 words without transitions or errors still give cause 5.
+* ``benches/logic/adapt_test.sv`` drives ``rx_adapt`` alone so that each event asks for exactly
+  one boost step. At code 15 and at code 0 the flag is clear after 15 pushes and set after the
+  16th, and one step off the end clears it. A step back restarts the count, and the
+  sequencer's clear and the start code's load clear the flag.
+* The printouts of both benches are parsed line by line, and a garbled, short or missing
+  printout fails.
 
 The threshold and boost time-outs (65,536 and 262,144 words) were not simulated in Icarus,
-since they take minutes there. The logic bench (``doc/logic_bench.rst``) closes the logic around the
-slice model and gives 0 failures in 11 cases, and with the planted fault
-``tests/faults/boost_sign.patch`` applied it fails every boost check. The flow (placement, clock
-tree, routing) has not been run.
+since they take minutes there. The logic bench (``doc/logic_bench.rst``) closes the logic around
+the slice model. Built with ``cmake -S model -B build/model_rtl`` and run as
+``benches/logic/logic.py --tool build/model_rtl/quillane-logic-bench --out
+build/runs/logic_rtl_repairs``, it printed ``failures = 0`` and ``cases = 12`` on this RTL (model).
+In its lost-link cases, at sampler offsets from 0 to 5 noise sigma of each sign, LOCKED failed
+with cause 7 at 36 words after the line went quiet, and the case beyond the CTLE's reach locked
+at code 15 with boost_at_end set. The same run listed ``compressed_failures = 10``, which
+concern the settle point (``doc/logic_bench.rst``). With ``tests/faults/boost_sign.patch``
+applied in a copy of the tree with the final bench (``build/runs/logic_bench_boost_sign``) it
+printed ``failures = 20``, every boost check and every check that boost_at_end stays clear
+among them. These runs do not include the
+flow (placement, clock tree, routing).

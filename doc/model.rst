@@ -193,6 +193,24 @@ code with the smallest eye height (M4), with the threshold held longest at that 
 the chosen codes, the eye height and width, the mean +1 level and the sampling instant less the
 eye centre. ``--trace`` writes the codes against words for a training plot.
 
+Before the visited codes, ``train`` prints the signed 1e-12 margin of each of the 16 boost codes
+at the training temperature, ``train_margin_boost_<code>_ui``. These are the margins that the
+ramps count (``Lane::figures_at``), at the fixed sampling instant with the same offset, noise,
+jitter and window, so they do not depend on the threshold code.
+
+The model bench trains at -25, 25 and 85 C as above and prints two figures from each run. The
+first, ``boost_from_best_codes``, is the distance from the boost code held longest in LOCKED to
+the code of the widest model eye (row ``settled_boost``). The second, ``margin_shortfall_ui``, is
+the largest amount by which the margin of any boost code visited in LOCKED over the span falls
+short of the best of the 16 codes' margins (row ``settled_margin``, at most 0.02 UI). It is
+taken as the best margin less the visited code's, and the bench prints it for each
+temperature as well (``margin_shortfall_cold_ui``, ``_room_ui``, ``_hot_ui``), with the visited
+codes, the worst of them and the best code on stderr. A code visited for a few words counts as
+much as the settled one, because the ramps count it too. We judge the margin rather than the
+code number because the margin is flat near its best, and the CTLE's delay moves with boost, so
+the widest eye need not give the most margin at the fixed instant. A temperature at which
+training does not hold LOCKED gives a shortfall of 1 UI.
+
 Every eye is the noiseless compressed waveform of three PRBS7 periods on the UI/32 grid,
 measured by ``measure_eye`` (``model/src/eye.hpp``) over the middle period with a delay scan of
 one UI either side of the sampling instant. The mean +1 level is the mean of y over the +1 bits
@@ -306,6 +324,31 @@ cold start: reset, DETECT and THRESHOLD within a few thousand words, then LOCKED
 dithering between 9 and 10 and reaching 11 only near 85 C, and the threshold following the +1
 level down as the board warms. Boost moves by about one code over the whole ramp at slow,
 since rsil's temperature coefficient raises the CTLE's peaking as the channel's loss rises.
+
+Margin of the visited codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row ``settled_margin`` was run at typical only, by hand, with ``signoff sim
+signoff/quillane.toml model --corner typical --out build/runs/model_settled_margin`` (model, on
+that run's own block runs, schematic with the slicer bank's extraction, clock phase 10.0 ps,
+seed 1). Slow and fast were not run.
+
+=======  ====================  ===============  =============  ==================
+Temp     Visited boost codes   Best code (UI)   Worst visited  Shortfall
+=======  ====================  ===============  =============  ==================
+-25 C    9, 10, 11             10 (0.3156)      9 (0.2873)     0.0283 UI
+25 C     10, 11                11 (0.3236)      10 (0.2873)    0.0363 UI
+85 C     10, 11                11 (0.3101)      10 (0.2863)    0.0238 UI
+=======  ====================  ===============  =============  ==================
+
+``margin_shortfall_ui`` is 0.0363 UI against the row's 0.02 UI, so the row is missed at typical
+and stays on the pending list. The code held longest in LOCKED is the best code at every
+temperature (10, 11 and 11), so the settle point itself is where the row wants it. The miss comes
+from the sign-sign dither of one code, which also visits the code below the best (4,275, 16,370
+and 1,808 of the 65,536 words). The margin falls by 0.024 to 0.036 UI from the best code to the
+code below it and by only 0.003 to 0.011 UI to the code above, so each visit below costs more
+than the row allows. The same run printed ``boost_from_best_codes`` = 4 and ``ramp_margin_ui`` =
+0.282.
 
 Speed of these runs
 ~~~~~~~~~~~~~~~~~~~

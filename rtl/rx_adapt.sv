@@ -3,8 +3,9 @@
 // before it d[k-1] (stream 13). Samples with d[k] = +1 vote: the threshold moves by sign(e[k])
 // and boost by sign(e[k]) * d[k-1]. Votes add into an accumulator per loop, and the code steps
 // by one when the accumulator reaches +-2^shift, which then starts again from zero. Beside the
-// loops we track whether each code dithers inside its band and whether the threshold is
-// pushed against an end of its range.
+// loops we track whether each code dithers inside its band and whether a code is pushed
+// against an end of its range, which fails training for the threshold and only sets a flag
+// for boost.
 
 module rx_adapt (
     input  logic        word_clk,
@@ -13,6 +14,7 @@ module rx_adapt (
     input  logic [63:0] pair_second,
     input  logic [7:0]  pair_error,
     input  logic        load_start,
+    input  logic        flag_clear,
     input  logic        threshold_run,
     input  logic        boost_run,
     input  logic [3:0]  threshold_shift,
@@ -23,7 +25,8 @@ module rx_adapt (
     output logic [5:0]  threshold,
     output logic        threshold_settled,
     output logic        threshold_stuck,
-    output logic        boost_settled
+    output logic        boost_settled,
+    output logic        boost_at_end
 );
 
     // Settled after 64 full steps' worth of votes inside the band. A loop that still drifts by
@@ -35,6 +38,11 @@ module rx_adapt (
     // Sixteen pushes past an end without a step back, well inside the settle span, so a pinned
     // threshold fails before it can pass as settled.
     localparam int THRESHOLD_STUCK_PUSHES = 16;
+    // Boost gets the same count. A best code inside the range steps the loop back off an end
+    // long before, so sixteen pushes in a row mean that the channel asks for more than the
+    // CTLE holds.
+    localparam int BOOST_END_PUSHES = 16;
+    localparam int BOOST_PUSH_BITS = $clog2(BOOST_END_PUSHES + 1);
     // The threshold loop runs at least 8x faster than the boost loop whatever the register holds.
     localparam int LOOP_RATIO_SHIFT = 3;
     localparam int THRESHOLD_SHIFT_MAX = 12;
@@ -257,6 +265,27 @@ module rx_adapt (
         else if (load_start || !threshold_run)           threshold_pushes <= '0;
         else if (threshold_moved)                        threshold_pushes <= '0;
         else if (threshold_blocked && !threshold_stuck)  threshold_pushes <= threshold_pushes + 5'd1;
+
+    // boost against an end
+    // A flag for the host only, since a link may still be open at code 15.
+    logic                       boost_moved;
+    logic                       boost_blocked;
+    logic [BOOST_PUSH_BITS-1:0] boost_pushes;
+
+    assign boost_moved   = (boost_up && boost != BOOST_TOP) || (boost_down && boost != 4'd0);
+    assign boost_blocked = (boost_up && boost == BOOST_TOP) || (boost_down && boost == 4'd0);
+
+    always_ff @(posedge word_clk or posedge word_reset)
+        if (word_reset) begin
+            boost_pushes <= '0;
+            boost_at_end <= 1'b0;
+        end else if (load_start || flag_clear || boost_moved) begin
+            boost_pushes <= '0;
+            boost_at_end <= 1'b0;
+        end else if (boost_blocked && !boost_at_end) begin
+            boost_pushes <= boost_pushes + BOOST_PUSH_BITS'(1);
+            boost_at_end <= boost_pushes == BOOST_PUSH_BITS'(BOOST_END_PUSHES - 1);
+        end
 
     // flags to the sequencer
     always_ff @(posedge word_clk or posedge word_reset)

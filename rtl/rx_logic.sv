@@ -71,6 +71,7 @@ module rx_logic (
     logic [3:0]  boost_start;
     logic [5:0]  threshold_start;
     logic [2:0]  failure_cause;
+    logic        boost_at_end;
     logic [31:0] errored_words;
     logic [31:0] checked_words;
 
@@ -87,6 +88,7 @@ module rx_logic (
         .pslverr         (pslverr),
         .state           (state),
         .failure_cause   (failure_cause),
+        .boost_at_end    (boost_at_end),
         .boost           (boost),
         .threshold       (threshold),
         .errored_words   (errored_words),
@@ -120,6 +122,7 @@ module rx_logic (
 
     // adaptation
     logic load_start;
+    logic flag_clear;
     logic threshold_run;
     logic boost_run;
     logic threshold_settled;
@@ -133,6 +136,7 @@ module rx_logic (
         .pair_second       (pair_second),
         .pair_error        (pair_error),
         .load_start        (load_start),
+        .flag_clear        (flag_clear),
         .threshold_run     (threshold_run),
         .boost_run         (boost_run),
         .threshold_shift   (threshold_shift),
@@ -143,7 +147,8 @@ module rx_logic (
         .threshold         (threshold),
         .threshold_settled (threshold_settled),
         .threshold_stuck   (threshold_stuck),
-        .boost_settled     (boost_settled)
+        .boost_settled     (boost_settled),
+        .boost_at_end      (boost_at_end)
     );
 
     // training sequencer
@@ -163,6 +168,7 @@ module rx_logic (
         .boost_run         (boost_run),
         .count_enable      (count_enable),
         .count_clear       (count_clear),
+        .flag_clear        (flag_clear),
         .state             (state),
         .failure_cause     (failure_cause)
     );

@@ -20,6 +20,7 @@ module rx_registers (
     output logic        pslverr,
     input  logic [2:0]  state,
     input  logic [2:0]  failure_cause,
+    input  logic        boost_at_end,
     input  logic [3:0]  boost,
     input  logic [5:0]  threshold,
     input  logic [31:0] errored_words,
@@ -67,7 +68,7 @@ module rx_registers (
                 read_value = {19'd0, 1'b0, boost_shift, threshold_shift, 2'd0, freeze_boost, enable};
                 writable   = 1'b1;
             end
-            STATUS:  read_value = {25'd0, failure_cause, 1'b0, state};
+            STATUS:  read_value = {23'd0, boost_at_end, 1'b0, failure_cause, 1'b0, state};
             CODES:   read_value = {18'd0, threshold, 4'd0, boost};
             START: begin
                 read_value = {18'd0, threshold_start, 4'd0, boost_start};

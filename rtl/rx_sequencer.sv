@@ -1,8 +1,9 @@
 // Training sequencer.
 // After reset the slice waits for transitions in the words, lets the threshold loop settle,
 // then the boost loop, and then asks for a clean PRBS7 run before it reports LOCKED. Every
-// training state has a time-out or a try count, and FAILED and NO_SIGNAL hold with their
-// cause until reset, a restart or a cleared enable.
+// training state has a time-out or a try count, and LOCKED fails on 32 errored words in any
+// 64 or on a run of 64 words without a transition. FAILED and NO_SIGNAL hold with their cause
+// until reset, a restart or a cleared enable.
 
 module rx_sequencer (
     input  logic       word_clk,
@@ -20,6 +21,7 @@ module rx_sequencer (
     output logic       boost_run,
     output logic       count_enable,
     output logic       count_clear,
+    output logic       flag_clear,
     output logic [2:0] state,
     output logic [2:0] failure_cause
 );
@@ -42,7 +44,8 @@ module rx_sequencer (
         CAUSE_CHECK_TRIES       = 3'd3,
         CAUSE_THRESHOLD_END     = 3'd4,
         CAUSE_TRANSITIONS_LOST  = 3'd5,
-        CAUSE_NO_SIGNAL         = 3'd6
+        CAUSE_NO_SIGNAL         = 3'd6,
+        CAUSE_LOCK_ERRORS       = 3'd7
     } cause_t;
 
     // time-outs and counts in words
@@ -58,6 +61,10 @@ module rx_sequencer (
     // Errored words within four words of a failed try belong to the same event, since a bit
     // error in a word's last seven bits marks two words. They restart the window but cost no try.
     localparam int CHECK_BLANK_WORDS = 4;
+    // Errored words in LOCKED, counted over a window sliding by one word
+    localparam int LOCK_WINDOW_WORDS = 64;
+    localparam int LOCK_ERRORED_WORDS = 32;
+    localparam int LOCK_COUNT_BITS = $clog2(LOCK_WINDOW_WORDS + 1);
 
     state_t     current;
     state_t     next;
@@ -68,6 +75,28 @@ module rx_sequencer (
     logic [1:0]  failed_tries;
     logic        retry;
     logic        failed_try;
+
+    // errored-word window
+    // The count follows the history: the newest flag enters it and the flag of the word 64
+    // before leaves it, so it always holds the errored words among the last 64 in LOCKED.
+    logic [LOCK_WINDOW_WORDS-1:0] errored_history;
+    logic [LOCK_COUNT_BITS-1:0]   errored_count;
+    logic [LOCK_COUNT_BITS-1:0]   errored_count_next;
+
+    assign errored_count_next = errored_count + LOCK_COUNT_BITS'(word_errored)
+                              - LOCK_COUNT_BITS'(errored_history[LOCK_WINDOW_WORDS-1]);
+
+    always_ff @(posedge word_clk or posedge word_reset)
+        if (word_reset) begin
+            errored_history <= '0;
+            errored_count   <= '0;
+        end else if (current != LOCKED) begin
+            errored_history <= '0;
+            errored_count   <= '0;
+        end else begin
+            errored_history <= {errored_history[LOCK_WINDOW_WORDS-2:0], word_errored};
+            errored_count   <= errored_count_next;
+        end
 
     // next state
     always_comb begin
@@ -132,6 +161,9 @@ module rx_sequencer (
                 end else if (!word_transitions && run_words == 7'(LOSS_RUN_WORDS - 1)) begin
                     next       = FAILED;
                     next_cause = CAUSE_TRANSITIONS_LOST;
+                end else if (errored_count_next >= LOCK_COUNT_BITS'(LOCK_ERRORED_WORDS)) begin
+                    next       = FAILED;
+                    next_cause = CAUSE_LOCK_ERRORS;
                 end
 
             default: ;
@@ -181,5 +213,6 @@ module rx_sequencer (
     assign threshold_run = current == THRESHOLD || current == BOOST || current == CHECK || current == LOCKED;
     assign boost_run     = current == BOOST || current == CHECK || (current == LOCKED && !freeze_boost);
     assign count_enable  = current == CHECK || current == LOCKED;
+    assign flag_clear    = current == RESET;
 
 endmodule

@@ -61,6 +61,78 @@ def test_widest_code_both_orders_and_ties():
         model_bench.widest_code(widths[:15])
 
 
+def margin_printout(margins, rows):
+    lines = ["train_locked = 1"]
+    lines += [f"train_margin_boost_{code}_ui = {margin:.5f}" for code, margin in enumerate(margins)]
+    lines += ["# boost threshold words eye_height_mv eye_width_ui"]
+    lines += [f"# {boost} 40 {words} 200.0 0.700" for boost, words in rows]
+    return "\n".join(lines) + "\n"
+
+
+# best at code 11 (0.300 UI); visited 10, 11 and 12 fall short by 0.010, 0 and 0.040 UI
+MARGINS = [0.100 + 0.015 * code for code in range(11)] + [0.300, 0.260, 0.240, 0.220, 0.200]
+MARGINS[10] = 0.290
+
+
+def test_margin_shortfall_known_answer():
+    text = margin_printout(MARGINS, [(10, 900), (11, 5000), (12, 300)])
+    figures = model_bench.read_figures(text, ["train_locked"])
+    margins = model_bench.code_margins(figures)
+    visited = [row[0] for row in model_bench.visited_codes(text)]
+    shortfall, worst, best = model_bench.margin_shortfall(margins, visited)
+
+    # best less visited: 0.300 - 0.260, positive, not halved or doubled
+    assert shortfall == pytest.approx(0.040, abs=1e-9)
+    assert (worst, best) == (12, 11)
+
+    # a code held for few words counts as much as the settled one
+    assert model_bench.margin_shortfall(margins, [11])[0] == pytest.approx(0.0, abs=1e-12)
+    assert model_bench.margin_shortfall(margins, [10, 11])[0] == pytest.approx(0.010, abs=1e-9)
+
+
+def test_margin_shortfall_worst_in_both_orders():
+    margins = [0.2] * 16
+    margins[3], margins[4], margins[5] = 0.25, 0.21, 0.23
+    assert model_bench.margin_shortfall(margins, [4, 5]) == pytest.approx((0.04, 4, 3))
+    assert model_bench.margin_shortfall(margins, [5, 4]) == pytest.approx((0.04, 4, 3))
+    margins[4], margins[5] = 0.23, 0.21
+    assert model_bench.margin_shortfall(margins, [4, 5]) == pytest.approx((0.04, 5, 3))
+    assert model_bench.margin_shortfall(margins, [5, 4]) == pytest.approx((0.04, 5, 3))
+
+    # signed margins below zero stay signed, and the best may be a code not visited
+    margins = [-0.05] * 16
+    margins[0], margins[15] = 0.12, -0.08
+    assert model_bench.margin_shortfall(margins, [15, 1]) == pytest.approx((0.20, 15, 0))
+    assert model_bench.margin_shortfall(list(reversed(margins)), [0, 14]) == pytest.approx((0.20, 0, 15))
+
+
+def test_margin_shortfall_refuses_damaged_input():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.margin_shortfall(MARGINS[:15], [11])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.margin_shortfall(MARGINS[:11] + [float("nan")] + MARGINS[12:], [11])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.margin_shortfall(MARGINS, [])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.margin_shortfall(MARGINS, [11, 16])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.margin_shortfall(MARGINS, [-1, 11])
+
+    text = margin_printout(MARGINS, [(11, 5000)])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_margins(model_bench.read_figures(text.replace("train_margin_boost_7_ui", "train_margin_7"),
+                                                          ["train_locked"]))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_figures(text.replace("train_margin_boost_7_ui = ", "train_margin_boost_7_ui "), [])
+    with pytest.raises((model_bench.BenchError, ValueError)):
+        model_bench.read_figures(text.replace("= 0.30000", "= 0.3O000"), [])
+
+    # a code whose margin is not a number is dropped by the reader and then missed
+    figures = model_bench.read_figures(text.replace("= 0.30000", "= nan"), ["train_locked"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_margins(figures)
+
+
 def test_read_phase(tmp_path):
     path = tmp_path / "phase.txt"
     path.write_text("# scan\nclock_phase_s 12.5e-12\n")

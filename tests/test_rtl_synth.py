@@ -123,6 +123,11 @@ foreach group {{clk250 word_clk}} {{
         puts "slack $group $kind [format %.3f [sta::time_sta_ui [$path slack]]]"
     }}
 }}
+set inside [lindex [find_timing_paths -path_group word_clk -from [get_clocks word_clk] -path_delay max] 0]
+puts "arrival word_clk_internal [format %.3f [sta::time_sta_ui [$inside data_arrival_time]]]"
+set window [lindex [find_timing_paths -path_group word_clk -through [get_nets {{sequencer.errored_count*}}] \
+    -path_delay max] 0]
+puts "arrival errored_window [format %.3f [sta::time_sta_ui [$window data_arrival_time]]]"
 report_checks -path_delay max -path_group word_clk -fields {{net}}
 exit
 """
@@ -130,7 +135,8 @@ exit
 
 def test_timing_at_slow_corner(tmp_path):
     # Pre-layout: ideal clocks, no wires, cells at their mapped size. Reset recovery is left
-    # out because word_reset drives some 600 flops through no buffer until the flow adds them.
+    # out because word_reset drives every word clock flop through no buffer until the flow adds
+    # them.
     library = liberty(SLOW_LIBERTY)
     _, _, netlist = synthesise(tmp_path, library, f"-D {WORD_PERIOD_NS * 1000:.0f}")
     netlist.write_text(netlist.read_text().replace("wire signed", "wire"))
@@ -145,6 +151,10 @@ def test_timing_at_slow_corner(tmp_path):
     slacks = {(group, kind): float(value)
               for group, kind, value in re.findall(r"^slack (\w+) (max|min) (-?[\d.]+)$", result.stdout, re.M)}
     assert len(slacks) == 4, result.stdout
+    arrivals = dict(re.findall(r"^arrival (\w+) (-?[\d.]+)$", result.stdout, re.M))
+    assert sorted(arrivals) == ["errored_window", "word_clk_internal"], result.stdout
     print("pre-layout slack at the slow corner, ns: "
-          + ", ".join(f"{group} {kind} {value:.3f}" for (group, kind), value in sorted(slacks.items())))
+          + ", ".join(f"{group} {kind} {value:.3f}" for (group, kind), value in sorted(slacks.items()))
+          + "; arrival inside word_clk " + arrivals["word_clk_internal"]
+          + ", through the errored-word window " + arrivals["errored_window"])
     assert all(value >= 0 for value in slacks.values()), slacks

@@ -318,16 +318,7 @@ def test_command_line_trip(tmp_path, capsys):
 
 
 # Vce of npn13G2 devices
-NETLIST = """* two latches
-.subckt pair c_top e_top vss
-xq c_top b_node e_top vss npn13G2 Nx=1
-xqneutral c_top b_node b_node vss npn13G2 Nx=1
-.ends pair
-.subckt block out vcc vss
-xone vcc tail vss pair
-xtwo out tail vss pair
-.ends block
-"""
+TWO_LATCHES = ROOT / "tests" / "cases" / "slicer_bank" / "two_latches.spice"
 
 
 def vce_raw(names):
@@ -338,17 +329,46 @@ def vce_raw(names):
     return columns
 
 
-def test_npn_terminals_walks_the_hierarchy(tmp_path):
-    path = tmp_path / "block.spice"
-    path.write_text(NETLIST)
-    found = slicer_check.npn_terminals(path, "block", ["out", "vcc", "0"])
+def write_raw(path, columns):
+    """An ngspice binary raw file of real vectors, in the order of columns."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: test bench", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype(np.float64).tobytes())
+    return path
+
+
+def test_read_raw_round_trip_and_damage(tmp_path):
+    columns = vce_raw({"v(vcc)": 2.5, "v(out)": 1.9})
+    columns["v(out)"] = np.array([1.9, 1.8, 1.7, 1.6, 1.5])
+    raw = slicer_check.read_raw(write_raw(tmp_path / "vce.raw", columns))
+    assert list(raw) == ["time", "v(vcc)", "v(out)"]
+    assert raw["v(out)"] == pytest.approx([1.9, 1.8, 1.7, 1.6, 1.5])
+    assert raw["time"][-1] == pytest.approx(2e-9)
+
+    good = (tmp_path / "vce.raw").read_bytes()
+    for name, blob in [("long.raw", good + np.float64(1.0).tobytes()), ("short.raw", good[:-8]),
+                       ("ragged.raw", good[:-3])]:
+        (tmp_path / name).write_bytes(blob)
+        with pytest.raises(MeasureError):
+            slicer_check.read_raw(tmp_path / name)
+    backwards = dict(columns, time=columns["time"][::-1])
+    with pytest.raises(MeasureError):
+        slicer_check.read_raw(write_raw(tmp_path / "backwards.raw", backwards))
+    with pytest.raises(MeasureError):
+        slicer_check.read_raw(tmp_path / "absent.raw")
+
+
+def test_npn_terminals_walks_the_hierarchy():
+    found = slicer_check.npn_terminals(TWO_LATCHES, "block", ["out", "vcc", "0"])
     assert found == [("xdut.xone.xq", "vcc", "xdut.tail"), ("xdut.xtwo.xq", "out", "xdut.tail")]
 
 
-def test_vce_known(tmp_path):
-    path = tmp_path / "block.spice"
-    path.write_text(NETLIST)
-    terminals = slicer_check.npn_terminals(path, "block", ["out", "vcc", "0"])
+def test_vce_known():
+    terminals = slicer_check.npn_terminals(TWO_LATCHES, "block", ["out", "vcc", "0"])
     inner = "xdut.tail"
     raw = vce_raw({"v(vcc)": 2.5, "v(out)": 1.9, f"v({inner})": 0.7})
     ranges = slicer_check.collector_emitter(raw, terminals, 1e-9)

@@ -10,12 +10,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH_TOOL = ROOT / "build" / "model" / "quillane-logic-bench"
-CASES = ROOT / "tests" / "cases" / "logic_bench" / "typical"
+SETS = ROOT / "tests" / "cases" / "logic_bench"
 RESET_TEST = ROOT / "benches" / "logic" / "reset_test.py"
 TIMEOUT_S = 900
 
 CHECK_LINE = re.compile(r"check (\w+) (\w+) (pass|FAIL): (.*)")
-TOTAL_LINE = re.compile(r"(failures|cases) = (\d+)")
+COUNT_LINE = re.compile(r"(failures|cases|compressed_failures|compressed_cases) = (\d+)")
+SHORTFALL_LINE = re.compile(r"(compressed_margin_shortfall_ui) = (\d+\.\d+)")
+SHORTFALL = re.compile(r"shortfall (\d+\.\d+) UI")
+TOTALS = ("failures", "cases", "compressed_failures", "compressed_cases", "compressed_margin_shortfall_ui")
+
+# Cases on the compressed sets are listed misses: their failures count apart from the others
+COMPRESSED = "compressed_"
 
 
 class BenchError(Exception):
@@ -23,13 +29,17 @@ class BenchError(Exception):
 
 
 def parse_bench(text):
-    """Failures, cases and the failed check lines from the bench's printout.
+    """Totals and the failed check lines from the bench's printout.
 
-    Every line must be a comment, a check or one of the two totals. The totals must come once
-    each, after the last check, and agree with the check lines above them."""
+    Every line must be a comment, a check or one of the totals. The totals must come once each,
+    after the last check, and agree with the check lines above them: failures and cases count
+    the checks outside the compressed cases, compressed_failures and compressed_cases those
+    inside, and compressed_margin_shortfall_ui is the largest shortfall that a compressed check
+    line gives. Returns the totals, the failed checks and the failed compressed checks."""
     totals = {}
-    failed = []
-    cases = set()
+    failed, failed_compressed = [], []
+    cases, compressed_cases = set(), set()
+    shortfalls = []
     checks = 0
     for line in text.splitlines():
         line = line.strip()
@@ -39,26 +49,41 @@ def parse_bench(text):
             if totals:
                 raise BenchError(f"check after the totals: {line!r}")
             checks += 1
-            cases.add(match.group(1))
-            if match.group(3) == "FAIL":
-                failed.append(line)
-        elif match := TOTAL_LINE.fullmatch(line):
-            if match.group(1) in totals:
+            case, name, verdict, detail = match.groups()
+            compressed = case.startswith(COMPRESSED)
+            (compressed_cases if compressed else cases).add(case)
+            if verdict == "FAIL":
+                (failed_compressed if compressed else failed).append(line)
+            if compressed:
+                found = SHORTFALL.findall(detail)
+                if name.startswith("settled_margin") and len(found) != 1:
+                    raise BenchError(f"a margin check without one shortfall: {line!r}")
+                shortfalls += [float(value) for value in found]
+        elif match := COUNT_LINE.fullmatch(line) or SHORTFALL_LINE.fullmatch(line):
+            key = match.group(1)
+            if key in totals:
                 raise BenchError(f"repeated total: {line!r}")
-            totals[match.group(1)] = int(match.group(2))
+            totals[key] = float(match.group(2)) if key == "compressed_margin_shortfall_ui" else int(match.group(2))
         else:
             raise BenchError(f"unreadable line: {line!r}")
 
-    missing = [name for name in ("failures", "cases") if name not in totals]
+    missing = [name for name in TOTALS if name not in totals]
     if missing:
         raise BenchError(f"no {' or '.join(missing)} line")
     if not checks:
         raise BenchError("no check was printed")
-    if totals["failures"] != len(failed):
-        raise BenchError(f"failures = {totals['failures']}, but {len(failed)} checks failed")
-    if totals["cases"] != len(cases):
-        raise BenchError(f"cases = {totals['cases']}, but checks name {len(cases)} cases")
-    return totals["failures"], totals["cases"], failed
+    if not compressed_cases or not shortfalls:
+        raise BenchError("no compressed case judged a margin")
+    agree = [("failures", len(failed), "checks failed"), ("cases", len(cases), "cases are named"),
+             ("compressed_failures", len(failed_compressed), "compressed checks failed"),
+             ("compressed_cases", len(compressed_cases), "compressed cases are named")]
+    for key, counted, what in agree:
+        if totals[key] != counted:
+            raise BenchError(f"{key} = {totals[key]}, but {counted} {what}")
+    if abs(totals["compressed_margin_shortfall_ui"] - max(shortfalls)) > 5e-5:
+        raise BenchError(f"compressed_margin_shortfall_ui = {totals['compressed_margin_shortfall_ui']}, "
+                         f"but the checks' largest shortfall is {max(shortfalls)}")
+    return totals, failed, failed_compressed
 
 
 def parse_reset(text):
@@ -70,9 +95,11 @@ def parse_reset(text):
 
 
 def stale_sources(tool):
-    """RTL and model sources newer than the bench's executable, which then tests other logic."""
+    """RTL and model sources newer than the bench's executable, which then tests other logic. The
+    bench folder's own unit test is no part of the executable."""
     built = tool.stat().st_mtime
-    sources = [*ROOT.glob("rtl/*.sv"), *ROOT.glob("model/src/*"), *ROOT.glob("model/logic_bench/*")]
+    bench = [path for path in ROOT.glob("model/logic_bench/*") if not path.name.startswith("test_")]
+    sources = [*ROOT.glob("rtl/*.sv"), *ROOT.glob("model/src/*"), *bench]
     return sorted(str(path.relative_to(ROOT)) for path in sources if path.stat().st_mtime > built)
 
 
@@ -91,8 +118,13 @@ def run(command, log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tool", default=str(BENCH_TOOL), help="the bench's executable")
-    parser.add_argument("--params", default=str(CASES), help="model parameter folder")
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")),
+    parser.add_argument("--params", default=str(SETS / "typical"), help="model parameter folder")
+    parser.add_argument("--beyond-reach", default=str(SETS / "beyond_reach"),
+                        help="parameter folder of a trace beyond the CTLE's reach")
+    parser.add_argument("--compressed", action="append",
+                        help="parameter folder with the ctle stages' compression, repeated for each set "
+                             "(default: compressed_typical and compressed_slow)")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / "logic_bench"),
                         help="run folder")
     args = parser.parse_args(argv)
 
@@ -105,18 +137,27 @@ def main(argv=None):
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
 
-    printout = run([str(tool), "--params", args.params], folder / "logic_bench.log")
-    failures, cases, failed = parse_bench(printout)
+    compressed = args.compressed or [str(SETS / "compressed_typical"), str(SETS / "compressed_slow")]
+    command = [str(tool), "--params", args.params, "--beyond-reach", args.beyond_reach]
+    for name in compressed:
+        command += ["--compressed", name]
+    printout = run(command, folder / "logic_bench.log")
+    totals, failed, failed_compressed = parse_bench(printout)
     for line in failed:
         print(f"# {line}", file=sys.stderr)
+    for line in failed_compressed:
+        print(f"# listed miss: {line}", file=sys.stderr)
 
     reset_printout = run([sys.executable, str(RESET_TEST), "--out", str(folder / "reset_test")],
                          folder / "reset_test.log")
     unknown = parse_reset(reset_printout)
 
-    print(f"failures = {failures}")
-    print(f"cases = {cases}")
+    print(f"failures = {totals['failures']}")
+    print(f"cases = {totals['cases']}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"compressed_failures = {totals['compressed_failures']}")
+    print(f"compressed_cases = {totals['compressed_cases']}")
+    print(f"compressed_margin_shortfall_ui = {totals['compressed_margin_shortfall_ui']:.4f}")
     return 0
 
 

@@ -73,7 +73,7 @@ module training_test;
     endtask
 
     // run
-    int          start_boost, start_threshold, max_words, after_lock, kill_after_lock, control;
+    int          start_boost, start_threshold, max_words, after_lock, kill_after_lock, restart_at_end, control;
     int          words;
     logic [31:0] value;
     logic        error;
@@ -91,6 +91,7 @@ module training_test;
         if (!$value$plusargs("max_words=%d", max_words)) max_words = 40000;
         if (!$value$plusargs("after_lock=%d", after_lock)) after_lock = 200;
         if (!$value$plusargs("kill_after_lock=%d", kill_after_lock)) kill_after_lock = 0;
+        if (!$value$plusargs("restart_at_end=%d", restart_at_end)) restart_at_end = 0;
         if (!$value$plusargs("still=%d", control)) control = 0;
         still = control != 0;
 
@@ -126,7 +127,7 @@ module training_test;
         end
 
         apb_transfer(1'b0, 8'h04, 32'h0, value, error);
-        $display("status state %0d cause %0d", value[2:0], value[6:4]);
+        $display("status state %0d cause %0d boost_at_end %0d", value[2:0], value[6:4], value[8]);
         apb_transfer(1'b0, 8'h08, 32'h0, value, error);
         $display("codes boost %0d threshold %0d", value[3:0], value[13:8]);
         apb_transfer(1'b0, 8'h10, 32'h0, value, error);
@@ -135,6 +136,14 @@ module training_test;
         $display("checked_words %0d", value);
         apb_transfer(1'b0, 8'h40, 32'h0, value, error);
         $display("unmapped_error %0d", error);
+
+        // a restart clears the cause and the end flag
+        if (restart_at_end != 0) begin
+            apb_transfer(1'b1, 8'h00, 32'h0000_1631, value, error);
+            repeat (4) @(negedge word_clk);
+            apb_transfer(1'b0, 8'h04, 32'h0, value, error);
+            $display("restarted state %0d cause %0d boost_at_end %0d", value[2:0], value[6:4], value[8]);
+        end
         $display("words %0d", words);
         $display("done");
         $finish;

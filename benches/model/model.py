@@ -17,10 +17,15 @@ PHASE_FILE = ROOT / "benches" / "clock_phase.txt"
 # The ramp figures that the rows and the datasheet read
 RAMP_FIGURES = ["ramp_log10_ber", "ramp_margin_ui", "model_offset_mv", "model_noise_mv_rms", "model_jitter_ps_rms"]
 
-# Settled boost against the widest eye, at both ends of the range and at room temperature
+# Settled boost against the widest eye and the best margin, at both ends of the range and at room
+# temperature
 CHECK_TEMPS = [-25.0, 25.0, 85.0]
+TEMP_NAMES = {-25.0: "cold", 25.0: "room", 85.0: "hot"}
 BOOST_CODES = 16
 TRAIN_SPAN_WORDS = 65536
+
+# A link that never holds LOCKED has no visited code, so its shortfall is a whole UI
+UNLOCKED_SHORTFALL_UI = 1.0
 
 
 class BenchError(Exception):
@@ -93,6 +98,34 @@ def widest_code(widths):
     return max(range(BOOST_CODES), key=lambda code: (widths[code], -code))
 
 
+def code_margins(figures):
+    """The signed 1e-12 margins in UI of the 16 boost codes, train_margin_boost_N_ui."""
+    margins = []
+    for code in range(BOOST_CODES):
+        name = f"train_margin_boost_{code}_ui"
+        if name not in figures:
+            raise BenchError(f"training printed no {name}")
+        margins.append(figures[name])
+    return margins
+
+
+def margin_shortfall(margins, visited):
+    """Largest shortfall of a visited boost code's margin from the best of the 16 codes, with
+    that code and the best code. On a tie the lower code is named."""
+    if len(margins) != BOOST_CODES:
+        raise BenchError(f"{len(margins)} margins for {BOOST_CODES} codes")
+    if not all(math.isfinite(margin) for margin in margins):
+        raise BenchError("a code's margin is not a number")
+    codes = sorted(set(visited))
+    if not codes:
+        raise BenchError("no boost code visited in LOCKED")
+    if codes[0] < 0 or codes[-1] >= BOOST_CODES:
+        raise BenchError(f"visited boost codes {codes} lie outside 0..{BOOST_CODES - 1}")
+    best = max(range(BOOST_CODES), key=lambda code: (margins[code], -code))
+    worst = min(codes, key=lambda code: (margins[code], code))
+    return margins[best] - margins[worst], worst, best
+
+
 def run(command, log, environment=None):
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=handle, text=True, env=environment)
@@ -122,18 +155,32 @@ def main():
     (folder / "ramps.txt").write_text(text)
     figures = read_figures(text, RAMP_FIGURES)
 
-    # Settled boost against the swept best code
+    # Settled boost against the swept best code, and the visited codes' margins against the best
     distances = []
+    shortfalls = {}
     for temp in CHECK_TEMPS:
         trained = run([str(MODEL_TOOL), "train", "--params", str(params), "--temp-c", f"{temp:g}",
                        "--phase-s", f"{phase:.6e}", "--span-words", str(TRAIN_SPAN_WORDS)],
                       folder / f"train_{temp:g}.log")
+        (folder / f"train_{temp:g}.txt").write_text(trained)
+        trained_figures = read_figures(trained, ["train_locked"])
+        margins = code_margins(trained_figures)
+
         # A link that never locks has no settled code, so it counts as the whole code range away
-        if read_figures(trained, ["train_locked"])["train_locked"] != 1:
+        if trained_figures["train_locked"] != 1:
             print(f"# {temp:g} C: training did not hold LOCKED", file=sys.stderr)
             distances.append(BOOST_CODES)
+            shortfalls[temp] = UNLOCKED_SHORTFALL_UI
             continue
-        boost, threshold = settled_codes(visited_codes(trained))
+        rows = visited_codes(trained)
+        shortfall, short_code, best_code = margin_shortfall(margins, [row[0] for row in rows])
+        shortfalls[temp] = shortfall
+        print(f"# {temp:g} C: visited boost {' '.join(str(code) for code in sorted({row[0] for row in rows}))}; "
+              f"shortfall {shortfall:.4f} UI at code {short_code} ({margins[short_code]:.4f} UI) from code "
+              f"{best_code} ({margins[best_code]:.4f} UI); margins " + " ".join(f"{margin:.4f}" for margin in margins),
+              file=sys.stderr)
+
+        boost, threshold = settled_codes(rows)
         widths = []
         for code in range(BOOST_CODES):
             eye = run([str(MODEL_TOOL), "eye", "--params", str(params), "--temp-c", f"{temp:g}", "--boost", str(code),
@@ -145,6 +192,9 @@ def main():
         print(f"# {temp:g} C: boost {boost} held longest in LOCKED (threshold {threshold}), widest eye at code {best}; "
               "widths " + " ".join(f"{width:.3f}" for width in widths), file=sys.stderr)
     figures["boost_from_best_codes"] = max(distances)
+    for temp in CHECK_TEMPS:
+        figures[f"margin_shortfall_{TEMP_NAMES[temp]}_ui"] = shortfalls[temp]
+    figures["margin_shortfall_ui"] = max(shortfalls.values())
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     sys.stderr.write(Path(folder / "ramps.log").read_text())

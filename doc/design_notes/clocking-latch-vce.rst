@@ -40,7 +40,12 @@ under about 0.17 V at slow, and the buffers add one stage of delay and most of t
 Fix
 ---
 
-None yet. The pairs keep Vbc at or under 0.32 V forward while conducting, close to the 0.3 V
-that the design review accepted for CML stacks. Either that limit is taken for latch pairs in
-place of the 0.6 V floor, or the CML swing inside the dividers is lowered, which the interface
-levels do not allow today.
+None yet. The pairs do not stay within the 0.3 V of forward Vbc that the design review accepted
+for CML stacks either. The CI run of 8dd336d, clocks bench (schematic blocks), prints the largest
+forward Vbc of a conducting HBT only for the worst device of each block. A latch pair is that
+device in rank 1 at typical and slow, where ``xrank1.xlatch_i.xsample_n`` reaches 0.375 and
+0.388 V within the first 35 ps of the run, under reset. In ranks 2 and 3 at every corner, and in
+rank 1 at fast, the worst device is the steering ``npn13G2v`` (0.383 to 0.510 V), so that run
+does not print the latch pairs' figures there. Either a forward Vbc limit for latch pairs is
+set in place of the 0.6 V floor, or the CML swing inside the dividers is lowered, which the
+interface levels do not allow today.

@@ -81,6 +81,11 @@ first rose on the same 8 GHz edge as before, and after the second release at slo
 margins within 0.004 of their earlier values (``signoff sim signoff/quillane.toml demux tspc
 --corner slow --out build/runs/demux_tspc_slow`` on the tree of 754ca69).
 
+The CI run of 8dd336d, clocks bench (schematic blocks, the same divider netlists), printed the
+same ``veb_reverse_max_v`` and no figure for the second release. Its ``clocks.txt``, read by hand
+from reset crossing vdd/2 to the first falling zero crossing of the differential q1, also gives
+138 ps after the second release at slow.
+
 Reset now takes longer to take hold, because the latch node carries the cancelling cap and
 rises through its 0.3 um pull-up. The latch crossed vcc/2 0.92 to 1.20 ns, 1.34 to 1.72 ns and
 0.64 to 0.86 ns after reset rose at typical, slow and fast, against 0.54 to 0.60, 0.83 to 0.93

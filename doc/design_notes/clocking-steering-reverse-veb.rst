@@ -68,7 +68,8 @@ same bench.
 
 The lifted base also lets go later. After a reset of about 2 ns that follows running, q1 first
 fell 157 ps after the release at slow, against 124 ps with the old netlists, and i1 still rose on
-time on the expected edge. In a hand run at slow with reset held from 3 ns on, an edit of the
+time on the expected edge. The level shifter's fix in ``clocking-level-shift-kick.rst`` later
+brought this to 138 ps. In a hand run at slow with reset held from 3 ns on, an edit of the
 clocks bench that the tree does not keep, the base rose to 2.38 V and came back to within 15 mV of
 its level under the first reset about 9 ns after reset was asserted. A reset held longer than
 that should therefore release like the first one. That release itself was not simulated.

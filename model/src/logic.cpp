@@ -23,7 +23,8 @@ const char* state_name(int state) {
 
 const char* cause_name(int cause) {
     static const char* const names[] = {"none", "threshold time-out", "boost time-out", "check tries exhausted",
-                                        "threshold stuck at an end", "loss of transitions in LOCKED", "no signal", "unknown"};
+                                        "threshold stuck at an end", "loss of transitions in LOCKED", "no signal",
+                                        "errored words in LOCKED"};
     return cause >= 0 && cause < 8 ? names[cause] : "unknown";
 }
 

@@ -25,6 +25,8 @@ constexpr std::uint8_t checked_words = 0x14;
 constexpr std::uint32_t enable = 1u << 0;
 constexpr std::uint32_t freeze_boost = 1u << 1;
 constexpr std::uint32_t restart = 1u << 12;
+
+constexpr std::uint32_t boost_at_end = 1u << 8;
 }  // namespace registers
 
 class RxLogic {

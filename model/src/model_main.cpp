@@ -182,6 +182,12 @@ int run_train(const Options& options) {
     std::printf("train_locked = %d\n", result.locked && result.held ? 1 : 0);
     std::printf("train_state = %d\n", result.state);
     std::printf("train_failure_cause = %d\n", result.cause);
+
+    // Signed 1e-12 margin of every boost code at the fixed instant, as the ramps judge it
+    for (int code = 0; code < boost_codes; ++code)
+        std::printf("train_margin_boost_%d_ui = %.5f\n", code,
+                    lane.figures_at(code, settings.temperature).margin / unit_interval);
+
     if (!result.locked || !result.held) {
         std::fprintf(stderr, "# training at %.2f C %s in %s (%s)\n", settings.temperature,
                      result.locked ? "left LOCKED" : "never reached LOCKED", state_name(result.state), cause_name(result.cause));

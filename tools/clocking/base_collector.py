@@ -3,10 +3,14 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from emitter_base import KIT_PRIMITIVES, MeasureError, netlist_lines, read_subcircuits
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "slicer"))
+import slicer_check  # noqa: E402
 
 # A device conducts while its collector current is above CONDUCTING times its own largest over
 # the window. One that never carries more than LEAKAGE is a capacitor or a dummy and never does.
@@ -95,33 +99,12 @@ def vectors(devices):
 def read_raw(path):
     """(time, {vector name in lower case: values}) of an ngspice binary raw file of real data."""
     try:
-        with open(path, "rb") as handle:
-            blob = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    mark = blob.find(b"Binary:\n")
-    if mark < 0:
-        raise MeasureError(f"{path}: not a binary raw file")
-    header = blob[:mark].decode(errors="replace").split("\n")
-    fields = {line.split(":")[0].strip().lower(): line.split(":", 1)[1].strip()
-              for line in header if ":" in line}
-    try:
-        count, points = int(fields["no. variables"]), int(fields["no. points"])
-        start = header.index("Variables:") + 1
-        names = [header[start + k].split()[1].lower() for k in range(count)]
-    except (KeyError, ValueError, IndexError):
-        raise MeasureError(f"{path}: unreadable header") from None
-    if "complex" in fields.get("flags", ""):
-        raise MeasureError(f"{path}: complex data")
-    values = np.frombuffer(blob[mark + 8:], dtype=np.float64)
-    if len(values) != count * points or points < 2:
-        raise MeasureError(f"{path}: {len(values)} values, expected {count * points}")
-    table = values.reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not a number")
-    if names[0] != "time" or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: no increasing time in the first column")
-    return table[:, 0], {name: table[:, k] for k, name in enumerate(names)}
+        values = slicer_check.read_raw(path)
+    except slicer_check.MeasureError as error:
+        raise MeasureError(str(error)) from None
+    if next(iter(values)) != "time":
+        raise MeasureError(f"{path}: no time in the first column")
+    return values["time"], values
 
 
 def vector(values, name):

@@ -248,29 +248,37 @@ def dac_steps(prefix, codes):
 
 
 def read_raw(path):
-    """{name in lower case: values} of an ngspice binary raw file with real data."""
+    """{name in lower case: values} of an ngspice binary raw file of real data, in the file's
+    order. A time vector in the first column must increase."""
     try:
-        blob = open(path, "rb").read()
+        with open(path, "rb") as handle:
+            blob = handle.read()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
     mark = blob.find(b"Binary:\n")
     if mark < 0:
         raise MeasureError(f"{path}: not a binary raw file")
     header = blob[:mark].decode(errors="replace").split("\n")
-    counts = {line.split(":")[0].strip().lower(): line.split(":", 1)[1].strip()
+    fields = {line.split(":")[0].strip().lower(): line.split(":", 1)[1].strip()
               for line in header if ":" in line}
     try:
-        variables, points = int(counts["no. variables"]), int(counts["no. points"])
-    except (KeyError, ValueError):
-        raise MeasureError(f"{path}: no variable or point count") from None
-    if "complex" in counts.get("flags", ""):
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+        start = header.index("Variables:") + 1
+        names = [header[start + k].split()[1].lower() for k in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise MeasureError(f"{path}: unreadable header") from None
+    if "complex" in fields.get("flags", ""):
         raise MeasureError(f"{path}: complex data")
-    start = header.index("Variables:") + 1
-    names = [header[start + k].split()[1].lower() for k in range(variables)]
+    if (len(blob) - mark - 8) % 8:
+        raise MeasureError(f"{path}: the data is not a whole number of values")
     values = np.frombuffer(blob[mark + 8:], dtype=np.float64)
-    if len(values) < variables * points:
-        raise MeasureError(f"{path}: {len(values)} values, expected {variables * points}")
-    table = values[:variables * points].reshape(points, variables)
+    if len(values) != count * points or points < 2:
+        raise MeasureError(f"{path}: {len(values)} values, expected {count * points}")
+    table = values.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not a number")
+    if names[0] == "time" and np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
     return {name: table[:, k] for k, name in enumerate(names)}
 
 

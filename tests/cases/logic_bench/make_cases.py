@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Model parameters for the logic bench, a synthetic typical corner in the block runs' format.
+"""Model parameters for the logic bench, synthetic corners in the block runs' format.
 
 Run from the repository root: build/venv/bin/python3 tests/cases/logic_bench/make_cases.py
 """
 
+import argparse
 import math
 from pathlib import Path
 
@@ -38,33 +39,54 @@ STAGE_POLES = (10e9, 24e9)
 ROLL_OFF = 45e9
 DELAY = 20e-12
 
+# Compression of the two ctle stages, as the block runs of CI's run of 8dd336d measured it
+# (model bench, schematic, build/signoff/quillane/spec/model/<corner>/params, files
+# stage1_compression_<T>.txt and compression_<T>.txt). Both follow x / (1 + |x / L|^n)^(1/n).
+# Stage 1 per temperature: L at code 0 and at code 15 in volts at the pads, and n. L between
+# those codes moves in dB in proportion to the peaking's rise from code 0, which puts every
+# code's curve within 3.5 mV of the run's. Stage 2 per temperature: L at the slicer input and n,
+# fitted over codes 0 to 12, where the sweep reaches the limit (within 5 mV there, 9 mV at the
+# top codes).
+STAGE1 = {
+    "typical": {"m25": (0.1268, 0.2341, 4.75), "25": (0.1464, 0.2826, 4.35), "85": (0.1711, 0.3323, 4.20)},
+    "slow": {"m25": (0.1408, 0.2561, 5.15), "25": (0.1616, 0.3121, 4.50), "85": (0.1878, 0.3528, 4.50)},
+}
+STAGE2 = {
+    "typical": {"m25": (0.279, 4.90), "25": (0.274, 4.85), "85": (0.270, 4.65)},
+    "slow": {"m25": (0.291, 5.85), "25": (0.285, 5.95), "85": (0.268, 6.80)},
+}
 
-def loss_db(temp):
-    return 12.3 + (temp + 25) * (16.0 - 12.3) / 110
+# Trace loss of the set beyond the CTLE's reach, over the board trace's. At this scale the widest
+# model eye at 25 C lies at code 15 and the boost loop still pushes there.
+BEYOND_REACH_LOSS = 2.0
 
 
-def dc_loss_db(temp):
-    return 0.73 + (temp + 25) * (1.10 - 0.73) / 110
+def loss_db(temp, scale=1.0):
+    return scale * (12.3 + (temp + 25) * (16.0 - 12.3) / 110)
 
 
-def channel_response(freq, temp):
+def dc_loss_db(temp, scale=1.0):
+    return scale * (0.73 + (temp + 25) * (1.10 - 0.73) / 110)
+
+
+def channel_response(freq, temp, scale=1.0):
     """Open-circuit far end over EMF: DC loss, a skin term exp(-k sqrt(j f / 8 GHz)) and a
-    dielectric pole, with k set so that the loss at 8 GHz is loss_db(temp)."""
+    dielectric pole, with k set so that the loss at 8 GHz is loss_db(temp, scale)."""
     pole = 12e9 * (1 - 0.002 * (temp - 25))
-    dc = 10 ** (-dc_loss_db(temp) / 20)
-    pole_db = 10 * math.log10(1 + (8e9 / pole) ** 2)
-    skin_db = loss_db(temp) - pole_db - dc_loss_db(temp)
+    dc = 10 ** (-dc_loss_db(temp, scale) / 20)
+    pole_db = scale * 10 * math.log10(1 + (8e9 / pole) ** 2)
+    skin_db = loss_db(temp, scale) - pole_db - dc_loss_db(temp, scale)
     k = skin_db / (20 * math.log10(math.e) * math.cos(math.pi / 4))
     root = np.sqrt(1j * freq / 8e9)
-    return dc * np.exp(-k * root) / (1 + 1j * freq / pole) * np.exp(-2j * math.pi * freq * FLIGHT)
+    return dc * np.exp(-k * root) / (1 + 1j * freq / pole) ** scale * np.exp(-2j * math.pi * freq * FLIGHT)
 
 
-def channel_pulse(temp):
+def channel_pulse(temp, scale=1.0):
     size = 1 << 15
     freq = np.fft.rfftfreq(size, STEP)
     # 1 V pulse one UI long with 25 ps linear ramps, sample 0 at the leading ramp's start
     shape = np.sinc(freq * UI) * np.sinc(freq * RAMP) * UI * np.exp(-2j * math.pi * freq * (UI + RAMP) / 2)
-    pulse = np.fft.irfft(shape * channel_response(freq, temp), size) / STEP
+    pulse = np.fft.irfft(shape * channel_response(freq, temp, scale), size) / STEP
     return pulse[:PULSE_UI * 32]
 
 
@@ -99,8 +121,16 @@ def limit(code, temp):
     return LIMIT_V[code] * (1 + LIMIT_PER_K * (temp - 25))
 
 
-def compress(x, level):
-    return x / (1 + np.abs(x / level) ** KNEE) ** (1 / KNEE)
+def compress(x, level, knee=KNEE):
+    return x / (1 + np.abs(x / level) ** knee) ** (1 / knee)
+
+
+def stage1_level(corner, name, code):
+    """Stage 1's limit at one code in the set's own units. The channel here gives the open far
+    end, twice the pads' voltage with the receiver in place, so the pads' level is doubled."""
+    low, high, _ = STAGE1[corner][name]
+    share = (PEAKING_DB[code] - PEAKING_DB[0]) / (PEAKING_DB[-1] - PEAKING_DB[0])
+    return 2 * low * (high / low) ** share
 
 
 def numbers(values, digits):
@@ -112,14 +142,16 @@ def write(folder, name, lines):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def write_set(folder):
+def write_set(folder, about="synthetic typical corner for the logic bench", compression=None, loss_scale=1.0):
+    """One parameter folder. compression names the corner whose stage 1 and stage 2 compression
+    the set carries; without it stage 1 passes the pads' voltage and stage 2 follows LIMIT_V."""
     folder.mkdir(parents=True, exist_ok=True)
-    write(folder, "corner.txt", ["# synthetic typical corner for the logic bench", "corner typical", "temp_c 25",
-                                 "vcc 2.5  vdd 1.2"])
+    write(folder, "corner.txt", [f"# {about}", "corner typical", "temp_c 25", "vcc 2.5  vdd 1.2"])
 
-    lines = ["# skin and dielectric loss, 12.3 dB at -25 C to 16 dB at 85 C at 8 GHz",
+    lines = [f"# skin and dielectric loss, {loss_db(-25, loss_scale):.4g} dB at -25 C to {loss_db(85, loss_scale):.4g} dB "
+             "at 85 C at 8 GHz",
              f"step_s {STEP:.9e}", "temps_c " + " ".join(str(t) for t in CHANNEL_TEMPS)]
-    lines += [f"pulse {temp} " + numbers(channel_pulse(temp), 4) for temp in CHANNEL_TEMPS]
+    lines += [f"pulse {temp} " + numbers(channel_pulse(temp, loss_scale), 4) for temp in CHANNEL_TEMPS]
     write(folder, "channel.txt", lines)
 
     freq = np.arange(FRONTEND_POINTS) * DF
@@ -136,15 +168,29 @@ def write_set(folder):
         lines = [f"temp_c {temp:g}"]
         for code in range(16):
             gain = frontend_response(np.array([1e3]), code, temp)[0].real
+            if compression:
+                level, knee = STAGE2[compression][name]
+                y = compress(x, level, knee)
+            else:
+                y = compress(x, limit(code, temp))
             lines += [f"code {code} gain {gain:.6g}",
                       f"code {code} x " + numbers(x, 6),
-                      f"code {code} y " + numbers(compress(x, limit(code, temp)), 5)]
+                      f"code {code} y " + numbers(y, 5)]
         write(folder, f"compression_{name}.txt", lines)
 
-        # No first-stage compression ahead of the response: y = x over +-1 V
-        lines = [f"temp_c {temp:g}"]
-        for code in range(16):
-            lines += [f"code {code} gain 1", f"code {code} x -1 1", f"code {code} y -1 1"]
+        if compression:
+            # Only the curve's shape is read; its gain is not used, so it stays 1
+            lines = [f"# {compression} corner's first ctle stage at {temp:g} C, open far end in, middle node over its gain out",
+                     f"temp_c {temp:g}"]
+            knee = STAGE1[compression][name][2]
+            for code in range(16):
+                y = compress(x, stage1_level(compression, name, code), knee)
+                lines += [f"code {code} gain 1", f"code {code} x " + numbers(x, 6), f"code {code} y " + numbers(y, 5)]
+        else:
+            # No first-stage compression ahead of the response: y = x over +-1 V
+            lines = [f"temp_c {temp:g}"]
+            for code in range(16):
+                lines += [f"code {code} gain 1", f"code {code} x -1 1", f"code {code} y -1 1"]
         write(folder, f"stage1_compression_{name}.txt", lines)
 
     # assumed, near the budget's figures
@@ -161,8 +207,16 @@ def write_set(folder):
     ])
 
 
-def main():
-    write_set(HERE / "typical")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(HERE), help="folder that receives the sets")
+    out = Path(parser.parse_args(argv).out)
+    write_set(out / "typical")
+    for corner in STAGE1:
+        write_set(out / f"compressed_{corner}", f"synthetic typical corner with the {corner} corner's ctle compression",
+                  compression=corner)
+    write_set(out / "beyond_reach", f"synthetic typical corner on a trace with {BEYOND_REACH_LOSS:g} times the loss",
+              loss_scale=BEYOND_REACH_LOSS)
 
 
 if __name__ == "__main__":
