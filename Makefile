@@ -11,10 +11,13 @@ LANE_OUT := $(BUILD)/lane/typical
 DEPS_STAMP := $(VENV)/.requirements
 PLOTS_STAMP := $(VENV)/.plots
 PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 # Tools the build, tests and plots call, as command:apt-package
 APT_TOOLS := ngspice:ngspice cmake:cmake ctest:cmake g++:g++ make:make patch:patch rsync:rsync \
-  verilator:verilator iverilog:iverilog vvp:iverilog yosys:yosys
+  verilator:verilator iverilog:iverilog vvp:iverilog
+# Tools installed on the machine with ORFS, not apt packages
+MACHINE_TOOLS := openroad yosys klayout
 # Headers the layout build compiles against, as file:apt-package
 APT_HEADERS := /usr/include/zlib.h:zlib1g-dev /usr/include/libqhull_r/libqhull_r.h:libqhull-dev
 
@@ -30,6 +33,10 @@ LAYOUT_GDS := $(BUILD)/layout/slicer_bank.gds
 LAYOUT_NETLIST := $(BUILD)/layout/slicer_bank.spice
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
+# rx_logic through ORFS
+FLOW_OUT := $(BUILD)/flow
+FLOW_GDS := $(FLOW_OUT)/results/ihp-sg13g2/rx_logic/base/6_final.gds
+
 # The plots extra, kept out of CI
 PLOT_PACKAGES := matplotlib>=3.7
 
@@ -37,7 +44,7 @@ PLOT_PACKAGES := matplotlib>=3.7
 # bench is `python3 benches/lane/lane.py`, so signoff's runs must find the venv's python3 too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps model test lane check signoff pending tables phase crossed channel-check layout layout-gds plot-layout plots plot-loss plot-peaking plot-eye plot-ramps clean
+.PHONY: all deps model test lane check signoff pending tables phase crossed channel-check flow layout layout-gds plot-layout plot-flow plots plot-loss plot-peaking plot-eye plot-ramps clean
 
 all: model
 
@@ -62,6 +69,10 @@ $(DEPS_STAMP): requirements.txt
 	  command -v "$${pair%%:*}" >/dev/null || { echo "missing tool: $${pair%%:*}"; exit 1; }; \
 	done
 	@command -v $(SIGNOFF) >/dev/null || { echo "missing tool: $(SIGNOFF), the sign-off command installed on the machine"; exit 1; }
+	@for tool in $(MACHINE_TOOLS); do \
+	  command -v "$$tool" >/dev/null || { echo "missing tool: $$tool, installed on the machine with ORFS (no apt package)"; exit 1; }; \
+	done
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "missing ORFS: no Makefile in FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 	@mkdir -p $(BUILD)
 	@[ -x $(VENV)/bin/python3 ] || $(BASE_PYTHON) -m venv $(VENV)
 	@[ "$$(command -v python3)" = "$(abspath $(VENV))/bin/python3" ] || \
@@ -121,6 +132,11 @@ channel-check: $(DEPS_STAMP) layout
 # Generated views, kept in the tree
 tables: $(DEPS_STAMP)
 	python3 tables/sweep.py
+
+# rx_logic through ORFS's stock flow on 2 threads, after the tspc bench at slow and fast; the flow
+# bench runs its own
+flow: $(DEPS_STAMP)
+	PDK_ROOT=$(PDK_ROOT) NUM_CORES=2 flow/flow.sh $(FLOW_OUT)
 
 # Slicer bank layout
 $(LAYOUT_DEPS_STAMP): requirements-layout.txt | $(DEPS_STAMP)
@@ -184,6 +200,13 @@ layout: $(LAYOUT_NETLIST)
 
 plot-layout: $(LAYOUT_GDS)
 	$${PYTHON_EXE:-python3} tools/layout/plot_layout.py $(LAYOUT_GDS) doc/plots/slicer_layout.png --pixels 480
+
+$(FLOW_GDS):
+	$(MAKE) --no-print-directory flow
+
+# Routed rx_logic, kept out of CI
+plot-flow: | $(FLOW_GDS)
+	$${PYTHON_EXE:-python3} tools/layout/plot_layout.py $(FLOW_GDS) doc/plots/rx_logic_layout.png --cell rx_logic --pixels 480
 
 $(PLOTS_STAMP): $(DEPS_STAMP)
 	python3 -m pip install -q --disable-pip-version-check "$(PLOT_PACKAGES)"

@@ -219,7 +219,9 @@ falling edge, half a cycle (2 ns) later. The word clock is a flop output and mus
 a clock generated from clk250, divided by 2. Its rising edge follows a rising edge of clk250,
 so the capture flops, which change on falling edges, give the word clock domain 2 ns of setup
 and 2 ns of hold. The word clock tree's insertion delay must therefore stay well under 2 ns
-beyond clk250's. word_reset drives nearly 900 flops and must be buffered by the flow.
+beyond clk250's. In the routed block it arrives 1.0 to 1.5 ns after clk250 at slow, and the
+crossing from clk250 to word_clk keeps 0.78 ns of hold slack (``doc/flow.rst``). word_reset
+drives nearly 900 flops and is buffered by the flow.
 
 The pre-layout check in ``tests/test_rtl_synth.py`` maps the RTL with Yosys onto the slow
 Liberty (1.08 V, 125 C), with ABC's delay target at 8 ns, and runs OpenSTA with ideal clocks, no
@@ -287,5 +289,5 @@ at code 15 with boost_at_end set. The same run listed ``compressed_failures = 10
 concern the settle point (``doc/logic_bench.rst``). With ``tests/faults/boost_sign.patch``
 applied in a copy of the tree with the final bench (``build/runs/logic_bench_boost_sign``) it
 printed ``failures = 20``, every boost check and every check that boost_at_end stays clear
-among them. These runs do not include the
-flow (placement, clock tree, routing).
+among them. These runs do not include placement, clock tree or routing, which
+``doc/flow.rst`` covers.
