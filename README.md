@@ -10,14 +10,19 @@ training logic rx_logic in SystemVerilog, the C++ lane model around the Verilate
 its temperature ramps, the logic's self-checking bench, and the lane at every corner with the
 codes that the logic found on the model. Release 0.3 drew the slicer bank with a C++ program
 on gdstk, checked it with the kit's DRC, Magic's extraction and netgen's LVS, and put its
-extraction back into the lane, the model and every bench. This tree is the first part of
-release 1.0. The model's block runs cost about a quarter of what they did, because the channel
+extraction back into the lane, the model and every bench. Release 1.0 comes in three parts,
+and this tree holds the first two. In the first, the model's block runs came to cost about a
+quarter of what they did, because the channel
 at the pads is now an AC sweep with an inverse FFT and the front end's operating points start
 from one solution per temperature. That start converges only since the slicer bank neutralizes
 its latches with cap_cmim instead of npn13G2 with base tied to emitter, which Newton's method
 could not settle. The slicer bank was drawn again with those capacitors and with hv switches in
-its threshold DAC, so no lv device sees more than 1.32 V in either supply order. The IBIS-AMI
-model, the flow for rx_logic and the datasheet come later in release 1.0.
+its threshold DAC, so no lv device sees more than 1.32 V in either supply order. In the
+second, LOCKED fails when 32 of any 64 words are errored, a status flag tells the host that
+boost keeps pushing against an end code, the logic bench gained quiet cases over the sampler's
+offset, a case beyond the CTLE's reach and parameter sets with the first ctle stage's
+compression, and rx_logic goes through the kit's stock OpenROAD flow to a routed block. The
+IBIS-AMI model, the pad's IBIS file and the datasheet come in the third part.
 
 ## Block diagram
 
@@ -43,7 +48,9 @@ once both bias lines have settled (`doc/lane.rst`).
 
 Every figure below comes from CI's `signoff run` on a clean clone of commit 8dd336d (`make check`,
 run folders `build/signoff/quillane` and `build/signoff/slicer_bank`, their `spec/table.md` and
-`spec/values.csv`), unless another run is named. The slicer bank is the one block drawn, and
+`spec/values.csv`), unless another run is named. The clean-clone CI run of fd197ca, which added
+the logic repairs and the flow, printed the same figure for every row that the run of 8dd336d
+had (its `spec/table.md`), and the figures that it added name it. The slicer bank is the one block drawn, and
 every bench that holds it simulates its extraction. Every other block is the schematic, and
 every leaf block is on transistors in the lane. Model figures come from the C++ lane model with
 its parameters from block runs at the same corner, on the same netlists. The
@@ -136,6 +143,7 @@ from the sampling phase to where the estimate crosses 1e-12.
 | Noise at the slicer input, rms | 1.28 mV | 1.20 mV | 1.36 mV | |
 | Jitter, rms (transmitter 0.3 ps, clock 0.3 ps, clock buffer) | 0.428 ps | 0.428 ps | 0.428 ps | |
 | Boost held in LOCKED from the widest model eye, -25, 25, 85 °C | 4 codes | 2 codes | 3 codes | at most 1 (project, missed) |
+| Margin shortfall of a visited boost code from the best, -25, 25, 85 °C (CI run of fd197ca) | 0.028, 0.036, 0.024 UI | 0.011, 0.022, 0.000 UI | 0.015, 0.009, 0.003 UI | at most 0.02 UI (project, missed) |
 | Decision errors over the cold-start ramp | 0 in 2.2e7 | 0 in 2.2e7 | 0 in 2.2e7 | |
 | Block runs, ngspice CPU | 500 s | 510 s | 922 s | about 500 s (aim) |
 | of which channel at the pads, front end | 52, 133 s | 47, 129 s | 95, 363 s | |
@@ -144,7 +152,11 @@ from the sampling phase to where the estimate crosses 1e-12.
 The estimate sits below the printed floor of 1e-300 because the eye is wide against the stated
 noise and jitter. The boost loop settles at the tallest eye, two to four codes below the widest,
 and three recorded attempts at moving it did not meet the project's row
-(`doc/design_notes/logic-boost-settle-point.rst`). It stays on the pending list. The model ran
+(`doc/design_notes/logic-boost-settle-point.rst`). It stays on the pending list. Judged by
+margin instead, the code held longest in LOCKED is the one with the best margin at the fixed
+instant, but the one-code dither also visits the code below it, which gives up to 0.036 UI
+less. That misses the project's settled_margin row at typical and slow, and three recorded
+attempts did not meet it without costing tracking (`doc/design_notes/logic-boost-dither-margin.rst`). The model ran
 at 1.58e7, 1.57e7 and 1.73e7 bits per second with the logic in the loop (`quillane-model ramps`
 on CI's parameter folders, one thread of an idle 2.0 GHz Xeon, including training). That is a
 benchmark, not a test, and under CI's load it ran at 5.2e6 to 1.4e7. `doc/plots/training_slow.png` and `doc/plots/margin_slow.png` show the cold start's codes
@@ -161,14 +173,43 @@ that corner stays near 900 s and on `signoff/pending` as `block_runs_cpu`.
 
 ### Logic
 
-| Figure | Result | Limit |
+| Figure (model, CI run of fd197ca) | Result | Limit |
 |---|---|---|
-| Cases of the self-checking bench around the model | 11 | at least 6 |
+| Cases of the self-checking bench around the model | 12 | at least 6 |
 | Failed checks | 0 | 0 |
 | Outputs unknown after reset, Icarus | 0 | 0 |
+| Cases on the compressed sets, failed checks (listed misses) | 6, 10 | |
+| Largest margin shortfall of a visited code, compressed sets | 0.0745 UI | 0.02 UI (listed miss, `signoff/pending`) |
 
-The cases and their checks are in `doc/logic_bench.rst`. The planted inverted boost update
+The cases and their checks are in `doc/logic_bench.rst`, and the registers, the lock-loss
+rule (cause 7) and the boost-at-end flag (STATUS bit 8) in `doc/logic.rst`. A line that goes
+quiet in LOCKED fails with cause 7 about 36 words later at every sampler offset from 0 to 5
+noise sigma of each sign. The compressed sets carry the first ctle stage's compression, and on
+them the boost loop settles below the codes with the best margin at the fixed instant, so
+those cases stay in as listed misses. The planted inverted boost update
 (`tests/faults/boost_sign.patch`) fails the bench.
+
+### rx_logic, routed
+
+`make flow` takes rx_logic through ORFS's stock flow on ihp-sg13g2 with both stdcell corners
+and a 5% derate, after the tspc bench at slow and fast has given the TSPC output delays that
+constrain its 68 inputs. The flow bench runs it on 2 threads and times the routed block with
+one Liberty loaded at a time (`doc/flow.rst`).
+
+| Figure (flow bench, CI run of fd197ca) | Result | Limit |
+|---|---|---|
+| Setup slack, slow and fast stdcell corners | 1.056, 1.470 ns | at least 0 |
+| Hold slack, slow and fast stdcell corners | 0.183, 0.044 ns | at least 0 |
+| Violations after detailed routing | 0 | 0 |
+| Cells, routed, fillers aside | 4,799 | |
+| Cell area, die, utilisation | 88,338 µm², 467.35 µm square, 47.5% | |
+| Wall time on 2 threads, tspc runs included | 1,311 s | |
+
+![rx_logic routed](doc/plots/rx_logic_layout.png)
+
+The layout is from `make plot-flow` on the GDS of `make flow` (build/flow) on the same RTL.
+The flow's LVS target fails as installed, so the routed block has been through the router's
+checks and the flow's antenna check only.
 
 ### Blocks
 
@@ -209,7 +250,7 @@ make check    # builds, runs the unit tests, runs signoff on every configuration
 ```
 
 Both install what they use: missing apt packages (ngspice, cmake, g++, python3-venv, Verilator,
-Icarus Verilog, Yosys, the zlib and Qhull headers and a few more, which needs root) and a
+Icarus Verilog, the zlib and Qhull headers and a few more, which needs root) and a
 Python virtual environment in `build/venv` with the packages of `requirements.txt`. Both also
 run `make layout`, which builds gdstk 1.0.2's C++ library from its source package (fetched
 by pip with the build backend of `requirements-layout.txt`), draws
@@ -223,26 +264,27 @@ short benches at the crossed corners (`doc/crossed_corners.rst`), `make plots` r
 committed plots (it installs matplotlib into the virtual environment and runs what it draws
 from if its run is missing), `make tables` sweeps the device tables again, and
 `make channel-check` compares the channel's pulse at the pads from the AC sweep with a
-transient at typical.
+transient at typical. `make flow` takes rx_logic through ORFS into `build/flow`, and
+`make plot-flow` draws the routed block.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice,
-CMake, a C++17 compiler, Verilator, Icarus Verilog and Yosys. signoff runs the kit's KLayout
-DRC, Magic and netgen on the drawn slicer bank. Only `SIGNOFF PASS` on the last
-line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
+CMake, a C++17 compiler, Verilator and Icarus Verilog, and the machine's OpenROAD flow scripts
+(`$FLOW_HOME`) with OpenROAD, Yosys with its slang front end, and KLayout, which no apt package
+provides. signoff runs the kit's KLayout DRC, Magic and netgen on the drawn slicer bank. Only
+`SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
 `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
-The figures above come from the run of `.ci/run` on a clean clone of commit 8dd336d (CI=true,
-an empty HOME and ../shared beside it, 8 cores, with one hand run of block runs beside it for
-its first ten minutes). It took 58 minutes and exited 0. `signoff run signoff/quillane.toml`
-ended `SIGNOFF OPEN`: the lock passed, 43 of 50 spec items passed in 2,475 s, and every item that failed is on
-`signoff/pending` (settled_boost, and the ami and flow rows whose parts are not built yet). The
-faults check passed in 598 s: the planted faults `half_width_termination`, `dac_reference` with
-the layout rebuilt, and `boost_sign` were all caught. `signoff run signoff/slicer_bank.toml`
-ended `SIGNOFF PASS`, with `missing_via` caught by LVS. The run before it, on 7d7c5a0, gave the
-same figures but missed the `dac_reference` fault, because the fault's copy found no operating
-point for its thermal rises at slow (`doc/design_notes/model-held-thermal-rises.rst`).
+The last run of `.ci/run` was on a clean clone of commit fd197ca (CI=true, an empty HOME and
+../shared beside it, 8 cores). It took 64 minutes (3,824 s) and exited 0.
+`signoff run signoff/quillane.toml` ended `SIGNOFF OPEN`: the lock passed, 48 of 51 spec items
+passed in 2,780 s, and the three that failed are on `signoff/pending` (settled_boost,
+settled_margin, and ami_height, whose bench is not built yet). The faults check passed in 548 s:
+the planted faults `half_width_termination`, `dac_reference` with the layout rebuilt, and
+`boost_sign` were all caught. `signoff run signoff/slicer_bank.toml` ended `SIGNOFF PASS`, with
+`missing_via` caught by LVS. The run before it, on 8dd336d, took 58 minutes with 43 of 50 spec
+items passed, the flow rows among the failures while the flow was not built.
 
 CI's time is set by the lane benches. The three lanes run side by side, each on one core, and
 the fast one took 2,730 CPU s (45 minutes), of which its block runs took 972 s and the
@@ -250,9 +292,10 @@ transient itself, 20 ns of power-up and 350 UI, about 1,700 s. The lane transien
 about 1,350 to 1,750 CPU s a corner, so the specification's aim of 30 minutes is not reached
 while one lane bench runs on one core: it needs a cheaper lane transient (a shorter power-up
 once the bias lines settle in a few nanoseconds, and a looser time step where the waveform
-allows). The release 0.3 tree took about 104 minutes in the same way. The commits after 8dd336d
-change only this file, `doc/lane.rst`, `doc/demux.rst` and the reasons of rows in
-`signoff/pending`.
+allows). The release 0.3 tree took about 104 minutes in the same way. In the run of fd197ca the
+lanes took 2,012, 1,987 and 2,724 CPU s at typical, slow and fast and the model benches 561,
+582 and 1,055 CPU s, and the flow bench took 1,311 s of wall time on 2 threads beside them, two
+tspc runs included. The commit after fd197ca changes only this file.
 
 ## Layout of the tree
 
@@ -261,7 +304,8 @@ change only this file, `doc/lane.rst`, `doc/demux.rst` and the reasons of rows i
 | `spice/` | one file per leaf block, and the hierarchy files ctle, demux_tree, tspc_demux_1to4 and rx_analog |
 | `layout/` | the slicer bank's layout program and its device cells (`make layout`) |
 | `rtl/` | rx_logic in SystemVerilog |
-| `benches/` | ngspice decks for channel, rl, ctle, offset, tspc, slicer, clocks and demux, the lane bench in `benches/lane/`, the model bench and block runs in `benches/model/`, the logic bench and reset test in `benches/logic/`, the channel trace in `benches/parts/` |
+| `flow/` | rx_logic through ORFS: the script, config.mk, the SDC and the flow's hook scripts (`make flow`) |
+| `benches/` | ngspice decks for channel, rl, ctle, offset, tspc, slicer, clocks and demux, the lane bench in `benches/lane/`, the model bench and block runs in `benches/model/`, the logic bench and reset test in `benches/logic/`, the flow bench in `benches/flow/`, the channel trace in `benches/parts/` |
 | `model/` | the C++ lane model (`quillane-model`), the logic's self-checking bench (`quillane-logic-bench`), and the eye measurement and stream comparison (`quillane-measure`) |
 | `tables/` | gm/ID and fT tables swept in ngspice, with their generator |
 | `tools/` | deck writers, bench checkers, the crossed-corner sweep and plot scripts |
