@@ -134,7 +134,9 @@ Boost is pushed against an end when its accumulator asks for a step beyond code 
 such pushes without a step back set the flag boost_at_end in the status register, counted as
 the threshold's end detection counts them. We chose sixteen because a best code inside the range
 turns the loop back off the end within a few steps, while a channel beyond the CTLE's reach
-pushes on nearly every step. Where every vote agrees, the flag rises 16 steps' worth of votes
+pushes on nearly every step. At code 0 the flag can also rise on fast silicon when cold, where
+the first ctle stage's compression turns the vote towards less boost at every code, so there it
+is no sign of a fault. Where every vote agrees, the flag rises 16 steps' worth of votes
 after boost reaches the end, about 256 words at the reset shift. The flag is only status.
 Training and LOCKED go on, because a link beyond the CTLE's reach may still be open at code 15.
 The flag clears when boost steps off the end, on reset, and in RESET, so a restart or a cleared

@@ -67,7 +67,7 @@ drawn slicer bank).
 
 | Figure (transistors, extracted slicer, CI run of 8dd336d) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Trained codes, boost and threshold | 10, 42 | 10, 35 | 13, 45 | |
+| Codes trained on the model, boost and threshold | 10, 42 | 10, 35 | 13, 45 | |
 | Errors, bits compared | 0 in 236 | 0 in 236 | 0 in 236 | 0 in at least 127 |
 | Slicer-input eye height | 426.1 mV | 370.8 mV | 494.3 mV | at least 50 mV at slow |
 | Slicer-input eye width | 0.738 UI | 0.802 UI | 0.796 UI | at least 0.3 UI at slow |
@@ -85,8 +85,11 @@ No error rate is claimed from the transistor runs: each compares 236 bits in a n
 transient, and ngspice's devices add no noise. The model takes the channel at the pads with
 the receiver in place and applies the first ctle stage's compression ahead of the front end's
 response, which brought its eye width within 2% of the transistors'
-(`doc/design_notes/lane-sampling-instant.rst`). The trained boost is 10, 10 and 13 at typical,
-slow and fast, below the widest eye (see the model's table). The drawn slicer bank's wiring
+(`doc/design_notes/lane-sampling-instant.rst`). Training on the model holds boost 10, 10 and 13
+at typical, slow and fast, below the widest model eye (see the model's table). The transistor
+deck runs those codes, and no bench checks the held code against the transistor waveform, so
+these are the model's codes, not necessarily the ones that rx_logic holds on the slice (see the
+ramps below for fast silicon when cold). The drawn slicer bank's wiring
 made its samplers slower, and its masters and data preamplifier now draw more current to keep
 the 0.3 UI eye of the slicer_prbs row, which moved the chosen clock phase from 12.5 ps to
 10.0 ps and added about 0.27 pJ/bit against the schematic's lane. `make phase` on the block
@@ -150,9 +153,12 @@ from the sampling phase to where the estimate crosses 1e-12.
 | of which offsets, clock delay and aperture, the rest | 171, 109, 35 s | 180, 107, 46 s | 304, 94, 65 s | |
 
 The estimate sits below the printed floor of 1e-300 because the eye is wide against the stated
-noise and jitter. The boost loop settles at the tallest eye, two to four codes below the widest,
-and three recorded attempts at moving it did not meet the project's row
-(`doc/design_notes/logic-boost-settle-point.rst`). It stays on the pending list. Judged by
+noise and jitter. On the model the boost loop settles at the tallest eye, two to four codes below
+the widest, and three recorded attempts at moving it did not meet the project's row
+(`doc/design_notes/logic-boost-settle-point.rst`). It stays on the pending list. On fast silicon
+at -25 °C, where the first ctle stage compresses most, the loop can instead run boost to code 0
+and set boost_at_end, as on the logic bench's compressed sets, so the ramp margins above, taken
+at the model's codes, overstate the margin there. Judged by
 margin instead, the code held longest in LOCKED is the one with the best margin at the fixed
 instant, but the one-code dither also visits the code below it, which gives up to 0.036 UI
 less. That misses the project's settled_margin row at typical and slow, and three recorded
