@@ -15,7 +15,7 @@ CORNERS = ("fast", "typical", "slow")
 LABELS = {"fast": "fast, -25 C", "typical": "typical, 25 C", "slow": "slow, 85 C"}
 RUN = pathlib.Path("build/plots/ctle")
 TITLE = ("ctle bench: input_termination, two ctle_stage, slicer_bank load\n"
-         "schematic, every block on transistors")
+         "schematic front end, slicer bank from its extraction")
 
 
 def run_bench(folder):
