@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked
 concrete cases through it. A second review of the plan and the specification added four cases
 (S1 to S4). Later reviews of release 0.1 (D1 to D13) and of the plan of release 0.2 (M1 to M6)
-follow in tables of their own, and so do the reviews of releases 0.2 and 0.3 (V1 to V9) and of
-the plan of release 1.0 (P1 to P5). Each finding below held for the plan as written. The table gives the failing case,
-how bad it is, what we changed, and the test or run that now covers it. Where the covering part
-is not built yet, the row says so and the part is on ``signoff/pending``.
+follow in tables of their own, and so do the reviews of releases 0.2 and 0.3 (V1 to V9), of
+the plan of release 1.0 (P1 to P5) and of the release 1.0 documents (W1). Each finding below
+held for the plan or tree as written. The table gives the failing case, how bad it is, what we
+changed, and the test or run that now covers it. Where the covering part is not built yet, the
+row says so and the part is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -493,3 +494,22 @@ against the specification, with cases worked by hand and nothing simulated.
        the ami bench uses the lane deck cut after the slicer bank, CI aims at 45 minutes, and
        the lane transient's cost is recorded against the specification's 30 minutes.
      - The CI time and the lane's CPU recorded in the README with the run that made them.
+
+Review of the release 1.0 documents
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Documents gave the model's trained codes as the slice's; cold fast silicon can hold boost
+       0, setting boost_at_end. frontend.rst's peaking predated the drawn slicer.
+     - Low
+     - Claims narrowed, peaking rerun.
+     - The CI run cited in frontend.rst.

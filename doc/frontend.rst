@@ -86,22 +86,25 @@ we kept 80 ohm. The peaking figures below include this pole.
 Results
 -------
 
-Every figure in this section is schematic, from one run of both benches at the three corners,
-``signoff sim signoff/quillane.toml rl ctle --corner typical,slow,fast --out build/runs/rl_ctle``,
-on the tree of 896307e. The CTLE is loaded by the slicer bank, bias_generator is fed 100 uA, and
-both benches include input_termination. Peaking is the gain at 8 GHz over the gain at 1 MHz,
-from the pads to the CTLE output. Vce covers all four pair transistors over every code and a
-DC input from -300 to +300 mV differential at the pads.
+Every figure in this section comes from CI's ``signoff run`` on a clean clone of 3b447ed
+(``make check``, run folders ``build/signoff/quillane/spec/rl/<corner>`` and
+``build/signoff/quillane/spec/ctle/<corner>``), and
+``signoff sim signoff/quillane.toml rl ctle --corner typical,slow,fast --out build/runs/rl_ctle``
+repeats them. The front end is the schematic, the CTLE is loaded by the slicer bank's
+extraction, bias_generator is fed 100 uA, and both benches include input_termination. Peaking
+is the gain at 8 GHz over the gain at 1 MHz, from the pads to the CTLE output. Vce covers all
+four pair transistors over every code and a DC input from -300 to +300 mV differential at the
+pads.
 
 =============================  ========  ========  ========  ===============================
 Figure                         typical   slow      fast      Limit
 =============================  ========  ========  ========  ===============================
 Return loss, 10 MHz to 8 GHz   8.87 dB   8.33 dB   9.32 dB   at least 8 dB
-Peaking, top code (15)         12.77 dB  15.93 dB  9.63 dB   at least 12 dB at slow
-Peaking, bottom code (0)       2.64 dB   4.54 dB   1.94 dB   at most 6 dB at fast
+Peaking, top code (15)         12.49 dB  15.88 dB  9.26 dB   at least 12 dB at slow
+Peaking, bottom code (0)       2.37 dB   4.51 dB   1.58 dB   at most 6 dB at fast
 Monotonic codes                16        16        16        at least 8
-DC gain, top code              0.12 dB   -3.66 dB  3.60 dB
-DC gain, bottom code           9.98 dB   6.34 dB   13.12 dB
+DC gain, top code              -0.12 dB  -4.21 dB  3.51 dB
+DC gain, bottom code           9.74 dB   5.79 dB   13.03 dB
 Largest Vce                    1.19 V    1.15 V    1.23 V    at most 1.6 V (project row)
 Least Vce                      0.74 V    0.68 V    0.80 V    at least 0.6 V (project row)
 Least switch overdrive         0.51 V    0.44 V    0.59 V    at least 0.3 V at slow (project row)
@@ -112,27 +115,27 @@ Peaking in dB at 8 GHz over DC for every code, from the same run:
 ====  =======  =====  =====
 Code  typical  slow   fast
 ====  =======  =====  =====
-0     2.64     4.54   1.94
-1     2.84     4.85   2.04
-2     3.06     5.18   2.16
-3     3.32     5.55   2.29
-4     3.62     5.97   2.46
-5     3.96     6.43   2.66
-6     4.35     6.94   2.89
-7     4.81     7.51   3.18
-8     5.34     8.15   3.52
-9     5.95     8.87   3.94
-10    6.67     9.68   4.46
-11    7.51     10.60  5.09
-12    8.50     11.65  5.87
-13    9.67     12.86  6.85
-14    11.07    14.27  8.07
-15    12.77    15.93  9.63
+0     2.37     4.51   1.58
+1     2.57     4.81   1.68
+2     2.80     5.14   1.79
+3     3.05     5.51   1.93
+4     3.35     5.92   2.10
+5     3.69     6.38   2.29
+6     4.09     6.89   2.53
+7     4.54     7.47   2.81
+8     5.07     8.10   3.16
+9     5.68     8.82   3.58
+10    6.40     9.63   4.09
+11    7.24     10.55  4.72
+12    8.22     11.60  5.50
+13    9.40     12.81  6.48
+14    10.80    14.22  7.70
+15    12.49    15.88  9.26
 ====  =======  =====  =====
 
 .. image:: plots/ctle_peaking.png
 
-The smallest step is boost0 at the bottom of the fast corner, 0.10 dB from code 0 to 1.
+The smallest step is boost0 at the bottom of the fast corner, 0.099 dB from code 0 to 1.
 The steps are far from even in dB. At slow, codes 0 to 6 add 2.4 dB together, while
 each of the top three codes adds 1.2 to 1.7 dB. The boost loop dithers by
 one code, so near the top of the range at slow it toggles the peaking by up to 1.7 dB.
@@ -147,15 +150,15 @@ its DC loss, both in ``channel.rst``, and the CTLE should supply the slope less 
 =======  ===========  =================  ====  ========
 Corner   Temperature  CTLE target        Code  Peaking
 =======  ===========  =================  ====  ========
-fast     -25 C        8.07 dB            14    8.07 dB
-typical  25 C         9.60 dB            13    9.67 dB
-slow     85 C         11.40 dB           12    11.65 dB
+fast     -25 C        8.07 dB            14    7.70 dB
+typical  25 C         9.60 dB            13    9.40 dB
+slow     85 C         11.40 dB           12    11.60 dB
 =======  ===========  =================  ====  ========
 
-The next code up would overshoot by more than 1 dB at each corner (9.63, 11.07 and
-12.86 dB). The top code lies 1.6 dB above the setting at fast, 3.1 dB at
-typical and 4.3 dB at slow, which leaves the boost loop room to follow the board as it
-warms. These are starting points for release 0.1. The boost loop in rx_logic moves the code
+The peaking is that of the run above. The next code up would overshoot by more than 1 dB at
+each corner (9.26, 10.80 and 12.81 dB). The top code lies 1.6 dB above the setting at fast,
+3.1 dB at typical and 4.3 dB at slow, which leaves the boost loop room to follow the board as
+it warms. These are starting points for release 0.1. The boost loop in rx_logic moves the code
 from there.
 
 Benches
@@ -209,7 +212,8 @@ code. Run them from the project root with ``python3 -m pytest tests/test_fronten
 
 The plot is redrawn by ``make plots``, or by ``python3 tools/frontend/plot_peaking.py``, which
 runs the ctle bench at the three corners into ``build/plots/ctle`` and draws from its logs.
-``--run FOLDER`` draws from an earlier run of the same form instead.
+``--run FOLDER`` draws from an earlier run of the same form instead. The committed plot was
+drawn with ``--run build/signoff/quillane`` from the CI run named under Results.
 
 Planted fault
 -------------

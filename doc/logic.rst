@@ -85,8 +85,8 @@ DETECT     1     16 words in a row carry a transition             4,096 to NO_SI
 THRESHOLD  2     the threshold has settled (below)                65,536 to FAILED
 BOOST      3     boost has settled (below)                        262,144 to FAILED
 CHECK      4     4,096 words in a row without a PRBS7 error       3 failed tries to FAILED
-LOCKED     5     32 errored words in any 64, or 64 words in a row
-                 without a transition: FAILED
+LOCKED     5     32 errored words in any 64, or 64 words in
+                 a row without a transition: FAILED
 FAILED     6     reset, restart or enable cleared
 NO_SIGNAL  7     reset, restart or enable cleared
 =========  ====  ===============================================  ======================
