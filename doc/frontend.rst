@@ -92,7 +92,10 @@ Every figure in this section comes from CI's ``signoff run`` on a clean clone of
 ``signoff sim signoff/quillane.toml rl ctle --corner typical,slow,fast --out build/runs/rl_ctle``
 repeats them. The front end is the schematic, the CTLE is loaded by the slicer bank's
 extraction, bias_generator is fed 100 uA, and both benches include input_termination. Peaking
-is the gain at 8 GHz over the gain at 1 MHz, from the pads to the CTLE output. Vce covers all
+is the gain at 8 GHz over the gain at 1 MHz, from the pads to the CTLE output. At 1 MHz
+ngspice's AC of the kit's npn13G2 drives the self-heating node with the wrong sign, which lowers
+that gain, so the DC gains below read low and the peaking high, by about 2 dB at code 0
+(``thermal_ac`` on ``signoff/pending``, ``design_notes/model-thermal-ac.rst``). Vce covers all
 four pair transistors over every code and a DC input from -300 to +300 mV differential at the
 pads.
 

@@ -217,14 +217,12 @@ The bits compared are 224 at the sixteen streams (14 words) and 12 at stream 0's
 outputs. None of this is an error rate: ngspice's devices add no noise in a transient, and
 236 bits say nothing about rates below about 1e-2. The row ``sampling_match`` is met at every
 corner since the model takes the channel at the pads and the first ctle stage's compression
-ahead of the response (``design_notes/lane-sampling-instant.rst``). The codes in the table are the
-ones that training on the model held, and the bench does not check them against the transistor
-waveform. On the model, training holds boost two to four codes below the widest model eye
-(``design_notes/logic-boost-settle-point.rst``). On fast silicon at -25 C, where the first ctle
-stage compresses most, the loop can instead run boost to code 0 and set boost_at_end, as on the
-logic bench's compressed sets, so the fast column's boost of 13 need not be the code that
-rx_logic holds on the slice there. With the
-schematic slicer bank the same bench gave 455.0, 384.3 and 493.6 mV by 0.742, 0.822 and
+ahead of the response (``design_notes/lane-sampling-instant.rst``). The bench does not check the
+codes against the transistor waveform. On the model, training holds boost two to four codes
+below the widest model eye (``design_notes/logic-boost-settle-point.rst``). On fast silicon at
+-25 C, where the first ctle stage compresses most, the loop can instead run boost to code 0 and
+set boost_at_end, as on the logic bench's compressed sets, so the fast column's boost of 13 need
+not be the code that rx_logic holds on the slice there. With the schematic slicer bank the same bench gave 455.0, 384.3 and 493.6 mV by 0.742, 0.822 and
 0.731 UI at boost 10, 11 and 10 (CI run of 1b7488b).
 
 The CPU time is the whole bench: the block runs (479, 523 and 972 CPU s), training, about

@@ -86,10 +86,9 @@ transient, and ngspice's devices add no noise. The model takes the channel at th
 the receiver in place and applies the first ctle stage's compression ahead of the front end's
 response, which brought its eye width within 2% of the transistors'
 (`doc/design_notes/lane-sampling-instant.rst`). Training on the model holds boost 10, 10 and 13
-at typical, slow and fast, below the widest model eye (see the model's table). The transistor
-deck runs those codes, and no bench checks the held code against the transistor waveform, so
-these are the model's codes, not necessarily the ones that rx_logic holds on the slice (see the
-ramps below for fast silicon when cold). The drawn slicer bank's wiring
+at typical, slow and fast, below the widest model eye (see the model's table). No bench checks
+the held code against the transistor waveform (see the ramps below for fast silicon when cold).
+The drawn slicer bank's wiring
 made its samplers slower, and its masters and data preamplifier now draw more current to keep
 the 0.3 UI eye of the slicer_prbs row, which moved the chosen clock phase from 12.5 ps to
 10.0 ps and added about 0.27 pJ/bit against the schematic's lane. `make phase` on the block
@@ -304,8 +303,8 @@ lanes took 2,012, 1,987 and 2,724 CPU s at typical, slow and fast and the model 
 582 and 1,055 CPU s, and the flow bench took 1,311 s of wall time on 2 threads beside them, two
 tspc runs included. The run of 3b447ed, on the same netlists, took 1,155, 1,170 and 1,671 CPU s
 in the lanes, 349, 366 and 568 CPU s in the model benches and 840 s of wall time in the flow
-bench: the shorter time comes from the machine, not from a change in the lane. The commit after
-3b447ed changes only documents and the peaking plot.
+bench: the shorter time comes from the machine, not from a change in the lane. The commits after
+3b447ed change only documents and the peaking plot.
 
 ## Layout of the tree
 
