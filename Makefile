@@ -15,7 +15,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 # Tools the build, tests and plots call, as command:apt-package
 APT_TOOLS := ngspice:ngspice cmake:cmake ctest:cmake g++:g++ make:make patch:patch rsync:rsync \
-  verilator:verilator iverilog:iverilog vvp:iverilog
+  verilator:verilator iverilog:iverilog vvp:iverilog stdbuf:coreutils
 # Tools installed on the machine with ORFS, not apt packages
 MACHINE_TOOLS := openroad yosys klayout
 # Headers the layout build compiles against, as file:apt-package

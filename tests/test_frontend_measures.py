@@ -139,7 +139,10 @@ def ctle_figures(capacitance="20f", shunt="1k", weak=(9, 9), termination=TERMINA
         (pathlib.Path(folder) / ".spiceinit").write_text((models / ".spiceinit").read_text() + "set num_threads=1\n")
         deck = pathlib.Path(folder, "test.sp")
         deck.write_text("\n".join(header + stage.splitlines() + body) + "\n")
-        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=300,
+        # line-buffered, as signoff starts the bench: peaking.py, run by the deck's shell command, shares
+        # ngspice's stdout, and a fully buffered pipe could put its line inside one of ngspice's
+        run = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], capture_output=True, text=True,
+                             cwd=folder, timeout=300,
                              env={**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(models.parents[2]),
                                   "ROOT": str(ROOT)})
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", run.stdout, re.M)}
