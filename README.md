@@ -281,16 +281,19 @@ provides. signoff runs the kit's KLayout DRC, Magic and netgen on the drawn slic
 `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on
 `signoff/pending`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
-The last run of `.ci/run` was on a clean clone of commit 3b447ed (CI=true, an empty HOME and
-../shared beside it, 8 cores). It took 38 minutes (2,263 s) and exited 0.
+The last run of `.ci/run` was on a clean clone of commit ae82ed6 (CI=true, an empty HOME and
+../shared beside it, 8 cores). It took 31 minutes (1,866 s) and exited 0.
 `signoff run signoff/quillane.toml` ended `SIGNOFF OPEN`: the lock passed, 48 of 51 spec items
-passed in 1,693 s, and the three that failed are on `signoff/pending` (settled_boost,
-settled_margin, and ami_height, whose bench is not built yet). The faults check passed in 342 s:
+passed in 1,396 s, and the three that failed are on `signoff/pending` (settled_boost,
+settled_margin, and ami_height, whose bench is not built yet). The faults check passed in 236 s:
 the planted faults `half_width_termination`, `dac_reference` with the layout rebuilt, and
 `boost_sign` were all caught. `signoff run signoff/slicer_bank.toml` ended `SIGNOFF PASS`, with
-`missing_via` caught by LVS. The run before it, on fd197ca, took 64 minutes (3,824 s) with the
-same 48 of 51 spec items passed, and the one on 8dd336d took 58 minutes with 43 of 50 passed,
-the flow rows among the failures while the flow was not built.
+`missing_via` caught by LVS. CI on 3e5e665 before it exited 2 after 2,117 s on one unit test
+that lost its figure to ngspice's buffered stdout
+(`doc/design_notes/test-ctle-shared-stdout.rst`); ae82ed6 mends that test. The run of 3b447ed
+took 38 minutes (2,263 s) with the same 48 of 51 spec items passed, the one on fd197ca 64
+minutes, and the one on 8dd336d 58 minutes with 43 of 50 passed, the flow rows among the
+failures while the flow was not built.
 
 CI's time is set by the lane benches. The three lanes run side by side, each on one core, and
 the fast one took 2,730 CPU s (45 minutes), of which its block runs took 972 s and the
@@ -301,10 +304,10 @@ once the bias lines settle in a few nanoseconds, and a looser time step where th
 allows). The release 0.3 tree took about 104 minutes in the same way. In the run of fd197ca the
 lanes took 2,012, 1,987 and 2,724 CPU s at typical, slow and fast and the model benches 561,
 582 and 1,055 CPU s, and the flow bench took 1,311 s of wall time on 2 threads beside them, two
-tspc runs included. The run of 3b447ed, on the same netlists, took 1,155, 1,170 and 1,671 CPU s
-in the lanes, 349, 366 and 568 CPU s in the model benches and 840 s of wall time in the flow
-bench: the shorter time comes from the machine, not from a change in the lane. The commits after
-3b447ed change only documents and the peaking plot.
+tspc runs included. The run of ae82ed6, on the same netlists, took 1,044, 1,053 and 1,448 CPU s
+in the lanes, 262, 284 and 534 CPU s in the model benches (of which the block runs 251, 269 and
+522 s) and 705 s of wall time in the flow bench: the shorter time comes from the machine, not
+from a change in the lane. The commit after ae82ed6 changes only these two paragraphs.
 
 ## Layout of the tree
 
