@@ -222,8 +222,9 @@ codes against the transistor waveform. On the model, training holds boost two to
 below the widest model eye (``design_notes/logic-boost-settle-point.rst``). On fast silicon at
 -25 C, where the first ctle stage compresses most, the loop can instead run boost to code 0 and
 set boost_at_end, as on the logic bench's compressed sets, so the fast column's boost of 13 need
-not be the code that rx_logic holds on the slice there. With the schematic slicer bank the same bench gave 455.0, 384.3 and 493.6 mV by 0.742, 0.822 and
-0.731 UI at boost 10, 11 and 10 (CI run of 1b7488b).
+not be the code that rx_logic holds on the slice there. With the schematic slicer bank the same
+bench gave 455.0, 384.3 and 493.6 mV by 0.742, 0.822 and 0.731 UI at boost 10, 11 and 10 (CI
+run of 1b7488b).
 
 The CPU time is the whole bench: the block runs (479, 523 and 972 CPU s), training, about
 20 ns of power-up with the clock still, 21.9 ns with the clock running, and the short TSPC

@@ -307,7 +307,7 @@ lanes took 2,012, 1,987 and 2,724 CPU s at typical, slow and fast and the model 
 tspc runs included. The run of ae82ed6, on the same netlists, took 1,044, 1,053 and 1,448 CPU s
 in the lanes, 262, 284 and 534 CPU s in the model benches (of which the block runs 251, 269 and
 522 s) and 705 s of wall time in the flow bench: the shorter time comes from the machine, not
-from a change in the lane. The commit after ae82ed6 changes only these two paragraphs.
+from a change in the lane. The commits after ae82ed6 change only documents.
 
 ## Layout of the tree
 
